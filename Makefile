@@ -1,0 +1,46 @@
+# Soard make targets
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+JOBS ?= 6
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+COSIM := build/rtl/soard_cosim.so
+
+.PHONY: all rtl stimulus typical check test signoff logic clean
+
+all: rtl
+
+# build the decoder for ngspice's d_cosim
+rtl: $(COSIM)
+
+$(COSIM): $(wildcard rtl/*.sv rtl/*.v) rtl/Makefile
+	$(MAKE) -C rtl
+
+# rewrite the generated bench sources
+stimulus:
+	$(PYTHON) -m soard.stimulus
+	$(PYTHON) -m soard.nodesets
+
+# whole DAC at tt: coarse ramp and the 511-to-512 step
+typical: rtl
+	$(SIGNOFF) sim signoff/soard.toml ramp --corner tt
+	$(SIGNOFF) sim signoff/soard.toml step --corner tt
+
+# decoder benches in Icarus
+logic:
+	$(MAKE) -C tb
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,8 @@
+CS sag with a fast low-crossing driver
+======================================
+
+The first driver used strong cross-coupled NOR gates. Its outputs crossed at 6 mV, but both switches then sat fully on for about 80 ps, and two fully-on lvt switches pull the CS node about 36 mV below its settled level within 50 ps. The driver bench showed a 57 mV excursion at tt.
+
+The falling gate now has a slow tail (0.42/0.3 pull-down) and the rising gate a slow start (0.42/0.5 pull-up device on the output side), so the current is handed over gradually. The delayed sense signal drives the supply-side pull-up, because on the output side its edge kicked the switch gate by -60 mV. Two other tries were dropped: w = 16 switches, which slowed the falling edge and cut the overlap to 9 to 26 ps, and a threshold-tracking sense inverter, which spread the overlap from 34 ps at ff to 725 ps at ss.
+
+The CS excursion is still 42 mV at ss_1v62_m40 against the 30 mV limit of the project's row driver_cs_step (driver bench, schematic, with the estimated 25 fF CS wire load). That row stands in signoff/pending.

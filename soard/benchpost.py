@@ -1,0 +1,108 @@
+"""Figures of the whole-DAC ramp and step benches, from the waveforms they write.
+
+Run as ``python -m soard.benchpost ramp`` or ``... step`` after the deck, with
+SIGNOFF_DIR set to the run folder (the deck writes ramp.txt or step.txt there).
+"""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from soard import measure, stimulus
+
+
+def output(columns, path):
+    for name in ("v(outp)", "outp"):
+        if name in columns:
+            return columns[name]
+    raise measure.MeasureError(f"{path} has no v(outp) column")
+
+
+def read_points(codes, time, volts):
+    """Output at the read point of each code of a sequence."""
+    times = [stimulus.update_edge(cycle) + stimulus.READ_DELAY for cycle in stimulus.code_cycles(codes)]
+    return measure.sample(time, volts, times)
+
+
+def ramp_figures(path):
+    columns = measure.read_wrdata(path)
+    time, volts = columns["time"], output(columns, path)
+    points = read_points(stimulus.RAMP_CODES, time, volts)
+    inl, lsb = measure.inl_endpoint(stimulus.RAMP_CODES, points)
+    steps = np.diff(points)
+    return {
+        "inl64_lsb": abs(measure.worst(inl)),
+        "inl64_signed_lsb": measure.worst(inl),
+        "fs_v": float(points[-1]),
+        "zero_v": float(points[0]),
+        "lsb_mv": lsb * 1e3,
+        "min_step_lsb": float(steps.min() / lsb),
+    }, points, inl
+
+
+def transition(time, volts, codes, first_index, lsb):
+    """Settling and glitch of the change into codes[first_index], held two cycles."""
+    cycles = stimulus.code_cycles(codes)
+    if codes[first_index + 1] != codes[first_index]:
+        raise measure.MeasureError("a step code must be held for two cycles")
+    edge = stimulus.update_edge(cycles[first_index])
+    final = float(measure.sample(time, volts, stimulus.update_edge(cycles[first_index + 1]) + stimulus.READ_DELAY)[0])
+    window = volts[(time >= edge) & (time <= edge + 2 * stimulus.PERIOD)]
+    window_time = time[(time >= edge) & (time <= edge + 2 * stimulus.PERIOD)]
+    settle = measure.settle_time(window_time, window, edge, final, 0.5 * lsb)
+    glitch = measure.glitch_area(time, volts, edge, edge + stimulus.PERIOD, final)
+    return settle, glitch
+
+
+def step_figures(path):
+    columns = measure.read_wrdata(path)
+    time, volts = columns["time"], output(columns, path)
+    codes = stimulus.STEP_CODES
+    points = read_points(codes, time, volts)
+    zero = points[codes.index(0)]
+    full = points[codes.index(stimulus.FULL_SCALE)]
+    lsb = (full - zero) / stimulus.FULL_SCALE
+    if not lsb > 0:
+        raise measure.MeasureError(f"LSB from codes 0 and {stimulus.FULL_SCALE} is {lsb:.4g} V")
+    up = codes.index(512)
+    down = len(codes) - 1 - codes[::-1].index(511) - 1
+    settle_up, glitch_up = transition(time, volts, codes, up, lsb)
+    settle_down, glitch_down = transition(time, volts, codes, down, lsb)
+    return {
+        "settle_ns": settle_up * 1e9,
+        "glitch_pvs": glitch_up * 1e12,
+        "settle_down_ns": settle_down * 1e9,
+        "glitch_down_pvs": glitch_down * 1e12,
+        "step_lsb": float((points[up] - points[up - 1]) / lsb),
+        "lsb_mv": lsb * 1e3,
+    }
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("ramp", "step"):
+        print("usage: python -m soard.benchpost ramp|step", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / f"{bench}.txt"
+    try:
+        if bench == "ramp":
+            figures, points, inl = ramp_figures(path)
+            with open(folder / "ramp_points.csv", "w") as handle:
+                handle.write("code,volts,inl_lsb\n")
+                for code, volts, error in zip(stimulus.RAMP_CODES, points, inl):
+                    handle.write(f"{code},{volts:.9g},{error:.5f}\n")
+        else:
+            figures = step_figures(path)
+    except measure.MeasureError as error:
+        print(f"{bench}: cannot measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,99 @@
+"""Clock, reset and code sources of the whole-DAC benches.
+
+Run ``python -m soard.stimulus`` to write benches/stimulus/*.inc. The post
+scripts import the same sequences, so the deck and its measurement agree
+on every edge.
+"""
+
+import pathlib
+import sys
+
+PERIOD = 20e-9
+RISE_DELAY = 5e-9
+EDGE = 100e-12
+CODE_LEAD = 5e-9
+RESET_CYCLES = 2
+READ_DELAY = 18e-9
+BITS = 10
+FULL_SCALE = 2**BITS - 1
+
+RAMP_CODES = [round(k * FULL_SCALE / 63) for k in range(64)]
+STEP_CODES = [0, FULL_SCALE, 511, 511, 512, 512, 511, 511]
+POWER_CODES = [0, FULL_SCALE] * 5
+
+
+def rising_edge(cycle):
+    """Rising clock edge at the CLK pin that registers the code of a cycle."""
+    return RISE_DELAY + cycle * PERIOD
+
+
+def update_edge(cycle):
+    """Falling clock edge at the CLK pin at which the cell latches take the cycle's code."""
+    return rising_edge(cycle) + PERIOD / 2
+
+
+def code_cycles(codes):
+    """Cycle numbers of a code sequence that follows the reset cycles."""
+    return [RESET_CYCLES + index for index in range(len(codes))]
+
+
+def stop_time(codes):
+    """Simulation end: the read point of the last code plus one edge."""
+    return update_edge(code_cycles(codes)[-1]) + READ_DELAY + 2e-9
+
+
+def bit_waveform(codes, bit):
+    """PWL points of one CODE bit; each code is applied CODE_LEAD before its rising edge."""
+    points = [(0.0, 0)]
+    level = 0
+    for cycle, code in zip(code_cycles(codes), codes):
+        value = (code >> bit) & 1
+        if value != level:
+            start = rising_edge(cycle) - CODE_LEAD
+            points.append((start, level))
+            points.append((start + EDGE, value))
+            level = value
+    return points
+
+
+def pwl(points):
+    return " ".join(f"{time:.6g} {{{level}*vddd}}" for time, level in points)
+
+
+def include_text(name, codes):
+    """The source lines of one bench, as ngspice text."""
+    lines = [
+        f"* {name} stimulus, written by python -m soard.stimulus; do not edit",
+        f".param tstop={stop_time(codes):.6g}",
+        "",
+        "* clock and reset through 50 ohm",
+        f"VCLKSRC clk_source 0 PULSE(0 {{vddd}} {RISE_DELAY:.6g} {EDGE:.6g} {EDGE:.6g} "
+        f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+        "RCLK clk_source CLK 50",
+        f"VRSTSRC rst_source 0 PWL(0 0 {RESET_CYCLES * PERIOD - CODE_LEAD:.6g} 0 "
+        f"{RESET_CYCLES * PERIOD - CODE_LEAD + EDGE:.6g} {{vddd}})",
+        "RRST rst_source RST_N 50",
+        "",
+        "* code bits through 50 ohm",
+    ]
+    for bit in range(BITS - 1, -1, -1):
+        lines.append(f"VCODE{bit} code_source{bit} 0 PWL({pwl(bit_waveform(codes, bit))})")
+        lines.append(f"RCODE{bit} code_source{bit} CODE{bit} 50")
+    return "\n".join(lines) + "\n"
+
+
+BENCHES = {"ramp": RAMP_CODES, "step": STEP_CODES, "power": POWER_CODES}
+
+
+def main(argv):
+    folder = pathlib.Path(argv[1] if len(argv) > 1 else "benches/stimulus")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, codes in BENCHES.items():
+        path = folder / f"{name}.inc"
+        path.write_text(include_text(name, codes))
+        print(f"wrote {path}: {len(codes)} codes, stop at {stop_time(codes) * 1e9:.1f} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,34 @@
+* bias_gen
+.subckt bias_gen VDDA VSSA IREF VBP VBC
+
+* IREF diode, self-cascoded
+* The wide top device holds the drain of the long bottom device at 0.15 to
+* 0.23 V in the diode and in both sinks. A plain mirror of any length here
+* loses 2 % at VBP = 0.25 V (1.62 V, -40 C), the self-cascode 0.45 %.
+XDB ydiode IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
+XDT IREF IREF ydiode VSSA sky130_fd_pr__nfet_01v8 w=256 l=1 ad=74.24 as=74.24 pd=512.58 ps=512.58 nf=1
+
+* VBP sink, 10 uA from the reference stack
+XPB ybp IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
+XPT VBP IREF ybp VSSA sky130_fd_pr__nfet_01v8 w=256 l=1 ad=74.24 as=74.24 pd=512.58 ps=512.58 nf=1
+
+* VBC sink, 10 uA
+XCB ybc IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1
+XCT VBC IREF ybc VSSA sky130_fd_pr__nfet_01v8 w=256 l=1 ad=74.24 as=74.24 pd=512.58 ps=512.58 nf=1
+
+* VBC stack
+* The top device runs in triode and sets the array source VSD to 0.32 to 0.35 V
+* at 1.62 V and -40 C. Its short length keeps it tracking the cascode threshold across
+* process. The diode is a cascode replica at the array density (1.955 uA/um).
+XVT xstack VBC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
+XVD VBC VBC xstack VDDA sky130_fd_pr__pfet_01v8 w=5.115 l=0.15 ad=1.48335 as=1.48335 pd=10.81 ps=10.81 nf=1
+
+* decoupling to VDDA
+XKP0 VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XKP1 VDDA VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XKC0 VDDA VBC VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XKC1 VDDA VBC VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XKC2 VDDA VBC VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XKC3 VDDA VBC VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+
+.ends bias_gen

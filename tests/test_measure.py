@@ -1,0 +1,201 @@
+import math
+
+import numpy as np
+import pytest
+
+from soard import benchpost, measure, stimulus
+
+
+def write_wave(path, time, columns):
+    names = ["time"] + list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for index, t in enumerate(time):
+            values = [f"{t:.12e}"] + [f"{columns[name][index]:.12e}" for name in columns]
+            handle.write(" ".join(values) + "\n")
+
+
+# INL against an endpoint line
+def test_inl_of_a_known_bow():
+    codes = np.arange(0, 1024, 16.0)
+    codes[-1] = 1023
+    lsb = 0.5e-3
+    bow = 2.0 * 4 * codes * (1023 - codes) / 1023**2
+    inl, measured_lsb = measure.inl_endpoint(codes, (codes + bow) * lsb)
+    assert measured_lsb == pytest.approx(lsb, rel=1e-12)
+    assert measure.worst(inl) == pytest.approx(bow.max(), rel=1e-9)
+    assert bow.max() == pytest.approx(2.0, rel=1e-3)
+
+
+def test_inl_sign_follows_the_error():
+    codes = np.array([0.0, 100.0, 200.0, 1023.0])
+    volts = codes * 1e-3
+    volts[1] -= 0.3e-3
+    inl, _ = measure.inl_endpoint(codes, volts)
+    assert measure.worst(inl) == pytest.approx(-0.3, rel=1e-9)
+
+
+def test_inl_rejects_a_falling_output():
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        measure.inl_endpoint([0, 1, 2], [2.0, 1.0, 0.0])
+
+
+def test_inl_rejects_unsorted_codes():
+    with pytest.raises(measure.MeasureError, match="rising order"):
+        measure.inl_endpoint([0, 2, 1], [0.0, 1.0, 2.0])
+
+
+# picking the worst value
+@pytest.mark.parametrize("values, expected", [([0.2, -0.7, 0.5], -0.7), ([-0.7, 0.2, 0.5][::-1], -0.7), ([0.1, 0.9], 0.9), ([0.9, 0.1], 0.9)])
+def test_worst_in_either_order(values, expected):
+    assert measure.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# settling of an exponential step
+def exponential(edge, tau, start, final, stop=60e-9, points=60001):
+    time = np.linspace(0, stop, points)
+    volts = np.where(time < edge, start, final + (start - final) * np.exp(-(time - edge) / tau))
+    return time, volts
+
+
+def test_settling_of_an_exponential():
+    edge, tau = 10e-9, 1.2e-9
+    time, volts = exponential(edge, tau, 0.0, 8e-3)
+    band = 0.25e-3
+    expected = tau * math.log(8e-3 / band)
+    assert measure.settle_time(time, volts, edge, 8e-3, band) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_counts_from_the_given_edge():
+    time, volts = exponential(10e-9, 1e-9, 0.0, 1.0)
+    early = measure.settle_time(time, volts, 10e-9, 1.0, 0.01)
+    late = measure.settle_time(time, volts, 12e-9, 1.0, 0.01)
+    assert early - late == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_settling_of_a_falling_step_matches_a_rising_one():
+    time, rising = exponential(10e-9, 1e-9, 0.0, 1.0)
+    _, falling = exponential(10e-9, 1e-9, 1.0, 0.0)
+    assert measure.settle_time(time, rising, 10e-9, 1.0, 0.01) == pytest.approx(
+        measure.settle_time(time, falling, 10e-9, 0.0, 0.01), rel=1e-6
+    )
+
+
+def test_settling_that_never_ends_fails():
+    time = np.linspace(0, 10e-9, 101)
+    volts = np.sin(time * 1e9)
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        measure.settle_time(time, volts, 1e-9, 0.0, 0.01)
+
+
+# glitch area
+def test_glitch_area_of_a_rectangle():
+    time = np.linspace(0, 20e-9, 20001)
+    volts = np.where((time >= 5e-9) & (time < 7e-9), 3e-3, 0.0)
+    assert measure.glitch_area(time, volts, 0, 20e-9, 0.0) == pytest.approx(6e-12, rel=2e-3)
+
+
+def test_glitch_area_counts_both_signs():
+    time = np.linspace(0, 20e-9, 20001)
+    volts = np.where((time >= 5e-9) & (time < 7e-9), -3e-3, 0.0)
+    volts += np.where((time >= 9e-9) & (time < 10e-9), 2e-3, 0.0)
+    assert measure.glitch_area(time, volts, 0, 20e-9, 0.0) == pytest.approx(8e-12, rel=2e-3)
+
+
+def test_glitch_area_of_an_exponential():
+    time, volts = exponential(10e-9, 1e-9, 0.0, 0.5e-3, stop=40e-9)
+    assert measure.glitch_area(time, volts, 10e-9, 40e-9, 0.5e-3) == pytest.approx(0.5e-12, rel=1e-3)
+
+
+def test_glitch_window_outside_the_wave_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.glitch_area(time, np.zeros(11), 5e-9, 15e-9, 0.0)
+
+
+# reading waveforms and logs
+def test_read_wrdata_round_trip(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, [0.0, 1e-9, 2e-9], {"v(outp)": [0.0, 0.1, 0.2]})
+    columns = measure.read_wrdata(path)
+    assert list(columns["v(outp)"]) == [0.0, 0.1, 0.2]
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_wrdata(tmp_path / "none.txt")
+
+
+def test_read_wrdata_garbled_line(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(outp)\n0 0\n1e-9 0.1\n2e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError, match="not numbers"):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_short_row(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(outp)\n0 0\n1e-9\n2e-9 0.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+# bench figures from synthetic waveforms
+def dac_wave(codes, lsb, bow_lsb=0.0, tau=1e-9, glitch=None):
+    """Ideal DAC output for a code sequence, with an optional bow and glitch."""
+    stop = stimulus.stop_time(codes)
+    time = np.linspace(0, stop, int(stop / 10e-12) + 1)
+    volts = np.zeros_like(time)
+    level = 0.0
+    for cycle, code in zip(stimulus.code_cycles(codes), codes):
+        edge = stimulus.update_edge(cycle)
+        target = (code + bow_lsb * 4 * code * (1023 - code) / 1023**2) * lsb
+        after = time >= edge
+        volts[after] = target + (level - target) * np.exp(-(time[after] - edge) / tau)
+        level = target
+    if glitch is not None:
+        edge, height, width = glitch
+        volts += np.where((time >= edge) & (time < edge + width), height, 0.0)
+    return time, volts
+
+
+def test_ramp_figures_find_the_bow(tmp_path):
+    time, volts = dac_wave(stimulus.RAMP_CODES, 0.48e-3, bow_lsb=0.6)
+    path = tmp_path / "ramp.txt"
+    write_wave(path, time, {"v(outp)": volts})
+    figures, _, _ = benchpost.ramp_figures(path)
+    assert figures["inl64_lsb"] == pytest.approx(0.6, abs=0.01)
+    assert figures["fs_v"] == pytest.approx(1023 * 0.48e-3, rel=1e-4)
+
+
+def test_step_figures_of_a_clean_step(tmp_path):
+    tau = 1e-9
+    time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3, tau=tau)
+    path = tmp_path / "step.txt"
+    write_wave(path, time, {"v(outp)": volts})
+    figures = benchpost.step_figures(path)
+    assert figures["settle_ns"] == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
+    assert figures["glitch_pvs"] == pytest.approx(0.5e-3 * tau * 1e12, rel=0.02)
+    assert figures["step_lsb"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_step_figures_see_a_glitch(tmp_path):
+    edge = stimulus.update_edge(stimulus.code_cycles(stimulus.STEP_CODES)[4])
+    time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3, glitch=(edge + 0.5e-9, -5e-3, 1e-9))
+    path = tmp_path / "step.txt"
+    write_wave(path, time, {"v(outp)": volts})
+    figures = benchpost.step_figures(path)
+    assert figures["glitch_pvs"] > 5.0
+    assert figures["glitch_down_pvs"] < 1.0
+
+
+def test_step_figures_without_output_column(tmp_path):
+    path = tmp_path / "step.txt"
+    write_wave(path, [0.0, 1e-9, 2e-9], {"v(outn)": [0.0, 0.1, 0.2]})
+    with pytest.raises(measure.MeasureError, match="no v\\(outp\\)"):
+        benchpost.step_figures(path)
