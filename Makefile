@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so
 
-.PHONY: all rtl stimulus typical check test signoff logic clean
+.PHONY: all rtl stimulus typical check test signoff logic python clean
 
 all: rtl
 
@@ -23,7 +23,7 @@ stimulus:
 	$(PYTHON) -m soard.nodesets
 
 # whole DAC at tt: coarse ramp and the 511-to-512 step
-typical: rtl
+typical: rtl python
 	$(SIGNOFF) sim signoff/soard.toml ramp --corner tt
 	$(SIGNOFF) sim signoff/soard.toml step --corner tt
 
@@ -31,10 +31,14 @@ typical: rtl
 logic:
 	$(MAKE) -C tb
 
-test:
+# install the Python packages that the measurements and tests import
+python:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q numpy pytest
+
+test: python
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl
+signoff: rtl python
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A driver crossing at 0.3 V turns both lvt switches nearly off at ss and -40 C, so the CS node jumps 50 to 250 mV.
      - Serious
      - Crossing between 0 and about 0.1 V, judged by current overlap (each switch at least 25 % of the cell current for 50 to 300 ps) and a CS excursion of at most 30 mV.
-     - Project rows ``driver_overlap`` and ``driver_cs_step`` on the driver bench at the three corners; the sf and fs runs recorded in the datasheet.
+     - Project rows ``driver_overlap`` and ``driver_cs_step`` on the driver bench at the three corners; the sf and fs runs of the same bench, recorded in the README.
    * - 3
      - A latch left metastable by the operating point collapses every cell and kicks VBP; the operating-point benches could measure a collapsed or wrongly steered cell.
      - Serious
@@ -60,8 +60,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 10
      - Narrow width-scaled 2 and 1 LSB sources shift their threshold and give systematic DNL.
      - Minor
-     - Width-scaled sources of at least 3 um.
-     - cs_array sizes; the per-cell check needs the model and is pending.
+     - Width-scaled sources of at least 3 um. Those still ran 7 to 22 % above weight, so the 1 and 2 LSB sources are scaled in length instead (6/12 and 12/12).
+     - Single-device runs at ss, tt and ff, -40 and 105 C; the per-cell check in the DAC needs the model and is pending.
    * - 11
      - At the default reltol one part in 1e3 of 0.5 V is one LSB.
      - Minor
@@ -71,12 +71,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The kit's skew corners may be named the reverse of the library header.
      - Minor
      - The crossing runs check from device currents which skew corner has the fast NMOS.
-     - The driver bench runs at sf and fs, recorded in the datasheet.
+     - Single-device currents show that the kit's sf corner has the fast NMOS and slow PMOS; the driver bench ran at sf and fs (README).
    * - 13
      - No bench measured the low crossing, so a driver whose outputs cross at mid-supply passed every locked row while its CS node jumped.
      - Serious
      - Measure overlap time and CS movement with a real unary cell, and hold them as project rows at every corner.
-     - Fixed: project rows ``driver_overlap`` and ``driver_cs_step`` on the driver bench, at tt, ss_1v62_m40 and ff_1v98_105.
+     - Fixed: the driver bench switches a real unary cell at midscale, and the project rows ``driver_overlap`` and ``driver_cs_step`` hold it at tt, ss_1v62_m40 and ff_1v98_105. The first cut missed the CS limit at ss_1v62_m40 (42 mV), which led to the CS capacitor in steer_pair.
    * - 14
      - No configuration of kind analog exists for the drawn array, so a DRC or LVS error in the array would land unnoticed.
      - Serious

@@ -5,4 +5,6 @@ The first driver used strong cross-coupled NOR gates. Its outputs crossed at 6 m
 
 The falling gate now has a slow tail (0.42/0.3 pull-down) and the rising gate a slow start (0.42/0.5 pull-up device on the output side), so the current is handed over gradually. The delayed sense signal drives the supply-side pull-up, because on the output side its edge kicked the switch gate by -60 mV. Two other tries were dropped: w = 16 switches, which slowed the falling edge and cut the overlap to 9 to 26 ps, and a threshold-tracking sense inverter, which spread the overlap from 34 ps at ff to 725 ps at ss.
 
-The CS excursion is still 42 mV at ss_1v62_m40 against the 30 mV limit of the project's row driver_cs_step (driver bench, schematic, with the estimated 25 fF CS wire load). That row stands in signoff/pending.
+With the estimated 25 fF CS wire load added to the driver bench, the excursion was still 42 mV at ss_1v62_m40 against the 30 mV limit of the project's row driver_cs_step, because the overlap is longest there (165 ps). A 3/2 pfet_01v8 MOS capacitor on CS helped little at that corner (38 mV), since it is barely inverted with VSG near 0.75 V at -40 C.
+
+Each steer_pair now carries a 6 x 6 um MIM capacitor (about 77 fF) from CS to VDDA. The driver bench (schematic) then gives 16, 25 and 12 mV at tt, ss_1v62_m40 and ff_1v98_105, with overlaps of 94, 180 and 60 ps.
