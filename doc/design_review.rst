@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - At the default reltol one part in 1e3 of 0.5 V is one LSB.
      - Minor
      - reltol of 1e-4 in the ramp and step decks.
-     - The decks; the check at half that reltol is pending.
+     - The ramp and step decks; one run at 5e-5 at tt moved the ramp INL by 2e-5 LSB and the glitch area by 0.03 pV*s (README).
    * - 12
      - The kit's skew corners may be named the reverse of the library header.
      - Minor

@@ -41,11 +41,61 @@ The whole DAC holds 1,992 transistors: 376 in cs_array, 14 in bias_gen, 72 in th
 
 ## Results
 
-Every figure below comes from a simulation of the hand-written schematic (no layout exists yet). The runs are those of `signoff run signoff/soard.toml` unless a single `signoff sim` command is named.
+Every figure below comes from a simulation of the hand-written schematic, since no layout exists yet. The figures are those of the `signoff run signoff/soard.toml` made by `.ci/run` on 2026-12-22, unless a `signoff sim` command is named.
 
-RESULTS_TABLE
+Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD follows VDDA at each corner.
+
+| Row | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Bench |
+|---|---|---|---|---|---|
+| Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.26 | 0.30 | 0.35 | ramp |
+| Full-scale output, V(1023) | | 0.497 V | 0.545 V | 0.446 V | ramp |
+| Settling of 511 to 512, ±0.5 LSB | ≤ 15 ns | 0.80 | 1.53 | 0.83 | step |
+| Midscale glitch area | ≤ 10 pV·s | 0.54 | 0.92 | 0.47 | step |
+| Settling and glitch of 512 to 511 | | 1.12 ns, 0.61 pV·s | 2.14 ns, 1.42 pV·s | 1.30 ns, 0.63 pV·s | step |
+| Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 45.7 | 70.3 | 19.3 | zout |
+| Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.56 to 100.72 | 99.46 to 100.63 | 99.66 to 100.81 | fullscale |
+| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.08 (VDDA 1.83, VDDD 0.24) | | | power |
+| Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (91 µV) | | | noise |
+| Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | logic |
+
+The project adds its own rows for two findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V). The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves.
+
+| Project row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| VBP at 1.62 V, -40 C | ≥ 0.2 V | 0.267 | 0.256 | 0.277 | headroom |
+| VBC at 1.62 V, -40 C | ≥ 0.2 V | 0.264 | 0.224 | 0.303 | headroom |
+| Smallest source VSD at 1.62 V, -40 C | ≥ 0.30 V | 0.326 | 0.316 | 0.345 | headroom |
+| Smallest cascode VSD at 1.62 V, -40 C | ≥ 0.2 V | 0.285 | 0.315 | 0.246 | headroom |
+| Highest VCS, every cell on, 1.62 V, -40 C | ≤ 0.95 V | 0.778 | 0.868 | 0.688 | fullscale |
+| Switch overlap at ≥ 25 % of the cell current | 50 to 300 ps | 94 | 180 | 60 | driver |
+| CS movement during a change | ≤ 30 mV | 16.3 | 25.0 | 11.8 | driver |
+
+Further project rows check that every bench starts in the state it needs: the switch gates at their rails and a VBP drift below 1 mV over each transient run.
+
+The driver bench was also run once outside CI at the skew corners (1.8 V, 27 C), with `signoff sim` on a configuration in build/ that adds those corners. Single-device currents show that the kit's sf corner has the fast NMOS and the slow PMOS.
+
+| Driver bench | sf | fs |
+|---|---|---|
+| Overlap | 116 ps | 90 ps |
+| CS movement | 19.3 mV | 14.0 mV |
+| Gate crossing | 0.027 V | 0.050 V |
 
 The power figure leaves out the decoder, because d_cosim draws no supply current. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing row into a failing one. Both were caught in the CI run.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| cascode_width_slip | the cascode of unary cell 0 drawn 1.6 µm wide in place of 16 µm | zout (about 3 MΩ at every corner) |
+| decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
+
+A cascode gate tied to VBP, the slip the plan suggested, left zout at 47 MΩ at tt and 20.8 MΩ at ff_1v98_105 in `signoff sim` runs of the zout bench, because VBP and VBC lie within 10 mV of each other at tt (0.523 and 0.530 V). The zout row cannot catch it, so the width slip stands in its place. The faults that move the model's DNL and that break the layout come with the model and the layout.
+
+## Design notes
+
+The findings of the design review, with the run that covers each, are in doc/design_review.rst. Each design failure met so far has a short note in doc/failures, with its cause and fix.
 
 ## Getting started
 
@@ -66,6 +116,20 @@ While you work, run one bench at one corner, for example `signoff sim signoff/so
 
 ## Benches and run times
 
-RUNTIME_TABLE
+| Bench | Circuit | Time at tt | Memory |
+|---|---|---|---|
+| ramp | whole DAC, 64 codes, 1.34 µs at a 100 ps maximum step | 14 to 17 min | 1.6 GB |
+| step | whole DAC, 8 codes, 215 ns at a 50 ps maximum step | 3.3 to 4.0 min | 1.6 GB |
+| power | whole DAC, 10 codes, 255 ns at a 100 ps maximum step | 2.2 to 2.6 min | 1.6 GB |
+| fullscale | analog path at code 1023, operating point | 5 to 12 s a run | 1.4 GB |
+| noise | analog path at code 1023, .noise | 12 s | 1.4 GB |
+| zout | bias, array and one cell, .ac at 1 Hz | under 5 s | 0.4 GB |
+| headroom | bias and array, operating point | under 5 s | under 0.4 GB |
+| driver | bias, array and one cell, 40 ns at a 5 ps maximum step | 40 s | 0.4 GB |
+| logic | Icarus benches of the decoder | a few seconds | |
 
-CI (`.ci/run`) builds everything from source and runs `make check`. CI_WALL
+The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
+
+The times are wall times of single ngspice runs during `signoff run -j 6`, read every 5 s from the process list, so they include the load. The ramp misses the plan's 10 min and the step its 3 min, which stand in signoff/pending.
+
+CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending. Its run on 2026-12-22 took 19 min on 8 cores.
