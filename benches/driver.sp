@@ -29,8 +29,9 @@ CWCS CS0 0 25f
 CWD D 0 10f
 
 * hold the other cells at midscale, 15 unary cells on OUTP and the rest on OUTN
-* The cell under test then switches between outputs 32 LSB apart, as at the
-* midscale step, so VCS settles at nearly the same level in either state.
+* With the cell under test on OUTP the outputs sit at 512 and 511 LSB, as after the
+* midscale step, and on OUTN at 480 and 543 LSB, so VCS settles within 2 mV in
+* either state.
 XP1 CS1 0 VDDD OUTP OUTN VDDA steer_pair
 XP2 CS2 0 VDDD OUTP OUTN VDDA steer_pair
 XP3 CS3 0 VDDD OUTP OUTN VDDA steer_pair

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the requirements alone. A second review of the plan added two cases (13 and 14). Each finding below is kept with the test or run that now covers it. Where no run covers it yet, the reason is given and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the requirements alone. A second review of the plan added two cases (13 and 14). The changes that the first circuits made to the plan (length-scaled LSB sources, the composite reference source, self-cascoded sinks, the CS capacitor, the driver topology and the bench nodesets) were then reviewed again against the requirements and the changed plan alone, which added cases 15 to 17. Each finding below is kept with the test or run that now covers it. Where no run covers it yet, the reason is given and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,19 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Serious
      - A second configuration of kind analog for cs_array with its layout, schematic and extracted-netlist bench, holding the planted layout fault.
      - Not built yet: the array is not drawn; the configuration, its DRC and LVS and the layout fault stand in ``signoff/pending``.
+   * - 15
+     - At sf, 1.62 V and -40 C the slow PMOS needs the most cascode gate drive, and the VBC stack gave VBC = 0.191 V, below its 0.2 V budget. CI's corners do not include sf.
+     - Minor
+     - VBC stack top device widened from 0.8/0.35 to 0.85/0.35. VBC and source VSD compete for the same headroom, so a wider device (0.95) broke the source VSD at ss instead.
+     - Headroom bench at sf and fs, 1.62 V, -40 C (``signoff sim`` with added corners, outside CI), and the ``headroom_*`` rows at every CI corner. Listed under crossing-runs in ``signoff/pending`` until the crossings run in a make target.
+   * - 16
+     - The self-cascoded NMOS sink sits with its inner node at 0.15 to 0.23 V, so at VBP = 0.23 V (sf, -40 C) the mirror error is -0.52 %, just over its 0.5 % share.
+     - Minor
+     - None needed: the full-scale ratio keeps a systematic error under 1 % (99.21 at sf, 99.38 at ss, 1.62 V, -40 C). A longer top device is the route if margin is needed.
+     - Row fs_ratio at every corner and both ends of supply and temperature.
+   * - 17
+     - The 12/10.762 reference device is off the 5 nm grid, so the drawn array would fail DRC or mismatch LVS.
+     - Minor
+     - Drawn as 12/10.76, whose current differs by 0.02 %.
+     - cs_array schematic; DRC and LVS come with the layout.
+

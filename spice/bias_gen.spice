@@ -17,10 +17,12 @@ XCB ybc IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.5
 XCT VBC IREF ybc VSSA sky130_fd_pr__nfet_01v8 w=256 l=1 ad=74.24 as=74.24 pd=512.58 ps=512.58 nf=1
 
 * VBC stack
-* The top device runs in triode and sets the array source VSD to 0.32 to 0.35 V
-* at 1.62 V and -40 C. Its short length keeps it tracking the cascode threshold across
-* process. The diode is a cascode replica at the array density (1.955 uA/um).
-XVT xstack VBC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
+* The top device runs in triode and splits 1.62 V at -40 C between VBC and the array
+* source VSD. At 0.85 um every process keeps VBC above 0.2 V and the source VSD above
+* 0.30 V; sf and ss leave only 3 and 7 mV. Its short length keeps it tracking the
+* cascode threshold across process. The diode is a cascode replica at the array
+* density (1.955 uA/um).
+XVT xstack VBC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.85 l=0.35 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nf=1
 XVD VBC VBC xstack VDDA sky130_fd_pr__pfet_01v8 w=5.115 l=0.15 ad=1.48335 as=1.48335 pd=10.81 ps=10.81 nf=1
 
 * decoupling to VDDA

@@ -340,11 +340,11 @@ XC35 CS35 VBC n35 VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 
 * reference stack, diode for the whole array
 * 10 uA is 2.5575 elements: two elements plus a 12 um source lengthened to
-* 10.762 um for the 0.5575. A single 30.69 um source runs 1 to 3 % below
+* 10.76 um for the 0.5575. A single 30.69 um source runs 1 to 3 % below
 * the element density.
 XSR0 nref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XSR1 nref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-XSR2 nref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=10.762 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+XSR2 nref VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=10.76 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XCR VBP VBC nref VDDA sky130_fd_pr__pfet_01v8 w=5.115 l=0.15 ad=1.48335 as=1.48335 pd=10.81 ps=10.81 nf=1
 
 * dummy elements
