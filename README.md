@@ -47,13 +47,13 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 
 | Row | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Bench |
 |---|---|---|---|---|---|
-| Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.26 | 0.30 | 0.35 | ramp |
+| Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.28 | 0.33 | 0.36 | ramp |
 | Full-scale output, V(1023) | | 0.497 V | 0.545 V | 0.446 V | ramp |
 | Settling of 511 to 512, ±0.5 LSB | ≤ 15 ns | 0.80 | 1.53 | 0.83 | step |
 | Midscale glitch area | ≤ 10 pV·s | 0.54 | 0.92 | 0.47 | step |
 | Settling and glitch of 512 to 511 | | 1.12 ns, 0.61 pV·s | 2.14 ns, 1.42 pV·s | 1.30 ns, 0.63 pV·s | step |
-| Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 45.7 | 70.3 | 19.3 | zout |
-| Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.56 to 100.72 | 99.46 to 100.63 | 99.66 to 100.81 | fullscale |
+| Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 43.3 | 62.8 | 18.9 | zout |
+| Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.71 | 99.43 to 100.62 | 99.65 to 100.80 | fullscale |
 | Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.08 (VDDA 1.83, VDDD 0.24) | | | power |
 | Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (91 µV) | | | noise |
 | Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | logic |
@@ -63,9 +63,9 @@ The project adds its own rows for two findings of the design review. The headroo
 | Project row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | VBP at 1.62 V, -40 C | ≥ 0.2 V | 0.267 | 0.256 | 0.277 | headroom |
-| VBC at 1.62 V, -40 C | ≥ 0.2 V | 0.264 | 0.224 | 0.303 | headroom |
-| Smallest source VSD at 1.62 V, -40 C | ≥ 0.30 V | 0.326 | 0.316 | 0.345 | headroom |
-| Smallest cascode VSD at 1.62 V, -40 C | ≥ 0.2 V | 0.285 | 0.315 | 0.246 | headroom |
+| VBC at 1.62 V, -40 C | ≥ 0.2 V | 0.275 | 0.236 | 0.313 | headroom |
+| Smallest source VSD at 1.62 V, -40 C | ≥ 0.30 V | 0.318 | 0.307 | 0.337 | headroom |
+| Smallest cascode VSD at 1.62 V, -40 C | ≥ 0.2 V | 0.294 | 0.325 | 0.255 | headroom |
 | Highest VCS, every cell on, 1.62 V, -40 C | ≤ 0.95 V | 0.778 | 0.868 | 0.688 | fullscale |
 | Switch overlap at ≥ 25 % of the cell current | 50 to 300 ps | 94 | 180 | 60 | driver |
 | CS movement during a change | ≤ 30 mV | 16.3 | 25.0 | 11.8 | driver |
@@ -80,6 +80,15 @@ The driver bench was also run once outside CI at the skew corners (1.8 V, 27 C),
 | CS movement | 19.3 mV | 14.0 mV |
 | Gate crossing | 0.027 V | 0.050 V |
 
+The headroom bench was run the same way at sf and fs at 1.62 V and -40 C, where the skew corners press the bias hardest.
+
+| Headroom bench, 1.62 V, -40 C | sf | fs |
+|---|---|---|
+| VBP | 0.229 V | 0.304 V |
+| VBC | 0.203 V | 0.347 V |
+| Smallest source VSD | 0.313 V | 0.322 V |
+| Smallest cascode VSD | 0.347 V | 0.235 V |
+
 The power figure leaves out the decoder, because d_cosim draws no supply current. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
 ## Planted faults
@@ -91,7 +100,7 @@ Each planted fault is a patch in tests/faults that `signoff run` applies to a co
 | cascode_width_slip | the cascode of unary cell 0 drawn 1.6 µm wide in place of 16 µm | zout (about 3 MΩ at every corner) |
 | decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
 
-A cascode gate tied to VBP, the slip the plan suggested, left zout at 47 MΩ at tt and 20.8 MΩ at ff_1v98_105 in `signoff sim` runs of the zout bench, because VBP and VBC lie within 10 mV of each other at tt (0.523 and 0.530 V). The zout row cannot catch it, so the width slip stands in its place. The faults that move the model's DNL and that break the layout come with the model and the layout.
+A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3 and 20.8 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in `signoff sim` runs of the zout bench, because VBP and VBC lie within 20 mV of each other (0.523 and 0.540 V at tt). The zout row cannot catch it, so the width slip stands in its place. The faults that move the model's DNL and that break the layout come with the model and the layout.
 
 ## Design notes
 
@@ -128,8 +137,8 @@ While you work, run one bench at one corner, for example `signoff sim signoff/so
 | driver | bias, array and one cell, 40 ns at a 5 ps maximum step | 40 s | 0.4 GB |
 | logic | Icarus benches of the decoder | a few seconds | |
 
-The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
+The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
 The times are wall times of single ngspice runs during `signoff run -j 6`, read every 5 s from the process list, so they include the load. The ramp misses the plan's 10 min and the step its 3 min, which stand in signoff/pending.
 
-CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending. Its run on 2026-12-22 took 19 min on 8 cores.
+CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending. Its run on 2026-12-22 took 19.5 min on 8 cores and ended SIGNOFF OPEN.
