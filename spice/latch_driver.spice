@@ -31,8 +31,9 @@ XS3N sn S VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * A gate output may rise only after the other output has fallen and the sense delay has
 * passed, so both switches conduct through the change. The 0.3 um pull-down gives the
 * falling gate a slow tail below 0.3 V and the 0.5 um pull-up a slow start, so the
-* current is handed over gradually instead of both switches sitting fully on. The delayed input drives the rail-side pull-up so that its falling
-* edge does not couple into the switch gate.
+* current is handed over gradually instead of both switches sitting fully on. The
+* delayed input drives the rail-side pull-up so that its falling edge does not couple
+* into the switch gate.
 XA1N SW S VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow tail
 XA2N SW SWBD VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds SW low until SWB is down
 XA1P ap SWBD VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fast enable

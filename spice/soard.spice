@@ -131,6 +131,8 @@ XSP34 CS34 SW34 SWB34 OUTP OUTN VDDA steer_pair
 XSP35 CS35 SW35 SWB35 OUTP OUTN VDDA steer_pair
 
 * estimated wire loads, removed once the level is drawn
+* Plain capacitors stand for wiring, as an extraction would give it. The CS wires run
+* from the array to the switches, which sit apart from the sources.
 CWCKR CKR VSSD 30f
 CWCK0 CK0 VSSD 40f
 CWCK1 CK1 VSSD 40f
