@@ -141,4 +141,4 @@ The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `s
 
 The times are wall times of single ngspice runs during `signoff run -j 6`, read every 5 s from the process list, so they include the load. The ramp misses the plan's 10 min and the step its 3 min, which stand in signoff/pending.
 
-CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending. Its run on 2026-12-22 took 19.5 min on 8 cores and ended SIGNOFF OPEN.
+CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending. Its runs on 2026-12-22 took 19.5 to 22 min on 8 cores and ended SIGNOFF OPEN.
