@@ -90,7 +90,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 16
      - The self-cascoded NMOS sink sits with its inner node at 0.15 to 0.23 V, so at VBP = 0.23 V (sf, -40 C) the mirror error is -0.52 %, just over its 0.5 % share.
      - Minor
-     - None needed: the full-scale ratio keeps a systematic error under 1 % (99.21 at sf, 99.38 at ss, 1.62 V, -40 C). A longer top device is the route if margin is needed.
+     - None needed: the full-scale ratio keeps a systematic error under 1 % (99.21 at sf and 99.38 at ss, 1.62 V, -40 C, headroom bench with ``signoff sim``). A longer top device is the route if margin is needed.
      - Row fs_ratio at every corner and both ends of supply and temperature.
    * - 17
      - The 12/10.762 reference device is off the 5 nm grid, so the drawn array would fail DRC or mismatch LVS.

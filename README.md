@@ -37,7 +37,7 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
 | decoder | rtl/soard_decoder.sv, spice/decoder.spice | Register and 5-to-31 thermometer decoder, run in ngspice through d_cosim and Verilator |
 | soard | spice/soard.spice | Top level: blocks, the kit clock-buffer tree (one clkbuf_4, four clkbuf_8), a kit buf_2 between each decoder output and its latch, and estimated wire loads |
 
-The whole DAC holds 1,992 transistors: 376 in cs_array, 14 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL.
+The whole DAC holds 1,992 transistors, counted from the netlists: 376 in cs_array, 14 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL.
 
 ## Results
 
