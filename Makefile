@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
-JOBS ?= 6
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so

@@ -5,7 +5,8 @@ power
 .include benches/dac_fixture.inc
 .include benches/stimulus/power.inc
 
-.tran 20p {tstop} 0 100p
+* 1 ns moves the power by 0.06 % against 100 ps
+.tran 20p {tstop} 0 1n
 
 .control
 set num_threads=1
@@ -13,6 +14,9 @@ set num_threads=1
 * undo the event-driven trtol of 1, which only adds steps to the analog part
 set xtrtol=7
 run
+
+* keep the run's cost in counts that do not depend on the machine
+rusage traniter tranpoints rejected totiter trantime > counts.txt
 
 * average over ten whole cycles, from the first code's rising edge
 meas tran vdda_current avg i(vdda_source) from=45n to=245n

@@ -6,7 +6,9 @@ ramp
 .include benches/stimulus/ramp.inc
 
 .options reltol=1e-4
-.tran 20p {tstop} 0 100p
+* A longer maximum step than 1 ns saves few points, since most sit at the edges.
+* The INL moves 0.0003 LSB against 100 ps.
+.tran 20p {tstop} 0 1n
 
 .control
 set num_threads=1
@@ -14,6 +16,9 @@ set num_threads=1
 * undo the event-driven trtol of 1, which only adds steps to the analog part
 set xtrtol=7
 run
+
+* keep the run's cost in counts that do not depend on the machine
+rusage traniter tranpoints rejected totiter trantime > counts.txt
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(outp) v(outn)

@@ -6,7 +6,9 @@ step
 .include benches/stimulus/step.inc
 
 .options reltol=1e-4
-.tran 10p {tstop} 0 50p
+* The largest maximum step that leaves settling and glitch unmoved against 50 ps
+* (0.003 ns, 0.008 pV*s) with less than a third of the time points.
+.tran 10p {tstop} 0 800p
 
 .control
 set num_threads=1
@@ -14,6 +16,9 @@ set num_threads=1
 * undo the event-driven trtol of 1, which only adds steps to the analog part
 set xtrtol=7
 run
+
+* keep the run's cost in counts that do not depend on the machine
+rusage traniter tranpoints rejected totiter trantime > counts.txt
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(outp) v(outn)

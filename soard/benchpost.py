@@ -81,8 +81,8 @@ def step_figures(path):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("ramp", "step"):
-        print("usage: python -m soard.benchpost ramp|step", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("ramp", "step", "power"):
+        print("usage: python -m soard.benchpost ramp|step|power", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -94,8 +94,11 @@ def main(argv):
                 handle.write("code,volts,inl_lsb\n")
                 for code, volts, error in zip(stimulus.RAMP_CODES, points, inl):
                     handle.write(f"{code},{volts:.9g},{error:.5f}\n")
-        else:
+        elif bench == "step":
             figures = step_figures(path)
+        else:
+            figures = {}
+        figures.update(measure.read_counts(folder / "counts.txt"))
     except measure.MeasureError as error:
         print(f"{bench}: cannot measure: {error}", file=sys.stderr)
         return 1

@@ -55,6 +55,38 @@ def read_timing(log_path, key):
     return timing
 
 
+COUNT_NAMES = {
+    "Transient timepoints": "tran_points",
+    "Transient iterations": "tran_iterations",
+    "Rejected timepoints": "tran_rejected",
+    "Total iterations": "total_iterations",
+    "Transient analysis time": "tran_cpu_s",
+}
+
+
+def read_counts(path):
+    """Time points, iterations and analysis time that ngspice's rusage wrote for a transient."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read run counts {path}: {error.strerror}") from error
+    counts = {}
+    for line in lines:
+        label, _, value = line.partition("=")
+        name = COUNT_NAMES.get(label.strip())
+        if name is None:
+            raise MeasureError(f"run counts {path} has an unknown line '{line}'")
+        try:
+            counts[name] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"run count '{value.strip()}' of {label.strip()} in {path} is not a number") from error
+    missing = [name for name in COUNT_NAMES.values() if name not in counts]
+    if missing:
+        raise MeasureError(f"run counts {path} lack {', '.join(missing)}")
+    return counts
+
+
 def sample(time, volts, at):
     """Value of a waveform at the given times, interpolated linearly."""
     at = np.atleast_1d(np.asarray(at, dtype=float))

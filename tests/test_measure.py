@@ -145,6 +145,56 @@ def test_read_wrdata_short_row(tmp_path):
         measure.read_wrdata(path)
 
 
+# run counts written by rusage
+COUNTS = """Transient iterations = 52171
+
+Transient timepoints = 19104
+
+Rejected timepoints = 1311
+
+Total iterations = 52240
+
+Transient analysis time = 871.25
+"""
+
+
+def test_read_counts_of_a_known_file(tmp_path):
+    path = tmp_path / "counts.txt"
+    path.write_text(COUNTS)
+    counts = measure.read_counts(path)
+    assert counts["tran_points"] == 19104
+    assert counts["tran_iterations"] == 52171
+    assert counts["tran_rejected"] == 1311
+    assert counts["total_iterations"] == 52240
+    assert counts["tran_cpu_s"] == pytest.approx(871.25)
+
+
+def test_read_counts_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_counts(tmp_path / "counts.txt")
+
+
+def test_read_counts_lacking_a_count(tmp_path):
+    path = tmp_path / "counts.txt"
+    path.write_text(COUNTS.replace("Rejected timepoints = 1311\n", ""))
+    with pytest.raises(measure.MeasureError, match="tran_rejected"):
+        measure.read_counts(path)
+
+
+def test_read_counts_garbled_value(tmp_path):
+    path = tmp_path / "counts.txt"
+    path.write_text(COUNTS.replace("= 19104", "= many"))
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_counts(path)
+
+
+def test_read_counts_unknown_line(tmp_path):
+    path = tmp_path / "counts.txt"
+    path.write_text(COUNTS + "Error: no such vector\n")
+    with pytest.raises(measure.MeasureError, match="unknown line"):
+        measure.read_counts(path)
+
+
 # bench figures from synthetic waveforms
 def dac_wave(codes, lsb, bow_lsb=0.0, tau=1e-9, glitch=None):
     """Ideal DAC output for a code sequence, with an optional bow and glitch."""
