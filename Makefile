@@ -2,12 +2,13 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so
 
-.PHONY: all rtl stimulus typical check test signoff logic python clean
+.PHONY: all rtl stimulus typical check test signoff logic python layout clean
 
 all: rtl
 
@@ -17,13 +18,19 @@ rtl: $(COSIM)
 $(COSIM): $(wildcard rtl/*.sv rtl/*.v) rtl/Makefile
 	$(MAKE) -C rtl
 
+# draw the current-source array and its snapshot
+layout:
+	@mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/cs_array.py build/layout/cs_array.gds
+	$(LAYOUT_PYTHON) layout/snapshot.py build/layout/cs_array.gds doc/cs_array_layout.png
+
 # rewrite the generated bench sources
 stimulus:
 	$(PYTHON) -m soard.stimulus
 	$(PYTHON) -m soard.nodesets
 
 # whole DAC at tt: coarse ramp and the 511-to-512 step
-typical: rtl python
+typical: rtl python layout
 	$(SIGNOFF) sim signoff/soard.toml ramp --corner tt
 	$(SIGNOFF) sim signoff/soard.toml step --corner tt
 
@@ -34,11 +41,12 @@ logic:
 # install the Python packages that the measurements and tests import
 python:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q numpy pytest
+	@$(LAYOUT_PYTHON) -c "import klayout.db, klayout.lay" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --no-cache-dir -q klayout
 
 test: python
 	$(PYTHON) -m pytest -v tests
 
-signoff: rtl python
+signoff: rtl python layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
