@@ -43,6 +43,10 @@ TRACKS = (2000, 3400, 4800, 6200)
 CASCODE_GATE_Y = 9000
 EXITS = (10200, 11000, 11800, 12600)
 
+# VDDA met3 strap over each column, so that the supply drop down the array
+# stays well under 0.1 mV; the extraction holds no resistance to show it.
+STRAP = (2000, 5000)
+
 # Distances outward from the array's edge
 CASCODE_START = 1500
 CASCODE_GAP = 1500
@@ -259,6 +263,9 @@ def draw():
         for direction in (-1, 1):
             via_stack(side_x(direction, VDDA_TRUNK[0] + 200), side_x(direction, VDDA_TRUNK[1] - 200),
                       y0 + RAIL[0] + 100, y0 + RAIL[1] - 100)
+        for column in range(-1, COLUMNS + 1):
+            x0, _ = origin(row, column)
+            via_stack(x0 + STRAP[0], x0 + STRAP[1], y0 + RAIL[0] + 100, y0 + RAIL[1] - 100)
         if 0 <= row < ROWS:
             box(MET1, side_x(-1, VBP_TRUNK[1]), y0 + VBP_RAIL[0], side_x(1, VBP_TRUNK[1]), y0 + VBP_RAIL[1])
             for direction in (-1, 1):
@@ -298,8 +305,11 @@ def draw():
         cascode_gate(side_x(direction, CASCODE_START), outer, y0, direction,
                      side_x(direction, (VBC_TRUNK[0] + VBC_TRUNK[1]) // 2))
 
-    # met3 trunks, the VBC link under the array and the port labels
+    # met3 trunks, VDDA straps, the VBC link under the array and the port labels
     bottom, top_edge = -2500, ARRAY_HEIGHT
+    for column in range(-1, COLUMNS + 1):
+        x0, _ = origin(0, column)
+        box(MET3, x0 + STRAP[0], 0, x0 + STRAP[1], ARRAY_HEIGHT)
     for direction in (-1, 1):
         for trunk in (VBP_TRUNK, VDDA_TRUNK, VBC_TRUNK):
             box(MET3, side_x(direction, trunk[0]), bottom, side_x(direction, trunk[1]), top_edge)
