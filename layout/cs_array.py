@@ -43,8 +43,8 @@ TRACKS = (2000, 3400, 4800, 6200)
 CASCODE_GATE_Y = 9000
 EXITS = (10200, 11000, 11800, 12600)
 
-# VDDA met3 strap over each column, so that the supply drop down the array
-# stays well under 0.1 mV; the extraction holds no resistance to show it.
+# A VDDA met3 strap over each column keeps the supply drop down the array
+# near 0.1 mV. The capacitance-only extraction cannot show it.
 STRAP = (2000, 5000)
 
 # Distances outward from the array's edge
@@ -90,11 +90,6 @@ def cut_positions(start, end, size=CUT, pitch=CUT_PITCH, margin=60):
     return [first + k * pitch for k in range(count)]
 
 
-def cut_column(layer, x0, y0, y1, size=CUT, margin=60):
-    for y in cut_positions(y0, y1, size, margin=margin):
-        box(layer, x0, y, x0 + size, y + size)
-
-
 def cut_row(layer, x0, x1, y0, size=CUT, pitch=CUT_PITCH, margin=60):
     for x in cut_positions(x0, x1, size, pitch, margin):
         box(layer, x, y0, x + size, y0 + size)
@@ -123,7 +118,7 @@ def element(x0, y0, w, l, gate="VBP", drain=None):
     box(DIFF, gate_x - DIFF_END, y0 + DIFF_Y0, drain_x + DIFF_END, diff_top)
     box(POLY, gate_x, y0 + DIFF_Y0 - 200, drain_x, y0 + VBP_RAIL[1])
 
-    # source and drain contacts
+    # contact source and drain
     cuts = cut_positions(y0 + DIFF_Y0, diff_top, margin=100)
     for side, cut_x in (("source", gate_x - 60 - CUT), ("drain", drain_x + 60)):
         li_top = y0 + HEAD_CUT_Y + CUT + 40 if side == "source" and gate == "VDDA" else cuts[-1] + CUT + 80
@@ -139,7 +134,7 @@ def element(x0, y0, w, l, gate="VBP", drain=None):
         if side == "drain" and drain is not None:
             via1(centre, y0 + drain)
 
-    # gate head
+    # contact the gate head
     head = y0 + HEAD_CUT_Y
     head_cuts = cut_positions(gate_x, drain_x, margin=100)
     head_left = gate_x - 270 if gate == "VDDA" else head_cuts[0] - 80
@@ -209,7 +204,7 @@ def via_stack(x0, x1, y0, y1):
 
 
 def draw():
-    # Floor plan: what each slot holds, row 0 at the top
+    # assign slots to cells, row 0 at the top
     plan = {}
     cells = {}
     for cell in range(31):
@@ -235,7 +230,7 @@ def draw():
     def origin(row, column):
         return (column + 1) * SLOT_X, (ROWS - row) * SLOT_Y
 
-    # elements and dummies in plain row-column order
+    # draw elements and dummies in plain row-column order
     for row in range(-1, ROWS + 1):
         for column in range(-1, COLUMNS + 1):
             entry = plan.get((row, column))
@@ -248,7 +243,7 @@ def draw():
             track = TRACKS[cells[entry["cell"]]["track"]]
             element(x0, y0, entry["w"], entry["l"], drain=track)
 
-    # row wells, implants, taps, rails and npc
+    # draw each row's tap, implants, rails and npc
     zone = (side_x(-1, ZONE_END), side_x(1, ZONE_END))
     for row in range(-1, ROWS + 1):
         _, y0 = origin(row, 0)
@@ -273,7 +268,7 @@ def draw():
                           y0 + VBP_RAIL[0] - 50, y0 + VBP_RAIL[1] + 50)
     box(NWELL, zone[0] - 500, -300, zone[1] + 500, ARRAY_HEIGHT)
 
-    # drain straps, cascodes and CS exits, one side of a row at a time
+    # route straps to cascodes and CS exits, one side of a row at a time
     rows = {}
     for cell, info in cells.items():
         rows.setdefault((info["row"], info["side"]), []).append(cell)
@@ -305,7 +300,7 @@ def draw():
         cascode_gate(side_x(direction, CASCODE_START), outer, y0, direction,
                      side_x(direction, (VBC_TRUNK[0] + VBC_TRUNK[1]) // 2))
 
-    # met3 trunks, VDDA straps, the VBC link under the array and the port labels
+    # draw met3 trunks, VDDA straps, the VBC link and the port labels
     bottom, top_edge = -2500, ARRAY_HEIGHT
     for column in range(-1, COLUMNS + 1):
         x0, _ = origin(0, column)

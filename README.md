@@ -41,7 +41,7 @@ The whole DAC holds 1,992 transistors, counted from the netlists: 376 in cs_arra
 
 ## Results
 
-Every figure below comes from a simulation of the hand-written schematic, since no layout exists yet. The figures are those of the `signoff run signoff/soard.toml` made by `.ci/run` on 2026-12-22, unless a `signoff sim` command is named.
+Every figure below comes from a simulation of the hand-written schematic, made before the array was drawn. The figures are those of the `signoff run signoff/soard.toml` made by `.ci/run` on 2026-12-22, unless a `signoff sim` command is named. The benches now simulate the extracted array, and the figures of the short benches on it are in Current-source array layout, section Extracted array in the DAC.
 
 Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD follows VDDA at each corner.
 
@@ -93,14 +93,15 @@ The power figure leaves out the decoder, because d_cosim draws no supply current
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing row into a failing one. Both were caught in the CI run.
+Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. The decoder fault and the schematic-only form of the cascode fault were caught in the CI run. The three faults as they stand were caught in `signoff run -j 2` runs of their configurations, with the DAC on the extracted array.
 
-| Fault | Slip | Row that catches it |
+| Fault | Slip | Check that catches it |
 |---|---|---|
-| cascode_width_slip | the cascode of unary cell 0 drawn 1.6 µm wide in place of 16 µm | zout (about 3 MΩ at every corner) |
+| cascode_width_slip | the cascode of unary cell 0 drawn 1.6 µm wide in place of 16 µm, in the layout and the schematic alike | zout (about 3 MΩ at every corner) |
 | decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
+| strap_track_slip | the 4 LSB cell drawn on the 2 LSB cell's strap track, which joins their source nodes | LVS of cs_array |
 
-A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3 and 20.8 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in `signoff sim` runs of the zout bench, because VBP and VBC lie within 20 mV of each other (0.523 and 0.540 V at tt). The zout row cannot catch it, so the width slip stands in its place. The faults that move the model's DNL and that break the layout come with the model and the layout.
+A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3 and 20.8 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in `signoff sim` runs of the zout bench, because VBP and VBC lie within 20 mV of each other (0.523 and 0.540 V at tt). The zout row cannot catch it, so the width slip stands in its place. The fault that moves the model's DNL comes with the model.
 
 ## Design notes
 
@@ -115,13 +116,15 @@ You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verila
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite and `signoff run -j 6` on each configuration in signoff/ |
 
-Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). The targets corners, mismatch, layout, pex, model, datasheet and fullramp are not built yet and stand in signoff/pending.
+Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. The targets corners, mismatch, pex, model, datasheet and fullramp are not built yet and stand in signoff/pending.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine kind (`signoff help`). It runs the benches under benches/ at the three corners of the specification and holds every figure to the locked limits in signoff/soard.limits.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is listed in signoff/pending, which CI prints.
 
 While you work, run one bench at one corner, for example `signoff sim signoff/soard.toml step --corner tt`.
+
+The drawn array has its own configuration, signoff/cs_array.toml, of kind analog. It holds the array to zero DRC errors in the KLayout deck and in Magic's full rules, to an LVS match, and to the array bench on its extraction, and it ended SIGNOFF PASS in `signoff run -j 2 signoff/cs_array.toml` (about 20 s). `signoff extract signoff/cs_array.toml cs_array` runs the match alone in a few seconds.
 
 ## Benches and run times
 
