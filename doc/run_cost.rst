@@ -1,0 +1,83 @@
+Run cost of the whole-DAC benches
+=================================
+
+The whole-DAC decks print their cost as figures that do not depend on the machine: ``tran_points``, ``tran_iterations``, ``tran_rejected`` and ``total_iterations``, with ``tran_cpu_s`` beside them. The decks write ngspice's ``rusage`` counts to ``counts.txt`` in the run folder, and ``soard.benchpost`` prints them.
+
+The maximum step was chosen from the runs below, all on the schematic with ``signoff sim`` of copies of the decks that differ only in the maximum step, reltol 1e-4. CPU seconds were read on one 8-core machine while other runs shared it.
+
+.. list-table:: Step bench at tt
+   :header-rows: 1
+
+   * - Maximum step
+     - Settling (ns)
+     - Glitch (pV*s)
+     - Time points
+     - Iterations
+     - CPU (s)
+   * - 50 ps
+     - 0.798
+     - 0.544
+     - 5,189
+     - 16,250
+     - 258
+   * - 200 ps
+     - 0.801
+     - 0.551
+     - 2,236
+     - 7,795
+     - 119
+   * - 400 ps
+     - 0.801
+     - 0.550
+     - 1,815
+     - 6,620
+     - 94
+   * - 800 ps
+     - 0.801
+     - 0.552
+     - 1,578
+     - 5,893
+     - 78
+   * - 1.6 ns
+     - 0.801
+     - 0.553
+     - 1,476
+     - 5,585
+     - 87
+
+At ss_1v62_m40 the step does not hold the study's bounds of 0.05 ns and 0.05 pV*s: 50 ps gave 1.533 ns and 0.918 pV*s, and 100, 200, 400 and 800 ps gave 1.668, 1.703, 1.686 and 1.674 ns with 1.09 to 1.13 pV*s. Every figure stays far inside the specification's 15 ns and 10 pV*s, but the step size is not closed at ss and stands in the pending list. At ff_1v98_105, 50 ps gave 0.828 ns and 0.475 pV*s, 400 ps 0.808 ns and 0.469 pV*s, and 800 ps 0.808 ns and 0.469 pV*s.
+
+.. list-table:: Coarse ramp at tt
+   :header-rows: 1
+
+   * - Maximum step
+     - INL (LSB)
+     - Time points
+     - Iterations
+     - CPU (s)
+   * - 100 ps
+     - 0.27747
+     - 22,384
+     - 75,227
+     - 1,034
+   * - 500 ps
+     - 0.27726
+     - 13,000
+     - 49,920
+     - 733
+   * - 1 ns
+     - 0.27714
+     - 12,157
+     - 47,460
+     - 669
+   * - 2 ns
+     - 0.27711
+     - 11,879
+     - 46,647
+     - 580
+
+The power bench gave 2.0769 mW with 3,079 points at 100 ps and 2.0757 mW with 1,195 points at 1 ns.
+
+Beyond about 1 ns the count hardly falls, because the points left sit at the clock edges, where the 36 latches and the clock tree switch, and 1 ns later at the decoder outputs. A code edge moved onto the update edge saved 25 of 1,578 points on the step, so the stimulus was left as it is. Gear integration took more points (2,089) and moved the glitch to 0.63 pV*s, so the decks keep the trapezoidal rule.
+
+The decks now use 800 ps (step) and 1 ns (ramp and power). On the extracted array the step at tt gave 0.799 ns and 0.571 pV*s with 1,576 points and 53 CPU-s (``signoff sim signoff/soard.toml step --corner tt``).
