@@ -114,7 +114,7 @@ You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verila
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
-| `make check` | Runs the pytest suite and `signoff run -j 6` on each configuration in signoff/ |
+| `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
 Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. The targets corners, mismatch, pex, model, datasheet and fullramp are not built yet and stand in signoff/pending.
 
@@ -130,9 +130,9 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 | Bench | Circuit | Time at tt | Memory |
 |---|---|---|---|
-| ramp | whole DAC, 64 codes, 1.34 µs at a 100 ps maximum step | 14 to 17 min | 1.6 GB |
-| step | whole DAC, 8 codes, 215 ns at a 50 ps maximum step | 3.3 to 4.0 min | 1.6 GB |
-| power | whole DAC, 10 codes, 255 ns at a 100 ps maximum step | 2.2 to 2.6 min | 1.6 GB |
+| ramp | whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step; 12,157 points, 47,460 iterations, 669 CPU-s (schematic, tt) | 11.5 min | 1.6 GB |
+| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step; 1,576 points, 5,888 iterations, 53 CPU-s (extracted array, tt) | 1.3 to 1.7 min | 1.6 GB |
+| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step; 1,195 points, 4,943 iterations, 66 CPU-s (schematic, tt) | 1.3 min | 1.6 GB |
 | fullscale | analog path at code 1023, operating point | 5 to 12 s a run | 1.4 GB |
 | noise | analog path at code 1023, .noise | 12 s | 1.4 GB |
 | zout | bias, array and one cell, .ac at 1 Hz | under 5 s | 0.4 GB |
@@ -142,6 +142,6 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
-The times are wall times of single ngspice runs during `signoff run -j 6`, read every 5 s from the process list, so they include the load. The ramp misses the plan's 10 min and the step its 3 min, which stand in signoff/pending.
+The ramp, step and power times are wall times of `signoff sim` runs with four to eight runs sharing 8 cores (doc/run_cost.rst holds the maximum-step study). Each whole-DAC bench has a time limit of at least six times its slowest run and never under 30 min: 75 min for the ramp, 30 for the step and the power. `.ci/run` prints CI's wall, user and system time. The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on this machine; the CI total against it is not recorded yet.
 
 CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending. Its runs on 2026-12-22 took 19.5 to 22 min on 8 cores and ended SIGNOFF OPEN.
