@@ -142,6 +142,6 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
-The ramp, step and power times are wall times of `signoff sim` runs with four to eight runs sharing 8 cores (doc/run_cost.rst holds the maximum-step study). Each whole-DAC bench has a time limit of at least six times its slowest run and never under 30 min: 75 min for the ramp, 30 for the step and the power. `.ci/run` prints CI's wall, user and system time. The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on this machine; the CI total against it is not recorded yet.
+The ramp, step and power times are wall times of `signoff sim` runs with four to eight runs sharing 8 cores (doc/run_cost.rst holds the maximum-step study). Each whole-DAC bench has a time limit of at least six times its slowest run and never under 30 min: 75 min for the ramp, 30 for the step and the power. `.ci/run` prints CI's wall, user and system time. The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on this machine; a `.ci/run` on a clean clone on 2026-12-22 took 617 s of wall time for `make check` and 2,139 CPU-s (2,086 user, 53 system), about half the budget. That run ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml, 627 s in all. On the extracted array it gave a coarse-ramp INL of 0.356 LSB at tt and 0.542 LSB at worst (ff_1v98_105), against 0.277 LSB at tt on the schematic, so the drawn array adds to the ramp's error. It also gave settling of 0.79 to 1.71 ns and glitch of 0.49 to 1.13 pV·s over the three corners.
 
 CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending. Its runs on 2026-12-22 took 19.5 to 22 min on 8 cores and ended SIGNOFF OPEN.
