@@ -6,8 +6,9 @@ step
 .include benches/stimulus/step.inc
 
 .options reltol=1e-4
-* The largest maximum step that leaves settling and glitch unmoved against 50 ps
-* (0.003 ns, 0.008 pV*s) with less than a third of the time points.
+* An 800 ps maximum step, with the 100 ps time grid of the stimulus over the
+* two measured changes, gives settling and glitch within 0.03 ns and 0.02 pV*s
+* of a 25 ps run at the three corners.
 .tran 10p {tstop} 0 800p
 
 .control

@@ -45,7 +45,63 @@ The maximum step was chosen from the runs below, all on the schematic with ``sig
      - 5,585
      - 87
 
-At ss_1v62_m40 the step does not hold the study's bounds of 0.05 ns and 0.05 pV*s: 50 ps gave 1.533 ns and 0.918 pV*s, and 100, 200, 400 and 800 ps gave 1.668, 1.703, 1.686 and 1.674 ns with 1.09 to 1.13 pV*s. Every figure stays far inside the specification's 15 ns and 10 pV*s, but the step size is not closed at ss and stands in the pending list. At ff_1v98_105, 50 ps gave 0.828 ns and 0.475 pV*s, 400 ps 0.808 ns and 0.469 pV*s, and 800 ps 0.808 ns and 0.469 pV*s.
+At ss_1v62_m40 the plain maximum step did not hold the study's bounds of 0.05 ns and 0.05 pV*s: 50 ps gave 1.533 ns and 0.918 pV*s, and 100, 200, 400 and 800 ps gave 1.668, 1.703, 1.686 and 1.674 ns with 1.09 to 1.13 pV*s (schematic). At ff_1v98_105, 50 ps gave 0.828 ns and 0.475 pV*s, and 400 and 800 ps gave 0.808 ns and 0.469 pV*s.
+
+The error at ss was in the measurement, not the simulation. The output settles slowest there, and with 800 ps steps the tail of the change holds a few points only, so the band exit interpolated between them comes late and the trapezoids over the convex tail overstate the area. The step stimulus now adds a time grid, a PWL source on a node of its own whose corners fall every 100 ps over the 5 ns after each of the two measured update edges. It costs about 370 points, and the runs below hold the bounds at the three corners. They are on the extracted array, with ``signoff sim`` of copies of the configuration, and the reference is a plain 25 ps run.
+
+.. list-table:: Step bench on the extracted array
+   :header-rows: 1
+
+   * - Corner and run
+     - Settling (ns)
+     - Glitch (pV*s)
+     - Time points
+     - Iterations
+     - CPU (s)
+   * - tt, 25 ps
+     - 0.797
+     - 0.523
+     - 9,456
+     - 27,554
+     - 556
+   * - tt, 800 ps and grid
+     - 0.796
+     - 0.532
+     - 1,951
+     - 6,766
+     - 85
+   * - ss_1v62_m40, 25 ps
+     - 1.593
+     - 0.984
+     - 9,045
+     - 27,295
+     - 317
+   * - ss_1v62_m40, 800 ps
+     - 1.707
+     - 1.133
+     - 1,723
+     - 6,450
+     - 74
+   * - ss_1v62_m40, 800 ps and grid
+     - 1.588
+     - 0.978
+     - 2,075
+     - 7,274
+     - 97
+   * - ff_1v98_105, 25 ps
+     - 0.789
+     - 0.533
+     - 9,482
+     - 27,216
+     - 330
+   * - ff_1v98_105, 800 ps and grid
+     - 0.810
+     - 0.514
+     - 1,959
+     - 6,597
+     - 148
+
+CPU seconds in this table were read while up to eight runs shared the machine, so compare the counts.
 
 .. list-table:: Coarse ramp at tt
    :header-rows: 1
@@ -80,4 +136,6 @@ The power bench gave 2.0769 mW with 3,079 points at 100 ps and 2.0757 mW with 1,
 
 Beyond about 1 ns the count hardly falls, because the points left sit at the clock edges, where the 36 latches and the clock tree switch, and 1 ns later at the decoder outputs. A code edge moved onto the update edge saved 25 of 1,578 points on the step, so the stimulus was left as it is. Gear integration took more points (2,089) and moved the glitch to 0.63 pV*s, so the decks keep the trapezoidal rule.
 
-The decks now use 800 ps (step) and 1 ns (ramp and power). On the extracted array the step at tt gave 0.799 ns and 0.571 pV*s with 1,576 points and 53 CPU-s (``signoff sim signoff/soard.toml step --corner tt``).
+At ss_1v62_m40 the coarse ramp on the extracted array gave an INL of 0.38515 LSB with 21,691 points and 1,082 CPU-s at 100 ps, and 0.38510 LSB with 13,074 points and 821 CPU-s at 1 ns (``signoff sim`` of copies of the configuration). The ramp's maximum step was not studied at ff_1v98_105.
+
+The decks now use 800 ps with the time grid (step) and 1 ns (ramp and power).

@@ -66,8 +66,7 @@ def step_figures(path):
     lsb = (full - zero) / stimulus.FULL_SCALE
     if not lsb > 0:
         raise measure.MeasureError(f"LSB from codes 0 and {stimulus.FULL_SCALE} is {lsb:.4g} V")
-    up = codes.index(512)
-    down = len(codes) - 1 - codes[::-1].index(511) - 1
+    up, down = stimulus.measured_changes(codes)
     settle_up, glitch_up = transition(time, volts, codes, up, lsb)
     settle_down, glitch_down = transition(time, volts, codes, down, lsb)
     return {

@@ -21,6 +21,12 @@ RAMP_CODES = [round(k * FULL_SCALE / 63) for k in range(64)]
 STEP_CODES = [0, FULL_SCALE, 511, 511, 512, 512, 511, 511]
 POWER_CODES = [0, FULL_SCALE] * 5
 
+# Time points forced after each measured change of the step bench. Without
+# them, an 800 ps maximum step leaves the settling tail so sparse at
+# ss_1v62_m40 that interpolating the band exit adds about 0.12 ns.
+GRID_PITCH = 100e-12
+GRID_SPAN = 5e-9
+
 
 def rising_edge(cycle):
     """Rising clock edge at the CLK pin that registers the code of a cycle."""
@@ -56,6 +62,23 @@ def bit_waveform(codes, bit):
     return points
 
 
+def measured_changes(codes):
+    """Indices of the step codes whose changes the step bench measures: into 512, and back into 511."""
+    up = codes.index(512)
+    down = len(codes) - 1 - codes[::-1].index(511) - 1
+    return up, down
+
+
+def time_grid(codes):
+    """Breakpoints every GRID_PITCH from each measured update edge over GRID_SPAN."""
+    cycles = code_cycles(codes)
+    times = []
+    for index in measured_changes(codes):
+        edge = update_edge(cycles[index])
+        times.extend(edge + k * GRID_PITCH for k in range(round(GRID_SPAN / GRID_PITCH) + 1))
+    return times
+
+
 def pwl(points):
     return " ".join(f"{time:.6g} {{{level}*vddd}}" for time, level in points)
 
@@ -79,6 +102,14 @@ def include_text(name, codes):
     for bit in range(BITS - 1, -1, -1):
         lines.append(f"VCODE{bit} code_source{bit} 0 PWL({pwl(bit_waveform(codes, bit))})")
         lines.append(f"RCODE{bit} code_source{bit} CODE{bit} 50")
+    if name == "step":
+        grid = " ".join(f"{time:.6g} 0" for time in time_grid(codes))
+        lines += [
+            "",
+            "* time points over the measured changes, on a node of its own",
+            f"VGRID grid 0 PWL(0 0 {grid})",
+            "RGRID grid 0 1k",
+        ]
     return "\n".join(lines) + "\n"
 
 

@@ -249,3 +249,24 @@ def test_step_figures_without_output_column(tmp_path):
     write_wave(path, [0.0, 1e-9, 2e-9], {"v(outn)": [0.0, 0.1, 0.2]})
     with pytest.raises(measure.MeasureError, match="no v\\(outp\\)"):
         benchpost.step_figures(path)
+
+
+def test_time_grid_covers_both_measured_changes():
+    codes = stimulus.STEP_CODES
+    cycles = stimulus.code_cycles(codes)
+    up, down = stimulus.measured_changes(codes)
+    assert (codes[up - 1], codes[up]) == (511, 512)
+    assert (codes[down - 1], codes[down]) == (512, 511)
+    grid = np.array(stimulus.time_grid(codes))
+    for index in (up, down):
+        edge = stimulus.update_edge(cycles[index])
+        window = grid[(grid >= edge) & (grid <= edge + stimulus.GRID_SPAN + 1e-15)]
+        assert window[0] == pytest.approx(edge)
+        assert window[-1] == pytest.approx(edge + stimulus.GRID_SPAN)
+        assert np.diff(window) == pytest.approx(stimulus.GRID_PITCH)
+    assert np.all(np.diff(grid) > 0)
+
+
+def test_only_the_step_stimulus_has_a_time_grid():
+    assert "VGRID" in stimulus.include_text("step", stimulus.STEP_CODES)
+    assert "VGRID" not in stimulus.include_text("ramp", stimulus.RAMP_CODES)
