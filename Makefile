@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so
 
-.PHONY: all rtl stimulus typical check test signoff logic python layout clean
+.PHONY: all rtl stimulus typical check test signoff logic python layout crossings clean
 
 all: rtl
 
@@ -53,6 +53,10 @@ signoff: rtl python layout
 	done
 
 check: test signoff
+
+# each block's shortest bench at the crossing corners, outside sign-off
+crossings: rtl python layout
+	$(PYTHON) -m soard.crossings
 
 clean:
 	rm -rf build

@@ -1,0 +1,101 @@
+"""Crossing runs outside sign-off"""
+
+import argparse
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = Path("build/crossings.toml")
+OUT = Path("build/crossings")
+
+# name, process, VDDA, temperature, res and cap
+CORNERS = [
+    ("ss_1v62_105", "ss", 1.62, 105, "high"),
+    ("ff_1v62_m40", "ff", 1.62, -40, "low"),
+    ("ff_1v80_27_res_high", "ff", 1.8, 27, "high"),
+    ("ss_1v80_27_res_low", "ss", 1.8, 27, "low"),
+    ("sf_1v62_m40", "sf", 1.62, -40, None),
+    ("fs_1v62_m40", "fs", 1.62, -40, None),
+]
+
+# each block's shortest bench; the skew corners press only the bias and the driver
+BENCHES = ["headroom", "fullscale", "zout", "driver", "noise"]
+SKEW_BENCHES = ["headroom", "driver"]
+
+
+def benches_for(process):
+    return SKEW_BENCHES if process in ("sf", "fs") else BENCHES
+
+
+def write_config():
+    lines = ['# Crossing corners for soard, written by soard/crossings.py', '',
+             'include = "signoff/soard.toml"']
+    for name, process, vdd, temp, rc in CORNERS:
+        lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"',
+                  f"vdd = {vdd}", f"temp = {temp}"]
+        if rc:
+            lines += [f'res = "{rc}"', f'cap = "{rc}"']
+        lines.append(f"params = {{vddd = {vdd}}}")
+    CONFIG.parent.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text("\n".join(lines) + "\n")
+    print(f"wrote {CONFIG} with {len(CORNERS)} corners", flush=True)
+
+
+def run_corner(signoff, jobs, name, process, vdd, temp):
+    benches = benches_for(process)
+    out = Path("build/signoff") / f"crossings.{name}"
+    print(f"running {' '.join(benches)} at {name}", flush=True)
+    # Pin vdd and temp to the corner's own, because rows with at = {...} would move them.
+    command = [signoff, "sim", "-j", str(jobs), str(CONFIG), *benches, "--corner", name,
+               "--samples", "0", "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(out)]
+    log = OUT / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    print(f"  {name} ended with exit {done.returncode}, log in {log}", flush=True)
+    return out / "spec" / "table.md"
+
+
+def read_table(path):
+    rows = []
+    if not path.exists():
+        return rows
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 8:
+            rows.append(cells)
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
+    parser.add_argument("--only", help="corner names, with commas between them")
+    parser.add_argument("--write-only", action="store_true", help="write the configuration and stop")
+    args = parser.parse_args()
+    signoff = os.environ.get("SIGNOFF", "signoff")
+    write_config()
+    if args.write_only:
+        return 0
+    OUT.mkdir(parents=True, exist_ok=True)
+    chosen = set(args.only.split(",")) if args.only else None
+    summary = OUT / "summary.csv"
+    with open(summary, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "row", "limit", "value", "unit", "status"])
+        for name, process, vdd, temp, rc in CORNERS:
+            if chosen and name not in chosen:
+                continue
+            table = run_corner(signoff, args.jobs, name, process, vdd, temp)
+            for row, limit, worst, unit, where, least, greatest, status in read_table(table):
+                writer.writerow([name, row, limit, worst, unit, status])
+    missed = [line for line in summary.read_text().splitlines() if "missed" in line or "no value" in line]
+    print(f"wrote {summary}; {len(missed)} rows missed or gave no value", flush=True)
+    for line in missed:
+        print(f"  {line}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
