@@ -1,7 +1,7 @@
 Crossing runs
 =============
 
-Sign-off holds the DAC at three corners: tt, ss_1v62_m40 and ff_1v98_105. The specification's ranges (VDDA 1.62 to 1.98 V, -40 to 105 C, any process, res and cap high or low) also allow combinations that none of the three covers, such as slow devices at the hot end or fast devices at the low supply. Each block's shortest bench is run once at these crossings, outside CI, to show that no block stops working between the corners.
+Sign-off holds the DAC at three corners, tt, ss_1v62_m40 and ff_1v98_105. The specification's ranges (VDDA 1.62 to 1.98 V, -40 to 105 C, any process, res and cap high or low) also allow combinations that none of the three covers, such as slow devices at the hot end or fast devices at the low supply. Each block's shortest bench is run once at these crossings, outside CI, to show that no block stops working between the corners.
 
 Benches and corners
 -------------------
@@ -180,7 +180,7 @@ The figures below come from one ``make crossings`` run with the 3 by 3 VBC stack
      - 26.1
      - 20.2
 
-The state rows of the fullscale, zout and noise benches held at all four corners that ran them: every off gate sat at VDDA and every on gate within 10 nV of ground. The full-scale output V(1023) of the fullscale bench was 0.588, 0.412, 0.566 and 0.423 V at the first four corners, so res high at 105 C stays inside the 0.59 V budget.
+The state rows of the fullscale, zout and noise benches held at all four corners that ran them. Every off gate sat at VDDA and every on gate within 10 nV of ground. The full-scale output V(1023) of the fullscale bench was 0.588, 0.412, 0.566 and 0.423 V at the first four corners, so res high at 105 C stays inside the 0.59 V budget.
 
 Every block works at every crossing, and every row holds except VBC at sf.
 

@@ -1,7 +1,7 @@
 Block rows under mismatch
 =========================
 
-Two blocks hold project rows whose margin is small enough for threshold mismatch to matter: the bias (headroom rows at 1.62 V and -40 C) and the low-crossing driver (overlap and CS movement at midscale). This note gives their figures on fixed mismatch seeds. Mismatch comes from the kit's ``_mm`` models, which vary the threshold alone. Every figure here was simulated on the extracted array (capacitance only), with bias_gen, the steering pair, the latch_driver and the load as schematics, because signoff/soard.toml gives cs_array its layout.
+Two blocks hold project rows whose margin is small enough for threshold mismatch to matter. They are the bias, with the headroom rows at 1.62 V and -40 C, and the low-crossing driver, with its overlap and CS movement at midscale. This note gives their figures on fixed mismatch seeds. Mismatch comes from the kit's ``_mm`` models, which vary the threshold alone. Every figure here was simulated on the extracted array (capacitance only), with bias_gen, the steering pair, the latch_driver and the load as schematics, because signoff/soard.toml gives cs_array its layout.
 
 VBC stack
 ---------

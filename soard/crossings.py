@@ -20,15 +20,19 @@ CORNERS = [
     ("fs_1v62_m40", "fs", 1.62, -40, None),
 ]
 
-# each block's shortest bench; the skew corners press only the bias and the driver
+# each block's shortest bench
 BENCHES = ["headroom", "fullscale", "zout", "driver", "noise"]
+
+# the skew corners press only the bias split and the driver crossing
 SKEW_BENCHES = ["headroom", "driver"]
 
 
+# choose the benches of a corner
 def benches_for(process):
     return SKEW_BENCHES if process in ("sf", "fs") else BENCHES
 
 
+# write the configuration with the crossing corners
 def write_config():
     lines = ['# Crossing corners for soard, written by soard/crossings.py', '',
              'include = "signoff/soard.toml"']
@@ -43,6 +47,7 @@ def write_config():
     print(f"wrote {CONFIG} with {len(CORNERS)} corners", flush=True)
 
 
+# run one corner's benches into their own folder
 def run_corner(signoff, jobs, name, process, vdd, temp):
     benches = benches_for(process)
     out = Path("build/signoff") / f"crossings.{name}"
@@ -57,6 +62,7 @@ def run_corner(signoff, jobs, name, process, vdd, temp):
     return out / "spec" / "table.md"
 
 
+# read the rows of signoff's table
 def read_table(path):
     rows = []
     if not path.exists():
@@ -68,6 +74,7 @@ def read_table(path):
     return rows
 
 
+# write the configuration, run each corner and list the misses
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "2")))
@@ -91,7 +98,7 @@ def main():
             for row, limit, worst, unit, where, least, greatest, status in read_table(table):
                 writer.writerow([name, row, limit, worst, unit, status])
     missed = [line for line in summary.read_text().splitlines() if "missed" in line or "no value" in line]
-    print(f"wrote {summary}; {len(missed)} rows missed or gave no value", flush=True)
+    print(f"wrote {summary}, with {len(missed)} rows missed or without a value", flush=True)
     for line in missed:
         print(f"  {line}", flush=True)
     return 0

@@ -17,15 +17,13 @@ XCB ybc IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.5
 XCT VBC IREF ybc VSSA sky130_fd_pr__nfet_01v8 w=256 l=1 ad=74.24 as=74.24 pd=512.58 ps=512.58 nf=1
 
 * VBC stack
-* The top device is a 3 by 3 array of 0.86/0.35 units, three strings of three
-* in series, and runs in triode. It splits 1.62 V at -40 C between VBC and the
-* array source VSD, and its short units keep it tracking the 0.15 um cascode
-* across process. A single 0.85/0.35 device had a 10.7 mV threshold sigma and
-* moved VBC by 9.4 mV rms, so 9 of 20 seeds left a source VSD below 0.30 V at
-* ss. The array cuts that to 3.6 mV. A single longer device of the same area
-* loses the tracking and drops the cascode VSD at ff and fs.
-* The diode is a cascode replica at the array density (1.955 uA/um). Its own
-* mismatch moves VBC by about 1 mV, because the triode stack takes it back.
+* The top device is a 3 by 3 array of 0.86/0.35 units in triode, three strings
+* of three in series. It splits 1.62 V at -40 C between VBC and the array
+* source VSD. A single 0.85/0.35 device moved VBC by 9.4 mV rms and left the
+* source VSD below 0.30 V on 9 of 20 seeds at ss. The array moves it by 3.6 mV.
+* Keep the units short so that they track the 0.15 um cascode, because one
+* longer device of the same area drops the cascode VSD at ff and fs.
+* The diode is a cascode replica at the array density (1.955 uA/um).
 XVT1 xstack1 VBC VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.86 l=0.35 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 nf=1
 XVT2 xstack2 VBC xstack1 VDDA sky130_fd_pr__pfet_01v8 w=0.86 l=0.35 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 nf=1
 XVT3 xstack VBC xstack2 VDDA sky130_fd_pr__pfet_01v8 w=0.86 l=0.35 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 nf=1

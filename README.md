@@ -37,7 +37,7 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
 | decoder | rtl/soard_decoder.sv, spice/decoder.spice | Register and 5-to-31 thermometer decoder, run in ngspice through d_cosim and Verilator |
 | soard | spice/soard.spice | Top level: blocks, the kit clock-buffer tree (one clkbuf_4, four clkbuf_8), a kit buf_2 between each decoder output and its latch, and estimated wire loads |
 
-The whole DAC holds 1,992 transistors, counted from the netlists: 376 in cs_array, 14 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL.
+The whole DAC holds 2,000 transistors, counted from the netlists: 376 in cs_array, 22 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL.
 
 ## Results
 
@@ -89,6 +89,8 @@ The headroom bench was run the same way at sf and fs at 1.62 V and -40 C, where 
 | Smallest source VSD | 0.313 V | 0.322 V |
 | Smallest cascode VSD | 0.347 V | 0.235 V |
 
+Those headroom figures belong to the single 0.85/0.35 VBC stack device. It has since become a 3 by 3 array of short units, so that the headroom rows hold on 20 mismatch seeds at the three corners. The project rows headroom_*_mismatch check them in CI. doc/mismatch_blocks.rst gives the seeded headroom and driver figures on the extracted array, and doc/crossings.rst each block's shortest bench at the crossings of supply, temperature and process, including VBC's miss at sf (0.188 V).
+
 The power figure leaves out the decoder, because d_cosim draws no supply current. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
 ## Planted faults
@@ -116,7 +118,7 @@ You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verila
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
-Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. The targets corners, mismatch, pex, model, datasheet and fullramp are not built yet and stand in signoff/pending.
+Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). The targets corners, mismatch, pex, model, datasheet and fullramp are not built yet and stand in signoff/pending.
 
 ## Sign-off
 
