@@ -155,6 +155,52 @@ The same seeds on the single 0.85/0.35 device, in ``signoff sim signoff/soard.to
 
 At sf the rows cannot all hold under mismatch. The cascode leaves only 12 to 16 mV over the 0.50 V that VBC and the source VSD need together, while the unary cascode spread alone takes about 5 mV and each sigma of VBC moves the two rows apart. The new stack trades sf's nominal VBC (0.203 to 0.188 V) for the seeds at ss, where the rows run in CI. A miss at sf is recorded in doc/failures/vbc-stack.rst, with the changes that would make room.
 
+Effect on the other rows
+------------------------
+
+The new stack sets VBC 13 to 17 mV lower at every process corner, which shortens each cascode's VSD by as much. The short benches and the step were run again at the three sign-off corners, without mismatch, to check that no other row moved far. ``signoff sim -j 2 signoff/soard.toml zout fullscale noise --corner tt,ss_1v62_m40,ff_1v98_105 --samples 0`` and ``signoff sim -j 2 signoff/soard.toml step --corner tt,ss_1v62_m40`` gave the figures below, all on the extracted array. The step was not run at ff_1v98_105.
+
+.. list-table:: Other rows with the 3 by 3 stack, extracted array
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_1v62_m40
+     - ff_1v98_105
+   * - zout (MΩ)
+     - ≥ 8.5
+     - 47.2
+     - 71.0
+     - 19.7
+   * - fs_ratio, both ends of VDDA and temperature
+     - 98 to 102
+     - 99.56 to 100.71
+     - 99.46 to 100.62
+     - 99.66 to 100.80
+   * - vcs_low_supply (V)
+     - ≤ 0.95
+     - 0.778
+     - 0.868
+     - 0.688
+   * - noise, stretch (LSB rms)
+     - ≤ 0.3
+     - 0.187
+     - 0.177
+     - 0.191
+   * - settling (ns)
+     - ≤ 15
+     - 0.80
+     - 1.70
+     - not run
+   * - glitch (pV*s)
+     - ≤ 10
+     - 0.57
+     - 1.12
+     - not run
+
+Every row holds. The CI run on the extracted array with the single device gave settling of 0.79 to 1.71 ns and glitch of 0.49 to 1.13 pV*s over the three corners, and the new figures lie inside that range. The noise row is stated at tt alone, and its figures at ss_1v62_m40 and ff_1v98_105 are for reference.
+
 Driver on 5 seeds
 -----------------
 
