@@ -7,8 +7,9 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so
+SEEDS ?= 20
 
-.PHONY: all rtl stimulus typical check test signoff logic python layout clean
+.PHONY: all rtl stimulus typical corners pex mismatch check test signoff logic python layout clean
 
 all: rtl
 
@@ -33,6 +34,18 @@ stimulus:
 typical: rtl python layout
 	$(SIGNOFF) sim signoff/soard.toml ramp --corner tt
 	$(SIGNOFF) sim signoff/soard.toml step --corner tt
+
+# whole DAC at the extreme corners, recorded in doc/corners.rst
+corners: rtl python layout
+	$(PYTHON) -m soard.sweeps corners --jobs $(JOBS)
+
+# whole DAC at tt on the extracted and the schematic array, recorded in doc/pex.rst
+pex: rtl python layout
+	$(PYTHON) -m soard.sweeps pex --jobs $(JOBS)
+
+# whole DAC at tt over SEEDS fixed seeds, recorded in doc/mismatch.rst
+mismatch: rtl python layout
+	$(PYTHON) -m soard.sweeps mismatch --seeds $(SEEDS) --jobs $(JOBS)
 
 # decoder benches in Icarus
 logic:

@@ -1,0 +1,498 @@
+"""Whole-DAC sweeps outside sign-off."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import shlex
+import statistics
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+
+CONFIG = pathlib.Path("signoff/soard.toml")
+BUILD = pathlib.Path("build/sweeps")
+DOC = pathlib.Path("doc")
+CORNERS = ("ss_1v62_m40", "ff_1v98_105")
+RUN_MEMORY_GB = 2.0
+POLL_SECONDS = 60
+
+STATE = ("gate_high_min_v", "gate_low_max_v", "vbp_drift_mv")
+COST = ("tran_points", "tran_iterations", "tran_cpu_s")
+FIGURES = {
+    "ramp": ("inl64_lsb", "fs_v") + COST + STATE,
+    "step": ("settle_ns", "glitch_pvs", "settle_down_ns", "glitch_down_pvs") + COST + STATE,
+}
+OPTIONAL = {"settle_down_ns", "glitch_down_pvs"}
+SAMPLED = (
+    ("ramp", "inl64_lsb", "ramp_corners", "mismatch_ramp_inl"),
+    ("step", "settle_ns", "settling", "mismatch_settling"),
+    ("step", "glitch_pvs", "glitch", "mismatch_glitch"),
+)
+LABELS = {
+    "inl64_lsb": "INL over 64 codes (LSB)",
+    "fs_v": "Full scale, V(1023) (V)",
+    "settle_ns": "Settling of 511 to 512 (ns)",
+    "glitch_pvs": "Glitch of 511 to 512 (pV*s)",
+    "settle_down_ns": "Settling of 512 to 511 (ns)",
+    "glitch_down_pvs": "Glitch of 512 to 511 (pV*s)",
+    "tran_points": "Time points",
+    "tran_iterations": "Iterations",
+    "tran_cpu_s": "CPU (s)",
+    "gate_high_min_v": "Lowest off-gate level (V)",
+    "gate_low_max_v": "Highest on-gate level (V)",
+    "vbp_drift_mv": "VBP drift (mV)",
+}
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
+
+
+class SweepError(Exception):
+    pass
+
+
+# figures of one run
+
+def parse_figures(text):
+    """Every 'name = value' line; a value that is not a finite number is kept as None."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            value = None
+        if value is not None and not math.isfinite(value):
+            value = None
+        figures[match.group(1)] = value
+    return figures
+
+
+def parse_seed(deck_text):
+    match = SEED_LINE.search(deck_text)
+    if not match:
+        raise SweepError("the deck sets no seed")
+    return int(match.group(1))
+
+
+def pick(figures, names):
+    """Values of the named figures, and the reasons that any required one cannot be used."""
+    values, problems = {}, []
+    for name in names:
+        if name not in figures:
+            if name not in OPTIONAL:
+                problems.append(f"{name} not printed")
+            continue
+        if figures[name] is None:
+            problems.append(f"{name} not a number")
+            continue
+        values[name] = figures[name]
+    return values, problems
+
+
+class Run:
+    def __init__(self, bench, corner, netlist, folder, seed=None):
+        self.bench, self.corner, self.netlist, self.folder = bench, corner, netlist, folder
+        self.seed = seed
+        self.figures, self.values, self.problems = {}, {}, []
+
+    @property
+    def label(self):
+        where = self.corner if self.seed is None else f"{self.corner} seed {self.seed}"
+        return f"{self.bench} {where}, {self.netlist}"
+
+    def read(self):
+        """Figures from the run folder: the deck's run.log and the post script's post.log."""
+        if not self.folder.is_dir():
+            self.problems = ["no run folder"]
+            return self
+        text = ""
+        for name in ("run.log", "post.log"):
+            path = self.folder / name
+            if path.exists():
+                text += path.read_text(errors="replace") + "\n"
+        if not text.strip():
+            self.problems = ["no run log"]
+            return self
+        self.figures = parse_figures(text)
+        self.values, self.problems = pick(self.figures, FIGURES[self.bench])
+        return self
+
+
+# statistics over seeds
+
+def summary(values):
+    """Worst (largest), its key, mean and sample sigma of a {key: value} map."""
+    if not values:
+        raise SweepError("no values")
+    key = max(values, key=lambda name: values[name])
+    numbers = list(values.values())
+    sigma = statistics.stdev(numbers) if len(numbers) > 1 else None
+    return {"worst": values[key], "worst_key": key, "mean": statistics.fmean(numbers), "sigma": sigma}
+
+
+# limits of the configuration's rows
+
+def load_rows(path):
+    """Spec rows of a configuration and the files it includes."""
+    data = tomllib.loads(path.read_text())
+    rows = list(data.get("spec", []))
+    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += load_rows(pathlib.Path(include))
+    return rows
+
+
+def limits_for(rows, bench, corner):
+    """{figure: [(row, min, max)]} for the rows that hold at this corner, without 'at' or samples."""
+    found = {}
+    for row in rows:
+        owner, _, figure = row["figure"].partition(".")
+        if owner != bench or row.get("at") or row.get("samples") or row.get("stretch"):
+            continue
+        if corner not in row.get("corners", [corner]):
+            continue
+        found.setdefault(figure, []).append((row["name"], row.get("min"), row.get("max")))
+    return found
+
+
+def misses(value, limits):
+    return [name for name, low, high in limits if (low is not None and value < low) or (high is not None and value > high)]
+
+
+# pool size and signoff runs
+
+def pool_size(requested):
+    available_kb = 0
+    with open("/proc/meminfo") as handle:
+        for line in handle:
+            if line.startswith("MemAvailable:"):
+                available_kb = int(line.split()[1])
+    by_memory = int(0.8 * available_kb / (RUN_MEMORY_GB * 1024 * 1024))
+    return max(1, min(requested, os.cpu_count() or 1, 6, by_memory))
+
+
+class Invocation:
+    def __init__(self, name, benches, corners, jobs, config=CONFIG, schematic=False, samples=None):
+        self.name, self.benches, self.corners, self.jobs = name, benches, corners, jobs
+        self.config, self.schematic, self.samples = config, schematic, samples
+        self.out = BUILD / name
+        self.netlist = "schematic" if schematic else "extracted"
+        self.returncode, self.wall_s, self.summary = None, None, ""
+
+    @property
+    def command(self):
+        words = ["signoff", "sim", str(self.config), *self.benches, "--corner", ",".join(self.corners)]
+        if self.schematic:
+            words.append("--schematic")
+        if self.samples is not None:
+            words += ["--samples", str(self.samples)]
+        return words + ["-j", str(self.jobs), "--out", str(self.out)]
+
+    @property
+    def expected(self):
+        folders = list(self.corners)
+        if self.samples:
+            folders += [f"{corner}_sample_{index}" for corner in self.corners for index in range(1, self.samples + 1)]
+        return [self.out / "spec" / bench / folder for bench in self.benches for folder in folders]
+
+    def done(self):
+        return sum((folder / "post.log").exists() for folder in self.expected)
+
+    def start(self):
+        self.log = BUILD / f"{self.name}.log"
+        self.log.parent.mkdir(parents=True, exist_ok=True)
+        self.began = time.monotonic()
+        self.handle = open(self.log, "w")
+        self.process = subprocess.Popen(self.command, stdout=self.handle, stderr=subprocess.STDOUT)
+        print(f"started {self.name}: {shlex.join(self.command)}", flush=True)
+
+    def finish(self):
+        self.returncode = self.process.wait()
+        self.wall_s = time.monotonic() - self.began
+        self.handle.close()
+        lines = self.log.read_text(errors="replace").splitlines()
+        self.summary = next((line for line in reversed(lines) if line.strip()), "")
+        print(f"finished {self.name}: exit {self.returncode} after {self.wall_s / 60:.1f} min", flush=True)
+
+
+def run_all(invocations):
+    """Start every invocation at once and report progress until all have ended."""
+    for invocation in invocations:
+        invocation.start()
+    began = time.monotonic()
+    while any(invocation.process.poll() is None for invocation in invocations):
+        time.sleep(POLL_SECONDS if not os.environ.get("SWEEPS_FAST_POLL") else 1)
+        states = ", ".join(f"{i.name} {i.done()} of {len(i.expected)}" for i in invocations)
+        print(f"{(time.monotonic() - began) / 60:5.1f} min: runs done {states}", flush=True)
+    for invocation in invocations:
+        invocation.finish()
+
+
+def runs_of(invocation):
+    runs = []
+    for folder in invocation.expected:
+        bench, name = folder.parent.name, folder.name
+        corner, _, index = name.partition("_sample_")
+        run = Run(bench, corner, invocation.netlist, folder)
+        if index:
+            deck = folder / "run.sp"
+            try:
+                run.seed = parse_seed(deck.read_text())
+            except (OSError, SweepError) as error:
+                run.seed = int(index)
+                run.problems.append(f"seed unknown ({error})")
+        problems = run.problems
+        run.read()
+        run.problems = problems + run.problems
+        runs.append(run)
+    return runs
+
+
+# record
+
+def number(value):
+    if value is None:
+        return ""
+    if abs(value) >= 1000:
+        return f"{value:,.0f}"
+    return f"{value:.4g}"
+
+
+def cell(run, figure, limits):
+    if figure in run.values:
+        text = number(run.values[figure])
+        over = misses(run.values[figure], limits.get(figure, []))
+        return text + (f" (over the limit of {', '.join(over)})" if over else "")
+    if figure in run.figures:
+        return "failed, not a number"
+    if run.figures and figure in OPTIONAL:
+        return "not printed"
+    return "failed"
+
+
+def list_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {item}" for item in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def generated_header(title, target, module_command):
+    return (
+        f"{title}\n{'=' * len(title)}\n\n"
+        f".. This file is generated by soard/sweeps.py (``{module_command}``, run by ``make {target}``).\n"
+        f"   Edit the generator and run the target again, not this file.\n\n"
+    )
+
+
+def invocation_table(invocations):
+    rows = []
+    for invocation in invocations:
+        status = "ended" if invocation.returncode == 0 else f"exit {invocation.returncode}"
+        rows.append([invocation.name, invocation.netlist, f"``{shlex.join(invocation.command)}``", status,
+                     f"{invocation.wall_s / 60:.1f}"])
+    return list_table("Runs", ["Run", "Array", "Command", "signoff sim", "Wall time (min)"], rows)
+
+
+def failure_lines(runs):
+    lines = [f"* {run.label} ({run.folder}): {'; '.join(run.problems)}." for run in runs if run.problems]
+    return "\n".join(lines) + "\n" if lines else "Every run printed every figure that the tables need.\n"
+
+
+def figure_tables(runs, rows, extra=None):
+    text = ""
+    for bench in ("ramp", "step"):
+        chosen = [run for run in runs if run.bench == bench]
+        if not chosen:
+            continue
+        limits = [limits_for(rows, bench, run.corner) for run in chosen]
+        header = ["Figure"] + [f"{run.corner}, {run.netlist}" for run in chosen] + ([extra[0]] if extra else [])
+        body = []
+        for figure in FIGURES[bench]:
+            line = [f"{LABELS[figure]}, ``{bench}.{figure}``"]
+            line += [cell(run, figure, limit) for run, limit in zip(chosen, limits)]
+            if extra:
+                line.append(extra[1](chosen, figure))
+            body.append(line)
+        text += "\n" + list_table(f"{bench} bench", header, body)
+    return text
+
+
+def write(path, text):
+    path.write_text(text)
+    print(f"wrote {path}", flush=True)
+
+
+# targets
+
+def corners(jobs):
+    invocation = Invocation("corners", ["ramp", "step"], list(CORNERS), jobs)
+    run_all([invocation])
+    runs = runs_of(invocation)
+    rows = load_rows(CONFIG)
+    text = generated_header("Whole-DAC runs at the corners", "corners", "python3 -m soard.sweeps corners")
+    text += (
+        "Soard's whole-DAC benches, the 64-code coarse ramp (``ramp``) and the 511-to-512 step (``step``), "
+        "are run here at the two extreme corners on the extracted current-source array. "
+        "CI runs the same benches in ``signoff run``, and this record keeps every figure that the benches print, "
+        "with the time points and CPU time that each run cost.\n\n"
+        "Every figure below comes from the one ``signoff sim`` command in the table of runs, on signoff/soard.toml, "
+        "whose cs_array cell has its layout key, so the array is extracted (capacitance only) and the other blocks "
+        "are schematics. A figure outside a row of the configuration names that row. "
+        "You make the record again with ``make corners``.\n\n"
+    )
+    text += invocation_table([invocation])
+    text += figure_tables(runs, rows)
+    text += "\nFailures\n--------\n\n" + failure_lines(runs)
+    write(DOC / "corners.rst", text)
+    return invocation.returncode == 0 and not any(run.problems for run in runs)
+
+
+def difference(chosen, figure):
+    values = [run.values.get(figure) for run in chosen]
+    if len(values) != 2 or None in values:
+        return ""
+    return number(values[0] - values[1])
+
+
+def pex(jobs):
+    extracted = Invocation("pex_extracted", ["ramp", "step"], ["tt"], max(1, (jobs + 1) // 2))
+    schematic = Invocation("pex_schematic", ["ramp", "step"], ["tt"], max(1, jobs // 2), schematic=True)
+    run_all([extracted, schematic])
+    runs = []
+    for bench in ("ramp", "step"):
+        for invocation in (extracted, schematic):
+            runs += [run for run in runs_of(invocation) if run.bench == bench]
+    rows = load_rows(CONFIG)
+    text = generated_header("Extracted array against schematic", "pex", "python3 -m soard.sweeps pex")
+    text += (
+        "The coarse ramp and the 511-to-512 step run at tt twice, once on the extracted current-source array "
+        "(capacitance only, as signoff/soard.toml sets it) and once on the array's schematic "
+        "(``--schematic``). Every other block is a schematic in both runs, so the last column shows what the "
+        "drawn array adds, as extracted less schematic. You make the record again with ``make pex``.\n\n"
+    )
+    text += invocation_table([extracted, schematic])
+    text += figure_tables(runs, rows, extra=("Extracted less schematic", difference))
+    text += "\nFailures\n--------\n\n" + failure_lines(runs)
+    write(DOC / "pex.rst", text)
+    return all(i.returncode == 0 for i in (extracted, schematic)) and not any(run.problems for run in runs)
+
+
+def mismatch_config(seeds):
+    """A copy of soard.toml with sampled rows on the whole-DAC figures, under the locked limits."""
+    rows = {row["name"]: row for row in load_rows(CONFIG)}
+    text = CONFIG.read_text()
+    text += "\n# Sampled whole-DAC rows of make mismatch, never in signoff/soard.toml\n"
+    for bench, figure, locked, name in SAMPLED:
+        text += (
+            f'\n[[spec]]\nname = "{name}"\nfigure = "{bench}.{figure}"\nmax = {rows[locked]["max"]}\n'
+            f'about = "{rows[locked]["about"]}, {seeds} seeds"\nsamples = {seeds}\ncorners = ["tt"]\n'
+            f'reason = "mismatch is drawn at the typical corner"\n'
+        )
+    path = BUILD / "soard_mismatch.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path}", flush=True)
+    return path
+
+
+def mismatch(jobs, seeds):
+    config = mismatch_config(seeds)
+    invocation = Invocation("mismatch", ["ramp", "step"], ["tt"], jobs, config=config, samples=seeds)
+    run_all([invocation])
+    runs = runs_of(invocation)
+    nominal = [run for run in runs if run.seed is None]
+    sampled = [run for run in runs if run.seed is not None]
+    seeds_seen = sorted({run.seed for run in sampled})
+    maxima = {row["name"]: row.get("max") for row in tomllib.loads(config.read_text()).get("spec", [])}
+    limits = {figure: [(name, None, maxima[name])] for _, figure, _, name in SAMPLED}
+
+    def value(bench, seed, figure):
+        run = next((run for run in sampled if run.bench == bench and run.seed == seed), None)
+        return None if run is None else run.values.get(figure)
+
+    columns = [("ramp", "inl64_lsb"), ("step", "settle_ns"), ("step", "glitch_pvs"),
+               ("ramp", "tran_cpu_s"), ("step", "tran_cpu_s")]
+    header = ["Seed", "INL over 64 codes (LSB)", "Settling (ns)", "Glitch (pV*s)", "Ramp CPU (s)", "Step CPU (s)"]
+    body = []
+    for seed in seeds_seen:
+        line = [str(seed)]
+        for bench, figure in columns:
+            found = value(bench, seed, figure)
+            text = "failed" if found is None else number(found)
+            if found is not None and misses(found, limits.get(figure, [])):
+                text += " (over the limit)"
+            line.append(text)
+        body.append(line)
+    stats = {}
+    for bench, figure in columns[:3]:
+        found = {seed: value(bench, seed, figure) for seed in seeds_seen}
+        found = {seed: entry for seed, entry in found.items() if entry is not None}
+        stats[figure] = summary(found) if found else None
+    for label, key in (("Worst", "worst"), ("Mean", "mean"), ("Sigma", "sigma")):
+        line = [label]
+        for bench, figure in columns[:3]:
+            entry = stats[figure]
+            if entry is None:
+                line.append("failed")
+            elif key == "worst":
+                line.append(f"{number(entry['worst'])} (seed {entry['worst_key']})")
+            else:
+                line.append(number(entry[key]) if entry[key] is not None else "one seed only")
+        body.append(line + ["", ""])
+    reference = ["No mismatch"]
+    for bench, figure in columns:
+        run = next((run for run in nominal if run.bench == bench), None)
+        reference.append(number(run.values.get(figure)) if run and figure in run.values else "failed")
+    body.append(reference)
+
+    text = generated_header("Whole-DAC runs with mismatch", "mismatch", f"python3 -m soard.sweeps mismatch --seeds {seeds}")
+    text += (
+        f"The coarse ramp and the 511-to-512 step run at tt on {seeds} fixed seeds of the kit's mismatch models, "
+        "on the extracted current-source array. Sample k of ``signoff sim --samples`` runs its deck with "
+        "``.option seed=k``, which the record reads back from each run's deck, so the seeds below are the ones "
+        "the runs used. The last line holds the run without mismatch that the same command makes. "
+        "Sigma is the sample standard deviation over the seeds.\n\n"
+        f"The runs come from build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml that ``make mismatch`` "
+        "writes with three sampled rows under the locked limits of ramp_corners, settling and glitch. "
+        f"You make the record again with ``make mismatch SEEDS={seeds}``.\n\n"
+    )
+    text += invocation_table([invocation])
+    text += "\n" + list_table(f"Figures by seed, tt, extracted array", header, body)
+    text += "\nFailures\n--------\n\n" + failure_lines(runs)
+    missing = [index for index in range(1, seeds + 1) if index not in seeds_seen]
+    if missing:
+        text += f"\nNo run folder held seeds {', '.join(map(str, missing))}.\n"
+    write(DOC / "mismatch.rst", text)
+    ok = invocation.returncode == 0 and not any(run.problems for run in runs) and len(seeds_seen) == seeds
+    return ok and all(stats.values())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m soard.sweeps", description="Whole-DAC sweeps outside sign-off")
+    parser.add_argument("target", choices=("corners", "pex", "mismatch"))
+    parser.add_argument("--seeds", type=int, default=20)
+    parser.add_argument("--jobs", type=int, default=6)
+    args = parser.parse_args(argv)
+    jobs = pool_size(args.jobs)
+    print(f"{args.target}: at most {jobs} ngspice runs at once", flush=True)
+    if args.target == "corners":
+        ok = corners(jobs)
+    elif args.target == "pex":
+        ok = pex(jobs)
+    else:
+        ok = mismatch(jobs, args.seeds)
+    if not ok:
+        print(f"{args.target}: a run failed or a figure is missing; see the record", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

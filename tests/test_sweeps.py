@@ -1,0 +1,110 @@
+import tomllib
+
+import pytest
+
+from soard import sweeps
+
+STEP_LOG = """No. of Data Rows : 1263
+gate_high_min_v = 1.8
+gate_low_max_v = 3.08736E-09
+vbp_drift_mv = -0.0451514
+Note: Simulation executed from .control section
+"""
+
+STEP_POST = """settle_ns = 0.799193
+glitch_pvs = 0.571361
+tran_iterations = 5888
+tran_points = 1576
+tran_cpu_s = 75.2473
+"""
+
+
+def write_run(folder, log=STEP_LOG, post=STEP_POST):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log)
+    (folder / "post.log").write_text(post)
+    return folder
+
+
+# figures printed by a run
+def test_figures_of_a_step_run(tmp_path):
+    run = sweeps.Run("step", "tt", "extracted", write_run(tmp_path / "tt")).read()
+    assert run.problems == []
+    assert run.values["settle_ns"] == pytest.approx(0.799193, rel=1e-9)
+    assert run.values["gate_low_max_v"] == pytest.approx(3.08736e-9, rel=1e-9)
+    assert run.values["tran_points"] == 1576
+    assert "settle_down_ns" not in run.values
+
+
+def test_a_missing_figure_fails(tmp_path):
+    post = STEP_POST.replace("glitch_pvs = 0.571361\n", "")
+    run = sweeps.Run("step", "tt", "extracted", write_run(tmp_path / "tt", post=post)).read()
+    assert run.problems == ["glitch_pvs not printed"]
+
+
+def test_a_garbled_figure_fails(tmp_path):
+    post = STEP_POST.replace("0.799193", "0.79.9").replace("0.571361", "nan")
+    run = sweeps.Run("step", "tt", "extracted", write_run(tmp_path / "tt", post=post)).read()
+    assert run.problems == ["settle_ns not a number", "glitch_pvs not a number"]
+    assert "settle_ns" not in run.values
+
+
+def test_a_missing_run_folder_fails(tmp_path):
+    run = sweeps.Run("ramp", "tt", "extracted", tmp_path / "absent").read()
+    assert run.problems == ["no run folder"]
+
+
+def test_seed_of_a_sample_deck():
+    deck = "* run at tt\n.param MC_MM_SWITCH=1\n.option seed=70002 \n.temp 27\n"
+    assert sweeps.parse_seed(deck) == 70002
+    with pytest.raises(sweeps.SweepError):
+        sweeps.parse_seed("* run at tt\n.temp 27\n")
+
+
+# worst, mean and sigma over seeds
+def test_summary_of_known_values():
+    result = sweeps.summary({1: 0.2, 2: 0.4, 3: 0.6})
+    assert result["mean"] == pytest.approx(0.4, rel=1e-12)
+    assert result["sigma"] == pytest.approx(0.2, rel=1e-12)
+    assert result["worst"] == 0.6 and result["worst_key"] == 3
+
+
+def test_worst_in_either_order():
+    assert sweeps.summary({4: 1.3, 9: 0.7})["worst_key"] == 4
+    assert sweeps.summary({9: 0.7, 4: 1.3})["worst_key"] == 4
+    assert sweeps.summary({9: 0.7, 4: 1.3})["worst"] == 1.3
+
+
+def test_summary_of_nothing_fails():
+    with pytest.raises(sweeps.SweepError):
+        sweeps.summary({})
+
+
+def test_one_seed_has_no_sigma():
+    assert sweeps.summary({1: 0.5})["sigma"] is None
+
+
+# limits of the rows
+def test_limits_at_a_corner():
+    rows = [
+        {"name": "ramp_typical", "figure": "ramp.inl64_lsb", "max": 1.5, "corners": ["tt"]},
+        {"name": "ramp_corners", "figure": "ramp.inl64_lsb", "max": 1.5},
+        {"name": "state_ramp_low", "figure": "ramp.gate_low_max_v", "min": -0.1, "max": 0.1},
+        {"name": "settling", "figure": "step.settle_ns", "max": 15},
+    ]
+    limits = sweeps.limits_for(rows, "ramp", "ss_1v62_m40")
+    assert limits == {"inl64_lsb": [("ramp_corners", None, 1.5)], "gate_low_max_v": [("state_ramp_low", -0.1, 0.1)]}
+    assert sweeps.misses(1.6, limits["inl64_lsb"]) == ["ramp_corners"]
+    assert sweeps.misses(-0.2, limits["gate_low_max_v"]) == ["state_ramp_low"]
+    assert sweeps.misses(0.05, limits["gate_low_max_v"]) == []
+
+
+# configuration of the mismatch runs
+def test_mismatch_config_samples_the_whole_dac_rows(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path)
+    data = tomllib.loads(sweeps.mismatch_config(7).read_text())
+    sampled = {row["name"]: row for row in data["spec"] if "samples" in row}
+    assert set(sampled) == {"mismatch_ramp_inl", "mismatch_settling", "mismatch_glitch"}
+    assert sampled["mismatch_settling"]["figure"] == "step.settle_ns"
+    assert sampled["mismatch_settling"]["max"] == 15
+    assert all(row["samples"] == 7 and row["corners"] == ["tt"] for row in sampled.values())
