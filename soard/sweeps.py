@@ -9,7 +9,6 @@ import shlex
 import statistics
 import subprocess
 import sys
-import threading
 import time
 import tomllib
 
@@ -182,7 +181,7 @@ class Invocation:
         self.config, self.schematic, self.samples = config, schematic, samples
         self.out = BUILD / name
         self.netlist = "schematic" if schematic else "extracted"
-        self.returncode, self.wall_s, self.summary = None, None, ""
+        self.returncode, self.wall_s, self.cpu_s = None, None, None
 
     @property
     def command(self):
@@ -207,30 +206,36 @@ class Invocation:
         self.log = BUILD / f"{self.name}.log"
         self.log.parent.mkdir(parents=True, exist_ok=True)
         self.began = time.monotonic()
-        self.handle = open(self.log, "w")
-        self.process = subprocess.Popen(self.command, stdout=self.handle, stderr=subprocess.STDOUT)
+        with open(self.log, "w") as handle:
+            self.process = subprocess.Popen(self.command, stdout=handle, stderr=subprocess.STDOUT)
         print(f"started {self.name}: {shlex.join(self.command)}", flush=True)
 
-    def finish(self):
-        self.returncode = self.process.wait()
+    def poll(self):
+        """True once the command has ended; its exit code, wall time and CPU time are then set."""
+        if self.returncode is not None:
+            return True
+        # Reap with wait4, not Popen.poll, so that the CPU time of signoff and its ngspice runs is kept.
+        pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+        if pid == 0:
+            return False
+        self.returncode = os.waitstatus_to_exitcode(status)
+        self.process.returncode = self.returncode
         self.wall_s = time.monotonic() - self.began
-        self.handle.close()
-        lines = self.log.read_text(errors="replace").splitlines()
-        self.summary = next((line for line in reversed(lines) if line.strip()), "")
-        print(f"finished {self.name}: exit {self.returncode} after {self.wall_s / 60:.1f} min", flush=True)
+        self.cpu_s = usage.ru_utime + usage.ru_stime
+        print(f"finished {self.name}: exit {self.returncode}, {self.wall_s / 60:.1f} min wall, "
+              f"{self.cpu_s / 60:.1f} min CPU", flush=True)
+        return True
 
 
 def run_all(invocations):
-    """Start every invocation at once and report progress until all have ended."""
+    """Start every command at once and report progress until all have ended."""
     for invocation in invocations:
         invocation.start()
     began = time.monotonic()
-    while any(invocation.process.poll() is None for invocation in invocations):
-        time.sleep(POLL_SECONDS if not os.environ.get("SWEEPS_FAST_POLL") else 1)
+    while not all([invocation.poll() for invocation in invocations]):
+        time.sleep(POLL_SECONDS)
         states = ", ".join(f"{i.name} {i.done()} of {len(i.expected)}" for i in invocations)
         print(f"{(time.monotonic() - began) / 60:5.1f} min: runs done {states}", flush=True)
-    for invocation in invocations:
-        invocation.finish()
 
 
 def runs_of(invocation):
@@ -296,8 +301,9 @@ def invocation_table(invocations):
     for invocation in invocations:
         status = "ended" if invocation.returncode == 0 else f"exit {invocation.returncode}"
         rows.append([invocation.name, invocation.netlist, f"``{shlex.join(invocation.command)}``", status,
-                     f"{invocation.wall_s / 60:.1f}"])
-    return list_table("Runs", ["Run", "Array", "Command", "signoff sim", "Wall time (min)"], rows)
+                     f"{invocation.wall_s / 60:.1f}", f"{invocation.cpu_s / 60:.1f}"])
+    header = ["Run", "Array", "Command", "signoff sim", "Wall time (min)", "CPU time (min)"]
+    return list_table("Commands", header, rows)
 
 
 def failure_lines(runs):
