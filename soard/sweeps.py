@@ -1,6 +1,7 @@
 """Whole-DAC sweeps outside sign-off."""
 
 import argparse
+import csv
 import math
 import os
 import pathlib
@@ -108,7 +109,7 @@ class Run:
     def read(self):
         """Figures from the run folder: the deck's run.log and the post script's post.log."""
         if not self.folder.is_dir():
-            self.problems = ["no run folder"]
+            self.problems.append("no run folder")
             return self
         text = ""
         for name in ("run.log", "post.log"):
@@ -116,10 +117,11 @@ class Run:
             if path.exists():
                 text += path.read_text(errors="replace") + "\n"
         if not text.strip():
-            self.problems = ["no run log"]
+            self.problems.append("no run log")
             return self
         self.figures = parse_figures(text)
-        self.values, self.problems = pick(self.figures, FIGURES[self.bench])
+        self.values, problems = pick(self.figures, FIGURES[self.bench])
+        self.problems += problems
         return self
 
 
@@ -132,7 +134,8 @@ def summary(values):
     key = max(values, key=lambda name: values[name])
     numbers = list(values.values())
     sigma = statistics.stdev(numbers) if len(numbers) > 1 else None
-    return {"worst": values[key], "worst_key": key, "mean": statistics.fmean(numbers), "sigma": sigma}
+    return {"worst": values[key], "worst_key": key, "mean": statistics.fmean(numbers), "sigma": sigma,
+            "count": len(numbers)}
 
 
 # limits of the configuration's rows
@@ -251,11 +254,27 @@ def runs_of(invocation):
             except (OSError, SweepError) as error:
                 run.seed = int(index)
                 run.problems.append(f"seed unknown ({error})")
-        problems = run.problems
-        run.read()
-        run.problems = problems + run.problems
-        runs.append(run)
+        runs.append(run.read())
     return runs
+
+
+def read_values(path):
+    """signoff's spec/values.csv as {(row, where): value}."""
+    with open(path, newline="") as handle:
+        return {(line["row"], line["where"]): float(line["value"]) for line in csv.DictReader(handle)}
+
+
+def check_against_values(runs, values):
+    """Note each sampled figure that signoff's values.csv does not hold under the run's seed."""
+    for run in runs:
+        for bench, figure, _, name in SAMPLED:
+            if bench != run.bench or figure not in run.values:
+                continue
+            recorded = values.get((name, f"{run.corner} sample {run.seed}"))
+            if recorded is None:
+                run.problems.append(f"values.csv has no {name} at sample {run.seed}")
+            elif not math.isclose(recorded, run.values[figure], rel_tol=1e-5, abs_tol=1e-9):
+                run.problems.append(f"values.csv holds {name} = {recorded:g}, the run log {run.values[figure]:g}")
 
 
 # record
@@ -284,7 +303,7 @@ def list_table(title, header, rows):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
-        lines += [f"     - {item}" for item in row[1:]]
+        lines += [f"     - {item}".rstrip() for item in row[1:]]
     return "\n".join(lines) + "\n"
 
 
@@ -306,8 +325,9 @@ def invocation_table(invocations):
     return list_table("Commands", header, rows)
 
 
-def failure_lines(runs):
+def failure_lines(runs, others=()):
     lines = [f"* {run.label} ({run.folder}): {'; '.join(run.problems)}." for run in runs if run.problems]
+    lines += [f"* {other}." for other in others]
     return "\n".join(lines) + "\n" if lines else "Every run printed every figure that the tables need.\n"
 
 
@@ -413,50 +433,66 @@ def mismatch(jobs, seeds):
     invocation = Invocation("mismatch", ["ramp", "step"], ["tt"], jobs, config=config, samples=seeds)
     run_all([invocation])
     runs = runs_of(invocation)
-    nominal = [run for run in runs if run.seed is None]
-    sampled = [run for run in runs if run.seed is not None]
-    seeds_seen = sorted({run.seed for run in sampled})
-    maxima = {row["name"]: row.get("max") for row in tomllib.loads(config.read_text()).get("spec", [])}
+    others = []
+    try:
+        check_against_values([run for run in runs if run.seed is not None],
+                             read_values(invocation.out / "spec" / "values.csv"))
+    except (OSError, KeyError, ValueError) as error:
+        others.append(f"cannot read {invocation.out}/spec/values.csv ({error})")
+    rows = load_rows(config)
+    maxima = {row["name"]: row.get("max") for row in rows}
     limits = {figure: [(name, None, maxima[name])] for _, figure, _, name in SAMPLED}
-
-    def value(bench, seed, figure):
-        run = next((run for run in sampled if run.bench == bench and run.seed == seed), None)
-        return None if run is None else run.values.get(figure)
-
+    state = {bench: limits_for(rows, bench, "tt") for bench in ("ramp", "step")}
+    seeds_seen = sorted({run.seed for run in runs if run.seed is not None})
     columns = [("ramp", "inl64_lsb"), ("step", "settle_ns"), ("step", "glitch_pvs"),
                ("ramp", "tran_cpu_s"), ("step", "tran_cpu_s")]
-    header = ["Seed", "INL over 64 codes (LSB)", "Settling (ns)", "Glitch (pV*s)", "Ramp CPU (s)", "Step CPU (s)"]
-    body = []
-    for seed in seeds_seen:
-        line = [str(seed)]
-        for bench, figure in columns:
-            found = value(bench, seed, figure)
-            text = "failed" if found is None else number(found)
-            if found is not None and misses(found, limits.get(figure, [])):
-                text += " (over the limit)"
-            line.append(text)
-        body.append(line)
+
+    def find(bench, seed):
+        return next((run for run in runs if run.bench == bench and run.seed == seed), None)
+
+    def entry(run, figure):
+        if run is None or figure not in run.values:
+            return "failed"
+        over = misses(run.values[figure], limits.get(figure, []))
+        return number(run.values[figure]) + (" (over the limit)" if over else "")
+
+    def start_state(seed):
+        missed = []
+        for bench in ("ramp", "step"):
+            run = find(bench, seed)
+            for figure in STATE:
+                if run is None or figure not in run.values:
+                    missed.append(f"{bench}.{figure} failed")
+                else:
+                    missed += misses(run.values[figure], state[bench].get(figure, []))
+        return ", ".join(missed) if missed else "as required"
+
+    # figures of each seed and of the run without mismatch
+    header = ["Seed", "INL over 64 codes (LSB)", "Settling (ns)", "Glitch (pV*s)", "Ramp CPU (s)", "Step CPU (s)",
+              "Start state"]
+    body = [[str(seed)] + [entry(find(bench, seed), figure) for bench, figure in columns] + [start_state(seed)]
+            for seed in seeds_seen]
+
+    # worst, mean and sigma over the seeds
     stats = {}
     for bench, figure in columns[:3]:
-        found = {seed: value(bench, seed, figure) for seed in seeds_seen}
-        found = {seed: entry for seed, entry in found.items() if entry is not None}
+        found = {seed: find(bench, seed).values.get(figure) for seed in seeds_seen if find(bench, seed)}
+        found = {seed: value for seed, value in found.items() if value is not None}
         stats[figure] = summary(found) if found else None
     for label, key in (("Worst", "worst"), ("Mean", "mean"), ("Sigma", "sigma")):
         line = [label]
-        for bench, figure in columns[:3]:
-            entry = stats[figure]
-            if entry is None:
+        for _, figure in columns[:3]:
+            result = stats[figure]
+            if result is None:
                 line.append("failed")
             elif key == "worst":
-                line.append(f"{number(entry['worst'])} (seed {entry['worst_key']})")
+                line.append(f"{number(result['worst'])} (seed {result['worst_key']})")
+                if result["count"] < len(seeds_seen):
+                    line[-1] += f", from {result['count']} of {len(seeds_seen)} seeds"
             else:
-                line.append(number(entry[key]) if entry[key] is not None else "one seed only")
-        body.append(line + ["", ""])
-    reference = ["No mismatch"]
-    for bench, figure in columns:
-        run = next((run for run in nominal if run.bench == bench), None)
-        reference.append(number(run.values.get(figure)) if run and figure in run.values else "failed")
-    body.append(reference)
+                line.append(number(result[key]) if result[key] is not None else "one seed only")
+        body.append(line + ["", "", ""])
+    body.append(["No mismatch"] + [entry(find(bench, None), figure) for bench, figure in columns] + [start_state(None)])
 
     text = generated_header("Whole-DAC runs with mismatch", "mismatch", f"python3 -m soard.sweeps mismatch --seeds {seeds}")
     text += (
@@ -470,13 +506,12 @@ def mismatch(jobs, seeds):
         f"You make the record again with ``make mismatch SEEDS={seeds}``.\n\n"
     )
     text += invocation_table([invocation])
-    text += "\n" + list_table(f"Figures by seed, tt, extracted array", header, body)
-    text += "\nFailures\n--------\n\n" + failure_lines(runs)
-    missing = [index for index in range(1, seeds + 1) if index not in seeds_seen]
-    if missing:
-        text += f"\nNo run folder held seeds {', '.join(map(str, missing))}.\n"
+    text += "\n" + list_table("Figures by seed, tt, extracted array", header, body)
+    if len(seeds_seen) != seeds:
+        others.append(f"{seeds} samples ran on only {len(seeds_seen)} different seeds")
+    text += "\nFailures\n--------\n\n" + failure_lines(runs, others)
     write(DOC / "mismatch.rst", text)
-    ok = invocation.returncode == 0 and not any(run.problems for run in runs) and len(seeds_seen) == seeds
+    ok = invocation.returncode == 0 and not others and not any(run.problems for run in runs)
     return ok and all(stats.values())
 
 

@@ -108,3 +108,21 @@ def test_mismatch_config_samples_the_whole_dac_rows(tmp_path, monkeypatch):
     assert sampled["mismatch_settling"]["figure"] == "step.settle_ns"
     assert sampled["mismatch_settling"]["max"] == 15
     assert all(row["samples"] == 7 and row["corners"] == ["tt"] for row in sampled.values())
+
+
+# agreement with signoff's values.csv
+def test_values_csv_names_each_seed(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "mismatch_settling,tt sample 1,0.81,ns,schematic\n"
+                    "mismatch_settling,tt sample 2,0.95,ns,schematic\n")
+    values = sweeps.read_values(path)
+    runs = []
+    for seed, settle in ((1, 0.81), (2, 0.59), (3, 0.9)):
+        run = sweeps.Run("step", "tt", "extracted", tmp_path / f"tt_sample_{seed}", seed=seed)
+        run.values = {"settle_ns": settle}
+        runs.append(run)
+    sweeps.check_against_values(runs, values)
+    assert runs[0].problems == []
+    assert runs[1].problems == ["values.csv holds mismatch_settling = 0.95, the run log 0.59"]
+    assert runs[2].problems == ["values.csv has no mismatch_settling at sample 3"]
