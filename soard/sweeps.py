@@ -390,7 +390,12 @@ def difference(chosen, figure):
 def pex(jobs):
     extracted = Invocation("pex_extracted", ["ramp", "step"], ["tt"], max(1, (jobs + 1) // 2))
     schematic = Invocation("pex_schematic", ["ramp", "step"], ["tt"], max(1, jobs // 2), schematic=True)
-    run_all([extracted, schematic])
+    # share the pool between the two commands, or run them in turn when it holds one run
+    if jobs > 1:
+        run_all([extracted, schematic])
+    else:
+        run_all([extracted])
+        run_all([schematic])
     runs = []
     for bench in ("ramp", "step"):
         for invocation in (extracted, schematic):
