@@ -18,7 +18,8 @@ BUILD = pathlib.Path("build/sweeps")
 DOC = pathlib.Path("doc")
 CORNERS = ("ss_1v62_m40", "ff_1v98_105")
 RUN_MEMORY_GB = 2.0
-POLL_SECONDS = 60
+POLL_SECONDS = 2
+REPORT_SECONDS = 60
 
 STATE = ("gate_high_min_v", "gate_low_max_v", "vbp_drift_mv")
 COST = ("tran_points", "tran_iterations", "tran_cpu_s")
@@ -234,11 +235,13 @@ def run_all(invocations):
     """Start every command at once and report progress until all have ended."""
     for invocation in invocations:
         invocation.start()
-    began = time.monotonic()
+    began = reported = time.monotonic()
     while not all([invocation.poll() for invocation in invocations]):
         time.sleep(POLL_SECONDS)
-        states = ", ".join(f"{i.name} {i.done()} of {len(i.expected)}" for i in invocations)
-        print(f"{(time.monotonic() - began) / 60:5.1f} min: runs done {states}", flush=True)
+        if time.monotonic() - reported >= REPORT_SECONDS:
+            reported = time.monotonic()
+            states = ", ".join(f"{i.name} {i.done()} of {len(i.expected)}" for i in invocations)
+            print(f"{(reported - began) / 60:5.1f} min: runs done {states}", flush=True)
 
 
 def runs_of(invocation):
