@@ -126,3 +126,33 @@ def test_values_csv_names_each_seed(tmp_path):
     assert runs[0].problems == []
     assert runs[1].problems == ["values.csv holds mismatch_settling = 0.95, the run log 0.59"]
     assert runs[2].problems == ["values.csv has no mismatch_settling at sample 3"]
+
+
+# a failed or garbled run still gets its record, and the target fails
+def fake_corner_runs(returncode, post):
+    def run_all(invocations):
+        for invocation in invocations:
+            invocation.returncode, invocation.wall_s, invocation.cpu_s = returncode, 60.0, 120.0
+            for folder in invocation.expected:
+                bench_post = post if folder.parent.name == "step" else "inl64_lsb = 1.7\nfs_v = 0.5\n" + STEP_POST
+                write_run(folder, post=bench_post)
+    return run_all
+
+
+def test_corners_records_a_garbled_figure_and_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+    monkeypatch.setattr(sweeps, "run_all", fake_corner_runs(0, STEP_POST.replace("0.571361", "garbage")))
+    assert sweeps.main(["corners", "--jobs", "1"]) == 1
+    record = (tmp_path / "corners.rst").read_text()
+    assert "glitch_pvs not a number" in record
+    assert "failed, not a number" in record
+    assert "1.7 (over the limit of ramp_corners)" in record
+
+
+def test_corners_fails_when_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+    monkeypatch.setattr(sweeps, "run_all", fake_corner_runs(1, STEP_POST))
+    assert sweeps.main(["corners", "--jobs", "1"]) == 1
+    assert "exit 1" in (tmp_path / "corners.rst").read_text()
