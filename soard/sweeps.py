@@ -426,6 +426,7 @@ def mismatch_config(seeds):
     for bench, figure, locked, name in SAMPLED:
         text += (
             f'\n[[spec]]\nname = "{name}"\nfigure = "{bench}.{figure}"\nmax = {rows[locked]["max"]}\n'
+            f'unit = "{rows[locked]["unit"]}"\n'
             f'about = "{rows[locked]["about"]}, {seeds} seeds"\nsamples = {seeds}\ncorners = ["tt"]\n'
             f'reason = "mismatch is drawn at the typical corner"\n'
         )
@@ -452,13 +453,16 @@ def mismatch(jobs, seeds):
     limits = {figure: [(name, None, maxima[name])] for _, figure, _, name in SAMPLED}
     state = {bench: limits_for(rows, bench, "tt") for bench in ("ramp", "step")}
     seeds_seen = sorted({run.seed for run in runs if run.seed is not None})
-    columns = [("ramp", "inl64_lsb"), ("step", "settle_ns"), ("step", "glitch_pvs"),
-               ("ramp", "tran_cpu_s"), ("step", "tran_cpu_s")]
+    figures = [("ramp", "inl64_lsb"), ("step", "settle_ns"), ("step", "glitch_pvs"),
+               ("step", "settle_down_ns"), ("step", "glitch_down_pvs")]
+    columns = figures + [("ramp", "tran_cpu_s"), ("step", "tran_cpu_s")]
 
     def find(bench, seed):
         return next((run for run in runs if run.bench == bench and run.seed == seed), None)
 
     def entry(run, figure):
+        if run is not None and run.figures and figure in OPTIONAL and figure not in run.figures:
+            return "not printed"
         if run is None or figure not in run.values:
             return "failed"
         over = misses(run.values[figure], limits.get(figure, []))
@@ -476,23 +480,24 @@ def mismatch(jobs, seeds):
         return ", ".join(missed) if missed else "as required"
 
     # figures of each seed and of the run without mismatch
-    header = ["Seed", "INL over 64 codes (LSB)", "Settling (ns)", "Glitch (pV*s)", "Ramp CPU (s)", "Step CPU (s)",
+    header = ["Seed", "INL over 64 codes (LSB)", "Settling of 511 to 512 (ns)", "Glitch of 511 to 512 (pV*s)",
+              "Settling of 512 to 511 (ns)", "Glitch of 512 to 511 (pV*s)", "Ramp CPU (s)", "Step CPU (s)",
               "Start state"]
     body = [[str(seed)] + [entry(find(bench, seed), figure) for bench, figure in columns] + [start_state(seed)]
             for seed in seeds_seen]
 
     # worst, mean and sigma over the seeds
     stats = {}
-    for bench, figure in columns[:3]:
+    for bench, figure in figures:
         found = {seed: find(bench, seed).values.get(figure) for seed in seeds_seen if find(bench, seed)}
         found = {seed: value for seed, value in found.items() if value is not None}
         stats[figure] = summary(found) if found else None
     for label, key in (("Worst", "worst"), ("Mean", "mean"), ("Sigma", "sigma")):
         line = [label]
-        for _, figure in columns[:3]:
+        for _, figure in figures:
             result = stats[figure]
             if result is None:
-                line.append("failed")
+                line.append("not printed" if figure in OPTIONAL else "failed")
             elif key == "worst":
                 line.append(f"{number(result['worst'])} (seed {result['worst_key']})")
                 if result["count"] < len(seeds_seen):
@@ -504,13 +509,15 @@ def mismatch(jobs, seeds):
 
     text = generated_header("Whole-DAC runs with mismatch", "mismatch", f"python3 -m soard.sweeps mismatch --seeds {seeds}")
     text += (
-        f"The coarse ramp and the 511-to-512 step run at tt on {seeds} fixed seeds of the kit's mismatch models, "
+        f"The coarse ramp and the step run at tt on {seeds} fixed seeds of the kit's mismatch models, "
         "on the extracted current-source array. Sample k of ``signoff sim --samples`` runs its deck with "
-        "``.option seed=k``, which the record reads back from each run's deck, so the seeds below are the ones "
-        "the runs used. The last line holds the run without mismatch that the same command makes. "
-        "Sigma is the sample standard deviation over the seeds.\n\n"
-        f"The runs come from build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml that ``make mismatch`` "
-        "writes with three sampled rows under the locked limits of ramp_corners, settling and glitch. "
+        "``.option seed=k``. The record reads each seed back from the run's deck and finds the same seed in "
+        "signoff's spec/values.csv, so the seeds below are the ones the runs used. "
+        "The run without mismatch that the same command makes stands in the last line. "
+        "Sigma is the sample standard deviation over the seeds, as signoff prints it.\n\n"
+        "The runs come from build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml that the target "
+        "writes with three sampled rows under the limits of ramp_corners, settling and glitch. "
+        "Sampled whole-DAC rows stay out of signoff/soard.toml, because CI's time budget does not hold them. "
         f"You make the record again with ``make mismatch SEEDS={seeds}``.\n\n"
     )
     text += invocation_table([invocation])
@@ -520,7 +527,7 @@ def mismatch(jobs, seeds):
     text += "\nFailures\n--------\n\n" + failure_lines(runs, others)
     write(DOC / "mismatch.rst", text)
     ok = invocation.returncode == 0 and not others and not any(run.problems for run in runs)
-    return ok and all(stats.values())
+    return ok and all(stats[figure] for _, figure in figures if figure not in OPTIONAL)
 
 
 def main(argv=None):

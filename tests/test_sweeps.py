@@ -156,3 +156,33 @@ def test_corners_fails_when_signoff_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sweeps, "run_all", fake_corner_runs(1, STEP_POST))
     assert sweeps.main(["corners", "--jobs", "1"]) == 1
     assert "exit 1" in (tmp_path / "corners.rst").read_text()
+
+
+def test_mismatch_record_names_the_seeds(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+
+    def run_all(invocations):
+        for invocation in invocations:
+            invocation.returncode, invocation.wall_s, invocation.cpu_s = 0, 60.0, 120.0
+            lines = ["row,where,value,unit,netlist"]
+            for folder in invocation.expected:
+                index = int(folder.name.partition("_sample_")[2] or 0)
+                seed = 40000 + index
+                post = f"inl64_lsb = {0.3 + index / 10}\nfs_v = 0.5\n" + STEP_POST
+                write_run(folder, post=post)
+                (folder / "run.sp").write_text(f"* run\n.option seed={seed}\n")
+                if index:
+                    name = "mismatch_ramp_inl" if folder.parent.name == "ramp" else "mismatch_settling"
+                    value = 0.3 + index / 10 if folder.parent.name == "ramp" else 0.799193
+                    lines.append(f"{name},tt sample {seed},{value},LSB,schematic")
+                    if folder.parent.name == "step":
+                        lines.append(f"mismatch_glitch,tt sample {seed},0.571361,pV*s,schematic")
+            (invocation.out / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+    monkeypatch.setattr(sweeps, "run_all", run_all)
+    assert sweeps.main(["mismatch", "--seeds", "3", "--jobs", "1"]) == 0
+    record = (tmp_path / "mismatch.rst").read_text()
+    assert "     - 0.6 (seed 40003)" in record
+    assert "     - 0.5 (seed 40002)" not in record
+    assert "   * - 40001\n     - 0.4\n" in record
