@@ -55,7 +55,7 @@ class SweepError(Exception):
     pass
 
 
-# figures of one run
+# read the figures of one run
 
 def parse_figures(text):
     """Every 'name = value' line; a value that is not a finite number is kept as None."""
@@ -126,7 +126,7 @@ class Run:
         return self
 
 
-# statistics over seeds
+# sum up over seeds
 
 def summary(values):
     """Worst (largest), its key, mean and sample sigma of a {key: value} map."""
@@ -139,7 +139,7 @@ def summary(values):
             "count": len(numbers)}
 
 
-# limits of the configuration's rows
+# look up the rows' limits
 
 def load_rows(path):
     """Spec rows of a configuration and the files it includes."""
@@ -167,7 +167,7 @@ def misses(value, limits):
     return [name for name, low, high in limits if (low is not None and value < low) or (high is not None and value > high)]
 
 
-# pool size and signoff runs
+# size the pool and run signoff
 
 def pool_size(requested):
     available_kb = 0
@@ -280,7 +280,7 @@ def check_against_values(runs, values):
                 run.problems.append(f"values.csv holds {name} = {recorded:g}, the run log {run.values[figure]:g}")
 
 
-# record
+# write the records
 
 def number(value):
     if value is None:
@@ -358,7 +358,7 @@ def write(path, text):
     print(f"wrote {path}", flush=True)
 
 
-# targets
+# run the targets
 
 def corners(jobs):
     invocation = Invocation("corners", ["ramp", "step"], list(CORNERS), jobs)
@@ -442,6 +442,8 @@ def mismatch(jobs, seeds):
     invocation = Invocation("mismatch", ["ramp", "step"], ["tt"], jobs, config=config, samples=seeds)
     run_all([invocation])
     runs = runs_of(invocation)
+
+    # compare with signoff's own table of samples
     others = []
     try:
         check_against_values([run for run in runs if run.seed is not None],
