@@ -130,8 +130,8 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 | Bench | Circuit | Time at tt | Memory |
 |---|---|---|---|
-| ramp | whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step; 12,157 points, 47,460 iterations, 669 CPU-s (schematic, tt) | 11.5 min | 1.6 GB |
-| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step; 1,576 points, 5,888 iterations, 53 CPU-s (extracted array, tt) | 1.3 to 1.7 min | 1.6 GB |
+| ramp | whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step; 12,157 points, 47,460 iterations, 669 CPU-s (schematic, tt); 13,074 points and 643 CPU-s at ss_1v62_m40, 11,984 points and 547 CPU-s at ff_1v98_105 (extracted array, `make corners`) | 11.5 min | 1.6 GB |
+| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step; 1,576 points, 5,888 iterations, 53 CPU-s (extracted array, tt); 1,723 points and 71 CPU-s at ss_1v62_m40, 1,583 points and 68 CPU-s at ff_1v98_105 (extracted array, `make corners`) | 1.3 to 1.7 min | 1.6 GB |
 | power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step; 1,195 points, 4,943 iterations, 66 CPU-s (schematic, tt) | 1.3 min | 1.6 GB |
 | fullscale | analog path at code 1023, operating point | 5 to 12 s a run | 1.4 GB |
 | noise | analog path at code 1023, .noise | 12 s | 1.4 GB |
@@ -143,5 +143,15 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
 The ramp, step and power times are wall times of `signoff sim` runs with four to eight runs sharing 8 cores (doc/run_cost.rst holds the maximum-step study). Each whole-DAC bench has a time limit of at least six times its slowest run and never under 30 min: 75 min for the ramp, 30 for the step and the power. `.ci/run` prints CI's wall, user and system time. The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on this machine; a `.ci/run` on a clean clone on 2026-12-22 took 617 s of wall time for `make check` and 2,139 CPU-s (2,086 user, 53 system), about half the budget. That run ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml, 627 s in all. On the extracted array it gave a coarse-ramp INL of 0.356 LSB at tt and 0.542 LSB at worst (ff_1v98_105), against 0.277 LSB at tt on the schematic, so the drawn array adds to the ramp's error. It also gave settling of 0.79 to 1.71 ns and glitch of 0.49 to 1.13 pV·s over the three corners.
+
+The sweep targets ran with `JOBS=3` while other runs shared the machine's 8 cores. Their wall times are those of the `signoff sim` commands, read to within a minute, and their CPU times include signoff, extraction and every ngspice run.
+
+| Target | Runs | Wall time | CPU time |
+|---|---|---|---|
+| `make corners` | ramp and step at ss_1v62_m40 and ff_1v98_105 | 12 min | 23.1 min |
+| `make pex` | ramp and step at tt, extracted array and schematic | 13 min | 24.4 min |
+| `make mismatch SEEDS=2` | ramp and step at tt without mismatch and on seeds 1 and 2 | 11 min | 32.6 min |
+
+With `SEEDS=20` the mismatch target makes 21 ramp runs and 21 step runs, about 4 h of CPU time, so it takes about an hour at six runs at once.
 
 CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending. Its runs on 2026-12-22 took 19.5 to 22 min on 8 cores and ended SIGNOFF OPEN.
