@@ -26,12 +26,19 @@ COST = ("tran_points", "tran_iterations", "tran_cpu_s")
 FIGURES = {
     "ramp": ("inl64_lsb", "fs_v") + COST + STATE,
     "step": ("settle_ns", "glitch_pvs", "settle_down_ns", "glitch_down_pvs") + COST + STATE,
+    "driver": ("overlap_ps", "cs_step_mv", "cross_v"),
 }
 OPTIONAL = {"settle_down_ns", "glitch_down_pvs"}
 SAMPLED = (
     ("ramp", "inl64_lsb", "ramp_corners", "mismatch_ramp_inl"),
     ("step", "settle_ns", "settling", "mismatch_settling"),
     ("step", "glitch_pvs", "glitch", "mismatch_glitch"),
+)
+DRIVER_SEEDS = 5
+DRIVER_CORNERS = ("tt", "ss_1v62_m40", "ff_1v98_105")
+DRIVER_SAMPLED = (
+    ("driver", "overlap_ps", "driver_overlap", "mismatch_driver_overlap"),
+    ("driver", "cs_step_mv", "driver_cs_step", "mismatch_driver_cs_step"),
 )
 LABELS = {
     "inl64_lsb": "INL over 64 codes (LSB)",
@@ -430,6 +437,13 @@ def mismatch_config(seeds):
             f'about = "{rows[locked]["about"]}, {seeds} seeds"\nsamples = {seeds}\ncorners = ["tt"]\n'
             f'reason = "mismatch is drawn at the typical corner"\n'
         )
+    for bench, figure, locked, name in DRIVER_SAMPLED:
+        bounds = "".join(f"{key} = {rows[locked][key]}\n" for key in ("min", "max") if key in rows[locked])
+        text += (
+            f'\n[[spec]]\nname = "{name}"\nfigure = "{bench}.{figure}"\n{bounds}'
+            f'unit = "{rows[locked]["unit"]}"\n'
+            f'about = "{rows[locked]["about"]}, {DRIVER_SEEDS} seeds"\nsamples = {DRIVER_SEEDS}\n'
+        )
     path = BUILD / "soard_mismatch.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -526,10 +540,53 @@ def mismatch(jobs, seeds):
     text += "\n" + list_table("Figures by seed, tt, extracted array", header, body)
     if len(seeds_seen) != seeds:
         others.append(f"{seeds} samples ran on only {len(seeds_seen)} different seeds")
-    text += "\nFailures\n--------\n\n" + failure_lines(runs, others)
+    driver_text, driver_ok, driver_runs = driver_seeds(config, jobs)
+    text += driver_text
+    text += "\nFailures\n--------\n\n" + failure_lines(runs + driver_runs, others)
     write(DOC / "mismatch.rst", text)
     ok = invocation.returncode == 0 and not others and not any(run.problems for run in runs)
-    return ok and all(stats[figure] for _, figure in figures if figure not in OPTIONAL)
+    return ok and driver_ok and all(stats[figure] for _, figure in figures if figure not in OPTIONAL)
+
+
+def driver_seeds(config, jobs):
+    """The driver rows on DRIVER_SEEDS seeds at the three corners: a section of the record and its status."""
+    invocation = Invocation("mismatch_driver", ["driver"], list(DRIVER_CORNERS), jobs, config=config,
+                            samples=DRIVER_SEEDS)
+    run_all([invocation])
+    runs = runs_of(invocation)
+    rows = {row["name"]: row for row in load_rows(config)}
+    limits = {figure: [(locked, rows[locked].get("min"), rows[locked].get("max"))]
+              for _, figure, locked, _ in DRIVER_SAMPLED}
+
+    # figures of every corner and seed, and the worst of each corner
+    header = ["Corner", "Seed", "Overlap (ps)", "CS movement (mV)", "Gate crossing (V)"]
+    body = []
+    for corner in DRIVER_CORNERS:
+        chosen = sorted((run for run in runs if run.corner == corner),
+                        key=lambda run: -1 if run.seed is None else run.seed)
+        for run in chosen:
+            seed = "none" if run.seed is None else str(run.seed)
+            body.append([corner, seed] + [cell(run, figure, limits) for figure in FIGURES["driver"]])
+        seeded = [run for run in chosen if run.seed is not None and "overlap_ps" in run.values
+                  and "cs_step_mv" in run.values]
+        if seeded:
+            shortest = min(seeded, key=lambda run: run.values["overlap_ps"])
+            longest = max(seeded, key=lambda run: run.values["overlap_ps"])
+            largest = max(seeded, key=lambda run: run.values["cs_step_mv"])
+            body.append([corner, "worst",
+                         f"{number(shortest.values['overlap_ps'])} (seed {shortest.seed}) to "
+                         f"{number(longest.values['overlap_ps'])} (seed {longest.seed})",
+                         f"{number(largest.values['cs_step_mv'])} (seed {largest.seed})", ""])
+    text = (
+        f"\nDriver on {DRIVER_SEEDS} seeds\n" + "-" * len(f"Driver on {DRIVER_SEEDS} seeds") + "\n\n"
+        f"The driver bench switches one unary cell at midscale at the three corners on seeds 1 to {DRIVER_SEEDS}, "
+        "held to the limits of the project rows driver_overlap (50 to 300 ps) and driver_cs_step (30 mV). "
+        "They run here rather than in CI, where 15 more driver runs would add about 740 CPU-s.\n\n"
+    )
+    text += invocation_table([invocation])
+    text += "\n" + list_table("Driver figures by corner and seed, extracted array", header, body)
+    ok = invocation.returncode == 0 and not any(run.problems for run in runs)
+    return text, ok, runs
 
 
 def main(argv=None):

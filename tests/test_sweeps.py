@@ -103,11 +103,16 @@ def test_limits_at_a_corner():
 def test_mismatch_config_samples_the_whole_dac_rows(tmp_path, monkeypatch):
     monkeypatch.setattr(sweeps, "BUILD", tmp_path)
     data = tomllib.loads(sweeps.mismatch_config(7).read_text())
-    sampled = {row["name"]: row for row in data["spec"] if "samples" in row}
-    assert set(sampled) == {"mismatch_ramp_inl", "mismatch_settling", "mismatch_glitch"}
+    sampled = {row["name"]: row for row in data["spec"] if row["name"].startswith("mismatch_")}
+    whole_dac = {"mismatch_ramp_inl", "mismatch_settling", "mismatch_glitch"}
+    assert set(sampled) == whole_dac | {"mismatch_driver_overlap", "mismatch_driver_cs_step"}
     assert sampled["mismatch_settling"]["figure"] == "step.settle_ns"
     assert sampled["mismatch_settling"]["max"] == 15
-    assert all(row["samples"] == 7 and row["corners"] == ["tt"] for row in sampled.values())
+    assert all(sampled[name]["samples"] == 7 and sampled[name]["corners"] == ["tt"] for name in whole_dac)
+    overlap = sampled["mismatch_driver_overlap"]
+    assert (overlap["min"], overlap["max"], overlap["samples"]) == (50, 300, 5)
+    assert "corners" not in overlap
+    assert sampled["mismatch_driver_cs_step"]["max"] == 30
 
 
 # agreement with signoff's values.csv
@@ -158,10 +163,7 @@ def test_corners_fails_when_signoff_fails(tmp_path, monkeypatch):
     assert "exit 1" in (tmp_path / "corners.rst").read_text()
 
 
-def test_mismatch_record_names_the_seeds(tmp_path, monkeypatch):
-    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(sweeps, "DOC", tmp_path)
-
+def fake_mismatch_runs(cs_step_mv=16.0):
     def run_all(invocations):
         for invocation in invocations:
             invocation.returncode, invocation.wall_s, invocation.cpu_s = 0, 60.0, 120.0
@@ -170,6 +172,8 @@ def test_mismatch_record_names_the_seeds(tmp_path, monkeypatch):
                 index = int(folder.name.partition("_sample_")[2] or 0)
                 seed = 40000 + index
                 post = f"inl64_lsb = {0.3 + index / 10}\nfs_v = 0.5\n" + STEP_POST
+                if folder.parent.name == "driver":
+                    post = f"overlap_ps = {90 + index}\ncs_step_mv = {cs_step_mv + index}\ncross_v = 0.03\n"
                 write_run(folder, post=post)
                 (folder / "run.sp").write_text(f"* run\n.option seed={seed}\n")
                 if index:
@@ -179,10 +183,25 @@ def test_mismatch_record_names_the_seeds(tmp_path, monkeypatch):
                     if folder.parent.name == "step":
                         lines.append(f"mismatch_glitch,tt sample {seed},0.571361,pV*s,schematic")
             (invocation.out / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return run_all
 
-    monkeypatch.setattr(sweeps, "run_all", run_all)
+
+def test_mismatch_record_names_the_seeds(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+    monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs())
     assert sweeps.main(["mismatch", "--seeds", "3", "--jobs", "1"]) == 0
     record = (tmp_path / "mismatch.rst").read_text()
     assert "     - 0.6 (seed 40003)" in record
     assert "     - 0.5 (seed 40002)" not in record
     assert "   * - 40001\n     - 0.4\n" in record
+
+
+def test_mismatch_record_lists_the_driver_seeds(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+    monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs(cs_step_mv=27.0))
+    assert sweeps.main(["mismatch", "--seeds", "2", "--jobs", "1"]) == 0
+    record = (tmp_path / "mismatch.rst").read_text()
+    assert "   * - ss_1v62_m40\n     - 40005\n     - 95\n     - 32 (over the limit of driver_cs_step)" in record
+    assert "     - 91 (seed 40001) to 95 (seed 40005)\n     - 32 (seed 40005)" in record
