@@ -29,7 +29,7 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
 
 | Block | File | Contents |
 |---|---|---|
-| bias_gen | spice/bias_gen.spice | Self-cascoded NMOS mirror from IREF that sinks 10 µA from the array's reference stack (VBP) and from the VBC stack; MOS decoupling |
+| bias_gen | spice/bias_gen.spice | Self-cascoded NMOS mirror from IREF that sinks 10 µA from the array's reference stack (VBP) and from the VBC stack; fifteen copies of the reference stack, each on its own 10 µA sink, that bring VBP's resistance to 0.8 kΩ; MOS decoupling |
 | cs_array | spice/cs_array.spice | 255 pfet_01v8 elements of 4 LSB (12/6), length-scaled 1 and 2 LSB sources, one 0.15 µm cascode per cell, the reference stack and 79 dummies |
 | steer_pair | spice/steer_pair.spice | Two pfet_01v8_lvt switches (8/0.35) |
 | latch_driver | spice/latch_driver.spice | Master-slave latch that takes D on the falling clock edge, then cross-coupled NOR gates with delayed sensing that make the low crossing |
@@ -37,7 +37,7 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
 | decoder | rtl/soard_decoder.sv, spice/decoder.spice | Register and 5-to-31 thermometer decoder, run in ngspice through d_cosim and Verilator |
 | soard | spice/soard.spice | Top level: blocks, the kit clock-buffer tree (one clkbuf_4, four clkbuf_8), a kit buf_2 between each decoder output and its latch, and estimated wire loads |
 
-The whole DAC holds 1,992 transistors, counted from the netlists: 376 in cs_array, 14 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL.
+The whole DAC holds 2,082 transistors, counted from the netlists: 376 in cs_array, 104 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL.
 
 ## Results
 
@@ -106,6 +106,8 @@ A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3
 ## Design notes
 
 The findings of the design review, with the run that covers each, are in doc/design_review.rst. Each design failure met so far has a short note in doc/failures, with its cause and fix.
+
+doc/inl_analysis.rst splits the coarse ramp's INL into the cell-current, output-conductance and VBP terms, and traces the VBP term to charge that the CS nodes push into VBP through the cascodes. bias_gen now lowers VBP's resistance sixteenfold with copies of the reference stack. In `signoff sim` runs of the ramp on the extracted array the INL fell from 0.356 to 0.149 LSB at tt, and was 0.161 LSB at ss_1v62_m40 and 0.231 LSB at ff_1v98_105 after the change. The change adds 150 µA on VDDA, and the power bench gave 2.34 mW at tt (VDDA 2.09 mW) on the extracted array. The Results table above predates it.
 
 ## Getting started
 
