@@ -13,7 +13,7 @@ Four runs split the error.
 - ``staticheld`` sets the switch gates of each of the 64 codes with ideal sources, holds OUTP and OUTN at 0.25 V, and takes the OUTP current from an operating point. Its INL is the cell-current term alone.
 - ``staticramp`` is the same deck with the real 500 Ω loads in place of the held outputs. Its INL holds the cell currents and the output conductance together, so the difference between the two curves is the output-conductance term.
 - ``rampholdvbp`` is the ramp deck with a 1 µF capacitor from VBP to VSSA inside a copy of soard.spice. The operating point is unchanged, and the transient cannot move VBP.
-- ``rampprobe`` is the ramp deck that also writes v(VBP), v(VBC) and four CS nodes. Its INL equals the product ramp's, and its VBP waveform gives the VBP term as the full-scale transconductance (7.84 mS, 7.88 LSB per code per volt) times the VBP excursion at each read point, endpoint-fitted.
+- ``rampprobe`` is the ramp deck that also writes v(VBP), v(VBC) and four CS nodes. Its INL equals the product ramp's. Its VBP waveform gives the VBP term, the code times the VBP excursion at its read point times 7.88 per volt (the full-scale transconductance of 7.84 mS over the full-scale current), endpoint-fitted.
 
 The operating points are identical on the schematic and the extracted array, since the extraction adds only capacitance. The terms are worst values of different curves, so they do not add exactly.
 
@@ -284,9 +284,29 @@ What the model must compute
 
 After the change the ramp's INL at tt is the static term, 0.093 LSB, plus a VBP term of 0.056 LSB. The static term is what the model computes as V(c) = R_L ΣI_j / (1 + R_L Σg_j). A DC run of bias_gen gives VBP and VBC, and a DC run of cs_array at those biases gives each cell's current I_j at its CS voltage and its conductance g_j from two output voltages (0.05 and 0.5 V). You can check the model against ``staticramp``, which is the same sum done by ngspice over the 64 codes.
 
-The VBP term is dynamic and no DC run gives it. Left out, it makes the model differ from the ramp by about 0.06 LSB at tt, well inside the 0.2 LSB agreement limit and close to the 0.05 LSB tolerance that review item R4 proposes for the project row. If the model is to carry it, it is R_VBP·dQ/dt at each read point, with R_VBP from two DC runs of bias_gen that differ by a small test current into VBP (0.80 kΩ), and dQ/dt from the CS charge of 19.1 fF per volt of output given above. That charge comes from a transient or AC run of cs_array, not a DC run.
+The VBP term is dynamic and no DC run gives it. The table compares the ramp's INL with the static INL of ``staticramp`` code by code, which is what a model that leaves the VBP term out would show.
+
+.. list-table:: Largest difference between ramp INL and static INL over the 64 codes (LSB), extracted array
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 0.267
+     - 0.063
+   * - ss_1v62_m40
+     - 0.295
+     - 0.067
+   * - ff_1v98_105
+     - 0.410
+     - 0.102
+
+The ramps are those of the Results table and the static curves come from ``staticramp`` at the same corner. Before the change a static model missed the 0.2 LSB agreement limit at every corner. After it, the model stays 0.1 LSB or more inside at every corner, and at tt the difference is close to the 0.05 LSB tolerance proposed for the project row in review item R4.
+
+If the model is to carry the VBP term, it is R_VBP·dQ/dt at each read point. R_VBP comes from two DC runs of bias_gen that differ by a small test current into VBP (0.80 kΩ at tt). dQ/dt comes from the CS charge of 19.1 fF per volt of output given above, and that charge needs a transient or AC run of cs_array, not a DC run.
 
 Not run
 -------
 
-The VBC-held ramp of review item L5 was not repeated. The static split and the block decks ran at tt only. The sf and fs corners and the crossings were not run with the new bias_gen, and no mismatch run was made.
+The VBC-held ramp of review item L5 was not repeated. The kick and wake-up decks ran at tt only, and the VBP waveform was probed at tt and ff_1v98_105 only. The sf and fs corners and the crossings were not run with the new bias_gen, and no mismatch run was made.
