@@ -77,6 +77,8 @@ The CS movement reaches VBP through the short cascode, whose gain is only about 
      - 236 µV
      - 415 µV
 
+The extraction adds 1.1 fC to each unary cell's charge, which is why the drawn array's VBP term is larger.
+
 In the ramp, every on cell follows OUTP and every off cell follows OUTN, both at a tenth. With u the fraction of full scale that is on, the charge on VBP then goes as u² + (1 − u)², so it falls from code 0 to midscale and returns by code 1023. On the extracted array the CS charge on VBP amounts to 19.1 fF per volt of output, so it falls by 4.8 fC to midscale and changes by up to 0.30 fC at each coarse step near the ends of the ramp. At midscale the step charge is zero.
 
 Recovery of VBP
@@ -105,7 +107,7 @@ The block deck ``vbpblock`` drives an AC current into VBP with the CS nodes held
 
 The schematic array gives 100.3 pF. A time constant of 1.3 µs is as long as the 1.28 µs ramp, so VBP integrated the charge and recovered only partly.
 
-The script ``build/exp/vbp_model.py`` feeds the charge above into this resistance and capacitance and compares the result with v(VBP) from ``rampprobe``. The model takes only the CS movement per volt of output from the ramp run, and the rest from the block decks.
+A first-order model, C·dV/dt = dQ/dt − V/R, takes Q as the CS charge above times the on weight's share of OUTP and the off weight's share of OUTN at each instant, with R and C from ``vbpblock`` and the output waveforms and code sequence of ``rampprobe``. Only the CS movement per volt of output comes from the ramp run. The script that solves it sits with the experiment decks in ``build/exp``.
 
 .. list-table:: VBP at the read points, predicted and measured (µV)
    :header-rows: 1
@@ -171,7 +173,7 @@ Every figure in this section is on the extracted array. The after figures come f
 
 The CI run of 2026-12-22 gave the same 0.356 and 0.542 LSB before the change. At tt after the change, the measured VBP of a ``rampprobe`` run with the new bias_gen gives a VBP term of 0.056 LSB, against 0.045 LSB predicted. What remains of the 0.149 LSB is the static terms (0.093 LSB) and that VBP term.
 
-The static terms grow at the other corners, since the output impedance falls at ff and 105 C. The VBP resistance stays low at every corner.
+The static terms are larger at both other corners, and VBP's resistance stays below 1 kΩ at all three.
 
 .. list-table:: Static terms and VBP resistance at the corners, after the change
    :header-rows: 1
