@@ -171,7 +171,35 @@ Every figure in this section is on the extracted array. The after figures come f
      - 0.231
      - ``ramp --corner ff_1v98_105``
 
-The CI run of 2026-12-22 gave the same 0.356 and 0.542 LSB before the change. At tt after the change, the measured VBP of a ``rampprobe`` run with the new bias_gen gives a VBP term of 0.056 LSB, against 0.045 LSB predicted. What remains of the 0.149 LSB is the static terms (0.093 LSB) and that VBP term.
+The CI run of 2026-12-22 gave the same 0.356 and 0.542 LSB before the change. On the schematic array, ``rampprobe`` runs with ``--schematic`` gave 0.277 LSB at tt before the change and 0.133 LSB after it.
+
+``rampprobe`` runs with the new bias_gen split the INL after the change as below. The VBP term is taken from the measured v(VBP) as before.
+
+.. list-table:: Ramp INL terms after the change (LSB)
+   :header-rows: 1
+
+   * - Run
+     - Whole ramp
+     - VBP term
+     - Rest
+     - Both static terms
+   * - tt, extracted
+     - 0.149
+     - 0.056
+     - 0.102
+     - 0.093
+   * - tt, schematic
+     - 0.133
+     - 0.035
+     - 0.102
+     - 0.093
+   * - ff_1v98_105, extracted
+     - 0.231
+     - 0.091
+     - 0.141
+     - 0.138
+
+The rest, the ramp less its VBP term, agrees with the static terms of ``staticramp`` within 0.01 LSB. At tt the first-order model predicted a VBP term of 0.045 LSB on the extracted array.
 
 The static terms are larger at both other corners, and VBP's resistance stays below 1 kΩ at all three.
 
@@ -311,4 +339,4 @@ If the model is to carry the VBP term, it is R_VBP·dQ/dt at each read point. R_
 Not run
 -------
 
-The VBC-held ramp of review item L5 was not repeated. The kick and wake-up decks ran at tt only, and the VBP waveform was probed at tt and ff_1v98_105 only. The sf and fs corners and the crossings were not run with the new bias_gen, and no mismatch run was made.
+The VBC-held ramp of review item L5 was not repeated. The kick and wake-up decks ran at tt only, and the VBP waveform was probed after the change at tt and ff_1v98_105 only. The sf and fs corners and the crossings were not run with the new bias_gen, and no mismatch run was made.
