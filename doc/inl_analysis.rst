@@ -307,7 +307,41 @@ The other rows at tt are below. The headroom rows are the same at ss_1v62_m40 be
 
 The power bench draws 150 µA more from VDDA, as designed, which puts VDDA at 2.09 mW against the architecture's 2.0 mW share for VDDA. The whole is far inside the 6 mW limit. VBP sits 0.15 mV lower in the whole-DAC benches, because the extra current drops across the bench's 1 Ω supply resistor.
 
-The glitch area rose by 0.10 pV·s and the 511-to-512 step read 0.961 LSB in place of 0.982 LSB. VBP now recovers within about 100 ns, so its response to the midscale change probably falls inside the two cycles that the step bench reads, where before it stayed as a nearly constant offset. Both figures stay far inside their limits. Noise rose by 3 µV, probably because VBP's corner frequency moved from 123 kHz to 1.6 MHz and lets more of the mirror's noise through.
+The glitch area rose at every corner, and the 511-to-512 step read 0.02 to 0.03 LSB smaller. VBP now recovers within about 100 ns, so the disturbance that the bench's earlier codes 0 and 1023 leave on VBP probably decays inside the window that the step bench reads, where before it stayed as a nearly constant offset. Both figures stay far inside their limits. Noise rose by 3 µV, probably because VBP's corner frequency moved from 123 kHz to 1.6 MHz and lets more of the mirror's noise through.
+
+.. list-table:: Step bench before and after, extracted array
+   :header-rows: 1
+
+   * - Corner
+     - Settling, before
+     - Settling, after
+     - Glitch, before
+     - Glitch, after
+     - 511 to 512 step, before
+     - 511 to 512 step, after
+   * - tt
+     - 0.799 ns
+     - 0.797 ns
+     - 0.571 pV·s
+     - 0.669 pV·s
+     - 0.982 LSB
+     - 0.961 LSB
+   * - ss_1v62_m40
+     - 1.707 ns
+     - 1.730 ns
+     - 1.133 pV·s
+     - 1.354 pV·s
+     - 0.920 LSB
+     - 0.894 LSB
+   * - ff_1v98_105
+     - 0.793 ns
+     - 0.633 ns
+     - 0.494 pV·s
+     - 0.743 pV·s
+     - 1.033 LSB
+     - 1.002 LSB
+
+These come from ``signoff sim`` of the step bench at each corner, on the same configurations as the ramp. After the change, the headroom, fullscale, zout and driver rows at ss_1v62_m40 and ff_1v98_105 gave the same figures as the README's table to the digits shown there.
 
 What the model must compute
 ---------------------------
