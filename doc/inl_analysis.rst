@@ -341,7 +341,7 @@ The glitch area rose at every corner, and the 511-to-512 step read 0.02 to 0.03 
      - 1.033 LSB
      - 1.002 LSB
 
-These come from ``signoff sim`` of the step bench at each corner, on the same configurations as the ramp. After the change, the headroom, fullscale, zout and driver rows at ss_1v62_m40 and ff_1v98_105 gave the same figures as the README's table to the digits shown there.
+These come from ``signoff sim`` of the step bench at each corner, on the same configurations as the ramp. After the change, the headroom, fullscale, zout and driver rows at ss_1v62_m40 and ff_1v98_105 gave the figures of the README's table, which come from the schematic. The one exception is the driver's CS movement, 24.2 and 11.3 mV against 25.0 and 11.8 mV. The extracted array already lowered it at tt before the change (15.6 against 16.3 mV), so the change to bias_gen is not the cause.
 
 What the model must compute
 ---------------------------
