@@ -107,7 +107,7 @@ A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3
 
 The findings of the design review, with the run that covers each, are in doc/design_review.rst. Each design failure met so far has a short note in doc/failures, with its cause and fix.
 
-doc/inl_analysis.rst splits the coarse ramp's INL into the cell-current, output-conductance and VBP terms, and traces the VBP term to charge that the CS nodes push into VBP through the cascodes. bias_gen now lowers VBP's resistance sixteenfold with copies of the reference stack. In `signoff sim` runs of the ramp on the extracted array the INL fell from 0.356 to 0.149 LSB at tt, and was 0.161 LSB at ss_1v62_m40 and 0.231 LSB at ff_1v98_105 after the change. The change adds 150 µA on VDDA, and the power bench gave 2.34 mW at tt (VDDA 2.09 mW) on the extracted array. The Results table above predates it.
+doc/inl_analysis.rst splits the coarse ramp's INL into the cell-current, output-conductance and VBP terms, and traces the VBP term to charge that the CS nodes push into VBP through the cascodes. bias_gen now lowers VBP's resistance sixteenfold with copies of the reference stack. In `signoff sim` runs of the ramp on the extracted array the INL fell from 0.356 to 0.149 LSB at tt, from 0.385 to 0.161 LSB at ss_1v62_m40 and from 0.542 to 0.231 LSB at ff_1v98_105. The change adds 150 µA on VDDA, and the power bench gave 2.34 mW at tt (VDDA 2.09 mW) on the extracted array. The Results table above predates it.
 
 ## Getting started
 
