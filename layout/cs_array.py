@@ -50,11 +50,11 @@ STRAP = (2000, 5000)
 # Distances outward from the array's edge
 CASCODE_START = 1500
 CASCODE_GAP = 1500
-ZONE_END = 19500
-VBP_TRUNK = (20000, 22000)
-VDDA_TRUNK = (23000, 27000)
-VBC_TRUNK = (28000, 30000)
-EDGE = 31000
+ZONE_END = 31500
+VBP_TRUNK = (32000, 34000)
+VDDA_TRUNK = (35000, 39000)
+VBC_TRUNK = (40000, 42000)
+EDGE = 43000
 
 UNIT = dict(w=12000, l=6000)
 ARRAY_WIDTH = (COLUMNS + 2) * SLOT_X
@@ -209,16 +209,16 @@ def draw():
     cells = {}
     for cell in range(31):
         row, half = divmod(cell, 2)
-        cells[cell] = dict(row=row, side=-1 if half == 0 else 1, width=16000, track=0)
+        cells[cell] = dict(row=row, side=-1 if half == 0 else 1, width=28000, track=0)
         for k in range(8):
             plan[(row, 8 * half + k)] = dict(cell=cell, **UNIT)
     binary = (
-        (31, 15, [(8, dict(w=6000, l=12000))], 500, 0),
-        (32, 15, [(10, dict(w=12000, l=12000))], 1000, 1),
-        (33, 15, [(12, UNIT)], 2000, 2),
-        (34, 15, [(13, UNIT), (14, UNIT)], 4000, 3),
-        (35, 16, [(0, UNIT), (1, UNIT), (2, UNIT), (3, UNIT)], 8000, 0),
-        ("ref", 16, [(8, UNIT), (9, UNIT), (10, dict(w=12000, l=10760))], 5115, 0),
+        (31, 15, [(8, dict(w=6000, l=12000))], 875, 0),
+        (32, 15, [(10, dict(w=12000, l=12000))], 1750, 1),
+        (33, 15, [(12, UNIT)], 3500, 2),
+        (34, 15, [(13, UNIT), (14, UNIT)], 7000, 3),
+        (35, 16, [(0, UNIT), (1, UNIT), (2, UNIT), (3, UNIT)], 14000, 0),
+        ("ref", 16, [(8, UNIT), (9, UNIT), (10, dict(w=12000, l=10760))], 8950, 0),
     )
     for cell, row, slots, width, track in binary:
         cells[cell] = dict(row=row, side=-1 if slots[0][0] < 8 else 1, width=width, track=track)
