@@ -6,7 +6,7 @@ The current-source array (cs_array) is the only drawn block of Soard. It is draw
 .. image:: cs_array_layout.png
    :alt: cs_array layout, row 0 at the top, cascodes and trunks at both sides
 
-The block is 188 µm wide and 268.5 µm tall (50,478 µm²).
+The block is 212 µm wide and 268.5 µm tall (56,922 µm²).
 
 Floor plan
 ----------
@@ -59,7 +59,7 @@ The elements sit in slots of 7.0 µm by 14.0 µm, 16 columns by 17 rows, inside 
 
 Every element, dummy and scaled source has the same orientation: the gate runs up the slot, the source lies on the left and the drain on the right, and the gate is contacted at its top end. The diffusion extends 0.29 µm beyond the gate on each side, so the extracted junction areas equal the schematic's. A dummy has its gate tied to its source in li1 and its drain on the VDDA rail, so LVS drops it as a shorted device.
 
-The cascodes lie outside the ring, beside the row of their cell: on the left for cells in columns 0 to 7 and on the right for cells in columns 8 to 15. Each cascode is one 0.15 µm device with the cell's total width (16 µm for a unary cell, 8, 4, 2, 1 and 0.5 µm for cells 35 to 31, and 5.115 µm for the reference cascode XCR). The cascodes of one side of a row share one horizontal VBC poly line, which is contacted at its outer end.
+The cascodes lie outside the ring, beside the row of their cell: on the left for cells in columns 0 to 7 and on the right for cells in columns 8 to 15. Each cascode is one 0.15 µm device with the cell's total width, 3.5 µm per element: 28 µm for a unary cell, 14, 7, 3.5, 1.75 and 0.875 µm for cells 35 to 31, and 8.95 µm for the reference cascode XCR. The unary cascodes set the block's width, because each row holds one at each side, inside its VBC contact and the three met3 trunks. The cascodes of one side of a row share one horizontal VBC poly line, which is contacted at its outer end.
 
 Wiring
 ------
@@ -88,7 +88,7 @@ The extraction is capacitance only. The resistance of the VDDA grid is not simul
 Sign-off
 --------
 
-``signoff run -j 2 signoff/cs_array.toml`` ends SIGNOFF PASS. The KLayout deck and Magic's full rules find no violation, and LVS matches 376 devices and 39 ports. The extraction holds 7,913 fF of wiring.
+``signoff run -j 2 signoff/cs_array.toml`` ends SIGNOFF PASS. The KLayout deck and Magic's full rules find no violation, and LVS matches 376 devices and 39 ports. The extraction holds 8,915 fF of wiring.
 
 The project row of this configuration runs the array bench on the extracted array alone. A 10 µA current is drawn from VBP through the array's own reference stack, VBC follows VBP, and every CS node is held at 0.8 V. The bench prints the full-scale current over the reference current and the largest distance of a cell current from its weight, in LSB of the run's own full scale. A source wired to the wrong cell moves that figure by about 4 LSB. The schematic gives the same figures to the printed digits (``signoff sim signoff/cs_array.toml array --schematic``).
 
@@ -109,7 +109,7 @@ The project row of this configuration runs the array bench on the extracted arra
    * - Full scale over the reference current
      -
      - 100.31
-     - 99.88
+     - 99.92
      - 100.67
 
 The planted fault ``strap_track_slip`` gives the 4 LSB cell the 2 LSB cell's strap track, and LVS reports the joined source nodes.
@@ -145,4 +145,4 @@ At tt, 1.62 V and -40 C the headroom bench gives VBP 0.267 V, VBC 0.275 V, a sma
 Planted array faults
 --------------------
 
-A fault in the array must change the layout and the schematic together, with ``build = "make layout"``. A patch to the schematic alone leaves the copied GDS unchanged, so the extraction would either not match or simulate the unchanged array. ``cascode_width_slip`` draws the cascode of unary cell 0 1.6 µm wide in place of 16 µm in both files, so LVS still matches. On the extraction its zout falls to 2.73, 2.63 and 2.82 MΩ at tt, ss_1v62_m40 and ff_1v98_105 (``make layout`` and ``signoff sim -j 2 signoff/soard.toml zout --corner CORNER`` in a patched copy of the project), and the zout row catches it at every corner.
+A fault in the array must change the layout and the schematic together, with ``build = "make layout"``. A patch to the schematic alone leaves the copied GDS unchanged, so the extraction would either not match or simulate the unchanged array. ``cascode_width_slip`` draws the cascode of unary cell 0 2.8 µm wide in place of 28 µm in both files, so LVS still matches. On the extraction its zout falls to 8.45, 5.79 and 8.04 MΩ at tt, ss_1v62_m40 and ff_1v98_105 (``make layout`` and ``signoff sim -j 2 signoff/soard.toml zout --corner tt,ss_1v62_m40,ff_1v98_105`` in a patched copy of the project), and the zout row catches it at every corner. At tt the catch is only 0.05 MΩ below the limit, because the slipped cascode runs at 11.2 µA/µm, where the slip of the old 16 µm cascode ran at 19.6 µA/µm. The row still fails by a wide margin at ss_1v62_m40.

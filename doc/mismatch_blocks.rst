@@ -8,9 +8,11 @@ VBC stack
 
 The VBC stack in bias_gen is a triode top device above a diode that copies the array's cascode at its current density. The top device sets how 1.62 V at -40 C is shared between VBC and the source VSD of the array. Both rows are lower bounds, and their sum is fixed by the cascode's VSG, so any shift of VBC is taken from the source VSD.
 
-The earlier top device was one 0.85/0.35 pfet_01v8. Its threshold sigma is 10.7 mV by the kit's figure, and it moved VBC by 9.4 mV rms. The diode and the VBC sink together move VBC by only about 1 mV rms, because the triode device, whose gate sits on VBC, takes most of their error back. The cascodes of the unary cells (16/0.15, 3.8 mV each) take the smallest source VSD of the 36 cells about 5 mV below its nominal value.
+The earlier top device was one 0.85/0.35 pfet_01v8. Its threshold sigma is 10.7 mV by the kit's figure, and it moved VBC by 9.4 mV rms. The diode and the VBC sink together move VBC by only about 1 mV rms, because the triode device, whose gate sits on VBC, takes most of their error back. The cascodes of the unary cells (28/0.15, 2.9 mV each) take the smallest source VSD of the 36 cells about 5 mV below its nominal value.
 
-You cannot enlarge the top device as one longer transistor without losing the cascode tracking. In standalone ngspice runs of the headroom deck that signoff wrote (nominal, 1.62 V, -40 C, with the process files changed), at about the same VBC at ss, a 1.2/0.5 device left the cascode VSD at 0.227 V at ff and 0.206 V at fs, and 3/1 left 0.212 and 0.188 V, against 0.255 and 0.235 V for 0.85/0.35. A series string of four 3.6/0.35 units did the same. A 3 by 3 array of short units, three strings of three in series, keeps most of the tracking and cuts the threshold sigma to a third. Its units are 0.86/0.35, a little wider than the single device, so that VBC sits 13 mV lower at ss and the source VSD has room for the cascode spread.
+You cannot enlarge the top device as one longer transistor without losing the cascode tracking. In standalone ngspice runs of the headroom deck that signoff wrote (nominal, 1.62 V, -40 C, with the process files changed), at about the same VBC at ss, a 1.2/0.5 device left the cascode VSD at 0.227 V at ff and 0.206 V at fs, and 3/1 left 0.212 and 0.188 V, against 0.255 and 0.235 V for 0.85/0.35. A series string of four 3.6/0.35 units did the same. A 3 by 3 array of short units, three strings of three in series, keeps most of the tracking and cuts the threshold sigma to a third.
+
+The cascodes then grew from 16 to 28 µm per unary cell at 0.15 µm, and every other cascode with them, so that all run at 1.117 µA/µm. The wider cascodes need less VSG, which leaves about 24 mV more for VBC and the source VSD together at sf. VBC is set mostly by the triode units, which act with the diode as one long device, so widening the diode with the array moves VBC little and gives the room to the source VSD. The stack units grew from 0.86 to 0.985 µm to move part of it back to VBC, so that the tightest seeds keep about 9 mV above their limits at sf and at ss. doc/failures/vbc-stack.rst has the sweep behind the two widths.
 
 Headroom on 20 seeds
 --------------------
@@ -19,7 +21,7 @@ The rows headroom_vbp_mismatch, headroom_vbc_mismatch, headroom_source_vsd_misma
 
 The figures below come from ``signoff sim -j 2 signoff/soard.toml headroom --corner tt,ss_1v62_m40,ff_1v98_105 --samples 20``, and at sf and fs from ``signoff sim -j 2 build/crossings.toml headroom --corner sf_1v62_m40,fs_1v62_m40 --samples 20``. ``python3 -m soard.crossings --write-only`` writes build/crossings.toml, which adds the skew corners at 1.62 V and -40 C with res and cap nominal. The kit's sf corner has the fast NMOS and the slow PMOS. Mean and sigma are over the 20 seeds, and the worst is the seed furthest towards the limit.
 
-.. list-table:: Headroom rows on 20 seeds, 3 by 3 stack of 0.86/0.35, 1.62 V, -40 C, extracted array (V)
+.. list-table:: Headroom rows on 20 seeds, 28 µm cascodes, 3 by 3 stack of 0.985/0.35, 1.62 V, -40 C, extracted array (V)
    :header-rows: 1
 
    * - Row, limit
@@ -30,137 +32,137 @@ The figures below come from ``signoff sim -j 2 signoff/soard.toml headroom --cor
      - Worst (seed)
    * - VBP ≥ 0.2
      - tt
-     - 0.2666
-     - 0.2666
-     - 0.0006
-     - 0.2652 (15)
+     - 0.2667
+     - 0.2667
+     - 0.0004
+     - 0.2661 (4)
    * -
      - ss_1v62_m40
      - 0.2558
-     - 0.2558
-     - 0.0006
-     - 0.2544 (15)
+     - 0.2559
+     - 0.0004
+     - 0.2552 (4)
    * -
      - ff_1v98_105
      - 0.2775
      - 0.2775
-     - 0.0006
-     - 0.2761 (15)
+     - 0.0004
+     - 0.2769 (4)
    * -
      - sf
-     - 0.2291
-     - 0.2291
-     - 0.0006
-     - 0.2278 (15)
+     - 0.2292
+     - 0.2292
+     - 0.0004
+     - 0.2286 (4)
    * -
      - fs
      - 0.3041
      - 0.3041
-     - 0.0006
-     - 0.3027 (15)
+     - 0.0004
+     - 0.3035 (4)
    * - VBC ≥ 0.2
      - tt
-     - 0.2598
-     - 0.2597
-     - 0.0036
-     - 0.2529 (17)
+     - 0.2849
+     - 0.2848
+     - 0.0034
+     - 0.2785 (17)
    * -
      - ss_1v62_m40
-     - 0.2230
-     - 0.2229
-     - 0.0036
-     - 0.2162 (17)
+     - 0.2505
+     - 0.2505
+     - 0.0034
+     - 0.2441 (17)
    * -
      - ff_1v98_105
-     - 0.2963
-     - 0.2962
-     - 0.0036
-     - 0.2895 (17)
+     - 0.3193
+     - 0.3192
+     - 0.0034
+     - 0.3129 (17)
    * -
      - sf
-     - 0.1884
-     - 0.1883
-     - 0.0035
-     - 0.1818 (17), all 20 below
+     - 0.2154
+     - 0.2153
+     - 0.0034
+     - 0.2090 (17)
    * -
      - fs
-     - 0.3310
-     - 0.3309
-     - 0.0036
-     - 0.3242 (17)
+     - 0.3539
+     - 0.3538
+     - 0.0034
+     - 0.3475 (17)
    * - Smallest source VSD ≥ 0.30
      - tt
-     - 0.3295
-     - 0.3241
-     - 0.0029
-     - 0.3197 (15)
+     - 0.3337
+     - 0.3290
+     - 0.0028
+     - 0.3240 (15)
    * -
      - ss_1v62_m40
-     - 0.3172
-     - 0.3116
-     - 0.0029
-     - 0.3072 (15)
+     - 0.3198
+     - 0.3149
+     - 0.0028
+     - 0.3098 (15)
    * -
      - ff_1v98_105
-     - 0.3503
-     - 0.3451
-     - 0.0028
-     - 0.3408 (15)
+     - 0.3559
+     - 0.3515
+     - 0.0027
+     - 0.3466 (15)
    * -
      - sf
-     - 0.3241
-     - 0.3155
-     - 0.0065
-     - 0.2924 (6), 1 below
+     - 0.3273
+     - 0.3219
+     - 0.0029
+     - 0.3169 (6)
    * -
      - fs
-     - 0.3342
-     - 0.3288
+     - 0.3398
+     - 0.3351
      - 0.0028
-     - 0.3244 (15)
+     - 0.3301 (15)
    * - Smallest cascode VSD ≥ 0.2
      - tt
-     - 0.2817
-     - 0.2829
-     - 0.0104
-     - 0.2641 (19)
+     - 0.2952
+     - 0.2967
+     - 0.0085
+     - 0.2820 (17)
    * -
      - ss_1v62_m40
-     - 0.3137
-     - 0.3109
-     - 0.0077
-     - 0.2959 (19)
+     - 0.3149
+     - 0.3162
+     - 0.0084
+     - 0.3014 (17)
    * -
      - ff_1v98_105
-     - 0.2406
-     - 0.2426
-     - 0.0116
-     - 0.2234 (19)
+     - 0.2727
+     - 0.2741
+     - 0.0082
+     - 0.2599 (17)
    * -
      - sf
-     - 0.3359
+     - 0.3298
      - 0.3287
-     - 0.0074
-     - 0.3144 (19)
+     - 0.0056
+     - 0.3166 (17)
    * -
      - fs
-     - 0.2217
-     - 0.2237
-     - 0.0116
-     - 0.2044 (19)
+     - 0.2615
+     - 0.2629
+     - 0.0084
+     - 0.2484 (17)
 
-All 20 seeds hold every row at tt, ss_1v62_m40 and ff_1v98_105. The tightest are the source VSD at ss (7.2 mV above its limit, 4 sigma from the mean) and the cascode VSD at ff (23 mV). The cascode VSD spread comes from the 1 and 2 LSB cascodes (0.5/0.15 and 1/0.15, 21 and 15 mV threshold sigma), which no bias change can narrow.
+All 20 seeds hold every row at all five corners. The tightest are VBC at sf (9.0 mV above its limit, 1.9 sigma from the mean), the source VSD at ss (9.8 mV) and the cascode VSD at fs and ff (48 and 60 mV). The cascode VSD spread comes mostly from the 1 and 2 LSB cascodes (0.875/0.15 and 1.75/0.15, 16 and 11 mV threshold sigma), which no bias change can narrow.
 
 The same seeds on the single 0.85/0.35 device, in ``signoff sim signoff/soard.toml headroom --corner ss_1v62_m40 --samples 20`` before the change, gave VBC from 0.2175 to 0.2488 V (sigma 9.4 mV) and a source VSD from 0.2902 to 0.3182 V, with 9 of the 20 seeds below 0.30 V. Standalone ngspice runs of the decks that signoff wrote, with its start-up file and the process files changed, gave a source VSD down to 0.2776 V and VBC down to 0.1838 V at sf.
 
-At sf the rows cannot all hold under mismatch. The cascode leaves only 12 to 16 mV over the 0.50 V that VBC and the source VSD need together, while the unary cascode spread alone takes about 5 mV and each sigma of VBC moves the two rows apart. The new stack trades sf's nominal VBC (0.203 to 0.188 V) for the seeds at ss, where the rows run in CI. A miss at sf is recorded in doc/failures/vbc-stack.rst, with the changes that would make room.
+With the 16 µm cascodes and the 3 by 3 stack of 0.86/0.35 units, the rows could not all hold at sf. The cascode left only 12 to 16 mV over the 0.50 V that VBC and the source VSD need together, VBC sat at 0.1884 V nominal with all 20 seeds below 0.2 V, and seed 6 left the source VSD at 0.2924 V. The 28 µm cascodes leave 43 mV there, and both rows hold on every seed. doc/failures/vbc-stack.rst keeps the record of the miss.
 
 Effect on the other rows
 ------------------------
 
-The new stack sets VBC 13 to 17 mV lower at every process corner, which shortens each cascode's VSD by as much. The short benches and the step were run again at the three sign-off corners, without mismatch, to check that no other row moved far. ``signoff sim -j 2 signoff/soard.toml zout fullscale noise --corner tt,ss_1v62_m40,ff_1v98_105 --samples 0`` and ``signoff sim -j 2 signoff/soard.toml step --corner tt,ss_1v62_m40`` gave the figures below, all on the extracted array. The step was not run at ff_1v98_105.
+The 28 µm cascodes add capacitance at every source and CS node, and the re-split stack sets VBC 23 to 28 mV higher at every process corner. The short benches and the step were run again at the sign-off corners, without mismatch, to check that no other row moved far. ``signoff sim -j 2 signoff/soard.toml zout fullscale noise driver --corner tt,ss_1v62_m40,ff_1v98_105 --samples 0``, ``signoff sim signoff/soard.toml step --corner tt`` and the same step run at ss_1v62_m40 gave the figures below, all on the extracted array. The step was not run at ff_1v98_105.
 
-.. list-table:: Other rows with the 3 by 3 stack, extracted array
+.. list-table:: Other rows with the 28 µm cascodes, extracted array
    :header-rows: 1
 
    * - Row
@@ -170,14 +172,14 @@ The new stack sets VBC 13 to 17 mV lower at every process corner, which shortens
      - ff_1v98_105
    * - zout (MΩ)
      - ≥ 8.5
-     - 47.2
-     - 71.0
-     - 19.7
+     - 50.1
+     - 73.9
+     - 20.5
    * - fs_ratio, both ends of VDDA and temperature
      - 98 to 102
-     - 99.56 to 100.71
-     - 99.46 to 100.62
-     - 99.66 to 100.80
+     - 99.54 to 100.70
+     - 99.45 to 100.62
+     - 99.64 to 100.79
    * - vcs_low_supply (V)
      - ≤ 0.95
      - 0.778
@@ -187,19 +189,29 @@ The new stack sets VBC 13 to 17 mV lower at every process corner, which shortens
      - ≤ 0.3
      - 0.187
      - 0.177
-     - 0.191
+     - 0.190
+   * - driver_overlap (ps)
+     - 50 to 300
+     - 94
+     - 184
+     - 60
+   * - driver_cs_step (mV)
+     - ≤ 30
+     - 15.0
+     - 23.4
+     - 10.7
    * - settling (ns)
      - ≤ 15
      - 0.80
-     - 1.70
+     - 1.60
      - not run
    * - glitch (pV*s)
      - ≤ 10
-     - 0.57
-     - 1.12
+     - 0.54
+     - 0.99
      - not run
 
-Every row holds. The CI run on the extracted array with the single device gave settling of 0.79 to 1.71 ns and glitch of 0.49 to 1.13 pV*s over the three corners, and the new figures lie inside that range. The noise row is stated at tt alone, and its figures at ss_1v62_m40 and ff_1v98_105 are for reference.
+Every row holds. Against the 16 µm cascodes, zout rose by 4 to 6 % (47.2, 71.0 and 19.7 MΩ before), since the wider cascode runs at a lower density with more gain, and the CS movement fell by 0.6 to 0.9 mV. The step at tt took 1,951 time points, 6,766 iterations and 82 CPU-s, against 1,576 points, 5,888 iterations and 53 CPU-s before. The noise row is stated at tt alone, and its figures at ss_1v62_m40 and ff_1v98_105 are for reference.
 
 Driver on 5 seeds
 -----------------

@@ -15,3 +15,56 @@ The first seeded run missed. In ``signoff sim signoff/soard.toml headroom --corn
 A longer single device of larger area lost the cascode tracking. At about the same VBC at ss, 1.2/0.5 and 3/1 devices dropped the cascode VSD at fs to 0.206 and 0.188 V. The top device is now a 3 by 3 array of 0.86/0.35 units, which keeps most of the tracking, moves VBC by 3.6 mV rms and sets VBC 13 mV lower at ss. All 20 seeds then hold every headroom row at tt, ss_1v62_m40 and ff_1v98_105, with a worst source VSD of 0.307 V at ss (doc/mismatch_blocks.rst).
 
 The sf corner at 1.62 V and -40 C still misses. Its nominal VBC fell from 0.203 to 0.188 V, and one seed of 20 leaves the source VSD at 0.292 V. There the cascode's VSG leaves 12 to 16 mV over the 0.50 V that the two rows need together, so no split of the stack holds both rows under mismatch. Room can come only from the array, through wider unary cascodes, which lower their VSG, or through the pfet_01v8_lvt cascode that the plan keeps as its fallback. Both change the drawn array and wait for a decision.
+
+Wider cascodes
+--------------
+
+The 3 by 3 stack of 0.86/0.35 units missed at sf. In ``signoff sim -j 2 build/crossings.toml headroom --corner sf_1v62_m40,fs_1v62_m40 --samples 20`` (extracted array), VBC was 0.188 V nominal and 0.182 V on the worst of 20 seeds, and seed 6 left the source VSD at 0.292 V. The fix had to come from the cascode, so every cascode was widened at 0.15 µm length and the same current density, with the replica diode XVD and the reference cascode XCR alike.
+
+Widening alone left VBC within 1 mV and gave the room to the source VSD, because VBC is set mostly by the triode units. The stack units were then widened to hand part of it back to VBC. The sweep ran on the schematic with ``signoff sim -j 2 build/crossings.toml headroom --corner sf_1v62_m40,ss_1v62_m40 --samples 20 --schematic``.
+
+.. list-table:: Sweep of cascode and stack unit widths, worst of 20 seeds, schematic (V)
+   :header-rows: 1
+
+   * - Unary cascode (µm)
+     - Stack unit (µm)
+     - Source VSD at sf, nominal
+     - VBC at sf, worst
+     - Source VSD at ss, worst
+   * - 24
+     - 0.86
+     - 0.342
+     - 0.182
+     - 0.323
+   * - 28
+     - 0.86
+     - 0.348
+     - 0.182
+     - 0.330
+   * - 32
+     - 0.86
+     - 0.353
+     - 0.183
+     - 0.336
+   * - 24
+     - 0.96
+     - 0.325
+     - 0.204
+     - 0.306
+   * - 28
+     - 0.98
+     - 0.328
+     - 0.208
+     - 0.310
+   * - 28
+     - 0.99
+     - 0.327
+     - 0.210
+     - 0.308
+   * - 32
+     - 1.0
+     - 0.331
+     - 0.212
+     - 0.311
+
+The cascodes are now 28 µm per unary cell and the stack units 0.985/0.35, which leave about 9 mV to VBC at sf and to the source VSD at ss on their worst seeds. 32 µm would add only 2 mV for 8 µm more block width, and 24 µm leaves 4 mV. On the extracted array, ``signoff sim -j 2 signoff/soard.toml headroom --corner tt,ss_1v62_m40,ff_1v98_105 --samples 20`` and the same run of build/crossings.toml at sf_1v62_m40 and fs_1v62_m40 hold every headroom row on all 20 seeds, with VBC down to 0.209 V at sf and the source VSD down to 0.310 V at ss (doc/mismatch_blocks.rst). The pfet_01v8_lvt cascode that the plan keeps as its fallback was not needed.

@@ -30,7 +30,7 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
 | Block | File | Contents |
 |---|---|---|
 | bias_gen | spice/bias_gen.spice | Self-cascoded NMOS mirror from IREF that sinks 10 µA from the array's reference stack (VBP) and from the VBC stack; MOS decoupling |
-| cs_array | spice/cs_array.spice | 255 pfet_01v8 elements of 4 LSB (12/6), length-scaled 1 and 2 LSB sources, one 0.15 µm cascode per cell, the reference stack and 79 dummies |
+| cs_array | spice/cs_array.spice | 255 pfet_01v8 elements of 4 LSB (12/6), length-scaled 1 and 2 LSB sources, one 0.15 µm cascode per cell (28 µm for a unary cell), the reference stack and 79 dummies |
 | steer_pair | spice/steer_pair.spice | Two pfet_01v8_lvt switches (8/0.35) |
 | latch_driver | spice/latch_driver.spice | Master-slave latch that takes D on the falling clock edge, then cross-coupled NOR gates with delayed sensing that make the low crossing |
 | load | spice/load.spice | Two 500 Ω res_high_po resistors (5.73/7.53) to VSSA |
@@ -89,7 +89,7 @@ The headroom bench was run the same way at sf and fs at 1.62 V and -40 C, where 
 | Smallest source VSD | 0.313 V | 0.322 V |
 | Smallest cascode VSD | 0.347 V | 0.235 V |
 
-Those headroom figures belong to the single 0.85/0.35 VBC stack device. It has since become a 3 by 3 array of short units, so that the headroom rows hold on 20 mismatch seeds at the three corners. The project rows headroom_*_mismatch check them in CI. doc/mismatch_blocks.rst gives the seeded headroom and driver figures on the extracted array, and doc/crossings.rst each block's shortest bench at the crossings of supply, temperature and process, including VBC's miss at sf (0.188 V).
+Those headroom figures belong to the single 0.85/0.35 VBC stack device and to cascodes 16 µm wide per unary cell. The stack has since become a 3 by 3 array of short units and the cascodes 28 µm wide, so that the headroom rows hold on 20 mismatch seeds at the three corners and at sf and fs. The project rows headroom_*_mismatch check them at the three corners in CI. doc/mismatch_blocks.rst gives the seeded headroom and driver figures on the extracted array, and doc/crossings.rst each block's shortest bench at the crossings of supply, temperature and process.
 
 The power figure leaves out the decoder, because d_cosim draws no supply current. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
@@ -99,7 +99,7 @@ Each planted fault is a patch in tests/faults that `signoff run` applies to a co
 
 | Fault | Slip | Check that catches it |
 |---|---|---|
-| cascode_width_slip | the cascode of unary cell 0 drawn 1.6 µm wide in place of 16 µm, in the layout and the schematic alike | zout (about 3 MΩ at every corner) |
+| cascode_width_slip | the cascode of unary cell 0 drawn 2.8 µm wide in place of 28 µm, in the layout and the schematic alike | zout (8.45, 5.79 and 8.04 MΩ at tt, ss_1v62_m40 and ff_1v98_105) |
 | decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
 | strap_track_slip | the 4 LSB cell drawn on the 2 LSB cell's strap track, which joins their source nodes | LVS of cs_array |
 
