@@ -237,9 +237,9 @@ The rows driver_overlap and driver_cs_step were run on 5 fixed seeds at the thre
     samples = 5
     corners = ["tt", "ss_1v62_m40", "ff_1v98_105"]
 
-The figures come from ``signoff sim -j 2 build/driver_mismatch.toml driver --corner tt,ss_1v62_m40,ff_1v98_105 --samples 5``, with the 3 by 3 VBC stack. The 18 runs took 884 CPU-s, about 49 s each, so the 15 seeded runs would add about 740 CPU-s to CI, a sixth of its budget of 4,130. The plan keeps driver seeds out of CI, and these rows are not in signoff/soard.toml.
+The figures come from ``signoff sim -j 2 build/driver_mismatch.toml driver --corner tt,ss_1v62_m40,ff_1v98_105 --samples 5``, with the 28 µm cascodes and the 3 by 3 VBC stack of 0.985/0.35 units. The 18 runs took 758 CPU-s (751 user, 7 system) and 6.4 min of wall time, about 42 s each, so the 15 seeded runs would add about 630 CPU-s to CI, a seventh of its budget of 4,130. The plan keeps driver seeds out of CI, and these rows are not in signoff/soard.toml.
 
-.. list-table:: Driver rows on 5 seeds, extracted array
+.. list-table:: Driver rows on 5 seeds, 28 µm cascodes, extracted array
    :header-rows: 1
 
    * - Corner
@@ -249,18 +249,18 @@ The figures come from ``signoff sim -j 2 build/driver_mismatch.toml driver --cor
      - CS movement, seeds 1 to 5 (mV)
    * - tt
      - 93.8
-     - 105.0, 95.6, 95.6, 105.0, 95.6
-     - 15.6
-     - 14.8, 16.1, 17.1, 14.9, 15.3
+     - 105.0, 101.3, 95.6, 105.0, 95.6
+     - 15.0
+     - 14.1, 15.5, 16.4, 14.2, 14.6
    * - ss_1v62_m40
-     - 180.0
-     - 189.4, 174.4, 180.0, 195.0, 185.6
-     - 24.3
-     - 23.6, 24.6, 27.0, 23.1, 23.1
+     - 183.8
+     - 189.4, 180.0, 180.0, 195.0, 185.6
+     - 23.4
+     - 22.8, 23.8, 26.1, 22.2, 22.1
    * - ff_1v98_105
      - 60.0
-     - 60.0, 60.0, 60.0, 63.8, 60.0
-     - 11.3
-     - 11.0, 11.7, 11.6, 11.0, 11.4
+     - 63.8, 65.6, 60.0, 63.8, 60.0
+     - 10.7
+     - 10.4, 11.1, 11.1, 10.4, 10.8
 
-Every seed holds both rows (overlap 50 to 300 ps, CS movement ≤ 30 mV). The worst are an overlap of 60 ps at ff_1v98_105, 10 ps above its floor, and a CS movement of 27.0 mV at ss_1v62_m40 (seed 3), 3 mV below its limit. The overlap is read on the bench's 5 ps maximum step, so it moves in steps of a few picoseconds.
+Every seed holds both rows (overlap 50 to 300 ps, CS movement ≤ 30 mV). The worst are an overlap of 60 ps at ff_1v98_105, 10 ps above its floor, and a CS movement of 26.1 mV at ss_1v62_m40 (seed 3), 3.9 mV below its limit. With the 16 µm cascodes the same seed gave 27.0 mV. The overlap is read on the bench's 5 ps maximum step, so it moves in steps of a few picoseconds.

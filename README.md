@@ -133,7 +133,7 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 | Bench | Circuit | Time at tt | Memory |
 |---|---|---|---|
 | ramp | whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step; 12,157 points, 47,460 iterations, 669 CPU-s (schematic, tt) | 11.5 min | 1.6 GB |
-| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step; 1,576 points, 5,888 iterations, 53 CPU-s (extracted array, tt) | 1.3 to 1.7 min | 1.6 GB |
+| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step; 1,951 points, 6,766 iterations, 82 CPU-s (extracted array with 28 µm cascodes, tt) | 1.3 to 1.7 min | 1.6 GB |
 | power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step; 1,195 points, 4,943 iterations, 66 CPU-s (schematic, tt) | 1.3 min | 1.6 GB |
 | fullscale | analog path at code 1023, operating point | 5 to 12 s a run | 1.4 GB |
 | noise | analog path at code 1023, .noise | 12 s | 1.4 GB |
