@@ -81,12 +81,12 @@ VDDD follows VDDA at every crossing. The skew corners run only the headroom and 
 How to run them
 ---------------
 
-``make crossings`` runs ``python3 -m soard.crossings``. The script writes build/crossings.toml, which includes signoff/soard.toml and adds the six corners, then runs ``signoff sim -j 2 build/crossings.toml BENCHES --corner NAME --samples 0 --at vdd=V --at temp=T --out build/signoff/crossings.NAME`` for each corner. It pins the supply and temperature to the corner's own, because the headroom rows and vcs_low_supply carry ``at = {vdd = 1.62, temp = -40}`` and fs_ratio its grid of both supply and temperature ends, which would otherwise replace them. It writes build/crossings/summary.csv and lists the rows that missed. One run took 5 min 21 s of wall time and 385 CPU-s on an 8-core machine shared with other runs.
+``make crossings`` runs ``python3 -m soard.crossings``. The script writes build/crossings.toml, which includes signoff/soard.toml and adds the six corners, then runs ``signoff sim -j 2 build/crossings.toml BENCHES --corner NAME --samples 0 --at vdd=V --at temp=T --out build/signoff/crossings.NAME`` for each corner. It pins the supply and temperature to the corner's own, because the headroom rows and vcs_low_supply carry ``at = {vdd = 1.62, temp = -40}`` and fs_ratio its grid of both supply and temperature ends, which would otherwise replace them. It writes build/crossings/summary.csv and lists the rows that missed. One run took 5 min 50 s of wall time and 420 CPU-s (403 user, 17 system), with make's rtl and layout steps, on an 8-core machine shared with other runs.
 
 Results
 -------
 
-The figures below come from one ``make crossings`` run with the 3 by 3 VBC stack. Every bench simulated the extracted array (capacitance only), since signoff/soard.toml gives cs_array its layout, with the other blocks as schematics. Each row is read at the corner's own supply and temperature, so the headroom rows at 1.80 V or 105 C do not compare with their sign-off figures at 1.62 V and -40 C.
+The figures below come from one ``make crossings`` run with the 28 µm cascodes and the 3 by 3 VBC stack of 0.985/0.35 units. Every bench simulated the extracted array (capacitance only), since signoff/soard.toml gives cs_array its layout, with the other blocks as schematics. Each row is read at the corner's own supply and temperature, so the headroom rows at 1.80 V or 105 C do not compare with their sign-off figures at 1.62 V and -40 C.
 
 .. list-table:: Crossing runs, nominal (no mismatch), extracted array
    :header-rows: 1
@@ -102,8 +102,8 @@ The figures below come from one ``make crossings`` run with the 3 by 3 VBC stack
    * - fs_ratio
      - 98 to 102
      - 100.30
-     - 99.66
-     - 100.28
+     - 99.64
+     - 100.27
      - 100.13
      - not run
      - not run
@@ -117,18 +117,18 @@ The figures below come from one ``make crossings`` run with the 3 by 3 VBC stack
      - not run
    * - zout (MΩ)
      - ≥ 8.5
-     - 39.7
-     - 28.4
-     - 23.1
-     - 81.7
+     - 44.8
+     - 29.4
+     - 24.0
+     - 87.8
      - not run
      - not run
    * - noise, stretch (LSB rms)
      - ≤ 0.3
-     - 0.170
-     - 0.195
-     - 0.164
-     - 0.205
+     - 0.169
+     - 0.194
+     - 0.163
+     - 0.204
      - not run
      - not run
    * - headroom_vbp (V)
@@ -141,28 +141,28 @@ The figures below come from one ``make crossings`` run with the 3 by 3 VBC stack
      - 0.304
    * - headroom_vbc (V)
      - ≥ 0.2
-     - 0.410
-     - 0.296
-     - 0.561
-     - 0.485
-     - **0.188, missed**
-     - 0.331
+     - 0.437
+     - 0.319
+     - 0.584
+     - 0.513
+     - 0.215
+     - 0.354
    * - headroom_source_vsd (V)
      - ≥ 0.30
-     - 0.397
-     - 0.350
-     - 0.429
-     - 0.372
-     - 0.324
-     - 0.334
+     - 0.412
+     - 0.356
+     - 0.441
+     - 0.380
+     - 0.327
+     - 0.340
    * - headroom_cascode_vsd (V)
      - ≥ 0.2
-     - 0.232
-     - 0.241
-     - 0.364
-     - 0.442
-     - 0.336
-     - 0.222
+     - 0.213
+     - 0.273
+     - 0.374
+     - 0.430
+     - 0.330
+     - 0.262
    * - driver_overlap (ps)
      - 50 to 300
      - 165
@@ -173,25 +173,27 @@ The figures below come from one ``make crossings`` run with the 3 by 3 VBC stack
      - 135
    * - driver_cs_step (mV)
      - ≤ 30
-     - 17.6
-     - 21.9
-     - 14.0
-     - 18.1
-     - 26.1
-     - 20.2
+     - 16.9
+     - 21.0
+     - 13.4
+     - 17.3
+     - 25.1
+     - 19.4
 
 The state rows of the fullscale, zout and noise benches held at all four corners that ran them. Every off gate sat at VDDA and every on gate within 10 nV of ground. The full-scale output V(1023) of the fullscale bench was 0.588, 0.412, 0.566 and 0.423 V at the first four corners, so res high at 105 C stays inside the 0.59 V budget.
 
-Every block works at every crossing, and every row holds except VBC at sf.
+Every block works at every crossing, and every row holds.
 
-Misses and margins
-------------------
+Margins
+-------
 
-VBC at sf_1v62_m40 is 0.188 V against its 0.2 V floor. The 3 by 3 VBC stack that holds the headroom rows on 20 seeds at ss_1v62_m40 set VBC 13 to 17 mV lower at every process corner, and sf had only 3 mV of margin before. No split of the stack can hold both VBC and the source VSD at sf under mismatch, so the miss is reported and not mended. doc/mismatch_blocks.rst has the seeded figures and doc/failures/vbc-stack.rst the changes in the array that would make room.
+The sf corner at 1.62 V and -40 C missed with the 16 µm cascodes, where VBC was 0.188 V against its 0.2 V floor. The 28 µm cascodes leave 43 mV over the 0.50 V that VBC and the source VSD need together there, and the re-split stack gives VBC 0.215 V and the source VSD 0.327 V. Both hold on 20 seeds as well (doc/mismatch_blocks.rst), and doc/failures/vbc-stack.rst keeps the record of the miss.
 
-Three figures sit closer to their limits than at the sign-off corners. The cascode VSD at ss_1v62_105 is 0.232 V and at fs_1v62_m40 0.222 V, where the 1 and 2 LSB cascodes' mismatch took up to about 20 mV off the smallest one in the 20-seed runs. The CS movement at sf_1v62_m40 is 26.1 mV against 30 mV. The output impedance at ff_1v62_m40 and ff_1v80_27_res_high (28.4 and 23.1 MΩ) is above the 8.5 MΩ limit but below the plan's 30 MΩ design target, as at ff_1v98_105.
+The closest figure is now the cascode VSD at ss_1v62_105, 0.213 V, which was 0.232 V with the 16 µm cascodes. It belongs to cell 31, whose 0.875 µm cascode needs about 45 mV less VSG than the unary cascodes at the same density. On 20 seeds, ``signoff sim -j 2 build/crossings.toml headroom --corner ss_1v62_105 --samples 20 --at vdd=1.62 --at temp=105`` put the worst seed at 0.2004 V on the extracted array. The same run with ``--schematic``, whose draws differ, left 3 of the 20 seeds below 0.2 V, the lowest at 0.1919 V, where the same schematic run with the 16 µm cascodes gave 0.2055 V. The headroom budget is stated at -40 C, so this is a margin to watch rather than a miss. Keeping the 1 and 2 LSB cascodes at their old 0.5 and 1 µm raised that worst seed to 0.227 V on the schematic, but their mismatch then took the source VSD at sf down to 0.275 V, so the cascodes stay at one density.
+
+Two more figures sit closer to their limits than at the sign-off corners. The CS movement at sf_1v62_m40 is 25.1 mV against 30 mV, and the output impedance at ff_1v80_27_res_high (24.0 MΩ) and ff_1v62_m40 (29.4 MΩ) is above the 8.5 MΩ limit but below the plan's 30 MΩ design target, as at ff_1v98_105.
 
 Not run
 -------
 
-The whole-DAC benches (ramp, step and power) and the decoder bench were not run at the crossings. The crossings ran without mismatch, except the seeded headroom runs at sf and fs in doc/mismatch_blocks.rst. The fullscale, zout and noise benches were not run at sf and fs, and no crossing combines res and cap with the skew corners.
+The whole-DAC benches (ramp, step and power) and the decoder bench were not run at the crossings. The crossings ran without mismatch, except the seeded headroom runs at sf and fs in doc/mismatch_blocks.rst and at ss_1v62_105 above. The fullscale, zout and noise benches were not run at sf and fs, and no crossing combines res and cap with the skew corners.
