@@ -85,7 +85,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 15
      - At sf, 1.62 V and -40 C the slow PMOS needs the most cascode gate drive, and the VBC stack gave VBC = 0.191 V, below its 0.2 V budget. CI's corners do not include sf.
      - Minor
-     - VBC stack top device widened from 0.8/0.35 to 0.85/0.35. VBC and source VSD compete for the same headroom, so a wider device (0.95) broke the source VSD at ss instead.
+     - VBC stack top device widened from 0.8/0.35 to 0.85/0.35. VBC and source VSD compete for the same headroom, so a wider device (0.95) broke the source VSD at ss instead. The cascodes later grew to 28 µm per unary cell, with the stack as a 3 by 3 array of 0.985/0.35 units, and both rows now hold on 20 seeds at sf (doc/failures/vbc-stack.rst).
      - Headroom bench at sf and fs, 1.62 V, -40 C (``signoff sim`` with added corners, outside CI), and the ``headroom_*`` rows at every CI corner. Listed under crossing-runs in ``signoff/pending`` until the crossings run in a make target.
    * - 16
      - The self-cascoded NMOS sink sits with its inner node at 0.15 to 0.23 V, so at VBP = 0.23 V (sf, -40 C) the mirror error is -0.52 %, just over its 0.5 % share.

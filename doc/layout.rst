@@ -117,7 +117,7 @@ The planted fault ``strap_track_slip`` gives the 4 LSB cell the 2 LSB cell's str
 Extracted array in the DAC
 --------------------------
 
-``signoff/soard.toml`` gives the cs_array cell the same layout, so every bench that holds the array simulates its extraction. The estimated CS wire loads in ``spice/soard.spice`` stay, because they stand for the undrawn wires from the array's edge to the switches. The short benches below were run with ``signoff sim -j 2 signoff/soard.toml BENCH --corner CORNER``, and the schematic figures with ``--schematic`` or from the Results section of the project overview (Soard).
+``signoff/soard.toml`` gives the cs_array cell the same layout, so every bench that holds the array simulates its extraction. The estimated CS wire loads in ``spice/soard.spice`` stay, because they stand for the undrawn wires from the array's edge to the switches. The figures below, with the 28 µm cascodes, come from ``signoff sim -j 2 signoff/soard.toml zout fullscale noise driver --corner tt,ss_1v62_m40,ff_1v98_105 --samples 0`` and the schematic figures from ``signoff sim -j 2 signoff/soard.toml zout driver headroom --corner tt,ss_1v62_m40,ff_1v98_105 --samples 0 --schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -128,19 +128,19 @@ Extracted array in the DAC
      - ss_1v62_m40
      - ff_1v98_105
    * - zout, extracted (schematic)
-     - 43.3 MΩ (43.3)
-     - 62.8 MΩ (62.8)
-     - 18.9 MΩ (18.9)
+     - 50.1 MΩ (50.1)
+     - 73.9 MΩ (73.9)
+     - 20.5 MΩ (20.5)
    * - Switch overlap, extracted (schematic)
      - 94 ps (94)
-     - 180 ps (180)
+     - 184 ps (180)
      - 60 ps (60)
    * - CS movement, extracted (schematic)
-     - 15.6 mV (16.3)
-     - 24.2 mV (25.0)
-     - 11.3 mV (11.8)
+     - 15.0 mV (15.8)
+     - 23.4 mV (24.3)
+     - 10.7 mV (11.4)
 
-At tt, 1.62 V and -40 C the headroom bench gives VBP 0.267 V, VBC 0.275 V, a smallest source VSD of 0.318 V and a smallest cascode VSD of 0.294 V on the extraction, equal to the schematic. The fullscale bench at tt gives a ratio of 99.54 to 100.71 over the supply and temperature ends and a highest CS node of 0.778 V at 1.62 V and -40 C, and the noise bench 0.187 LSB rms (90.9 µV), all on the extraction. These operating-point figures cannot differ from the schematic's, because the extraction adds only capacitance. The driver bench moves a little, since the drawn straps and exits add capacitance to the source and CS nodes. The ramp, step and power benches have not been run on the extraction.
+At tt, 1.62 V and -40 C the headroom bench gives VBP 0.267 V, VBC 0.285 V, a smallest source VSD of 0.334 V and a smallest cascode VSD of 0.295 V on the extraction, equal to the schematic. The fullscale bench at tt gives a ratio of 99.54 to 100.70 over the supply and temperature ends and a highest CS node of 0.778 V at 1.62 V and -40 C, and the noise bench 0.187 LSB rms (90.6 µV), all on the extraction. These operating-point figures cannot differ from the schematic's, because the extraction adds only capacitance. The driver bench moves a little, since the drawn straps and exits add capacitance to the source and CS nodes. The step on the extraction (``signoff sim signoff/soard.toml step --corner tt``) gives settling of 0.80 ns and a glitch of 0.54 pV·s at tt. The ramp and power benches have not been run on the extraction with the 28 µm cascodes.
 
 Planted array faults
 --------------------

@@ -12,9 +12,9 @@ Missed under mismatch
 
 The first seeded run missed. In ``signoff sim signoff/soard.toml headroom --corner ss_1v62_m40 --samples 20`` (extracted array), the single 0.85/0.35 top device moved VBC by 9.4 mV rms, its threshold sigma being 10.7 mV, and 9 of the 20 seeds left the smallest source VSD below 0.30 V, the lowest at 0.290 V. The nominal run's 7 mV of margin had no room for the unary cascodes' own spread, which takes about 5 mV off the smallest source VSD.
 
-A longer single device of larger area lost the cascode tracking. At about the same VBC at ss, 1.2/0.5 and 3/1 devices dropped the cascode VSD at fs to 0.206 and 0.188 V. The top device is now a 3 by 3 array of 0.86/0.35 units, which keeps most of the tracking, moves VBC by 3.6 mV rms and sets VBC 13 mV lower at ss. All 20 seeds then hold every headroom row at tt, ss_1v62_m40 and ff_1v98_105, with a worst source VSD of 0.307 V at ss (doc/mismatch_blocks.rst).
+A longer single device of larger area lost the cascode tracking. At about the same VBC at ss, 1.2/0.5 and 3/1 devices dropped the cascode VSD at fs to 0.206 and 0.188 V. The top device became a 3 by 3 array of 0.86/0.35 units, which keeps most of the tracking, moves VBC by 3.6 mV rms and sets VBC 13 mV lower at ss. All 20 seeds then hold every headroom row at tt, ss_1v62_m40 and ff_1v98_105, with a worst source VSD of 0.307 V at ss (doc/mismatch_blocks.rst).
 
-The sf corner at 1.62 V and -40 C still misses. Its nominal VBC fell from 0.203 to 0.188 V, and one seed of 20 leaves the source VSD at 0.292 V. There the cascode's VSG leaves 12 to 16 mV over the 0.50 V that the two rows need together, so no split of the stack holds both rows under mismatch. Room can come only from the array, through wider unary cascodes, which lower their VSG, or through the pfet_01v8_lvt cascode that the plan keeps as its fallback. Both change the drawn array and wait for a decision.
+The sf corner at 1.62 V and -40 C still missed. Its nominal VBC fell from 0.203 to 0.188 V, and one seed of 20 leaves the source VSD at 0.292 V. There the cascode's VSG leaves 12 to 16 mV over the 0.50 V that the two rows need together, so no split of the stack held both rows under mismatch. Room can come only from the array, through wider unary cascodes, which lower their VSG, or through the pfet_01v8_lvt cascode that the plan keeps as its fallback. Both change the drawn array.
 
 Wider cascodes
 --------------
