@@ -17,7 +17,7 @@ The cascodes then grew from 16 to 28 µm per unary cell at 0.15 µm, and every o
 Headroom on 20 seeds
 --------------------
 
-The rows headroom_vbp_mismatch, headroom_vbc_mismatch, headroom_source_vsd_mismatch and headroom_cascode_vsd_mismatch in signoff/soard.toml repeat the headroom rows on 20 fixed seeds at tt, ss_1v62_m40 and ff_1v98_105, each at 1.62 V and -40 C. Every seed must hold. The 60 seeded runs add about 110 CPU-s to CI, under 3 % of its budget of 4,130. The ``signoff sim`` run below, with the 3 nominal runs beside them, took 115 CPU-s (90 user, 25 system) and 65 s of wall time at ``-j 2``.
+The rows headroom_vbp_mismatch, headroom_vbc_mismatch, headroom_source_vsd_mismatch and headroom_cascode_vsd_mismatch in signoff/soard.toml repeat the headroom rows on 20 fixed seeds at tt, ss_1v62_m40 and ff_1v98_105, each at 1.62 V and -40 C. Every seed must hold. The 60 seeded runs add about 110 CPU-s to CI, under 3 % of its budget of 4,130. The ``signoff sim`` run below, with the 3 nominal runs beside them, took 102 CPU-s (83 user, 19 system) and 54 s of wall time at ``-j 2`` with the 28 µm cascodes.
 
 The figures below come from ``signoff sim -j 2 signoff/soard.toml headroom --corner tt,ss_1v62_m40,ff_1v98_105 --samples 20``, and at sf and fs from ``signoff sim -j 2 build/crossings.toml headroom --corner sf_1v62_m40,fs_1v62_m40 --samples 20``. ``python3 -m soard.crossings --write-only`` writes build/crossings.toml, which adds the skew corners at 1.62 V and -40 C with res and cap nominal. The kit's sf corner has the fast NMOS and the slow PMOS. Mean and sigma are over the 20 seeds, and the worst is the seed furthest towards the limit.
 

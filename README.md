@@ -95,7 +95,7 @@ The power figure leaves out the decoder, because d_cosim draws no supply current
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. The decoder fault and the schematic-only form of the cascode fault were caught in the CI run. The three faults as they stand were caught in `signoff run -j 2` runs of their configurations, with the DAC on the extracted array.
+Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. The decoder fault and the schematic-only form of the cascode fault were caught in the CI run. The decoder fault and strap_track_slip were caught in `signoff run -j 2` runs of their configurations. The cascode fault at the 28 µm cascode width was caught in `signoff sim -j 2 signoff/soard.toml zout --corner tt,ss_1v62_m40,ff_1v98_105` in a patched copy of the project after `make layout`, with the DAC on the extracted array.
 
 | Fault | Slip | Check that catches it |
 |---|---|---|
