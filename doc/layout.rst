@@ -59,7 +59,7 @@ The elements sit in slots of 7.0 µm by 14.0 µm, 16 columns by 17 rows, inside 
 
 Every element, dummy and scaled source has the same orientation: the gate runs up the slot, the source lies on the left and the drain on the right, and the gate is contacted at its top end. The diffusion extends 0.29 µm beyond the gate on each side, so the extracted junction areas equal the schematic's. A dummy has its gate tied to its source in li1 and its drain on the VDDA rail, so LVS drops it as a shorted device.
 
-The cascodes lie outside the ring, beside the row of their cell: on the left for cells in columns 0 to 7 and on the right for cells in columns 8 to 15. Each cascode is one 0.15 µm device with the cell's total width, 3.5 µm per element: 28 µm for a unary cell, 14, 7, 3.5, 1.75 and 0.875 µm for cells 35 to 31, and 8.95 µm for the reference cascode XCR. The unary cascodes set the block's width, because each row holds one at each side, inside its VBC contact and the three met3 trunks. The cascodes of one side of a row share one horizontal VBC poly line, which is contacted at its outer end.
+The cascodes lie outside the ring, beside the row of their cell: on the left for cells in columns 0 to 7 and on the right for cells in columns 8 to 15. Each cascode is one 0.15 µm device with 3.5 µm of width for each element of its cell, which gives 28 µm for a unary cell, 14, 7, 3.5, 1.75 and 0.875 µm for cells 35 to 31, and 8.95 µm for the reference cascode XCR. The unary cascodes set the block's width, because each row holds one at each side, inside its VBC contact and the three met3 trunks. The cascodes of one side of a row share one horizontal VBC poly line, which is contacted at its outer end.
 
 Wiring
 ------
