@@ -30,7 +30,7 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
 | Block | File | Contents |
 |---|---|---|
 | bias_gen | spice/bias_gen.spice | Self-cascoded NMOS mirror from IREF that sinks 10 µA from the array's reference stack (VBP) and from the VBC stack; fifteen copies of the reference stack, each on its own 10 µA sink, that bring VBP's resistance to 0.8 kΩ; MOS decoupling |
-| cs_array | spice/cs_array.spice | 255 pfet_01v8 elements of 4 LSB (12/6), length-scaled 1 and 2 LSB sources, one 0.15 µm cascode per cell, the reference stack and 79 dummies |
+| cs_array | spice/cs_array.spice | 255 pfet_01v8 elements of 4 LSB (12/6), length-scaled 1 and 2 LSB sources, one 0.15 µm cascode per cell (28 µm for a unary cell), the reference stack and 79 dummies |
 | steer_pair | spice/steer_pair.spice | Two pfet_01v8_lvt switches (8/0.35) |
 | latch_driver | spice/latch_driver.spice | Master-slave latch that takes D on the falling clock edge, then cross-coupled NOR gates with delayed sensing that make the low crossing |
 | load | spice/load.spice | Two 500 Ω res_high_po resistors (5.73/7.53) to VSSA |
@@ -89,17 +89,17 @@ The headroom bench was run the same way at sf and fs at 1.62 V and -40 C, where 
 | Smallest source VSD | 0.313 V | 0.322 V |
 | Smallest cascode VSD | 0.347 V | 0.235 V |
 
-Those headroom figures belong to the single 0.85/0.35 VBC stack device. It has since become a 3 by 3 array of short units, so that the headroom rows hold on 20 mismatch seeds at the three corners. The project rows headroom_*_mismatch check them in CI. doc/mismatch_blocks.rst gives the seeded headroom and driver figures on the extracted array, and doc/crossings.rst each block's shortest bench at the crossings of supply, temperature and process, including VBC's miss at sf (0.188 V).
+Those headroom figures belong to the single 0.85/0.35 VBC stack device and to cascodes 16 µm wide per unary cell. The stack has since become a 3 by 3 array of short units and the cascodes 28 µm wide, so that the headroom rows hold on 20 mismatch seeds at the three corners and at sf and fs. The project rows headroom_*_mismatch check them at the three corners in CI. doc/mismatch_blocks.rst gives the seeded headroom and driver figures on the extracted array, and doc/crossings.rst each block's shortest bench at the crossings of supply, temperature and process.
 
 The power figure leaves out the decoder, because d_cosim draws no supply current. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. The decoder fault and the schematic-only form of the cascode fault were caught in the CI run. The three faults as they stand were caught in `signoff run -j 2` runs of their configurations, with the DAC on the extracted array.
+Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. The decoder fault and the schematic-only form of the cascode fault were caught in the CI run. The decoder fault and strap_track_slip were caught in `signoff run -j 2` runs of their configurations. The cascode fault at the 28 µm cascode width was caught in `signoff sim -j 2 signoff/soard.toml zout --corner tt,ss_1v62_m40,ff_1v98_105` in a patched copy of the project after `make layout`, with the DAC on the extracted array.
 
 | Fault | Slip | Check that catches it |
 |---|---|---|
-| cascode_width_slip | the cascode of unary cell 0 drawn 1.6 µm wide in place of 16 µm, in the layout and the schematic alike | zout (about 3 MΩ at every corner) |
+| cascode_width_slip | the cascode of unary cell 0 drawn 2.8 µm wide in place of 28 µm, in the layout and the schematic alike | zout (8.45, 5.79 and 8.04 MΩ at tt, ss_1v62_m40 and ff_1v98_105) |
 | decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
 | strap_track_slip | the 4 LSB cell drawn on the 2 LSB cell's strap track, which joins their source nodes | LVS of cs_array |
 
@@ -135,7 +135,7 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 | Bench | Circuit | Time at tt | Memory |
 |---|---|---|---|
 | ramp | whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step; 12,157 points, 47,460 iterations, 669 CPU-s (schematic, tt); 13,074 points and 643 CPU-s at ss_1v62_m40, 11,984 points and 547 CPU-s at ff_1v98_105 (extracted array, `make corners`) | 11.5 min | 1.6 GB |
-| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step; 1,576 points, 5,888 iterations, 53 CPU-s (extracted array, tt); 1,723 points and 71 CPU-s at ss_1v62_m40, 1,583 points and 68 CPU-s at ff_1v98_105 (extracted array, `make corners`) | 1.3 to 1.7 min | 1.6 GB |
+| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step; 1,951 points, 6,766 iterations, 82 CPU-s (extracted array, tt, with the time grid over the measured changes) | 1.3 to 1.7 min | 1.6 GB |
 | power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step; 1,195 points, 4,943 iterations, 66 CPU-s (schematic, tt) | 1.3 min | 1.6 GB |
 | fullscale | analog path at code 1023, operating point | 5 to 12 s a run | 1.4 GB |
 | noise | analog path at code 1023, .noise | 12 s | 1.4 GB |
