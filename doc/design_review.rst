@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the requirements alone. A second review of the plan added two cases (13 and 14). The changes that the first circuits made to the plan (length-scaled LSB sources, the composite reference source, self-cascoded sinks, the CS capacitor, the driver topology and the bench nodesets) were then reviewed again against the requirements and the changed plan alone, which added cases 15 to 17. Each finding below is kept with the test or run that now covers it. Where no run covers it yet, the reason is given and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the requirements alone. A second review of the plan added two cases (13 and 14). The changes that the first circuits made to the plan (length-scaled LSB sources, the composite reference source, self-cascoded sinks, the CS capacitor, the driver topology and the bench nodesets) were then reviewed again against the requirements and the changed plan alone, which added cases 15 to 17. The first working DAC was then read as a whole (netlists, decks, measurement code, CI and the step waveforms at tt and ss), and a clean clone's CI was run on a second machine of the same kind, which gave cases L1 to L5. A reviewer who had no part in the plan for the remaining work read that plan alone and gave cases R1 to R5. The changes that this work then made (the fifteen VBP stack copies, the 3 by 3 VBC stack, the 28 µm cascodes, the step bench's time grid and the seeded rows) were reviewed again against the specification and the changed plan alone, which gave cases A1 to A5. Each finding below is kept with the test or run that now covers it. Where no run covers it yet, the reason is given and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Narrow width-scaled 2 and 1 LSB sources shift their threshold and give systematic DNL.
      - Minor
      - Width-scaled sources of at least 3 um. Those still ran 7 to 22 % above weight, so the 1 and 2 LSB sources are scaled in length instead (6/12 and 12/12).
-     - Single-device runs at ss, tt and ff, -40 and 105 C; the per-cell check in the DAC needs the model and is pending.
+     - Single-device runs at ss, tt and ff, -40 and 105 C, and the project row array_weights of ``signoff/cs_array.toml``, which holds every cell of the extracted array within 0.1 LSB of its weight at the three corners.
    * - 11
      - At the default reltol one part in 1e3 of 0.5 V is one LSB.
      - Minor
@@ -81,12 +81,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - No configuration of kind analog exists for the drawn array, so a DRC or LVS error in the array would land unnoticed.
      - Serious
      - A second configuration of kind analog for cs_array with its layout, schematic and extracted-netlist bench, holding the planted layout fault.
-     - Not built yet: the array is not drawn; the configuration, its DRC and LVS and the layout fault stand in ``signoff/pending``.
+     - ``signoff run signoff/cs_array.toml``: DRC in the KLayout deck and Magic's full rules, LVS, the array bench on the extraction, and the planted layout fault strap_track_slip, caught by LVS.
    * - 15
      - At sf, 1.62 V and -40 C the slow PMOS needs the most cascode gate drive, and the VBC stack gave VBC = 0.191 V, below its 0.2 V budget. CI's corners do not include sf.
      - Minor
-     - VBC stack top device widened from 0.8/0.35 to 0.85/0.35. VBC and source VSD compete for the same headroom, so a wider device (0.95) broke the source VSD at ss instead. The cascodes later grew to 28 µm per unary cell, with the stack as a 3 by 3 array of 0.985/0.35 units, and both rows now hold on 20 seeds at sf (doc/failures/vbc-stack.rst).
-     - Headroom bench at sf and fs, 1.62 V, -40 C (``signoff sim`` with added corners, outside CI), and the ``headroom_*`` rows at every CI corner. Listed under crossing-runs in ``signoff/pending`` until the crossings run in a make target.
+     - VBC stack top device widened from 0.8/0.35 to 0.85/0.35. VBC and source VSD compete for the same headroom, so a wider device (0.95) broke the source VSD at ss instead. The cascodes later grew to 28 µm per unary cell, with the stack as a 3 by 3 array of 0.985/0.35 units, and both rows now hold on 20 seeds at sf (failure note VBC stack sized from the replica alone).
+     - Headroom bench at sf and fs, 1.62 V and -40 C, nominal in ``make crossings`` and on 20 seeds with ``signoff sim`` of the crossing configuration (outside CI, record Block rows under mismatch), and the ``headroom_*`` and ``headroom_*_mismatch`` rows at every CI corner.
    * - 16
      - The self-cascoded NMOS sink sits with its inner node at 0.15 to 0.23 V, so at VBP = 0.23 V (sf, -40 C) the mirror error is -0.52 %, just over its 0.5 % share.
      - Minor
@@ -98,3 +98,78 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Drawn as 12/10.76, whose current differs by 0.02 %.
      - cs_array schematic; DRC and LVS come with the layout.
 
+   * - L1
+     - A clean clone's CI on a slower machine of the same kind ran the step bench about 12 minutes against its 10-minute limit and the ramp over 25 minutes against 25, so settling, glitch, ramp_typical and ramp_corners had no value and the verdict was SIGNOFF FAIL.
+     - Serious
+     - Each whole-DAC deck prints its time points and iterations. The maximum steps were set by a study (800 ps for the step with a 100 ps time grid over the measured changes, 1 ns for the ramp and the power). Every whole-DAC bench has a ``minutes`` of at least six times its slowest measured run and never under 30, and CI takes ``-j`` from the machine's cores, at most six.
+     - The study in Run cost of the whole-DAC benches, and the CI run whose wall time and CPU total the README records.
+   * - L2
+     - VBC sat 3 mV above its 0.2 V budget at sf and 7 mV at ss (1.62 V, -40 C), set by a 0.85/0.35 triode device with a threshold sigma of about 10 mV, and no mismatch run existed.
+     - Minor
+     - The VBC stack top device became a 3 by 3 array of 0.86/0.35 units (three strings of three in series), which cuts its VBC spread to a third while the short units keep tracking the cascode. That array left VBC at 0.188 V at sf, so every cascode was widened to 1.117 µA/µm (28 µm for a unary cell) and the units to 0.985/0.35.
+     - Project rows ``headroom_*_mismatch`` on 20 fixed seeds at tt, ss_1v62_m40 and ff_1v98_105 in CI, and the same seeds at sf and fs at 1.62 V and -40 C outside CI (Block rows under mismatch).
+   * - L3
+     - VBP carries about 18,500 µm² of gate, an estimated 1.2 µs time constant, and every bench starts from a settled operating point, so no run shows the wake-up time after IREF appears.
+     - Minor
+     - A short start-up transient of bias_gen and cs_array, with IREF switched on with real edges, for the datasheet's wake-up time.
+     - Not built yet. It comes with the datasheet and stands under make-datasheet in ``signoff/pending``.
+   * - L4
+     - A cascode gate tied to VBP, the planted zout fault first suggested, is not caught, because VBP and VBC lie within 20 mV of each other.
+     - Minor
+     - The planted fault is a cascode drawn a tenth of its width, which zout catches at every corner.
+     - Fault cascode_width_slip in the faults check of ``signoff run signoff/soard.toml``.
+   * - L5
+     - The 64-code ramp's INL at tt (0.28 LSB on the schematic) is mostly VBP disturbed by the switching, which a static model cannot predict, so model and DAC would differ by close to the 0.2 LSB agreement limit.
+     - Serious
+     - VBP is made stiffer by fifteen copies of the array's reference stack in bias_gen, each on its own 10 µA sink, which bring VBP's resistance from 12.8 to 0.8 kΩ. What remains of the VBP term is dynamic and small (about 0.06 LSB at tt), and the model of the next issue computes the static terms from block runs.
+     - The analysis in Coarse-ramp INL, with the ramp before and after at the three corners, and the ramp_typical and ramp_corners rows. The agreement rows that hold model and ramp together are not built yet (model_agreement and model-agreement-seeds in ``signoff/pending``).
+   * - R1
+     - Once the DAC runs on the extracted array, a planted fault that patches spice/cs_array.spice alone runs on an unchanged GDS, so zout is unmoved, or the extraction fails to match, which is a crash and no catch.
+     - Serious
+     - Every array fault patches layout/cs_array.py and spice/cs_array.spice together, with ``build = "make layout"``.
+     - Fault cascode_width_slip, caught by zout in the faults check of ``signoff run signoff/soard.toml`` on the extracted array, and fault strap_track_slip, caught by LVS in ``signoff run signoff/cs_array.toml``.
+   * - R2
+     - Five or more ramps of about 45 minutes on a slow 2-core machine, three steps of 10.7 minutes and 120 model samples take CI over 120 minutes before the layout and the flow.
+     - Serious
+     - A CI budget of 16 times the CPU time of the first step deck (50 ps, tt) on the same machine, the maximum-step study before the agreement bench, model samples of about 5 s, one agreement seed in CI and three outside it.
+     - The CI run whose CPU total the README records against the budget. The model samples and agreement seeds are not built yet and stand in ``signoff/pending``.
+   * - R3
+     - Time limits of three times the run leave no margin, because the spread between machines reached three times.
+     - Serious
+     - Whole-DAC limits of at least six times the slowest run on the developer's machine, never under 30 minutes.
+     - The ``minutes`` of ramp, step and power in ``signoff/soard.toml`` and the run times in the README.
+   * - R4
+     - The 0.2 LSB agreement cannot catch a wrong output-conductance term, since the bow over 64 codes is 0.094 LSB at tt and seeds do not change it.
+     - Serious
+     - A project row on the agreement run with a tolerance set from the measured difference, and a planted model fault that drops g.
+     - Not built yet: the model is pending (model_agreement, model-agreement-seeds and fault-model-dnl in ``signoff/pending``).
+   * - R5
+     - Sixteen full-ramp segments at once need 26 to 46 GB on a 23 GB machine, and no segment holds both code 0 and code 1023 for its LSB.
+     - Serious
+     - A pool of at most min(cores, 6, 80 % of free memory over one segment's peak), and the LSB from the joined record.
+     - Not built yet: make-fullramp in ``signoff/pending``.
+   * - A1
+     - With VBP stiffened, the ramp at tt (0.149 LSB) still holds a dynamic VBP term of about 0.056 LSB with the same sign as the output-conductance bow (about 0.081 LSB). A static model with g doubled then lands nearer the ramp (about 0.013 LSB) than the correct model (about 0.068 LSB), so the planned conductance row at about 0.05 LSB would fail the good design and could not catch a doubled g.
+     - Serious
+     - Take the dynamic term out before the comparison, either by correcting each read point with the VBP movement times the cells' transconductance from a block run, or by taking the row's DAC side from operating points at fixed codes. The correct model must pass while g dropped and g doubled both fail.
+     - Not built yet: model-conductance-row and model_agreement in ``signoff/pending``.
+   * - A2
+     - CI's CPU budget of 4,130 CPU-s is not shown to hold once the agreement row adds a seeded tt ramp and its planted model fault reruns it: three ramps at up to 820 CPU-s, three steps, the power, the seeded headroom rows and two more tt ramps reach about 4,400 to 4,700 CPU-s before the model's block runs.
+     - Minor
+     - The agreement command keeps the DAC's ramp record so that a fault in the model alone reruns only the model, and CI's total CPU time is recorded after each change.
+     - The CI CPU total in the README for this work. The agreement command is not built yet.
+   * - A3
+     - zout at ff_1v98_105 is 20.5 MΩ, under the plan's 30 MΩ design target, which by Equation 1 of the paper bows the output by about 0.2 LSB.
+     - Minor
+     - None in this work. The 8.5 MΩ limit is met 2.4 times over, and the miss is listed with its figure.
+     - Row zout at the three corners; zout-design-target in ``signoff/pending``.
+   * - A4
+     - The fifteen VBP stack copies add 150 µA, so VDDA draws about 2.09 mW at tt against the plan's 2.0 mW VDDA share.
+     - Minor
+     - Move 0.15 mW of the VDDD share (1.5 mW, of which the latches and clock use about 0.25 mW) to VDDA, or use seven copies (about 1.6 kΩ on VBP) and check the ramp again. Until the plan's shares change, the miss is listed.
+     - Row power at tt, with VDDA printed on its own; vdda-power-budget in ``signoff/pending``.
+   * - A5
+     - The crossing runs left out fast and hot at low supply (ff, 1.62 V, 105 C), where the lvt switch's threshold is lowest, so the on switch sits deepest in triode and its CS node follows the output most closely, the mechanism behind the VBP term.
+     - Minor
+     - Add ff at 1.62 V and 105 C with res and cap high to ``make crossings``, and run the coarse ramp there once.
+     - ``make crossings`` (Crossing runs) and the coarse ramp at that crossing recorded there.

@@ -14,6 +14,7 @@ OUT = Path("build/crossings")
 CORNERS = [
     ("ss_1v62_105", "ss", 1.62, 105, "high"),
     ("ff_1v62_m40", "ff", 1.62, -40, "low"),
+    ("ff_1v62_105", "ff", 1.62, 105, "high"),
     ("ff_1v80_27_res_high", "ff", 1.8, 27, "high"),
     ("ss_1v80_27_res_low", "ss", 1.8, 27, "low"),
     ("sf_1v62_m40", "sf", 1.62, -40, None),
