@@ -30,6 +30,8 @@ Each block is covered by the shortest bench that holds it.
      - load
      - noise (stretch)
 
+The corner ff_1v62_105 was added after the design review (doc/design_review.rst) found that the specification's fast and hot crossing at the low supply was missing. There the lvt switch's threshold is lowest, so the on switch sits deepest in triode.
+
 VDDD follows VDDA at every crossing. The skew corners run only the headroom and driver benches, because they press the bias split and the driver's crossing. The other benches hold PMOS devices and resistors, which ss and ff bound. The kit's sf corner has the fast NMOS and the slow PMOS.
 
 .. list-table::
@@ -52,6 +54,12 @@ VDDD follows VDDA at every crossing. The skew corners run only the headroom and 
      - 1.62 V
      - -40 C
      - low
+     - all five
+   * - ff_1v62_105
+     - ff
+     - 1.62 V
+     - 105 C
+     - high
      - all five
    * - ff_1v80_27_res_high
      - ff
@@ -81,12 +89,12 @@ VDDD follows VDDA at every crossing. The skew corners run only the headroom and 
 How to run them
 ---------------
 
-``make crossings`` runs ``python3 -m soard.crossings``. The script writes build/crossings.toml, which includes signoff/soard.toml and adds the six corners, then runs ``signoff sim -j 2 build/crossings.toml BENCHES --corner NAME --samples 0 --at vdd=V --at temp=T --out build/signoff/crossings.NAME`` for each corner. It pins the supply and temperature to the corner's own, because the headroom rows and vcs_low_supply carry ``at = {vdd = 1.62, temp = -40}`` and fs_ratio its grid of both supply and temperature ends, which would otherwise replace them. It writes build/crossings/summary.csv and lists the rows that missed. One run took 5 min 50 s of wall time and 420 CPU-s (403 user, 17 system), with make's rtl and layout steps, on an 8-core machine shared with other runs.
+``make crossings`` runs ``python3 -m soard.crossings``. The script writes build/crossings.toml, which includes signoff/soard.toml and adds the seven corners, then runs ``signoff sim -j JOBS build/crossings.toml BENCHES --corner NAME --samples 0 --at vdd=V --at temp=T --out build/signoff/crossings.NAME`` for each corner. It pins the supply and temperature to the corner's own, because the headroom rows and vcs_low_supply carry ``at = {vdd = 1.62, temp = -40}`` and fs_ratio its grid of both supply and temperature ends, which would otherwise replace them. JOBS is 2 unless you set it, and ``python3 -m soard.crossings --jobs 1`` runs one simulation at a time. The script writes build/crossings/summary.csv and lists the rows that missed. The run below used one job and took about 20 min of wall time for the seven corners, while other simulations shared the machine. Its CPU time was not recorded. An earlier ``make crossings`` run of the first six corners, before the fifteen VBP stack copies, took 5 min 50 s of wall time and 420 CPU-s (403 user, 17 system) at ``-j 2``, with make's rtl and layout steps, on an 8-core machine shared with other runs.
 
 Results
 -------
 
-The figures below come from one ``make crossings`` run with the 28 µm cascodes and the 3 by 3 VBC stack of 0.985/0.35 units. Every bench simulated the extracted array (capacitance only), since signoff/soard.toml gives cs_array its layout, with the other blocks as schematics. Each row is read at the corner's own supply and temperature, so the headroom rows at 1.80 V or 105 C do not compare with their sign-off figures at 1.62 V and -40 C.
+The figures below come from one ``make crossings`` run on commit b0cf5b9 and its working tree, with the 28 µm cascodes, the 3 by 3 VBC stack of 0.985/0.35 units and the fifteen VBP stack copies (doc/inl_analysis.rst). Every bench simulated the extracted array (capacitance only), since signoff/soard.toml gives cs_array its layout, with the other blocks as schematics. Each row is read at the corner's own supply and temperature, so the headroom rows at 1.80 V or 105 C do not compare with their sign-off figures at 1.62 V and -40 C.
 
 .. list-table:: Crossing runs, nominal (no mismatch), extracted array
    :header-rows: 1
@@ -95,6 +103,7 @@ The figures below come from one ``make crossings`` run with the 28 µm cascodes 
      - Limit
      - ss_1v62_105
      - ff_1v62_m40
+     - ff_1v62_105
      - ff_1v80_27_res_high
      - ss_1v80_27_res_low
      - sf_1v62_m40
@@ -103,14 +112,16 @@ The figures below come from one ``make crossings`` run with the 28 µm cascodes 
      - 98 to 102
      - 100.30
      - 99.64
+     - 100.43
      - 100.27
-     - 100.13
+     - 100.12
      - not run
      - not run
    * - vcs_low_supply (V)
      - ≤ 0.95
      - 0.745
      - 0.688
+     - 0.678
      - 0.690
      - 0.800
      - not run
@@ -119,22 +130,25 @@ The figures below come from one ``make crossings`` run with the 28 µm cascodes 
      - ≥ 8.5
      - 44.8
      - 29.4
+     - 15.8
      - 24.0
      - 87.8
      - not run
      - not run
    * - noise, stretch (LSB rms)
      - ≤ 0.3
-     - 0.169
-     - 0.194
+     - 0.174
+     - 0.200
      - 0.163
-     - 0.204
+     - 0.168
+     - 0.211
      - not run
      - not run
    * - headroom_vbp (V)
      - ≥ 0.2
      - 0.429
      - 0.277
+     - 0.451
      - 0.535
      - 0.513
      - 0.229
@@ -143,6 +157,7 @@ The figures below come from one ``make crossings`` run with the 28 µm cascodes 
      - ≥ 0.2
      - 0.437
      - 0.319
+     - 0.510
      - 0.584
      - 0.513
      - 0.215
@@ -151,6 +166,7 @@ The figures below come from one ``make crossings`` run with the 28 µm cascodes 
      - ≥ 0.30
      - 0.412
      - 0.356
+     - 0.472
      - 0.441
      - 0.380
      - 0.327
@@ -159,6 +175,7 @@ The figures below come from one ``make crossings`` run with the 28 µm cascodes 
      - ≥ 0.2
      - 0.213
      - 0.273
+     - **0.161, missed**
      - 0.374
      - 0.430
      - 0.330
@@ -167,6 +184,7 @@ The figures below come from one ``make crossings`` run with the 28 µm cascodes 
      - 50 to 300
      - 165
      - 135
+     - 144
      - 90
      - 109
      - 186
@@ -175,25 +193,60 @@ The figures below come from one ``make crossings`` run with the 28 µm cascodes 
      - ≤ 30
      - 16.9
      - 21.0
+     - 16.3
      - 13.4
      - 17.3
      - 25.1
      - 19.4
 
-The state rows of the fullscale, zout and noise benches held at all four corners that ran them. Every off gate sat at VDDA and every on gate within 10 nV of ground. The full-scale output V(1023) of the fullscale bench was 0.588, 0.412, 0.566 and 0.423 V at the first four corners, so res high at 105 C stays inside the 0.59 V budget.
+The state rows of the fullscale, zout and noise benches held at all five corners that ran them. Every off gate sat at VDDA and every on gate within 10 nV of ground. The full-scale output V(1023) of the fullscale bench was 0.588, 0.412, 0.591, 0.566 and 0.423 V at the first five corners. At ff_1v62_105 that is 0.8 mV above the 0.59 V budget this note has used for res high at 105 C. No row in signoff/soard.toml judges V(1023), and vcs_low_supply holds there.
 
-Every block works at every crossing, and every row holds.
+Every block works at every crossing. Every row holds except headroom_cascode_vsd at ff_1v62_105.
+
+The cascode miss at ff_1v62_105
+-------------------------------
+
+At ff_1v62_105 the smallest cascode VSD of the 36 cells, with every CS node forced to 0.95 V, is 0.161 V against the 0.2 V of headroom_cascode_vsd. This is a miss at that crossing. The row is stated at 1.62 V and -40 C, where it holds at every sign-off corner, but the crossing reads it at 105 C, and there it does not hold.
+
+The same run shows that the block still works there. The fullscale bench puts the highest CS node voltage with every cell on at 0.678 V, so in operation the cascode keeps about 0.27 V more VSD than the bench's case at 0.95 V gives it. The zout bench gives 15.8 MΩ against the 8.5 MΩ limit, fs_ratio is 100.43 and VBC is 0.510 V.
+
+The miss is listed in signoff/pending as crossing-ff-hot-cascode, and it is not mended.
+
+The coarse ramp was run once at this corner, with ``signoff sim build/crossings.toml ramp --corner ff_1v62_105``, on the extracted array with the other blocks as schematics and without mismatch.
+
+.. list-table:: Coarse ramp at ff_1v62_105, extracted array
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - inl64_lsb (LSB)
+     - ≤ 1.5 (ramp_corners)
+     - 0.871
+   * - fs_v, V(1023) (V)
+     - none
+     - 0.590
+   * - vbp_drift_mv (mV)
+     - -1 to 1 (state_ramp_vbp)
+     - 0.058
+   * - tran_points
+     - none
+     - 11,912
+
+The ramp's rows hold there. Its INL is about four times the 0.220 LSB that the CI run of commit b0cf5b9 gave at ff_1v98_105, and higher than its 0.135 LSB at tt and 0.147 LSB at ss_1v62_m40. The ramp's transient took 498 CPU-s by ngspice's own count.
+
+Most of that error is static. The same ramp with VBP held by a 1 µF capacitor, an experiment copy of the deck like ``rampholdvbp`` of Coarse-ramp INL (``signoff sim`` of a build/ configuration that adds this corner), gave 0.615 LSB, so the VBP term is about 0.26 LSB and the static part about 0.6 LSB. At this crossing the lvt switch's threshold is lowest, the output reaches 0.59 V with the resistors high, and zout at 0.5 V is down to 15.8 MΩ, so the output-conductance bow is about twice that at ff_1v98_105. The split was not taken further. The INL stays inside its 1.5 LSB limit, but it is over the 0.5 LSB that the plan allows for systematic error, so it stands in signoff/pending as crossing-ff-hot-ramp and is not mended.
 
 Margins
 -------
 
 The sf corner at 1.62 V and -40 C missed with the 16 µm cascodes, where VBC was 0.188 V against its 0.2 V floor. The 28 µm cascodes leave 43 mV over the 0.50 V that VBC and the source VSD need together there, and the re-split stack gives VBC 0.215 V and the source VSD 0.327 V. Both hold on 20 seeds as well (doc/mismatch_blocks.rst), and doc/failures/vbc-stack.rst keeps the record of the miss.
 
-The closest figure is now the cascode VSD at ss_1v62_105, 0.213 V, which was 0.232 V with the 16 µm cascodes. It belongs to cell 31, whose 0.875 µm cascode needs about 45 mV less VSG than the unary cascodes at the same density. On 20 seeds, ``signoff sim -j 2 build/crossings.toml headroom --corner ss_1v62_105 --samples 20 --at vdd=1.62 --at temp=105`` put the worst seed at 0.2004 V on the extracted array. The same run with ``--schematic``, whose draws differ, left 3 of the 20 seeds below 0.2 V, the lowest at 0.1919 V, where the same schematic run with the 16 µm cascodes gave 0.2055 V. The headroom budget is stated at -40 C, so this is a margin to watch rather than a miss. Keeping the 1 and 2 LSB cascodes at their old 0.5 and 1 µm raised that worst seed to 0.227 V on the schematic, but their mismatch then took the source VSD at sf down to 0.275 V, so the cascodes stay at one density.
+Apart from the miss at ff_1v62_105, the closest figure is the cascode VSD at ss_1v62_105, 0.213 V, which was 0.232 V with the 16 µm cascodes. It belongs to cell 31, whose 0.875 µm cascode needs about 45 mV less VSG than the unary cascodes at the same density. Before the fifteen VBP stack copies, on 20 seeds, ``signoff sim -j 2 build/crossings.toml headroom --corner ss_1v62_105 --samples 20 --at vdd=1.62 --at temp=105`` put the worst seed at 0.2004 V on the extracted array. The same run with ``--schematic``, whose draws differ, left 3 of the 20 seeds below 0.2 V, the lowest at 0.1919 V, where the same schematic run with the 16 µm cascodes gave 0.2055 V. These seeded runs were not repeated with the copies. The headroom budget is stated at -40 C, so this is a margin to watch rather than a miss. Keeping the 1 and 2 LSB cascodes at their old 0.5 and 1 µm raised that worst seed to 0.227 V on the schematic, but their mismatch then took the source VSD at sf down to 0.275 V, so the cascodes stay at one density.
 
-Two more figures sit closer to their limits than at the sign-off corners. The CS movement at sf_1v62_m40 is 25.1 mV against 30 mV, and the output impedance at ff_1v80_27_res_high (24.0 MΩ) and ff_1v62_m40 (29.4 MΩ) is above the 8.5 MΩ limit but below the plan's 30 MΩ design target, as at ff_1v98_105.
+Two more figures sit closer to their limits than at the sign-off corners. The CS movement at sf_1v62_m40 is 25.1 mV against 30 mV. The output impedance at ff_1v62_105 (15.8 MΩ), ff_1v80_27_res_high (24.0 MΩ) and ff_1v62_m40 (29.4 MΩ) is above the 8.5 MΩ limit but below the plan's 30 MΩ design target, as at ff_1v98_105. The figure at ff_1v62_105 is the lowest in the table above, and below the 20.5 MΩ that the CI run gave at ff_1v98_105.
 
 Not run
 -------
 
-The whole-DAC benches (ramp, step and power) and the decoder bench were not run at the crossings. The crossings ran without mismatch, except the seeded headroom runs at sf and fs in doc/mismatch_blocks.rst and at ss_1v62_105 above. The fullscale, zout and noise benches were not run at sf and fs, and no crossing combines res and cap with the skew corners.
+The step, power and decoder benches were not run at the crossings, and the coarse ramp was run at ff_1v62_105 alone. The crossings ran without mismatch, except the seeded headroom runs at sf and fs in doc/mismatch_blocks.rst and the earlier seeded runs at ss_1v62_105 above. No seeded run was made at ff_1v62_105. The fullscale, zout and noise benches were not run at sf and fs, and no crossing combines res and cap with the skew corners.

@@ -172,4 +172,4 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The crossing runs left out fast and hot at low supply (ff, 1.62 V, 105 C), where the lvt switch's threshold is lowest, so the on switch sits deepest in triode and its CS node follows the output most closely, the mechanism behind the VBP term.
      - Minor
      - Add ff at 1.62 V and 105 C with res and cap high to ``make crossings``, and run the coarse ramp there once.
-     - ``make crossings`` (Crossing runs) and the coarse ramp at that crossing recorded there.
+     - ``make crossings`` and the coarse ramp at that crossing (Crossing runs). Both showed misses: the cascode VSD with the CS nodes forced to 0.95 V is 0.161 V, and the ramp's INL is 0.871 LSB, inside its limit but over the plan's systematic share. Neither is mended, and both stand in ``signoff/pending`` (crossing-ff-hot-cascode, crossing-ff-hot-ramp).

@@ -341,7 +341,7 @@ The glitch area rose at every corner, and the 511-to-512 step read 0.02 to 0.03 
      - 1.033 LSB
      - 1.002 LSB
 
-These come from ``signoff sim`` of the step bench at each corner, on the same configurations as the ramp. After the change, the headroom, fullscale, zout and driver rows at ss_1v62_m40 and ff_1v98_105 gave the figures of the README's table, which come from the schematic. The one exception is the driver's CS movement, 24.2 and 11.3 mV against 25.0 and 11.8 mV. The extracted array already lowered it at tt before the change (15.6 against 16.3 mV), so the change to bias_gen is not the cause.
+These come from ``signoff sim`` of the step bench at each corner, on the same configurations as the ramp. After the change, the headroom, fullscale, zout and driver rows at ss_1v62_m40 and ff_1v98_105 gave the same figures as the CI run made before it, with the 16 µm cascodes. The one exception is the driver's CS movement, 24.2 and 11.3 mV against 25.0 and 11.8 mV. The extracted array already lowered it at tt before the change (15.6 against 16.3 mV), so the change to bias_gen is not the cause.
 
 What the model must compute
 ---------------------------
@@ -370,7 +370,12 @@ The ramps are those of the Results table and the static curves come from ``stati
 
 If the model is to carry the VBP term, it is R_VBP·dQ/dt at each read point. R_VBP comes from two DC runs of bias_gen that differ by a small test current into VBP (0.80 kΩ at tt). dQ/dt comes from the CS charge of 19.1 fF per volt of output given above, and that charge needs a transient or AC run of cs_array, not a DC run.
 
+With the wider cascodes
+-----------------------
+
+The figures above come with the 16 µm unary cascodes. The cascodes were later widened to 28 µm (and every other cascode to the same density) for headroom at sf, and the fifteen stack copies took the wider reference cascode. The `.ci/run` of 2026-12-22 on that design (commit b0cf5b9, extracted array) gave a ramp INL of 0.135, 0.147 and 0.220 LSB at tt, ss_1v62_m40 and ff_1v98_105, and ``make pex`` gave 0.118 LSB at tt on the array's schematic. The split into terms was not run again on that design.
+
 Not run
 -------
 
-The VBC-held ramp of review item L5 was not repeated. The kick and wake-up decks ran at tt only, and the VBP waveform was probed after the change at tt and ff_1v98_105 only. The sf and fs corners and the crossings were not run with the new bias_gen, and no mismatch run was made.
+The VBC-held ramp of review item L5 was not repeated. The kick and wake-up decks ran at tt only, and the VBP waveform was probed after the change at tt and ff_1v98_105 only. The crossings, the sf and fs corners and the mismatch runs of the final design are in their own records (Crossing runs, Block rows under mismatch and Whole-DAC runs with mismatch).

@@ -140,7 +140,7 @@ Extracted array in the DAC
      - 23.4 mV (24.3)
      - 10.7 mV (11.4)
 
-At tt, 1.62 V and -40 C the headroom bench gives VBP 0.267 V, VBC 0.285 V, a smallest source VSD of 0.334 V and a smallest cascode VSD of 0.295 V on the extraction, equal to the schematic. The fullscale bench at tt gives a ratio of 99.54 to 100.70 over the supply and temperature ends and a highest CS node of 0.778 V at 1.62 V and -40 C, and the noise bench 0.187 LSB rms (90.6 µV), all on the extraction. These operating-point figures cannot differ from the schematic's, because the extraction adds only capacitance. The driver bench moves a little, since the drawn straps and exits add capacitance to the source and CS nodes. The step on the extraction (``signoff sim signoff/soard.toml step --corner tt``) gives settling of 0.80 ns and a glitch of 0.54 pV·s at tt. The ramp and power benches have not been run on the extraction with the 28 µm cascodes.
+At tt, 1.62 V and -40 C the headroom bench gives VBP 0.267 V, VBC 0.285 V, a smallest source VSD of 0.334 V and a smallest cascode VSD of 0.295 V on the extraction, equal to the schematic. The fullscale bench at tt gives a ratio of 99.54 to 100.70 over the supply and temperature ends and a highest CS node of 0.778 V at 1.62 V and -40 C, and the noise bench 0.187 LSB rms (90.6 µV), all on the extraction. These operating-point figures cannot differ from the schematic's, because the extraction adds only capacitance. The driver bench moves a little, since the drawn straps and exits add capacitance to the source and CS nodes. These figures come before the fifteen VBP stack copies were added to bias_gen. With them, the `.ci/run` of 2026-12-22 (commit b0cf5b9) gave the ramp, step and power figures of the README on the extraction, and ``make pex`` compares the ramp and step at tt with the array's schematic (Extracted array against schematic).
 
 Planted array faults
 --------------------

@@ -41,75 +41,70 @@ The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_arra
 
 ## Results
 
-Every figure below comes from a simulation of the hand-written schematic, made before the array was drawn. The figures are those of the `signoff run signoff/soard.toml` made by `.ci/run` on 2026-12-22, unless a `signoff sim` command is named. The benches now simulate the extracted array, and the figures of the short benches on it are in Current-source array layout, section Extracted array in the DAC.
+The figures below come from the `.ci/run` on a clean clone of the project on 2026-12-22 (`signoff run signoff/soard.toml`, commit b0cf5b9). Every DAC bench simulates the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's table calls these figures "met on the schematic", because the blocks other than the array have no layout.
 
 Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD follows VDDA at each corner.
 
 | Row | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Bench |
 |---|---|---|---|---|---|
-| Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.28 | 0.33 | 0.36 | ramp |
+| Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.135 | 0.147 | 0.220 | ramp |
 | Full-scale output, V(1023) | | 0.497 V | 0.545 V | 0.446 V | ramp |
-| Settling of 511 to 512, ±0.5 LSB | ≤ 15 ns | 0.80 | 1.53 | 0.83 | step |
-| Midscale glitch area | ≤ 10 pV·s | 0.54 | 0.92 | 0.47 | step |
-| Settling and glitch of 512 to 511 | | 1.12 ns, 0.61 pV·s | 2.14 ns, 1.42 pV·s | 1.30 ns, 0.63 pV·s | step |
-| Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 43.3 | 62.8 | 18.9 | zout |
-| Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.71 | 99.43 to 100.62 | 99.65 to 100.80 | fullscale |
-| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.08 (VDDA 1.83, VDDD 0.24) | | | power |
-| Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (91 µV) | | | noise |
+| Settling of 511 to 512, ±0.5 LSB | ≤ 15 ns | 0.79 | 1.63 | 0.63 | step |
+| Midscale glitch area | ≤ 10 pV·s | 0.63 | 1.17 | 0.74 | step |
+| Settling and glitch of 512 to 511 | | 1.12 ns, 0.70 pV·s | 2.12 ns, 1.58 pV·s | 1.23 ns, 0.71 pV·s | step |
+| Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 50.0 | 73.9 | 20.5 | zout |
+| Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.70 | 99.44 to 100.62 | 99.64 to 100.79 | fullscale |
+| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.34 (VDDA 2.09, VDDD 0.24) | | | power |
+| Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (94 µV) | | | noise |
 | Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | logic |
 
-The project adds its own rows for two findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V). The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves.
+The DNL and INL over all 1024 codes, the agreement of the model with the ramp, and the decoder's flow are not built yet and stand in signoff/pending.
+
+The project adds its own rows for findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V), once without mismatch and once on 20 fixed seeds. The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves. Further rows check that every bench starts in the state it needs, with the switch gates at their rails and a VBP drift below 1 mV over each transient run.
 
 | Project row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| VBP at 1.62 V, -40 C | ≥ 0.2 V | 0.267 | 0.256 | 0.277 | headroom |
-| VBC at 1.62 V, -40 C | ≥ 0.2 V | 0.275 | 0.236 | 0.313 | headroom |
-| Smallest source VSD at 1.62 V, -40 C | ≥ 0.30 V | 0.318 | 0.307 | 0.337 | headroom |
-| Smallest cascode VSD at 1.62 V, -40 C | ≥ 0.2 V | 0.294 | 0.325 | 0.255 | headroom |
+| VBP at 1.62 V, -40 C, nominal and worst of 20 seeds | ≥ 0.2 V | 0.267, 0.266 | 0.256, 0.255 | 0.277, 0.277 | headroom |
+| VBC at 1.62 V, -40 C, nominal and worst of 20 seeds | ≥ 0.2 V | 0.285, 0.278 | 0.251, 0.244 | 0.319, 0.313 | headroom |
+| Smallest source VSD at 1.62 V, -40 C, nominal and worst of 20 seeds | ≥ 0.30 V | 0.334, 0.324 | 0.320, 0.310 | 0.356, 0.347 | headroom |
+| Smallest cascode VSD at 1.62 V, -40 C, nominal and worst of 20 seeds | ≥ 0.2 V | 0.295, 0.270 | 0.315, 0.289 | 0.273, 0.248 | headroom |
 | Highest VCS, every cell on, 1.62 V, -40 C | ≤ 0.95 V | 0.778 | 0.868 | 0.688 | fullscale |
-| Switch overlap at ≥ 25 % of the cell current | 50 to 300 ps | 94 | 180 | 60 | driver |
-| CS movement during a change | ≤ 30 mV | 16.3 | 25.0 | 11.8 | driver |
-
-Further project rows check that every bench starts in the state it needs: the switch gates at their rails and a VBP drift below 1 mV over each transient run.
-
-The driver bench was also run once outside CI at the skew corners (1.8 V, 27 C), with `signoff sim` on a configuration in build/ that adds those corners. Single-device currents show that the kit's sf corner has the fast NMOS and the slow PMOS.
-
-| Driver bench | sf | fs |
-|---|---|---|
-| Overlap | 116 ps | 90 ps |
-| CS movement | 19.3 mV | 14.0 mV |
-| Gate crossing | 0.027 V | 0.050 V |
-
-The headroom bench was run the same way at sf and fs at 1.62 V and -40 C, where the skew corners press the bias hardest.
-
-| Headroom bench, 1.62 V, -40 C | sf | fs |
-|---|---|---|
-| VBP | 0.229 V | 0.304 V |
-| VBC | 0.203 V | 0.347 V |
-| Smallest source VSD | 0.313 V | 0.322 V |
-| Smallest cascode VSD | 0.347 V | 0.235 V |
-
-Those headroom figures belong to the single 0.85/0.35 VBC stack device and to cascodes 16 µm wide per unary cell. The stack has since become a 3 by 3 array of short units and the cascodes 28 µm wide, so that the headroom rows hold on 20 mismatch seeds at the three corners and at sf and fs. The project rows headroom_*_mismatch check them at the three corners in CI. doc/mismatch_blocks.rst gives the seeded headroom and driver figures on the extracted array, and doc/crossings.rst each block's shortest bench at the crossings of supply, temperature and process.
+| Switch overlap at ≥ 25 % of the cell current | 50 to 300 ps | 94 | 184 | 60 | driver |
+| CS movement during a change | ≤ 30 mV | 15.0 | 23.4 | 10.7 | driver |
 
 The power figure leaves out the decoder, because d_cosim draws no supply current. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
+### Records outside CI
+
+Longer runs are make targets whose results are kept in doc/, failures included.
+
+| Record | Target or run | Headline |
+|---|---|---|
+| Whole-DAC runs at the corners (doc/corners.rst) | `make corners` | The same ramp and step figures at ss_1v62_m40 and ff_1v98_105 as CI |
+| Extracted array against schematic (doc/pex.rst) | `make pex` | At tt the extracted array adds 0.018 LSB to the ramp's INL (0.135 against 0.118) and 0.05 pV·s to the glitch |
+| Whole-DAC runs with mismatch (doc/mismatch.rst) | `make mismatch SEEDS=20` | On 20 seeds at tt the ramp's INL is 0.315 LSB on average and 0.640 LSB at worst, settling 3.23 ns and glitch 2.01 pV·s at worst. The driver rows hold on 5 seeds at the three corners (overlap 54 to 189 ps, CS movement 25.6 mV at worst) |
+| Block rows under mismatch (doc/mismatch_blocks.rst) | `signoff sim` with `--samples 20` | Every headroom row holds on 20 seeds at tt, ss, ff, sf and fs at 1.62 V and -40 C |
+| Crossing runs (doc/crossings.rst) | `make crossings` | Every block's shortest bench at seven crossings, and the coarse ramp at ff, 1.62 V and 105 C. Two misses there, both listed in signoff/pending: the cascode VSD with the CS nodes forced to 0.95 V (0.161 V), and a ramp INL of 0.871 LSB, inside the limit but over the plan's 0.5 LSB systematic share |
+| Coarse-ramp INL (doc/inl_analysis.rst) | `signoff sim` of experiment copies of the ramp | The ramp's INL split into cell, conductance and VBP terms, and the stiffer VBP that took it from 0.356 to 0.149 LSB at tt before the cascodes were widened |
+| Run cost of the whole-DAC benches (doc/run_cost.rst) | `signoff sim` of copies of the decks | The maximum steps and the step bench's time grid |
+
 ## Planted faults
 
-Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. The decoder fault and the schematic-only form of the cascode fault were caught in the CI run. The decoder fault and strap_track_slip were caught in `signoff run -j 2` runs of their configurations. The cascode fault at the 28 µm cascode width was caught in `signoff sim -j 2 signoff/soard.toml zout --corner tt,ss_1v62_m40,ff_1v98_105` in a patched copy of the project after `make layout`, with the DAC on the extracted array.
+Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. All three were caught in the faults checks of the CI run above.
 
 | Fault | Slip | Check that catches it |
 |---|---|---|
-| cascode_width_slip | the cascode of unary cell 0 drawn 2.8 µm wide in place of 28 µm, in the layout and the schematic alike | zout (8.45, 5.79 and 8.04 MΩ at tt, ss_1v62_m40 and ff_1v98_105) |
+| cascode_width_slip | the cascode of unary cell 0 drawn 2.8 µm wide in place of 28 µm, in the layout and the schematic alike | zout (8.45, 5.79 and 8.04 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in a `signoff sim` of the zout bench on a patched copy) |
 | decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
 | strap_track_slip | the 4 LSB cell drawn on the 2 LSB cell's strap track, which joins their source nodes | LVS of cs_array |
 
-A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3 and 20.8 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in `signoff sim` runs of the zout bench, because VBP and VBC lie within 20 mV of each other (0.523 and 0.540 V at tt). The zout row cannot catch it, so the width slip stands in its place. The fault that moves the model's DNL comes with the model.
+A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3 and 20.8 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in `signoff sim` runs of the zout bench with the 16 µm cascodes, because VBP and VBC lie within 20 mV of each other. The zout row cannot catch it, so the width slip stands in its place. The fault that moves the model's DNL comes with the model.
 
 ## Design notes
 
-The findings of the design review, with the run that covers each, are in doc/design_review.rst. Each design failure met so far has a short note in doc/failures, with its cause and fix.
+The findings of the design reviews, with the run that covers each, are in doc/design_review.rst. Each design failure met so far has a short note in doc/failures, with its cause and fix.
 
-doc/inl_analysis.rst splits the coarse ramp's INL into the cell-current, output-conductance and VBP terms, and traces the VBP term to charge that the CS nodes push into VBP through the cascodes. bias_gen now lowers VBP's resistance sixteenfold with copies of the reference stack. In `signoff sim` runs of the ramp on the extracted array the INL fell from 0.356 to 0.149 LSB at tt, from 0.385 to 0.161 LSB at ss_1v62_m40 and from 0.542 to 0.231 LSB at ff_1v98_105. The change adds 150 µA on VDDA, and the power bench gave 2.34 mW at tt (VDDA 2.09 mW) on the extracted array. The Results table above predates it.
+bias_gen lowers VBP's resistance sixteenfold with fifteen copies of the array's reference stack, because the CS nodes push charge into VBP through the cascodes as the output moves. The copies add 150 µA on VDDA, so VDDA draws 2.09 mW at tt, over the plan's 2.0 mW share though far inside the 6 mW limit. All cascodes run at one current density (28 µm for a unary cell) so that VBC and the source VSD both hold at sf, 1.62 V and -40 C.
 
 ## Getting started
 
@@ -132,30 +127,26 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 ## Benches and run times
 
-| Bench | Circuit | Time at tt | Memory |
+The counts below come from the CI run above at tt. Time points and iterations do not depend on the machine. CPU seconds are ngspice's own analysis time.
+
+| Bench | Circuit | Points, iterations, CPU at tt | Memory |
 |---|---|---|---|
-| ramp | whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step; 12,157 points, 47,460 iterations, 669 CPU-s (schematic, tt); 13,074 points and 643 CPU-s at ss_1v62_m40, 11,984 points and 547 CPU-s at ff_1v98_105 (extracted array, `make corners`) | 11.5 min | 1.6 GB |
-| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step; 1,951 points, 6,766 iterations, 82 CPU-s (extracted array, tt, with the time grid over the measured changes) | 1.3 to 1.7 min | 1.6 GB |
-| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step; 1,195 points, 4,943 iterations, 66 CPU-s (schematic, tt) | 1.3 min | 1.6 GB |
+| ramp | whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step | 12,157 points, 47,457 iterations, 545 CPU-s | 1.6 GB |
+| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change | 1,952 points, 6,769 iterations, 97 CPU-s | 1.6 GB |
+| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step | 1,194 points, 4,953 iterations, 82 CPU-s | 1.6 GB |
 | fullscale | analog path at code 1023, operating point | 5 to 12 s a run | 1.4 GB |
 | noise | analog path at code 1023, .noise | 12 s | 1.4 GB |
 | zout | bias, array and one cell, .ac at 1 Hz | under 5 s | 0.4 GB |
-| headroom | bias and array, operating point | under 5 s | under 0.4 GB |
-| driver | bias, array and one cell, 40 ns at a 5 ps maximum step | 40 s | 0.4 GB |
+| headroom | bias and array, operating point | under 5 s a run | under 0.4 GB |
+| driver | bias, array and one cell, 40 ns at a 5 ps maximum step | about 45 s | 0.4 GB |
 | logic | Icarus benches of the decoder | a few seconds | |
 
 The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
-The ramp, step and power times are wall times of `signoff sim` runs with four to eight runs sharing 8 cores (doc/run_cost.rst holds the maximum-step study). Each whole-DAC bench has a time limit of at least six times its slowest run and never under 30 min: 75 min for the ramp, 30 for the step and the power. `.ci/run` prints CI's wall, user and system time. The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on this machine; a `.ci/run` on a clean clone on 2026-12-22 took 617 s of wall time for `make check` and 2,139 CPU-s (2,086 user, 53 system), about half the budget. That run ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml, 627 s in all. On the extracted array it gave a coarse-ramp INL of 0.356 LSB at tt and 0.542 LSB at worst (ff_1v98_105), against 0.277 LSB at tt on the schematic, so the drawn array adds to the ramp's error. It also gave settling of 0.79 to 1.71 ns and glitch of 0.49 to 1.13 pV·s over the three corners.
+Each whole-DAC bench has a time limit of at least six times its slowest run on the developer's 8-core machine and never under 30 min. The slowest ramp took 14 min of wall time while eight runs shared that machine (`make mismatch`), so the ramp has 90 min. The step (slowest 2.3 min) and the power have 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
 
-The sweep targets ran with `JOBS=3` while other runs shared the machine's 8 cores. Their wall times are those of the `signoff sim` commands, read to within a minute, and their CPU times include signoff, extraction and every ngspice run.
+The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine. The `.ci/run` above ran on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`, so `nproc` gave 2 and sign-off ran two workers) while other simulations filled the other six. `make check` took 1,436 s of wall time and 2,648 CPU-s (2,583 user, 66 system), 64 % of the budget, and the whole run 1,447 s. It ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml, with only the items of signoff/pending open.
 
-| Target | Runs | Wall time | CPU time |
-|---|---|---|---|
-| `make corners` | ramp and step at ss_1v62_m40 and ff_1v98_105 | 12 min | 23.1 min |
-| `make pex` | ramp and step at tt, extracted array and schematic | 13 min | 24.4 min |
-| `make mismatch SEEDS=2` | ramp and step at tt without mismatch and on seeds 1 and 2 | 11 min | 32.6 min |
+The sweep targets ran while other runs shared the machine's 8 cores. Their wall and CPU times, with every ngspice run counted, are in their records.
 
-With `SEEDS=20` the mismatch target makes 21 ramp runs and 21 step runs, about 4 h of CPU time, so it takes about an hour at six runs at once.
-
-CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending. Its runs on 2026-12-22 took 19.5 to 22 min on 8 cores and ended SIGNOFF OPEN.
+CI (`.ci/run`) installs what it needs, builds everything from source, runs `make check` and prints signoff/pending.
