@@ -121,7 +121,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - L5
      - The 64-code ramp's INL at tt (0.28 LSB on the schematic) is mostly VBP disturbed by the switching, which a static model cannot predict, so model and DAC would differ by close to the 0.2 LSB agreement limit.
      - Serious
-     - VBP is made stiffer by fifteen copies of the array's reference stack in bias_gen, each on its own 10 µA sink, which bring VBP's resistance from 12.8 to 0.8 kΩ. What remains of the VBP term is dynamic and small (about 0.06 LSB at tt), and the model of the next issue computes the static terms from block runs.
+     - VBP is made stiffer by fifteen copies of the array's reference stack in bias_gen, each on its own 10 µA sink, which bring VBP's resistance from 12.8 to 0.8 kΩ. What remains of the VBP term is dynamic and small (about 0.06 LSB at tt), and the model, which is not built yet, is to compute the static terms from block runs.
      - The analysis in Coarse-ramp INL, with the ramp before and after at the three corners, and the ramp_typical and ramp_corners rows. The agreement rows that hold model and ramp together are not built yet (model_agreement and model-agreement-seeds in ``signoff/pending``).
    * - R1
      - Once the DAC runs on the extracted array, a planted fault that patches spice/cs_array.spice alone runs on an unchanged GDS, so zout is unmoved, or the extraction fails to match, which is a crash and no catch.
