@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so
 SEEDS ?= 20
 
-.PHONY: all rtl stimulus typical corners pex mismatch crossings check test signoff logic python layout clean
+.PHONY: all rtl stimulus typical corners pex mismatch crossings check test signoff logic flow python layout clean
 
 all: rtl
 
@@ -47,9 +47,14 @@ pex: rtl python layout
 mismatch: rtl python layout
 	$(PYTHON) -m soard.sweeps mismatch --seeds $(SEEDS) --jobs $(JOBS)
 
-# decoder benches in Icarus
+# decoder benches in Icarus, then the decoder's flow
 logic:
 	$(MAKE) -C tb
+	$(MAKE) flow
+
+# place and route the decoder with ORFS, then time it at the slow and fast corners
+flow:
+	flow/run_flow.sh
 
 # install the Python packages that the measurements and tests import
 python:

@@ -57,8 +57,10 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 | Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.34 (VDDA 2.09, VDDD 0.24) | | | power |
 | Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (94 µV) | | | noise |
 | Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | logic |
+| Routed decoder, worst setup or hold slack at the slow and the fast library corner | ≥ 0 ns | 0.295, 0.289 | | | flow |
+| Routed decoder, routing DRC violations, unrouted nets and antenna violations | 0 | 0 | | | flow |
 
-The DNL and INL over all 1024 codes, the agreement of the model with the ramp, and the decoder's flow are not built yet and stand in signoff/pending.
+The DNL and INL over all 1024 codes and the agreement of the model with the ramp are not built yet and stand in signoff/pending. The flow rows come from `signoff sim signoff/soard.toml flow --corner tt` on this branch, not from the CI run.
 
 The project adds its own rows for findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V), once without mismatch and once on 20 fixed seeds. The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves. Further rows check that every bench starts in the state it needs, with the switch gates at their rails and a VBP drift below 1 mV over each transient run.
 
@@ -73,6 +75,20 @@ The project adds its own rows for findings of the design review. The headroom ro
 | CS movement during a change | ≤ 30 mV | 15.0 | 23.4 | 10.7 | driver |
 
 The power figure leaves out the decoder, because d_cosim draws no supply current. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
+
+### Decoder flow
+
+`make flow` runs flow/run_flow.sh, which places and routes the register and thermometer decoder with the stock OpenROAD-flow-scripts flow for sky130hd (`$FLOW_HOME`, default /opt/orfs/flow) and writes everything into build/flow. Yosys reads rtl/soard_decoder.sv through its slang front end. The flow repairs timing at two library corners at once, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a hold margin of 0.1 ns. The script then opens the routed block in OpenSTA once for each corner, with the 5 % early and late derates, and prints the worst setup or hold slack of each and the sum of routing DRC violations, unrouted nets and antenna violations. It exits non-zero when the flow or a timing session fails, or when a count cannot be read. `make logic` runs the decoder's Icarus benches and then the flow. The signoff bench flow runs the same script.
+
+flow/constraint.sdc clocks CLK at 50 MHz. CODE and RST_N arrive 0.5 to 4.0 ns after the clock, and D[35:0] must settle within half a period, 10 ns, because the cell latches take it on the falling edge. The port delays count from the registers' mean clock arrival through /opt/signoff/sdc.tcl. The flow therefore skips its own repair after the clock tree and runs flow/post_cts.tcl, which reads the constraints again on the built tree before it repairs. Both timing sessions use the flow's single parasitic extraction, which the platform makes with its nominal rules, so the RC corners are not varied.
+
+| Figure | Slow corner | Fast corner |
+|---|---|---|
+| Worst setup slack | 7.101 ns (output D[4]) | 8.905 ns |
+| Worst hold slack | 0.295 ns (RST_N removal) | 0.289 ns |
+| Routing DRC violations, unrouted nets, antenna violations | 0, 0, 0 | |
+
+The routed block holds 141 cells with 1,051 µm² of cell area in a 70 × 70 µm die, about 43 % of its 50 × 50 µm core. Of those cells, 30 are tap cells, 47 are the flow's port buffers, 10 are the registers, 51 are gates and inverters and 3 are clock buffers. The run of `make logic` that made these figures took 66 s of wall time and 77 CPU-s (65 user, 12 system), of which the flow and its two timing sessions took 65 s, and `signoff sim` of the flow bench took 58 s.
 
 ### Records outside CI
 
@@ -115,7 +131,7 @@ You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verila
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
-Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. The targets model, datasheet and fullramp are not built yet and stand in signoff/pending.
+Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. The targets model, datasheet and fullramp are not built yet and stand in signoff/pending.
 
 ## Sign-off
 
@@ -140,6 +156,7 @@ The counts below come from the CI run above at tt. Time points and iterations do
 | headroom | bias and array, operating point | under 5 s a run | under 0.4 GB |
 | driver | bias, array and one cell, 40 ns at a 5 ps maximum step | about 45 s | 0.4 GB |
 | logic | Icarus benches of the decoder | a few seconds | |
+| flow | ORFS flow of the decoder, then OpenSTA at two corners | about 65 s, 77 CPU-s | 0.6 GB |
 
 The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
