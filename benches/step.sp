@@ -7,7 +7,7 @@ step
 
 .options reltol=1e-4
 * An 800 ps maximum step, with the 100 ps time grid of the stimulus over the
-* two measured changes, gives settling and glitch within 0.03 ns and 0.02 pV*s
+* two measured changes, gives settling and glitch within 0.04 ns and 0.03 pV*s
 * of a 25 ps run at the three corners.
 .tran 10p {tstop} 0 800p
 

@@ -103,6 +103,8 @@ The error at ss was in the measurement, not the simulation. The output settles s
 
 CPU seconds in this table were read while up to eight runs shared the machine, so compare the counts.
 
+The runs above predate the wider cascodes and the VBP stack copies. On the final design, whose circuit is unchanged since commit b0cf5b9 (``signoff sim`` of a 25 ps copy of the deck at each corner, extracted array), a plain 25 ps run gave settling of 0.796, 1.587 and 0.635 ns and glitch of 0.624, 1.143 and 0.765 pV*s at tt, ss_1v62_m40 and ff_1v98_105. The product deck in the CI run of the same design gave 0.794, 1.626 and 0.634 ns and 0.630, 1.172 and 0.744 pV*s. The largest differences, 0.038 ns and 0.030 pV*s at ss_1v62_m40, stay inside the study's bounds of 0.05.
+
 .. list-table:: Coarse ramp at tt
    :header-rows: 1
 

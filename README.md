@@ -62,7 +62,7 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 
 The DNL and INL over all 1024 codes and the agreement of the model with the ramp are not built yet and stand in signoff/pending. The flow rows come from the later `.ci/run` on a clean clone of commit dcdd777, which added the flow and gave the other rows the same figures.
 
-The project adds its own rows for findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V), once without mismatch and once on 20 fixed seeds. The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves. Further rows check that every bench starts in the state it needs, with the switch gates at their rails and a VBP drift below 1 mV over each transient run.
+The project adds its own rows for findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V), once without mismatch and once on 20 fixed seeds. The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves. Further rows check that every bench starts in the state it needs, with the switch gates at their rails and a VBP drift below 1 mV over each transient run. The step bench also holds the size of its 511-to-512 step between 0.5 and 1.5 LSB, so that a change that never happens cannot pass settling and glitch with figures near zero.
 
 | Project row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
