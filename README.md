@@ -162,7 +162,7 @@ The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `s
 
 Each whole-DAC bench has a time limit of at least six times its slowest run on the developer's 8-core machine and never under 30 min. The slowest ramp took 14 min of wall time while eight runs shared that machine (`make mismatch`), so the ramp has 90 min. The step (slowest 2.3 min) and the power have 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
 
-The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine. The `.ci/run` above ran on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`, so `nproc` gave 2 and sign-off ran two workers) while other simulations filled the other six. `make check` took 1,436 s of wall time and 2,648 CPU-s (2,583 user, 66 system), 64 % of the budget, and the whole run 1,447 s. It ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml, with only the items of signoff/pending open. A second `.ci/run` on a clean clone of commit 710b077, which differs only in the ramp's time limit and in documents, ran on all 8 cores with six workers and nothing else on the machine. `make check` took 564 s of wall time and 2,206 CPU-s (2,144 user, 62 system), 53 % of the budget, and the whole run 572 s. It gave the same figures and the same two verdicts. A third `.ci/run` on a clean clone of commit dcdd777, which adds the decoder's flow, took 604 s of wall time for `make check` and 2,352 CPU-s (2,275 user, 77 system), 57 % of the budget, and 613 s in all. It met the three flow rows and left only the model rows open.
+The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine. The `.ci/run` above ran on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`, so `nproc` gave 2 and sign-off ran two workers) while other simulations filled the other six. `make check` took 1,436 s of wall time and 2,648 CPU-s (2,583 user, 66 system), 64 % of the budget, and the whole run 1,447 s. It ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml, with only the items of signoff/pending open. A second `.ci/run` on a clean clone of commit 710b077, which differs only in the ramp's time limit and in documents, ran on all 8 cores with six workers and nothing else on the machine. `make check` took 564 s of wall time and 2,206 CPU-s (2,144 user, 62 system), 53 % of the budget, and the whole run 572 s. It gave the same figures and the same two verdicts. A third `.ci/run` on a clean clone of commit dcdd777, which adds the decoder's flow, took 604 s of wall time for `make check` and 2,352 CPU-s (2,275 user, 77 system), 57 % of the budget, and 613 s in all. It met the three flow rows and left only the model rows open. The last `.ci/run`, on a clean clone of commit 778738d, which adds the step-size row, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget, and 656 s in all, with the same verdicts. The step-size row read 0.966, 0.903 and 1.003 LSB at tt, ss_1v62_m40 and ff_1v98_105.
 
 The sweep targets ran while other runs shared the machine's 8 cores. Their wall and CPU times, with every ngspice run counted, are in their records.
 
