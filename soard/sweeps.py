@@ -115,12 +115,12 @@ class Run:
         return f"{self.bench} {where}, {self.netlist}"
 
     def read(self):
-        """Figures from the run folder: the deck's run.log and the post script's post.log."""
+        """Figures from the run folder: a deck's run.log and post.log, or a command's command.log."""
         if not self.folder.is_dir():
             self.problems.append("no run folder")
             return self
         text = ""
-        for name in ("run.log", "post.log"):
+        for name in ("run.log", "post.log", "command.log"):
             path = self.folder / name
             if path.exists():
                 text += path.read_text(errors="replace") + "\n"
@@ -211,7 +211,7 @@ class Invocation:
         return [self.out / "spec" / bench / folder for bench in self.benches for folder in folders]
 
     def done(self):
-        return sum((folder / "post.log").exists() for folder in self.expected)
+        return sum((folder / "post.log").exists() or (folder / "command.log").exists() for folder in self.expected)
 
     def start(self):
         self.log = BUILD / f"{self.name}.log"

@@ -1,0 +1,619 @@
+"""Soard model of static errors, bias disturbance, settling and noise."""
+
+import argparse
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from soard import dacramp, measure, nodesets, stimulus
+
+CELLS = 36
+UNARY = 31
+BITS = 10
+FULL_SCALE = 2**BITS - 1
+CELL_WEIGHTS = [32] * UNARY + [1, 2, 4, 8, 16]
+
+# output levels of the cell sweep, past the largest full scale of any corner
+OUT_LEVELS = (0.0, 0.3, 0.6)
+
+# frequencies of the block deck's AC runs
+VBP_FIT_HZ = 1e6
+VBP_CHECK_HZ = 4e6
+CAP_HZ = 100e6
+GM_HZ = 1.0
+CS_HZ = 10e6
+
+# the switch driver's output crosses this long after the update edge at the CLK pin
+SWITCH_DELAY = 0.35e-9
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class ModelError(ValueError):
+    pass
+
+
+# block deck
+
+def cell_ports():
+    return " ".join(f"CS{cell}" for cell in range(CELLS))
+
+
+def block_deck(header, netlist):
+    """The model's block deck: bias_gen and cs_array with every cell steered to a held output."""
+    lines = [
+        "model blocks",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "* supplies through 1 ohm, as in the DAC benches",
+        "VDDA_SOURCE vdda_source 0 {vdd}",
+        "RVDDA vdda_source VDDA 1",
+        "VDDD VDDD 0 {vddd}",
+        "",
+        "* reference current with its source impedance",
+        "IREF_SOURCE 0 IREF 10u",
+        "RIREF IREF 0 10meg",
+        "CIREF IREF 0 1p",
+        "",
+        "* array first, so a seeded run draws the same mismatch as soard",
+        f"XARRAY VDDA VBP VBC {cell_ports()} cs_array",
+        "XBIAS VDDA 0 IREF VBP_BIAS VBC bias_gen",
+        "VBP_TEST VBP_BIAS VBP DC 0 AC 0",
+        "",
+        "* every cell steered to OUT through its own sense source",
+    ]
+    for cell in range(CELLS):
+        lines.append(f"XSP{cell} CS{cell} 0 VDDD OUT{cell} DUMP VDDA steer_pair")
+        lines.append(f"VSENSE{cell} OUT{cell} OUT 0")
+        lines.append(f"ICS{cell} 0 CS{cell} DC 0 AC 0")
+    lines += [
+        "VOUT OUT 0 DC 0 AC 0",
+        "VDUMP DUMP 0 DC 0.25",
+        "",
+        "* output load and 2 pF column, sensed apart",
+        "XLOAD LOADP LOADN 0 load",
+        "XCOLUMN LOADP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47",
+        "VLOAD_SENSE LOADP OUT 0",
+        "VLOADN LOADN 0 0",
+        "",
+        ".nodeset v(vbp)={vdd-1.3} v(vbp_bias)={vdd-1.3} v(vbc)={vdd-1.35}",
+    ]
+    lines += [f".nodeset v(cs{cell})=0.7" for cell in range(CELLS)]
+    sense = " ".join(f"i(vsense{cell})" for cell in range(CELLS))
+    cs = " ".join(f"v(cs{cell})" for cell in range(CELLS))
+    lines += [
+        ".options itl1=1000",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* cell currents and CS nodes over the output range",
+        f"dc VOUT {OUT_LEVELS[0]} {OUT_LEVELS[-1]} {OUT_LEVELS[1] - OUT_LEVELS[0]}",
+        f"wrdata dc.txt {sense} i(vload_sense) v(vbp) v(vbc) {cs}",
+        "",
+        "* VBP's answer to a move of every CS node, and the output capacitance, at mid-range",
+        f"alter @vout[dc] = {OUT_LEVELS[1] / 2:g}",
+        "alter @vout[acmag] = 1",
+        f"ac lin 1 {VBP_FIT_HZ:g} {VBP_FIT_HZ:g}",
+        f"wrdata ac_fit.txt v(vbp)",
+        f"ac lin 1 {VBP_CHECK_HZ:g} {VBP_CHECK_HZ:g}",
+        f"wrdata ac_check.txt v(vbp)",
+        f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
+        f"wrdata ac_cap.txt {sense} i(vload_sense)",
+        "",
+        "* cell transconductance to VBP",
+        "alter @vout[acmag] = 0",
+        "alter @vbp_test[acmag] = 1",
+        f"ac lin 1 {GM_HZ:g} {GM_HZ:g}",
+        f"wrdata ac_gm.txt {sense}",
+        "",
+        "* impedance of every CS node, each driven by its own current",
+        "alter @vbp_test[acmag] = 0",
+    ]
+    lines += [f"alter @ics{cell}[acmag] = 1" for cell in range(CELLS)]
+    lines += [
+        f"ac lin 1 {CS_HZ:g} {CS_HZ:g}",
+        f"wrdata ac_cs.txt {cs}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# block results
+
+def read_columns(path):
+    """Columns of a wrdata file by name; complex columns come as two equal names, real then imaginary."""
+    try:
+        lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelError(f"cannot read block results {path}: {error.strerror}") from error
+    if len(lines) < 2:
+        raise ModelError(f"block results {path} hold no data row")
+    names = [name.lower() for name in lines[0]]
+    try:
+        rows = np.array([[float(value) for value in row] for row in lines[1:]])
+    except ValueError as error:
+        raise ModelError(f"block results {path} have a line that is not numbers: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise ModelError(f"block results {path} have rows that do not fit their header")
+    columns = {}
+    index = 1
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = rows[:, index] + 1j * rows[:, index + 1]
+            index += 2
+        else:
+            columns[name] = rows[:, index]
+            index += 1
+    columns["sweep"] = rows[:, 0]
+    return columns
+
+
+def column(columns, name, path):
+    if name not in columns:
+        raise ModelError(f"block results {path} have no column {name}")
+    return columns[name]
+
+
+@dataclasses.dataclass
+class Blocks:
+    """What the model takes from the block runs at one corner and seed."""
+
+    levels: np.ndarray        # output voltages of the cell sweep
+    currents: np.ndarray      # cell currents into the output, levels by cells
+    load_currents: np.ndarray  # current into the load at each level
+    cs_volts: np.ndarray      # CS node voltages, levels by cells
+    vbp: float
+    vbc: float
+    vbp_fit: complex          # VBP per volt of every CS node's output, at VBP_FIT_HZ
+    vbp_check: complex        # the same at VBP_CHECK_HZ
+    cell_admittance: np.ndarray  # output admittance of each cell at CAP_HZ
+    load_admittance: complex  # load and column admittance at CAP_HZ
+    gm: np.ndarray            # rise of each cell current per volt fall of VBP
+    cs_impedance: np.ndarray  # impedance of each CS node at CS_HZ
+
+
+def read_blocks(folder):
+    folder = pathlib.Path(folder)
+    path = folder / "dc.txt"
+    dc = read_columns(path)
+    levels = dc["sweep"]
+    if levels.size != len(OUT_LEVELS) or not np.allclose(levels, OUT_LEVELS, atol=1e-9):
+        raise ModelError(f"{path} holds output levels {levels}, not {OUT_LEVELS}")
+    currents = np.column_stack([column(dc, f"i(vsense{cell})", path) for cell in range(CELLS)])
+    cs_volts = np.column_stack([column(dc, f"v(cs{cell})", path) for cell in range(CELLS)])
+    fit = read_columns(folder / "ac_fit.txt")
+    check = read_columns(folder / "ac_check.txt")
+    cap = read_columns(folder / "ac_cap.txt")
+    gm = read_columns(folder / "ac_gm.txt")
+    cs = read_columns(folder / "ac_cs.txt")
+    return Blocks(
+        levels=levels,
+        currents=currents,
+        load_currents=-column(dc, "i(vload_sense)", path),
+        cs_volts=cs_volts,
+        vbp=float(column(dc, "v(vbp)", path)[0]),
+        vbc=float(column(dc, "v(vbc)", path)[0]),
+        vbp_fit=complex(column(fit, "v(vbp)", folder / "ac_fit.txt")[0]),
+        vbp_check=complex(column(check, "v(vbp)", folder / "ac_check.txt")[0]),
+        cell_admittance=np.array([complex(column(cap, f"i(vsense{cell})", folder / "ac_cap.txt")[0]) for cell in range(CELLS)]),
+        load_admittance=complex(column(cap, "i(vload_sense)", folder / "ac_cap.txt")[0]),
+        gm=np.array([float(np.real(column(gm, f"i(vsense{cell})", folder / "ac_gm.txt")[0])) for cell in range(CELLS)]),
+        cs_impedance=np.array([complex(column(cs, f"v(cs{cell})", folder / "ac_cs.txt")[0]) for cell in range(CELLS)]),
+    )
+
+
+def run_blocks(folder, header, netlist):
+    """Write and run the block deck in a folder; return its results."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "blocks.sp"
+    deck.write_text(block_deck(header, netlist))
+    print(f"model: running the block deck in {folder}", file=sys.stderr)
+    with open(folder / "blocks.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice failed on {deck} (exit {result.returncode}); see {folder / 'blocks.log'}")
+    return read_blocks(folder)
+
+
+# cell and load parameters
+
+@dataclasses.dataclass
+class Cells:
+    """Each cell's current into an output at 0 V, its conductance and the load."""
+
+    current: np.ndarray     # I_j at 0 V
+    conductance: np.ndarray  # g_j at 0 V
+    curvature: np.ndarray   # rise of g_j per volt of output
+    gm: np.ndarray          # dI_j / d(-VBP)
+    load: float             # R_L
+    capacitance: float      # output node to ground: load, column and every switch drain
+    cs_curve: np.ndarray    # CS node voltage against output voltage, quadratic coefficients by cell
+    cs_capacitance: np.ndarray
+    cs_conductance: np.ndarray  # conductance into the CS node through its on switch
+
+
+def fit_cells(blocks):
+    """I_j(V) = I_j - g_j V - h_j V^2 through the three levels of the cell sweep."""
+    levels = blocks.levels
+    drop = blocks.currents[0] - blocks.currents[1:]
+    basis = np.column_stack([levels[1:], levels[1:] ** 2])
+    conductance, curvature = np.linalg.solve(basis, drop)
+    loads = levels[1:] / blocks.load_currents[1:]
+    if not np.all(loads > 0):
+        raise ModelError(f"the load draws no current from a positive output (R = {loads} ohm)")
+    # admittances into the load and the cells, from the sense currents that flow out of them
+    omega = 2 * math.pi * CAP_HZ
+    admittance = -blocks.load_admittance - blocks.cell_admittance.sum()
+    cs_admittance = 1 / blocks.cs_impedance
+    if not np.all(cs_admittance.real > 0) or not np.all(cs_admittance.imag > 0):
+        raise ModelError("a CS node impedance is not a conductance in parallel with a capacitance")
+    return Cells(
+        cs_curve=np.polyfit(levels, blocks.cs_volts, 2),
+        cs_capacitance=cs_admittance.imag / (2 * math.pi * CS_HZ),
+        cs_conductance=cs_admittance.real,
+        current=blocks.currents[0].copy(),
+        conductance=conductance,
+        curvature=curvature,
+        gm=blocks.gm.copy(),
+        load=float(loads[-1]),
+        capacitance=float(admittance.imag / omega),
+    )
+
+
+def conductance_at(cells, volts):
+    """Secant conductance of each cell from 0 V to an output voltage."""
+    return cells.conductance + cells.curvature * volts
+
+
+# static output
+
+def cell_states(codes):
+    """On-state of every cell, codes by cells."""
+    states = [nodesets.code_states(code) for code in codes]
+    return np.array([[state[cell] for cell in range(CELLS)] for state in states], dtype=float)
+
+
+def output_volts(cells, states):
+    """V = R_L sum(I_j) / (1 + R_L sum(g_j)) over the cells that are on, g_j taken at V."""
+    total_current = states @ cells.current
+    volts = cells.load * total_current
+    for _ in range(50):
+        total_conductance = states @ cells.conductance + (states @ cells.curvature) * volts
+        updated = cells.load * total_current / (1 + cells.load * total_conductance)
+        if np.max(np.abs(updated - volts)) < 1e-12:
+            return updated
+        volts = updated
+    raise ModelError("the output equation did not converge in 50 steps")
+
+
+def linearity(codes, volts):
+    """INL by endpoint fit and DNL, both in LSB of the endpoint slope."""
+    inl, lsb = measure.inl_endpoint(codes, volts)
+    steps = np.diff(np.asarray(codes, dtype=float))
+    dnl = np.diff(np.asarray(volts, dtype=float)) / lsb / steps - 1
+    return inl, dnl, lsb
+
+
+# bias disturbance
+
+def vbp_response(blocks):
+    """High-frequency VBP move per volt of the CS sum, and VBP's time constant.
+
+    VBP answers a move X of every CS node's output as a X s tau / (1 + s tau),
+    since the source gate-drain capacitance injects charge into a node held by
+    the reference diodes.
+    """
+    inverse = 1 / blocks.vbp_fit
+    if not (inverse.real > 0 and inverse.imag < 0):
+        raise ModelError(f"VBP's answer {blocks.vbp_fit:.4g} at {VBP_FIT_HZ:g} Hz is not a first-order high-pass")
+    gain = 1 / inverse.real
+    tau = -inverse.real / (2 * math.pi * VBP_FIT_HZ * inverse.imag)
+    return gain, tau
+
+
+def first_order_vbp(gain, tau, hertz):
+    s_tau = 2j * math.pi * hertz * tau
+    return gain * s_tau / (1 + s_tau)
+
+
+# coarse ramp with the bias disturbance
+
+TIME_STEP = 20e-12
+
+
+def ramp_points(cells, blocks, codes, with_vbp=True):
+    """Output at the read point of each code of a ramp played at 50 MS/s.
+
+    The outputs move to each code's static level with the output time constant
+    after the switches change. The CS sum X = u V(OUTP) + (1 - u) V(OUTN), with u
+    the share of the current that is on, disturbs VBP through vbp_response, and
+    VBP moves every on cell's current by its gm.
+    """
+    states = cell_states(codes)
+    outp = output_volts(cells, states)
+    outn = output_volts(cells, 1 - states)
+    if not with_vbp:
+        return outp
+    share = states @ cells.current / cells.current.sum()
+    gain, tau = vbp_response(blocks)
+    tau_out = cells.load * cells.capacitance
+
+    # states before the first code are the reset state, code 0
+    start = cell_states([0])[0]
+    start_outp = float(output_volts(cells, start[None, :])[0])
+    start_outn = float(output_volts(cells, 1 - start[None, :])[0])
+    start_share = float(start @ cells.current / cells.current.sum())
+
+    cycles = stimulus.code_cycles(codes)
+    switches = [stimulus.update_edge(cycle) + SWITCH_DELAY for cycle in cycles]
+    reads = [stimulus.update_edge(cycle) + stimulus.READ_DELAY for cycle in cycles]
+    time = np.arange(0, reads[-1] + TIME_STEP, TIME_STEP)
+
+    # output waveforms and the CS sum
+    level_p = np.full_like(time, start_outp)
+    level_n = np.full_like(time, start_outn)
+    on_share = np.full_like(time, start_share)
+    previous_p, previous_n = start_outp, start_outn
+    for index, switch in enumerate(switches):
+        after = time >= switch
+        settle = np.exp(-(time[after] - switch) / tau_out)
+        at_switch_p = np.interp(switch, time, level_p)
+        at_switch_n = np.interp(switch, time, level_n)
+        level_p[after] = outp[index] + (at_switch_p - outp[index]) * settle
+        level_n[after] = outn[index] + (at_switch_n - outn[index]) * settle
+        on_share[after] = share[index]
+    cs_sum = on_share * level_p + (1 - on_share) * level_n
+
+    # VBP = gain (X - X low-passed by tau), from a settled start
+    decay = math.exp(-TIME_STEP / tau)
+    lowpass = np.empty_like(cs_sum)
+    value = cs_sum[0]
+    for index, sample in enumerate(cs_sum):
+        value = sample + (value - sample) * decay
+        lowpass[index] = value
+    vbp = gain * (cs_sum - lowpass)
+
+    # each on cell's current moves by -gm dVBP
+    vbp_at_reads = np.interp(reads, time, vbp)
+    total_conductance = states @ cells.conductance + (states @ cells.curvature) * outp
+    resistance = cells.load / (1 + cells.load * total_conductance)
+    current = -(states @ cells.gm) * vbp_at_reads
+
+    # a cell that moves to OUTP brings its CS node to the OUTP level through its switch
+    before = np.vstack([start, states[:-1]])
+    before_outn = np.concatenate([[start_outn], outn[:-1]])
+    for index, switch in enumerate(switches):
+        turned_on = np.flatnonzero((states[index] > 0.5) & (before[index] < 0.5))
+        offset = cs_volts(cells, before_outn[index]) - cs_volts(cells, outp[index])
+        for later in range(index, len(codes)):
+            elapsed = reads[later] - switch
+            current[later] += sum(cs_recovery(cells, cell, offset[cell], elapsed) for cell in turned_on)
+    return outp + resistance * current
+
+
+def cs_volts(cells, output):
+    """CS node voltage of every cell with its on switch at an output voltage."""
+    return np.polyval(cells.cs_curve, output)
+
+
+def cs_recovery(cells, cell, offset, elapsed):
+    """Switch current above the cell current, a time after the CS node starts an offset from its level.
+
+    A CS node below its level rises while the switch current is I exp(x), with x
+    the offset over I / g_s, so C dV/dt = I (1 - exp(x)) and
+    x - ln|exp(x) - 1| = const + t / tau with tau = C / g_s. The node rises at up
+    to I / C, so a small cell lags for many tau. A node above its level drives its
+    switch out of weak inversion, so it falls at the small-signal tau.
+    """
+    current = cells.current[cell]
+    tau = cells.cs_capacitance[cell] / cells.cs_conductance[cell]
+    if offset >= 0:
+        return offset * cells.cs_capacitance[cell] / tau * math.exp(-elapsed / tau)
+    start = math.exp(offset * cells.cs_conductance[cell] / current)
+    exponent = math.log(start / (1 - start)) + elapsed / tau
+    if exponent > 700:
+        return 0.0
+    return -current / (math.exp(exponent) + 1)
+
+
+# settling and glitch of a transition
+
+def transition(cells, blocks, first, second):
+    """Settling to 0.5 LSB and glitch area of a change between two codes, from the update edge."""
+    codes = list(range(FULL_SCALE + 1))
+    volts = output_volts(cells, cell_states(codes))
+    lsb = (volts[-1] - volts[0]) / FULL_SCALE
+    step = abs(volts[second] - volts[first])
+    tau_out = cells.load * cells.capacitance
+    settle = SWITCH_DELAY + (tau_out * math.log(step / (0.5 * lsb)) if step > 0.5 * lsb else 0.0)
+    glitch = step * (SWITCH_DELAY + tau_out)
+    return settle, glitch
+
+
+# summary of one corner and seed
+
+def figures(cells, blocks):
+    codes = list(range(FULL_SCALE + 1))
+    volts = output_volts(cells, cell_states(codes))
+    inl, dnl, lsb = linearity(codes, volts)
+    coarse = stimulus.RAMP_CODES
+    coarse_inl, _, _ = linearity(coarse, volts[coarse])
+    gain, tau = vbp_response(blocks)
+    settle, glitch = transition(cells, blocks, 511, 512)
+    conductance = cells.conductance[0] + 2 * cells.curvature[0] * 0.5
+    zout = 1 / conductance if conductance > 0 else math.inf
+    return {
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "monotonic": int(np.all(np.diff(volts) > 0)),
+        "inl64_lsb": float(np.max(np.abs(coarse_inl))),
+        "fs_v": float(volts[-1]),
+        "lsb_mv": lsb * 1e3,
+        "load_ohm": cells.load,
+        "zout_mohm": zout * 1e-6,
+        "tau_out_ns": cells.load * cells.capacitance * 1e9,
+        "vbp_v": blocks.vbp,
+        "vbc_v": blocks.vbc,
+        "vbp_tau_ns": tau * 1e9,
+        "vbp_kick_uv": gain * 1e6,
+        "settle_ns": settle * 1e9,
+        "glitch_pvs": glitch * 1e12,
+    }, volts, inl, dnl
+
+
+def write_codes(path, volts, inl, dnl):
+    with open(path, "w") as handle:
+        handle.write("code,volts,inl_lsb,dnl_lsb\n")
+        for code in range(len(volts)):
+            step = dnl[code - 1] if code else 0.0
+            handle.write(f"{code},{volts[code]:.9g},{inl[code]:.6f},{step:.6f}\n")
+
+
+def signoff_inputs():
+    """The run folder, header and netlist that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not set; run this through signoff as a command bench")
+    return tuple(pathlib.Path(os.environ[name]) for name in names)
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench():
+    """Model bench: block runs at the corner and seed, then the model over every code."""
+    folder, header, netlist = signoff_inputs()
+    blocks = run_blocks(folder / "blocks", header, netlist)
+    cells = fit_cells(blocks)
+    values, volts, inl, dnl = figures(cells, blocks)
+    write_codes(folder / "codes.csv", volts, inl, dnl)
+    print_figures(values)
+
+
+STATE_LIMITS = {"gate_high_min_v": (1.5, None), "gate_low_max_v": (-0.1, 0.1), "vbp_drift_mv": (-1.0, 1.0)}
+
+
+def check_state(values, where):
+    """Refuse a DAC ramp that did not start with its latches and bias set."""
+    for name, (low, high) in STATE_LIMITS.items():
+        if name not in values:
+            raise ModelError(f"the DAC ramp in {where} printed no {name}")
+        value = values[name]
+        if (low is not None and value < low) or (high is not None and value > high):
+            raise ModelError(f"the DAC ramp in {where} started in the wrong state: {name} = {value:.4g}")
+
+
+def agree():
+    """Agreement bench: the DAC's coarse ramp against the model on its own block runs."""
+    folder, header, netlist = signoff_inputs()
+    root = pathlib.Path.cwd()
+    dac, dac_values, kept = dacramp.run(folder / "ramp", header, netlist, root)
+    check_state(dac_values, folder / "ramp")
+    blocks = run_blocks(folder / "blocks", header, netlist)
+    cells = fit_cells(blocks)
+
+    codes = stimulus.RAMP_CODES
+    dac_inl, _ = measure.inl_endpoint(codes, dac)
+    model = ramp_points(cells, blocks, codes)
+    model_inl, _, _ = linearity(codes, model)
+    static_inl, _, _ = linearity(codes, ramp_points(cells, blocks, codes, with_vbp=False))
+
+    with open(folder / "agree.csv", "w") as handle:
+        handle.write("code,dac_volts,model_volts,dac_inl_lsb,model_inl_lsb,static_inl_lsb\n")
+        for index, code in enumerate(codes):
+            handle.write(f"{code},{dac[index]:.9g},{model[index]:.9g},{dac_inl[index]:.5f},"
+                         f"{model_inl[index]:.5f},{static_inl[index]:.5f}\n")
+
+    values = {
+        "inl_diff_lsb": float(np.max(np.abs(model_inl - dac_inl))),
+        "static_diff_lsb": float(np.max(np.abs(static_inl - dac_inl))),
+        "dac_inl64_lsb": float(np.max(np.abs(dac_inl))),
+        "model_inl64_lsb": float(np.max(np.abs(model_inl))),
+        "ramp_kept": int(kept),
+    }
+    values.update({f"dac_{name}": dac_values[name] for name in ("fs_v", "tran_points", "tran_iterations", "tran_cpu_s")})
+    print_figures(values)
+
+
+# model at the corners outside sign-off
+
+CONFIG = pathlib.Path("signoff/soard.toml")
+OUT = pathlib.Path("build/model")
+CORNERS = ("tt", "ss_1v62_m40", "ff_1v98_105")
+
+
+def corner_folder(corner, sample=None):
+    name = corner if sample is None else f"{corner}_sample_{sample}"
+    return OUT / corner / "spec" / "model" / name
+
+
+def simulate_corner(corner, samples=0, jobs=1):
+    """Block runs of one corner, nominal and seeded, through signoff sim."""
+    command = ["signoff", "sim", str(CONFIG), "model", "--corner", corner, "--out", str(OUT / corner), "-j", str(jobs)]
+    if samples:
+        command += ["--samples", str(samples)]
+    print(f"model: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not (corner_folder(corner) / "codes.csv").exists():
+        raise ModelError(f"signoff sim of the model at {corner} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
+def coarse_codes(count):
+    if not 3 <= count <= FULL_SCALE + 1:
+        raise ModelError(f"--codes takes 3 to {FULL_SCALE + 1}, not {count}")
+    return sorted({round(index * FULL_SCALE / (count - 1)) for index in range(count)})
+
+
+def report(corner, count):
+    folder = corner_folder(corner) / "blocks"
+    if not (folder / "dc.txt").exists():
+        simulate_corner(corner)
+    blocks = read_blocks(folder)
+    cells = fit_cells(blocks)
+    values, volts, inl, dnl = figures(cells, blocks)
+    codes = coarse_codes(count)
+    coarse_inl, coarse_dnl, _ = linearity(codes, volts[codes])
+    print(f"model at {corner}, blocks from {folder}")
+    print(f"inl{count}_lsb = {np.max(np.abs(coarse_inl)):.6g}")
+    print(f"dnl{count}_lsb = {np.max(np.abs(coarse_dnl)):.6g}")
+    print_figures(values)
+
+
+def main(argv):
+    if len(argv) > 1 and argv[1] in ("bench", "agree"):
+        try:
+            bench() if argv[1] == "bench" else agree()
+        except (ModelError, dacramp.RampError, measure.MeasureError) as error:
+            print(f"model {argv[1]}: {error}", file=sys.stderr)
+            return 1
+        return 0
+    parser = argparse.ArgumentParser(prog="python -m soard.model")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--codes", type=int, default=64)
+    options = parser.parse_args(argv[1:])
+    try:
+        report(options.corner, options.codes)
+    except (ModelError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
