@@ -58,7 +58,7 @@ flow:
 
 # install the Python packages that the measurements and tests import
 python:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q numpy pytest matplotlib
 	@$(LAYOUT_PYTHON) -c "import klayout.db, klayout.lay" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --no-cache-dir -q klayout
 
 test: python

@@ -80,8 +80,8 @@ def step_figures(path):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("ramp", "step", "power"):
-        print("usage: python -m soard.benchpost ramp|step|power", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("ramp", "step", "power", "wake"):
+        print("usage: python -m soard.benchpost ramp|step|power|wake", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))

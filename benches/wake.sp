@@ -1,0 +1,127 @@
+wake
+* bias start-up: IREF switched on, full-scale current settled to 0.5 LSB
+
+* supplies through 1 ohm
+VDDA_SOURCE vdda_source 0 {vdd}
+RVDDA vdda_source VDDA 1
+VDDD_SOURCE vddd_source 0 {vddd}
+RVDDD vddd_source VDDD 1
+
+* reference current with a 10 ns edge at 0.5 us, with its source impedance, sensed at the pin
+IREF_SOURCE 0 iref_source PULSE(0 10u 0.5u 10n 10n 1 2)
+RIREF iref_source 0 10meg
+CIREF iref_source 0 1p
+VIREF_SENSE iref_source IREF 0
+
+XARRAY VDDA VBP VBC CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15 CS16 CS17 CS18 CS19 CS20 CS21 CS22 CS23 CS24 CS25 CS26 CS27 CS28 CS29 CS30 CS31 CS32 CS33 CS34 CS35 cs_array
+XBIAS VDDA 0 IREF VBP VBC bias_gen
+
+* every cell steered to OUTP as at code 1023
+* The switch gates sit at the rails where the latches hold them, so that the CS
+* nodes rise with the current to their full-scale level and kick VBP through the
+* cascodes as in the DAC, without 1,224 latch transistors in the run.
+XSP0 CS0 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP1 CS1 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP2 CS2 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP3 CS3 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP4 CS4 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP5 CS5 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP6 CS6 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP7 CS7 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP8 CS8 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP9 CS9 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP10 CS10 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP11 CS11 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP12 CS12 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP13 CS13 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP14 CS14 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP15 CS15 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP16 CS16 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP17 CS17 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP18 CS18 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP19 CS19 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP20 CS20 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP21 CS21 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP22 CS22 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP23 CS23 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP24 CS24 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP25 CS25 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP26 CS26 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP27 CS27 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP28 CS28 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP29 CS29 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP30 CS30 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP31 CS31 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP32 CS32 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP33 CS33 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP34 CS34 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP35 CS35 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+VOUTP_SENSE OUTP_CELLS OUTP 0
+VOUTN_SENSE OUTN_CELLS OUTN 0
+
+* load and 2 pF column load
+XLOAD OUTP OUTN 0 load
+XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+
+.save v(vbp) v(vbc) v(iref) v(outp) i(voutp_sense) i(voutn_sense) i(viref_sense)
+
+.options reltol=1e-4
+.tran 10n 40u 0 10n
+
+.control
+set num_threads=1
+
+* settled state and full-scale transconductance, IREF stepped by 1 % either side
+dc iref_source 9.9u 10.1u 0.1u
+let full_a = i(voutp_sense) + i(voutn_sense)
+let settled_a = full_a[1]
+let gm_fs = abs((full_a[2] - full_a[0]) / (v(vbp)[2] - v(vbp)[0]))
+let vbp_settled = v(vbp)[1]
+
+* start-up transient
+run
+rusage traniter tranpoints rejected totiter trantime > counts.txt
+let full_a = i(voutp_sense) + i(voutn_sense)
+let points = length(time)
+let final_a = full_a[points - 1]
+let lsb_a = final_a / 1023
+let band_a = 0.5 * lsb_a
+let vbp_band_v = band_a / dc1.gm_fs
+let vbp_final = v(vbp)[points - 1]
+
+* band exits of the full-scale current and of VBP
+let full_error = abs(full_a - final_a)
+let vbp_error = abs(v(vbp) - vbp_final)
+meas tran full_exit_s when full_error=band_a cross=last
+meas tran vbp_exit_s when vbp_error=vbp_band_v cross=last
+meas tran tail_a find full_a at=30u
+let wake_us = 1e6 * (full_exit_s - 0.5u)
+let wake_vbp_us = 1e6 * (vbp_exit_s - 0.5u)
+
+* how far the run's end lies from the settled state and from the current 10 us earlier
+let settled_lsb = (final_a - dc1.settled_a) / lsb_a
+let tail_lsb = (final_a - tail_a) / lsb_a
+let full_ma = 1000 * final_a
+let lsb_na = 1e9 * lsb_a
+let gm_ms = 1000 * dc1.gm_fs
+let vbp_band_uv = 1e6 * vbp_band_v
+let vbp_v = vbp_final
+let stop_us = 1e6 * time[points - 1]
+
+echo "wake_us = $&wake_us"
+echo "wake_vbp_us = $&wake_vbp_us"
+echo "full_ma = $&full_ma"
+echo "lsb_na = $&lsb_na"
+echo "gm_ms = $&gm_ms"
+echo "vbp_band_uv = $&vbp_band_uv"
+echo "vbp_v = $&vbp_v"
+echo "settled_lsb = $&settled_lsb"
+echo "tail_lsb = $&tail_lsb"
+echo "stop_us = $&stop_us"
+
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt full_a v(vbp)
+.endc
+
+.end
