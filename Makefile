@@ -8,8 +8,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so
 SEEDS ?= 20
+TABLES ?= build/signoff
+TABLES_RUN ?=
 
-.PHONY: all rtl stimulus typical corners pex mismatch crossings check test signoff logic flow python layout clean
+.PHONY: all rtl stimulus typical corners pex mismatch crossings datasheet check test signoff logic flow python layout clean
 
 all: rtl
 
@@ -75,6 +77,10 @@ check: test signoff
 # each block's shortest bench at the crossing corners, outside sign-off
 crossings: rtl python layout
 	$(PYTHON) -m soard.crossings
+
+# datasheet from the signoff tables in TABLES, with the bias wake-up run at the three corners
+datasheet: python layout
+	$(PYTHON) -m soard.datasheet --tables $(TABLES) $(if $(TABLES_RUN),--run "$(TABLES_RUN)")
 
 clean:
 	rm -rf build

@@ -7,8 +7,10 @@ RVDDA vdda_source VDDA 1
 VDDD_SOURCE vddd_source 0 {vddd}
 RVDDD vddd_source VDDD 1
 
-* reference current with a 10 ns edge at 0.5 us, with its source impedance, sensed at the pin
-IREF_SOURCE 0 iref_source PULSE(0 10u 0.5u 10n 10n 1 2)
+* reference current with a 10 ns edge at iref_on, with its source impedance, sensed at the pin
+.param iref_on = 0.5u
+.csparam iref_on = {iref_on}
+IREF_SOURCE 0 iref_source PULSE(0 10u {iref_on} 10n 10n 1 2)
 RIREF iref_source 0 10meg
 CIREF iref_source 0 1p
 VIREF_SENSE iref_source IREF 0
@@ -65,20 +67,21 @@ XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .save v(vbp) v(vbc) v(iref) v(outp) i(voutp_sense) i(voutn_sense) i(viref_sense)
 
+* A 40 us run leaves a settled tail of about 30 us after the 8 to 10 us wake-up,
+* which tail_lsb checks. A 2.5 ns step at reltol 5e-5 moved the wake-up by 9 ns at tt.
 .options reltol=1e-4
 .tran 10n 40u 0 10n
 
 .control
 set num_threads=1
 
-* settled state and full-scale transconductance, IREF stepped by 1 % either side
+* find the settled state and the full-scale transconductance, IREF 1 % either side
 dc iref_source 9.9u 10.1u 0.1u
 let full_a = i(voutp_sense) + i(voutn_sense)
 let settled_a = full_a[1]
 let gm_fs = abs((full_a[2] - full_a[0]) / (v(vbp)[2] - v(vbp)[0]))
-let vbp_settled = v(vbp)[1]
 
-* start-up transient
+* switch IREF on
 run
 rusage traniter tranpoints rejected totiter trantime > counts.txt
 let full_a = i(voutp_sense) + i(voutn_sense)
@@ -89,16 +92,18 @@ let band_a = 0.5 * lsb_a
 let vbp_band_v = band_a / dc1.gm_fs
 let vbp_final = v(vbp)[points - 1]
 
-* band exits of the full-scale current and of VBP
+* time the band exits of the full-scale current and of VBP
 let full_error = abs(full_a - final_a)
 let vbp_error = abs(v(vbp) - vbp_final)
 meas tran full_exit_s when full_error=band_a cross=last
 meas tran vbp_exit_s when vbp_error=vbp_band_v cross=last
-meas tran tail_a find full_a at=30u
-let wake_us = 1e6 * (full_exit_s - 0.5u)
-let wake_vbp_us = 1e6 * (vbp_exit_s - 0.5u)
+let tail_at = time[points - 1] - 10u
+meas tran tail_a find full_a at=$&tail_at
+let wake_us = 1e6 * (full_exit_s - iref_on)
+let wake_vbp_us = 1e6 * (vbp_exit_s - iref_on)
+let iref_on_us = 1e6 * iref_on
 
-* how far the run's end lies from the settled state and from the current 10 us earlier
+* compare the run's end with the settled state and with the current 10 us earlier
 let settled_lsb = (final_a - dc1.settled_a) / lsb_a
 let tail_lsb = (final_a - tail_a) / lsb_a
 let full_ma = 1000 * final_a
@@ -108,6 +113,7 @@ let vbp_band_uv = 1e6 * vbp_band_v
 let vbp_v = vbp_final
 let stop_us = 1e6 * time[points - 1]
 
+* report
 echo "wake_us = $&wake_us"
 echo "wake_vbp_us = $&wake_vbp_us"
 echo "full_ma = $&full_ma"
@@ -118,10 +124,12 @@ echo "vbp_v = $&vbp_v"
 echo "settled_lsb = $&settled_lsb"
 echo "tail_lsb = $&tail_lsb"
 echo "stop_us = $&stop_us"
+echo "iref_on_us = $&iref_on_us"
 
+* keep the waveforms for the datasheet's plot
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt full_a v(vbp)
+wrdata wake.txt full_a v(vbp) v(iref)
 .endc
 
 .end

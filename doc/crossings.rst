@@ -199,7 +199,32 @@ The figures below come from one ``make crossings`` run on commit b0cf5b9 and its
      - 25.1
      - 19.4
 
-The state rows of the fullscale, zout and noise benches held at all five corners that ran them. Every off gate sat at VDDA and every on gate within 10 nV of ground. The full-scale output V(1023) of the fullscale bench was 0.588, 0.412, 0.591, 0.566 and 0.423 V at the first five corners. At ff_1v62_105 that is 0.8 mV above the 0.59 V budget this note has used for res high at 105 C. No row in signoff/soard.toml judges V(1023), and vcs_low_supply holds there.
+The state rows of the fullscale, zout and noise benches held at all five corners that ran them. Every off gate sat at VDDA and every on gate within 10 nV of ground. The table below gives the full-scale output V(1023) of the fullscale bench at the first five corners, and that of the coarse ramp run at ff_1v62_105 that is described further down. At ff_1v62_105 the fullscale bench gives 0.8 mV above the 0.59 V budget this note has used for res high at 105 C. No row in signoff/soard.toml judges V(1023), and vcs_low_supply holds there.
+
+.. list-table:: Full-scale output V(1023) at the crossings, extracted array
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - V(1023) (V)
+   * - ss_1v62_105
+     - fullscale
+     - 0.588
+   * - ff_1v62_m40
+     - fullscale
+     - 0.412
+   * - ff_1v62_105
+     - fullscale
+     - 0.591
+   * - ff_1v80_27_res_high
+     - fullscale
+     - 0.566
+   * - ss_1v80_27_res_low
+     - fullscale
+     - 0.423
+   * - ff_1v62_105
+     - ramp
+     - 0.590
 
 Every block works at every crossing. Every row holds except headroom_cascode_vsd at ff_1v62_105.
 

@@ -1,0 +1,3 @@
+fullscale
+.include tests/cases/datasheet/benches/fixture.inc
+.end

@@ -12,6 +12,8 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
   CLK -------------------+----------------------------------------------^
 ```
 
+The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off row at each corner, the full-scale output, the bias wake-up time and plots of the ramp and the midscale step.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -124,14 +126,14 @@ bias_gen lowers VBP's resistance sixteenfold with fifteen copies of the array's 
 
 ## Getting started
 
-You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy) and the sky130A kit under `$PDK_ROOT`. Two commands do all the set-up from a fresh clone:
+You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy and matplotlib) and the sky130A kit under `$PDK_ROOT`. Two commands do all the set-up from a fresh clone:
 
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
-Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. The targets model, datasheet and fullramp are not built yet and stand in signoff/pending.
+Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. `make datasheet` writes the datasheet, doc/datasheet.md, from the tables of the last `signoff run` (build/signoff, or `TABLES=folder`) and runs the bias wake-up bench at the three corners. It exits non-zero after writing the datasheet when a figure or plot is missing, and the datasheet's Missing section names each one with its reason. The targets model and fullramp are not built yet and stand in signoff/pending.
 
 ## Sign-off
 
