@@ -1055,9 +1055,10 @@ def layout_section(inputs, missing):
     target = LAYOUT_PNG
     if not target.exists():
         return missing.add("layout plot", f"{target} is not there; make layout draws it") + "\n"
-    return ("The drawn current-source array (make layout), 255 elements of 4 LSB with the scaled 1 and 2 LSB "
-            "sources, the reference stack and a dummy ring. It is checked for DRC and LVS and extracted by "
-            f"`signoff run {CONFIGS[1]}`. The other blocks are not drawn.\n\n" + image(target, "cs_array layout", inputs.out))
+    return ("The plot shows the drawn current-source array from `make layout`: 255 elements of 4 LSB, the "
+            "length-scaled 1 and 2 LSB sources, the reference stack and the dummy ring. "
+            f"`signoff run {CONFIGS[1]}` checks its DRC and LVS and extracts it. The other blocks are not drawn.\n\n"
+            + image(target, "cs_array layout", inputs.out))
 
 
 def main(argv=None):
