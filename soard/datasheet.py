@@ -953,8 +953,7 @@ def wake_section(inputs, corners, missing):
     plot_wake(traces, path)
     text += ("\nMost of the wake-up is the IREF node. The 10 µA charges the gates of the NMOS mirror and its "
              "seventeen sinks, and the array carries little current until IREF nears its final level. The current "
-             "then settles exponentially as IREF does. The floor near 0.01 LSB in the plot is the simulator's "
-             "accuracy.\n\n")
+             "then settles exponentially as IREF does. The plot stops at 0.01 LSB, near the simulator's accuracy.\n\n")
     return text + image(path, "Full-scale current error after IREF switches on", inputs.out)
 
 
