@@ -326,14 +326,14 @@ def read_tables(config, tables, pending=None, root=pathlib.Path(".")):
 # read the other records
 
 def read_figures(folder, names):
-    """Named figures from a run folder's run.log and post.log, with the problems found."""
+    """Named figures from a run folder's run.log and post.log, or a command's command.log, with the problems found."""
     text = ""
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.exists():
             text += path.read_text(errors="replace") + "\n"
     if not text.strip():
-        return {}, [f"no run.log or post.log in {folder}"]
+        return {}, [f"no run.log, post.log or command.log in {folder}"]
     values, problems = sweeps.pick(sweeps.parse_figures(text), names)
     return values, problems
 
@@ -582,11 +582,11 @@ def plot_model(curves, path):
 
 def plot_ramp(traces, path):
     figure, axes = new_figure(2, 1)
-    for index, (corner, (time_s, volts, codes, inl)) in enumerate(traces.items()):
-        axes[0][0].plot(time_s * 1e6, volts, color=COLORS[index], linewidth=0.7, label=corner)
+    for index, (corner, (codes, volts, inl)) in enumerate(traces.items()):
+        axes[0][0].plot(codes, volts, color=COLORS[index], marker=".", linewidth=0.7, label=corner)
         axes[1][0].plot(codes, inl, color=COLORS[index], marker=".", linewidth=0.7, label=corner)
-    axes[0][0].set_xlabel("Time (µs)")
-    axes[0][0].set_ylabel("OUTP (V)")
+    axes[0][0].set_xlabel("Code")
+    axes[0][0].set_ylabel("OUTP at the read point (V)")
     axes[1][0].set_xlabel("Code")
     axes[1][0].set_ylabel("INL (LSB)")
     for axis in (axes[0][0], axes[1][0]):
@@ -1011,22 +1011,24 @@ def ramp_section(inputs, corners, missing):
     path = plot_path(inputs, "ramp")
     traces = {}
     for corner in corners:
-        wave = inputs.tables / "soard" / "spec" / "ramp" / corner / "ramp.txt"
+        points = inputs.tables / "soard" / "spec" / "ramp" / corner / "ramp_points.csv"
         try:
-            columns = measure.read_wrdata(wave)
-            _, points, inl = benchpost.ramp_figures(wave)
-        except measure.MeasureError as error:
+            columns = read_columns(points, ["code", "volts", "inl_lsb"])
+            if not np.array_equal(columns["code"], stimulus.RAMP_CODES):
+                raise DatasheetError(f"{points} does not hold the 64 coarse codes")
+        except (OSError, DatasheetError) as error:
             missing.add(f"coarse ramp at {corner}", str(error))
             continue
-        traces[corner] = (columns["time"], benchpost.output(columns, wave), np.array(stimulus.RAMP_CODES), inl)
+        traces[corner] = (columns["code"], columns["volts"], columns["inl_lsb"])
     text = "### Coarse ramp on transistors\n\n"
     if not traces:
         drop_stale(path)
         return text + "Missing: no coarse-ramp waveform could be read.\n\n"
     plot_ramp(traces, path)
-    text += ("The 64-code coarse ramp of the whole DAC at 50 MS/s, from the ramp bench's waveforms of "
-             f"{inputs.run} (ramp.txt of each corner), on the extracted cs_array with the other blocks as "
-             "schematics. The INL is taken at each code's read point against the line through codes 0 and 1023.\n\n")
+    text += ("The 64-code coarse ramp of the whole DAC at 50 MS/s, from the ramp bench's read points of "
+             f"{inputs.run} (ramp_points.csv of each corner), on the extracted cs_array with the other blocks as "
+             "schematics. Each code is read 18 ns after its update edge, and the INL is taken against the line "
+             "through codes 0 and 1023.\n\n")
     return text + image(path, "Coarse ramp and its INL", inputs.out) + "\n"
 
 

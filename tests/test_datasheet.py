@@ -174,7 +174,7 @@ def test_an_unsettled_wake_run_is_refused(tmp_path):
     figures, problems, _ = datasheet.read_wake(tmp_path, ["tt", "ff_1v98_105"])
     assert figures == {}
     assert problems["tt"] == ["tail_lsb is -0.2, over 0.05 LSB, so the run did not settle"]
-    assert problems["ff_1v98_105"] == [f"no run.log or post.log in {tmp_path}/spec/wake/ff_1v98_105"]
+    assert problems["ff_1v98_105"] == [f"no run.log, post.log or command.log in {tmp_path}/spec/wake/ff_1v98_105"]
 
 
 def test_model_curves():
