@@ -11,7 +11,7 @@ SEEDS ?= 20
 TABLES ?= build/signoff
 TABLES_RUN ?=
 
-.PHONY: all rtl stimulus typical corners pex mismatch crossings datasheet check test signoff logic flow python layout clean
+.PHONY: all rtl stimulus typical corners pex mismatch model crossings datasheet check test signoff logic flow python layout clean
 
 all: rtl
 
@@ -48,6 +48,10 @@ pex: rtl python layout
 # whole DAC at tt over SEEDS fixed seeds, recorded in doc/mismatch.rst
 mismatch: rtl python layout
 	$(PYTHON) -m soard.sweeps mismatch --seeds $(SEEDS) --jobs $(JOBS)
+
+# model at the three corners, nominal and on SEEDS fixed seeds, recorded in doc/model.rst
+model: rtl python layout
+	$(PYTHON) -m soard.model sweep --seeds $(SEEDS) --jobs $(JOBS)
 
 # decoder benches in Icarus, then the decoder's flow
 logic:

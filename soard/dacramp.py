@@ -43,14 +43,22 @@ def deck_body(root):
 
 
 def record_key(body, header, netlist, root):
-    """Hash of every input of the run, so that a record is reused only for the same run."""
+    """Hash of every input of the run, so that a record is reused only for the same run.
+
+    The ramp and agree benches list the same cells, so their netlists differ only in comments.
+    """
     digest = hashlib.sha256()
     for part in (body, header.read_text(), netlist.read_text()):
-        digest.update(part.encode())
+        digest.update(significant(part).encode())
     digest.update((root / "build/rtl/soard_cosim.so").read_bytes())
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     digest.update(version.stdout.encode())
     return digest.hexdigest()[:32]
+
+
+def significant(text):
+    """Netlist text without comment lines, which name the bench that wrote it."""
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
 
 
 def log_figures(text):
@@ -101,9 +109,15 @@ def run(folder, header, netlist, root):
     with open(records / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if record.exists():
-            kept = json.loads(record.read_text())
+            try:
+                kept = json.loads(record.read_text())
+                points, figures = np.array(kept["points"], dtype=float), dict(kept["figures"])
+            except (ValueError, KeyError, TypeError) as error:
+                raise RampError(f"the kept record {record} is unreadable ({error}); delete it to rerun") from error
+            if points.shape != (len(stimulus.RAMP_CODES),):
+                raise RampError(f"the kept record {record} holds {points.size} read points, not {len(stimulus.RAMP_CODES)}")
             print(f"ramp: taken from the kept record {record}", file=sys.stderr, flush=True)
-            return np.array(kept["points"]), kept["figures"], True
+            return points, figures, True
         points, figures = simulate(folder, header, netlist, body)
         record.write_text(json.dumps({"points": points, "figures": figures}))
         return np.array(points), figures, False

@@ -29,6 +29,11 @@ CAP_HZ = 100e6
 GM_HZ = 1.0
 CS_HZ = 10e6
 
+# noise band and the output level at which the cells' noise is taken
+NOISE_BAND = (1e3, 250e6)
+NOISE_POINTS = 10
+NOISE_LEVEL = 0.5
+
 # the switch driver's output crosses this long after the update edge at the CLK pin
 SWITCH_DELAY = 0.35e-9
 
@@ -83,6 +88,9 @@ def block_deck(header, netlist):
         "VLOAD_SENSE LOADP OUT 0",
         "VLOADN LOADN 0 0",
         "",
+        "* short-circuit noise current into OUT, as a voltage across 1 ohm",
+        "HNOISE NOISE_OUT 0 VOUT 1",
+        "",
         ".nodeset v(vbp)={vdd-1.3} v(vbp_bias)={vdd-1.3} v(vbc)={vdd-1.35}",
     ]
     lines += [f".nodeset v(cs{cell})=0.7" for cell in range(CELLS)]
@@ -123,6 +131,12 @@ def block_deck(header, netlist):
     lines += [
         f"ac lin 1 {CS_HZ:g} {CS_HZ:g}",
         f"wrdata ac_cs.txt {cs}",
+        "",
+        "* noise current with every cell on at full scale",
+        f"alter @vout[dc] = {NOISE_LEVEL:g}",
+        f"noise v(noise_out) VOUT dec {NOISE_POINTS} {NOISE_BAND[0]:g} {4 * NOISE_BAND[1]:g}",
+        "setplot previous",
+        "wrdata noise.txt onoise_spectrum",
         ".endc",
         ".end",
     ]
@@ -182,6 +196,8 @@ class Blocks:
     load_admittance: complex  # load and column admittance at CAP_HZ
     gm: np.ndarray            # rise of each cell current per volt fall of VBP
     cs_impedance: np.ndarray  # impedance of each CS node at CS_HZ
+    noise_hertz: np.ndarray   # frequencies of the noise run
+    noise_current: np.ndarray  # short-circuit noise current density into the output, A/sqrt(Hz)
 
 
 def read_blocks(folder):
@@ -198,6 +214,7 @@ def read_blocks(folder):
     cap = read_columns(folder / "ac_cap.txt")
     gm = read_columns(folder / "ac_gm.txt")
     cs = read_columns(folder / "ac_cs.txt")
+    noise = read_columns(folder / "noise.txt")
     return Blocks(
         levels=levels,
         currents=currents,
@@ -211,6 +228,8 @@ def read_blocks(folder):
         load_admittance=complex(column(cap, "i(vload_sense)", folder / "ac_cap.txt")[0]),
         gm=np.array([float(np.real(column(gm, f"i(vsense{cell})", folder / "ac_gm.txt")[0])) for cell in range(CELLS)]),
         cs_impedance=np.array([complex(column(cs, f"v(cs{cell})", folder / "ac_cs.txt")[0]) for cell in range(CELLS)]),
+        noise_hertz=noise["sweep"],
+        noise_current=column(noise, "onoise_spectrum", folder / "noise.txt"),
     )
 
 
@@ -429,6 +448,23 @@ def cs_recovery(cells, cell, offset, elapsed):
     return -current / (math.exp(exponent) + 1)
 
 
+# output noise
+
+def output_noise(cells, blocks):
+    """RMS output noise over the band: the cells' and load's noise current into R_L parallel C_out.
+
+    ngspice gives no noise for a clocked circuit, so this is the full-scale state held still.
+    """
+    hertz, current = blocks.noise_hertz, blocks.noise_current
+    if hertz.size < 10 or hertz[0] > NOISE_BAND[0] * 1.01 or hertz[-1] < NOISE_BAND[1] * 0.99:
+        raise ModelError(f"the noise run covers {hertz[0]:g} to {hertz[-1]:g} Hz, not the band")
+    band = np.geomspace(NOISE_BAND[0], NOISE_BAND[1], 2000)
+    current = np.exp(np.interp(np.log(band), np.log(hertz), np.log(current)))
+    tau_out = cells.load * cells.capacitance
+    density = (current * cells.load) ** 2 / (1 + (2 * math.pi * band * tau_out) ** 2)
+    return math.sqrt(np.trapezoid(density, band))
+
+
 # settling and glitch of a transition
 
 def transition(cells, blocks, first, second):
@@ -453,6 +489,7 @@ def figures(cells, blocks):
     coarse_inl, _, _ = linearity(coarse, volts[coarse])
     gain, tau = vbp_response(blocks)
     settle, glitch = transition(cells, blocks, 511, 512)
+    noise = output_noise(cells, blocks)
     conductance = cells.conductance[0] + 2 * cells.curvature[0] * 0.5
     zout = 1 / conductance if conductance > 0 else math.inf
     return {
@@ -471,6 +508,8 @@ def figures(cells, blocks):
         "vbp_kick_uv": gain * 1e6,
         "settle_ns": settle * 1e9,
         "glitch_pvs": glitch * 1e12,
+        "noise_uv": noise * 1e6,
+        "noise_lsb": noise / lsb,
     }, volts, inl, dnl
 
 
@@ -555,19 +594,31 @@ def agree():
 
 CONFIG = pathlib.Path("signoff/soard.toml")
 OUT = pathlib.Path("build/model")
+RECORD = pathlib.Path("doc/model.rst")
 CORNERS = ("tt", "ss_1v62_m40", "ff_1v98_105")
+SUMMARY = ("dnl_lsb", "inl_lsb", "monotonic", "inl64_lsb", "fs_v", "lsb_mv", "zout_mohm", "tau_out_ns",
+           "vbp_tau_ns", "settle_ns", "glitch_pvs", "noise_uv", "noise_lsb")
+
+
+def invocation(name, corners, samples, jobs):
+    from soard import sweeps
+
+    run = sweeps.Invocation(name, ["model"], corners, jobs, config=CONFIG, samples=samples)
+    run.out = OUT / name
+    run.log = OUT / f"{name}.log"
+    return run
 
 
 def corner_folder(corner, sample=None):
-    name = corner if sample is None else f"{corner}_sample_{sample}"
-    return OUT / corner / "spec" / "model" / name
+    if sample is None:
+        return OUT / "nominal" / "spec" / "model" / corner
+    return OUT / "seeds" / "spec" / "model" / f"{corner}_sample_{sample}"
 
 
-def simulate_corner(corner, samples=0, jobs=1):
-    """Block runs of one corner, nominal and seeded, through signoff sim."""
-    command = ["signoff", "sim", str(CONFIG), "model", "--corner", corner, "--out", str(OUT / corner), "-j", str(jobs)]
-    if samples:
-        command += ["--samples", str(samples)]
+def simulate_nominal(corner):
+    """Block runs of one corner through signoff sim, for a report without `make model`."""
+    command = ["signoff", "sim", str(CONFIG), "model", "--corner", corner, "--samples", "0",
+               "--out", str(OUT / "nominal")]
     print(f"model: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not (corner_folder(corner) / "codes.csv").exists():
@@ -583,19 +634,124 @@ def coarse_codes(count):
 def report(corner, count):
     folder = corner_folder(corner) / "blocks"
     if not (folder / "dc.txt").exists():
-        simulate_corner(corner)
+        simulate_nominal(corner)
     blocks = read_blocks(folder)
     cells = fit_cells(blocks)
     values, volts, inl, dnl = figures(cells, blocks)
     codes = coarse_codes(count)
     coarse_inl, coarse_dnl, _ = linearity(codes, volts[codes])
-    print(f"model at {corner}, blocks from {folder}")
+    print(f"model at {corner}, extracted array, blocks from {folder}")
     print(f"inl{count}_lsb = {np.max(np.abs(coarse_inl)):.6g}")
     print(f"dnl{count}_lsb = {np.max(np.abs(coarse_dnl)):.6g}")
     print_figures(values)
 
 
+def read_codes(path):
+    """A codes.csv of the model bench as code, INL and DNL columns."""
+    try:
+        rows = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read the model's codes {path}: {error}") from error
+    if rows.shape != (FULL_SCALE + 1, 4) or not np.array_equal(rows[:, 0], np.arange(FULL_SCALE + 1)):
+        raise ModelError(f"{path} does not hold codes 0 to {FULL_SCALE} with volts, INL and DNL")
+    return rows
+
+
+def read_printed(folder):
+    from soard import sweeps
+
+    log = folder / "command.log"
+    if not log.exists():
+        raise ModelError(f"no command.log in {folder}")
+    values, problems = sweeps.pick(sweeps.parse_figures(log.read_text(errors="replace")), SUMMARY)
+    if problems:
+        raise ModelError(f"{log}: {'; '.join(problems)}")
+    return values
+
+
+def sweep(jobs, seeds):
+    """Model at the three corners, nominal and on fixed seeds, recorded in doc/model.rst."""
+    from soard import sweeps
+
+    OUT.mkdir(parents=True, exist_ok=True)
+    runs = [invocation("nominal", CORNERS, 0, jobs), invocation("seeds", CORNERS, seeds, jobs)]
+    for run in runs:
+        sweeps.run_all([run])
+
+    nominal, seeded, failures = {}, {corner: {} for corner in CORNERS}, []
+    for corner in CORNERS:
+        curves = []
+        for sample in [None] + list(range(1, seeds + 1)):
+            folder = corner_folder(corner, sample)
+            try:
+                values = read_printed(folder)
+                rows = read_codes(folder / "codes.csv")
+            except ModelError as error:
+                failures.append(str(error))
+                continue
+            if sample is None:
+                nominal[corner] = values
+            else:
+                seeded[corner][sample] = values
+            curves += [f"{sample or 0},{int(code)},{inl:.6f},{dnl:.6f}" for code, _, inl, dnl in rows]
+        (OUT / f"{corner}.csv").write_text("sample,code,inl_lsb,dnl_lsb\n" + "\n".join(curves) + "\n")
+        print(f"model: wrote {OUT / f'{corner}.csv'}", flush=True)
+
+    RECORD.write_text(model_record(runs, nominal, seeded, seeds, failures))
+    print(f"model: wrote {RECORD}", flush=True)
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures or any(run.returncode != 0 for run in runs) else 0
+
+
+def model_record(runs, nominal, seeded, seeds, failures):
+    from soard import sweeps
+
+    text = sweeps.generated_header("Model at the corners", "model", "python -m soard.model sweep").replace(
+        "soard/sweeps.py", "soard/model.py")
+    text += (
+        "The model takes each cell's current and output conductance, the load, VBP's answer to the CS nodes "
+        "and the noise current from one block deck of bias_gen, the extracted cs_array, 36 steering pairs and "
+        "the load, run through ``signoff sim`` at each corner. Every figure below comes from the model fed with "
+        "the extracted array. DNL and INL are taken over all 1024 codes by endpoint fit. Settling, glitch and "
+        "noise are estimates from the output time constant and a held full-scale state.\n\n"
+    )
+    header = ["Figure"] + list(CORNERS)
+    rows = []
+    for name in SUMMARY:
+        rows.append([name] + [sweeps.number(nominal[corner][name]) if corner in nominal else "failed"
+                              for corner in CORNERS])
+    text += sweeps.list_table("Nominal model at each corner", header, rows) + "\n"
+
+    rows = []
+    for name in ("dnl_lsb", "inl_lsb", "inl64_lsb"):
+        for label, pick in (("worst", max), ("mean", lambda values: sum(values) / len(values))):
+            cells = []
+            for corner in CORNERS:
+                values = [entry[name] for entry in seeded[corner].values()]
+                cells.append(sweeps.number(pick(values)) if values else "failed")
+            rows.append([f"{name}, {label}"] + cells)
+    rows.append(["monotonic seeds"] + [f"{sum(int(entry['monotonic']) for entry in seeded[corner].values())} of "
+                                       f"{len(seeded[corner])}" for corner in CORNERS])
+    text += sweeps.list_table(f"Model on seeds 1 to {seeds}", header, rows) + "\n"
+    text += "The limits are 0.8 LSB of DNL, with the DAC monotonic, and 1.5 LSB of INL at every corner and seed.\n\n"
+    text += "Runs\n----\n\n" + sweeps.invocation_table(runs) + "\n"
+    if failures:
+        text += "Failed runs\n-----------\n\n" + "\n".join(f"- {failure}" for failure in failures) + "\n"
+    return text
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "sweep":
+        parser = argparse.ArgumentParser(prog="python -m soard.model sweep")
+        parser.add_argument("--jobs", type=int, default=1)
+        parser.add_argument("--seeds", type=int, default=20)
+        options = parser.parse_args(argv[2:])
+        try:
+            return sweep(options.jobs, options.seeds)
+        except ModelError as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
     if len(argv) > 1 and argv[1] in ("bench", "agree"):
         try:
             bench() if argv[1] == "bench" else agree()

@@ -35,6 +35,8 @@ def make_blocks(currents=None, conductance=0.0, curvature=0.0, gain=1e-4, tau=75
         load_admittance=-(1 / LOAD + 2j * math.pi * model.CAP_HZ * 2e-12),
         gm=7.5 * currents,
         cs_impedance=1 / cs_admittance,
+        noise_hertz=np.geomspace(1e3, 1e9, 61),
+        noise_current=np.full(61, 5e-12),
     )
 
 
@@ -158,6 +160,24 @@ def test_vbp_term_follows_the_ramp():
     assert np.max(np.abs(difference)) < np.max(np.abs(moved - static)) / 100
 
 
+def test_white_noise_through_the_output_pole():
+    blocks = make_blocks()
+    cells = model.fit_cells(blocks)
+    tau = cells.load * cells.capacitance
+    low, high = model.NOISE_BAND
+    expected = 5e-12 * LOAD * math.sqrt((math.atan(2 * math.pi * tau * high) - math.atan(2 * math.pi * tau * low))
+                                        / (2 * math.pi * tau))
+    assert model.output_noise(cells, blocks) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_run_short_of_the_band_fails():
+    blocks = make_blocks()
+    blocks.noise_hertz = np.geomspace(1e3, 1e8, 51)
+    blocks.noise_current = np.full(51, 5e-12)
+    with pytest.raises(model.ModelError, match="noise run covers"):
+        model.output_noise(model.fit_cells(blocks), blocks)
+
+
 def test_coarse_codes_are_the_ramp_codes():
     assert model.coarse_codes(64) == stimulus.RAMP_CODES
     with pytest.raises(model.ModelError):
@@ -185,6 +205,9 @@ def write_results(folder, blocks):
     complex_file("ac_cap.txt", sense_names + ["i(vload_sense)"], [*blocks.cell_admittance, blocks.load_admittance])
     complex_file("ac_gm.txt", sense_names, [complex(value) for value in blocks.gm])
     complex_file("ac_cs.txt", [f"v(cs{cell})" for cell in range(model.CELLS)], list(blocks.cs_impedance))
+    rows = ["frequency onoise_spectrum"] + [f"{hertz:.12e} {value:.12e}"
+                                             for hertz, value in zip(blocks.noise_hertz, blocks.noise_current)]
+    (folder / "noise.txt").write_text("\n".join(rows) + "\n")
 
 
 def test_block_results_round_trip(tmp_path):
