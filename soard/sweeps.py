@@ -27,6 +27,7 @@ FIGURES = {
     "ramp": ("inl64_lsb", "fs_v") + COST + STATE,
     "step": ("settle_ns", "glitch_pvs", "settle_down_ns", "glitch_down_pvs") + COST + STATE,
     "driver": ("overlap_ps", "cs_step_mv", "cross_v"),
+    "agree": ("inl_diff_lsb", "static_diff_lsb", "dac_inl64_lsb", "model_inl64_lsb", "ramp_kept"),
 }
 OPTIONAL = {"settle_down_ns", "glitch_down_pvs"}
 SAMPLED = (
@@ -34,6 +35,7 @@ SAMPLED = (
     ("step", "settle_ns", "settling", "mismatch_settling"),
     ("step", "glitch_pvs", "glitch", "mismatch_glitch"),
 )
+AGREE_SEEDS = 3
 DRIVER_SEEDS = 5
 DRIVER_CORNERS = ("tt", "ss_1v62_m40", "ff_1v98_105")
 DRIVER_SAMPLED = (
@@ -258,7 +260,7 @@ def runs_of(invocation):
         corner, _, index = name.partition("_sample_")
         run = Run(bench, corner, invocation.netlist, folder)
         if index:
-            deck = folder / "run.sp"
+            deck = folder / "run.sp" if (folder / "run.sp").exists() else folder / "header.spice"
             try:
                 run.seed = parse_seed(deck.read_text())
             except (OSError, SweepError) as error:
@@ -542,10 +544,40 @@ def mismatch(jobs, seeds):
         others.append(f"{seeds} samples ran on only {len(seeds_seen)} different seeds")
     driver_text, driver_ok, driver_runs = driver_seeds(config, jobs)
     text += driver_text
-    text += "\nFailures\n--------\n\n" + failure_lines(runs + driver_runs, others)
+    agree_text, agree_ok, agree_runs = agree_seeds(config, jobs)
+    text += agree_text
+    text += "\nFailures\n--------\n\n" + failure_lines(runs + driver_runs + agree_runs, others)
     write(DOC / "mismatch.rst", text)
     ok = invocation.returncode == 0 and not others and not any(run.problems for run in runs)
-    return ok and driver_ok and all(stats[figure] for _, figure in figures if figure not in OPTIONAL)
+    return ok and driver_ok and agree_ok and all(stats[figure] for _, figure in figures if figure not in OPTIONAL)
+
+
+def agree_seeds(config, jobs):
+    """The model against the DAC's coarse ramp at tt on AGREE_SEEDS seeds: a section of the record and its status."""
+    invocation = Invocation("mismatch_agree", ["agree"], ["tt"], jobs, config=config, samples=AGREE_SEEDS)
+    run_all([invocation])
+    runs = runs_of(invocation)
+    limits = {"inl_diff_lsb": [("model_agreement_seeded", None, 0.2)]}
+    header = ["Seed", "Model against DAC (LSB)", "Static model against DAC (LSB)", "DAC INL (LSB)",
+              "Model INL (LSB)", "Ramp from a kept record"]
+    body = []
+    for run in sorted(runs, key=lambda run: -1 if run.seed is None else run.seed):
+        seed = "none" if run.seed is None else str(run.seed)
+        body.append([seed] + [cell(run, figure, limits) for figure in FIGURES["agree"][:4]]
+                    + ["yes" if run.values.get("ramp_kept") else "no"])
+    title = f"Model against the DAC on {AGREE_SEEDS} seeds"
+    text = (
+        f"\n{title}\n" + "-" * len(title) + "\n\n"
+        f"The agree bench plays the coarse ramp on the DAC at tt on seeds 1 to {AGREE_SEEDS} and on the run without "
+        "mismatch, and compares its INL with the model's, which comes from block runs of the same seed. cs_array is "
+        "the first instance in soard and in the model's block deck, so both draw the same mismatch for the array. "
+        "The limit is the project row model_agreement_seeded (0.2 LSB). A ramp that another bench of this target "
+        "already ran on the same seed is taken from its kept record.\n\n"
+    )
+    text += invocation_table([invocation])
+    text += "\n" + list_table("Model against the DAC by seed, tt, extracted array", header, body)
+    ok = invocation.returncode == 0 and not any(run.problems for run in runs)
+    return text, ok, runs
 
 
 def driver_seeds(config, jobs):

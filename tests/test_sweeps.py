@@ -174,6 +174,9 @@ def fake_mismatch_runs(cs_step_mv=16.0):
                 post = f"inl64_lsb = {0.3 + index / 10}\nfs_v = 0.5\n" + STEP_POST
                 if folder.parent.name == "driver":
                     post = f"overlap_ps = {90 + index}\ncs_step_mv = {cs_step_mv + index}\ncross_v = 0.03\n"
+                if folder.parent.name == "agree":
+                    post = (f"inl_diff_lsb = {0.02 + index / 100}\nstatic_diff_lsb = 0.06\ndac_inl64_lsb = 0.3\n"
+                            f"model_inl64_lsb = 0.29\nramp_kept = 1\n")
                 write_run(folder, post=post)
                 (folder / "run.sp").write_text(f"* run\n.option seed={seed}\n")
                 if index:
@@ -205,3 +208,13 @@ def test_mismatch_record_lists_the_driver_seeds(tmp_path, monkeypatch):
     record = (tmp_path / "mismatch.rst").read_text()
     assert "   * - ss_1v62_m40\n     - 40005\n     - 95\n     - 32 (over the limit of driver_cs_step)" in record
     assert "     - 91 (seed 40001) to 95 (seed 40005)\n     - 32 (seed 40005)" in record
+
+
+def test_mismatch_record_lists_the_agreement_seeds(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+    monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs())
+    assert sweeps.main(["mismatch", "--seeds", "2", "--jobs", "1"]) == 0
+    record = (tmp_path / "mismatch.rst").read_text()
+    assert "Model against the DAC on 3 seeds" in record
+    assert "   * - 40003\n     - 0.05\n" in record
