@@ -641,8 +641,9 @@ def report(corner, count):
     codes = coarse_codes(count)
     coarse_inl, coarse_dnl, _ = linearity(codes, volts[codes])
     print(f"model at {corner}, extracted array, blocks from {folder}")
-    print(f"inl{count}_lsb = {np.max(np.abs(coarse_inl)):.6g}")
-    print(f"dnl{count}_lsb = {np.max(np.abs(coarse_dnl)):.6g}")
+    print(f"at {len(codes)} codes: INL {np.max(np.abs(coarse_inl)):.4f} LSB, DNL {np.max(np.abs(coarse_dnl)):.4f} LSB")
+    print(f"over all {FULL_SCALE + 1} codes: INL {values['inl_lsb']:.4f} LSB, DNL {values['dnl_lsb']:.4f} LSB, "
+          f"{'monotonic' if values['monotonic'] else 'not monotonic'}")
     print_figures(values)
 
 
