@@ -35,8 +35,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 5
      - model_agreement at nominal tt cannot catch a wrong model, because the DAC's INL there is only the output-impedance bow.
      - Serious
-     - A project row comparing model and DAC on three fixed seeds, with the model fed from an array-only run.
-     - Not built yet: the model is pending.
+     - A project row comparing model and DAC on fixed seeds, with the model fed from block runs that draw the DAC's own mismatch (cs_array is the first instance in soard and in the block deck).
+     - Project row ``model_agreement_seeded`` on seeds 1 and 2 at tt in CI (0.024 and 0.029 LSB where the DAC's INL is 0.26 and 0.35 LSB), and three seeds in ``make mismatch`` (Whole-DAC runs with mismatch). signoff takes two samples or more, so CI holds two seeds, not one.
    * - 6
      - Power leaves out the decoder, because d_cosim draws no supply current.
      - Minor
@@ -112,7 +112,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - VBP carries about 18,500 µm² of gate, an estimated 1.2 µs time constant, and every bench starts from a settled operating point, so no run shows the wake-up time after IREF appears.
      - Minor
      - A short start-up transient of bias_gen and cs_array, with IREF switched on with real edges, for the datasheet's wake-up time.
-     - Not built yet. It comes with the datasheet and stands under make-datasheet in ``signoff/pending``.
+     - The bias wake-up deck benches/wake.sp, run by ``make datasheet`` at the three corners. IREF switched on with a 10 ns edge brings the full-scale current within 0.5 LSB after 8.4 to 9.6 µs, most of it the IREF node charging the NMOS mirror's gates, and the datasheet gives the time.
    * - L4
      - A cascode gate tied to VBP, the planted zout fault first suggested, is not caught, because VBP and VBC lie within 20 mV of each other.
      - Minor
@@ -122,7 +122,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The 64-code ramp's INL at tt (0.28 LSB on the schematic) is mostly VBP disturbed by the switching, which a static model cannot predict, so model and DAC would differ by close to the 0.2 LSB agreement limit.
      - Serious
      - VBP is made stiffer by fifteen copies of the array's reference stack in bias_gen, each on its own 10 µA sink, which bring VBP's resistance from 12.8 to 0.8 kΩ. What remains of the VBP term is dynamic and small (about 0.06 LSB at tt), and the model, which is not built yet, is to compute the static terms from block runs.
-     - The analysis in Coarse-ramp INL, with the ramp before and after at the three corners, and the ramp_typical and ramp_corners rows. The agreement rows that hold model and ramp together are not built yet (model_agreement and model-agreement-seeds in ``signoff/pending``).
+     - The analysis in Coarse-ramp INL, with the ramp before and after at the three corners, and the ramp_typical and ramp_corners rows. The model carries the remaining VBP term and the CS recovery of the small cells from its block deck, and agrees with the ramp within 0.021 LSB at tt (rows model_agreement and model_conductance, Model and agreement).
    * - R1
      - Once the DAC runs on the extracted array, a planted fault that patches spice/cs_array.spice alone runs on an unchanged GDS, so zout is unmoved, or the extraction fails to match, which is a crash and no catch.
      - Serious
@@ -142,7 +142,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The 0.2 LSB agreement cannot catch a wrong output-conductance term, since the bow over 64 codes is 0.094 LSB at tt and seeds do not change it.
      - Serious
      - A project row on the agreement run with a tolerance set from the measured difference, and a planted model fault that drops g.
-     - Not built yet: the model is pending (model_agreement, model-agreement-seeds and fault-model-dnl in ``signoff/pending``).
+     - Project row ``model_conductance`` at 0.05 LSB on the agree bench at tt (0.0212 LSB measured), and the planted fault model_drops_conductance, which must fail it in the faults check of ``signoff run signoff/soard.toml``. With g dropped, doubled or flipped the model misses the ramp by 0.077, 0.058 and 0.142 LSB (Model and agreement).
    * - R5
      - Sixteen full-ramp segments at once need 26 to 46 GB on a 23 GB machine, and no segment holds both code 0 and code 1023 for its LSB.
      - Serious
@@ -152,7 +152,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With VBP stiffened, the ramp at tt (0.149 LSB) still holds a dynamic VBP term of about 0.056 LSB with the same sign as the output-conductance bow (about 0.081 LSB). A static model with g doubled then lands nearer the ramp (about 0.013 LSB) than the correct model (about 0.068 LSB), so the planned conductance row at about 0.05 LSB would fail the good design and could not catch a doubled g.
      - Serious
      - Take the dynamic term out before the comparison, either by correcting each read point with the VBP movement times the cells' transconductance from a block run, or by taking the row's DAC side from operating points at fixed codes. The correct model must pass while g dropped and g doubled both fail.
-     - Not built yet: model-conductance-row and model_agreement in ``signoff/pending``.
+     - The model corrects each read point by VBP's movement, from a first-order high-pass fitted to the block deck's AC answer, times each on cell's gm, and adds the CS recovery of cells that move to OUTP. Rows model_agreement and model_conductance hold it at 0.0212 LSB at tt, where the static model misses by 0.063 LSB, and g dropped and doubled miss by 0.077 and 0.058 LSB (Model and agreement).
    * - A2
      - CI's CPU budget of 4,130 CPU-s is not shown to hold once the agreement row adds a seeded tt ramp and its planted model fault reruns it: three ramps at up to 820 CPU-s, three steps, the power, the seeded headroom rows and two more tt ramps reach about 4,400 to 4,700 CPU-s before the model's block runs.
      - Minor
