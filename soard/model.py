@@ -50,7 +50,7 @@ def cell_ports():
     return " ".join(f"CS{cell}" for cell in range(CELLS))
 
 
-def block_deck(header, netlist):
+def block_deck(header, netlist, noise=True):
     """The model's block deck: bias_gen and cs_array with every cell steered to a held output."""
     lines = [
         "model blocks",
@@ -131,15 +131,17 @@ def block_deck(header, netlist):
     lines += [
         f"ac lin 1 {CS_HZ:g} {CS_HZ:g}",
         f"wrdata ac_cs.txt {cs}",
-        "",
-        "* noise current with every cell on at full scale",
-        f"alter @vout[dc] = {NOISE_LEVEL:g}",
-        f"noise v(noise_out) VOUT dec {NOISE_POINTS} {NOISE_BAND[0]:g} {4 * NOISE_BAND[1]:g}",
-        "setplot previous",
-        "wrdata noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
     ]
+    if noise:
+        lines += [
+            "",
+            "* noise current with every cell on at full scale",
+            f"alter @vout[dc] = {NOISE_LEVEL:g}",
+            f"noise v(noise_out) VOUT dec {NOISE_POINTS} {NOISE_BAND[0]:g} {4 * NOISE_BAND[1]:g}",
+            "setplot previous",
+            "wrdata noise.txt onoise_spectrum",
+        ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -200,7 +202,7 @@ class Blocks:
     noise_current: np.ndarray  # short-circuit noise current density into the output, A/sqrt(Hz)
 
 
-def read_blocks(folder):
+def read_blocks(folder, noise=True):
     folder = pathlib.Path(folder)
     path = folder / "dc.txt"
     dc = read_columns(path)
@@ -214,7 +216,7 @@ def read_blocks(folder):
     cap = read_columns(folder / "ac_cap.txt")
     gm = read_columns(folder / "ac_gm.txt")
     cs = read_columns(folder / "ac_cs.txt")
-    noise = read_columns(folder / "noise.txt")
+    spectrum = read_columns(folder / "noise.txt") if noise else None
     return Blocks(
         levels=levels,
         currents=currents,
@@ -228,8 +230,8 @@ def read_blocks(folder):
         load_admittance=complex(column(cap, "i(vload_sense)", folder / "ac_cap.txt")[0]),
         gm=np.array([float(np.real(column(gm, f"i(vsense{cell})", folder / "ac_gm.txt")[0])) for cell in range(CELLS)]),
         cs_impedance=np.array([complex(column(cs, f"v(cs{cell})", folder / "ac_cs.txt")[0]) for cell in range(CELLS)]),
-        noise_hertz=noise["sweep"],
-        noise_current=column(noise, "onoise_spectrum", folder / "noise.txt"),
+        noise_hertz=spectrum["sweep"] if noise else None,
+        noise_current=column(spectrum, "onoise_spectrum", folder / "noise.txt") if noise else None,
     )
 
 
@@ -238,13 +240,21 @@ def run_blocks(folder, header, netlist):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "blocks.sp"
-    deck.write_text(block_deck(header, netlist))
+    # Seeded runs leave the noise out, because mismatch does not move it and it costs a fifth of the run.
+    noise = not seeded(header)
+    deck.write_text(block_deck(header, netlist, noise))
     print(f"model: running the block deck in {folder}", file=sys.stderr)
     with open(folder / "blocks.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise ModelError(f"ngspice failed on {deck} (exit {result.returncode}); see {folder / 'blocks.log'}")
-    return read_blocks(folder)
+    return read_blocks(folder, noise)
+
+
+def seeded(header):
+    """True for a header that switches the kit's mismatch on."""
+    return re.search(r"^\.param\s+mc_mm_switch\s*=\s*1\b", pathlib.Path(header).read_text(),
+                     re.IGNORECASE | re.MULTILINE) is not None
 
 
 # cell and load parameters
@@ -489,10 +499,10 @@ def figures(cells, blocks):
     coarse_inl, _, _ = linearity(coarse, volts[coarse])
     gain, tau = vbp_response(blocks)
     settle, glitch = transition(cells, blocks, 511, 512)
-    noise = output_noise(cells, blocks)
+    noise = output_noise(cells, blocks) if blocks.noise_hertz is not None else None
     conductance = cells.conductance[0] + 2 * cells.curvature[0] * 0.5
     zout = 1 / conductance if conductance > 0 else math.inf
-    return {
+    values = {
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "inl_lsb": float(np.max(np.abs(inl))),
         "monotonic": int(np.all(np.diff(volts) > 0)),
@@ -508,9 +518,10 @@ def figures(cells, blocks):
         "vbp_kick_uv": gain * 1e6,
         "settle_ns": settle * 1e9,
         "glitch_pvs": glitch * 1e12,
-        "noise_uv": noise * 1e6,
-        "noise_lsb": noise / lsb,
-    }, volts, inl, dnl
+    }
+    if noise is not None:
+        values.update({"noise_uv": noise * 1e6, "noise_lsb": noise / lsb})
+    return values, volts, inl, dnl
 
 
 def write_codes(path, volts, inl, dnl):
@@ -658,13 +669,13 @@ def read_codes(path):
     return rows
 
 
-def read_printed(folder):
+def read_printed(folder, names=SUMMARY):
     from soard import sweeps
 
     log = folder / "command.log"
     if not log.exists():
         raise ModelError(f"no command.log in {folder}")
-    values, problems = sweeps.pick(sweeps.parse_figures(log.read_text(errors="replace")), SUMMARY)
+    values, problems = sweeps.pick(sweeps.parse_figures(log.read_text(errors="replace")), names)
     if problems:
         raise ModelError(f"{log}: {'; '.join(problems)}")
     return values
@@ -685,7 +696,7 @@ def sweep(jobs, seeds):
         for sample in [None] + list(range(1, seeds + 1)):
             folder = corner_folder(corner, sample)
             try:
-                values = read_printed(folder)
+                values = read_printed(folder, SUMMARY if sample is None else SUMMARY[:-2])
                 rows = read_codes(folder / "codes.csv")
             except ModelError as error:
                 failures.append(str(error))

@@ -262,3 +262,25 @@ def test_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(model.ModelError, match="SIGNOFF_DIR"):
         model.signoff_inputs()
+
+
+def test_seeded_header_leaves_the_noise_out(tmp_path):
+    nominal = tmp_path / "nominal.spice"
+    nominal.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
+    sample = tmp_path / "sample.spice"
+    sample.write_text(".param MC_MM_SWITCH=1\n.option seed=3\n")
+    assert not model.seeded(nominal)
+    assert model.seeded(sample)
+    assert "noise v(noise_out)" in model.block_deck(nominal, "cells.spice", noise=True)
+    assert "noise v(noise_out)" not in model.block_deck(sample, "cells.spice", noise=False)
+
+
+def test_figures_without_noise(tmp_path):
+    blocks = make_blocks()
+    write_results(tmp_path, blocks)
+    (tmp_path / "noise.txt").unlink()
+    read = model.read_blocks(tmp_path, noise=False)
+    values, *_ = model.figures(model.fit_cells(read), read)
+    assert "noise_lsb" not in values
+    with pytest.raises(model.ModelError, match="noise.txt"):
+        model.read_blocks(tmp_path)
