@@ -7,17 +7,21 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so
+CELLS := build/rtl/decoder_cells.spice
 SEEDS ?= 20
 
 .PHONY: all rtl stimulus typical corners pex mismatch crossings check test signoff logic flow python layout clean
 
 all: rtl
 
-# build the decoder for ngspice's d_cosim
-rtl: $(COSIM)
+# build the decoder for ngspice's d_cosim, and as kit cells for the power bench
+rtl: $(COSIM) $(CELLS)
 
 $(COSIM): $(wildcard rtl/*.sv rtl/*.v) rtl/Makefile
-	$(MAKE) -C rtl
+	$(MAKE) -C rtl cosim
+
+$(CELLS): rtl/soard_decoder.sv rtl/synth_spice.tcl rtl/Makefile
+	$(MAKE) -C rtl cells
 
 # draw the current-source array and its snapshot
 layout:

@@ -3,10 +3,15 @@
 BUILD   := ../build/rtl
 SOURCES := soard_cosim.v soard_decoder.sv
 OBJDIR  := $(BUILD)/soard_cosim_obj_dir
+YOSYS   ?= yosys
 
-.PHONY: all clean
+.PHONY: all cosim cells clean
 
-all: $(BUILD)/soard_cosim.so
+all: cosim cells
+
+cosim: $(BUILD)/soard_cosim.so
+
+cells: $(BUILD)/decoder_cells.spice
 
 # Build the d_cosim library
 # vlnggen writes into the current folder and names the library after the first
@@ -26,6 +31,18 @@ $(BUILD)/soard_cosim.so: $(SOURCES) Makefile
 	@echo 'VL_DATA(16,in,11,0)' | cmp -s - $(BUILD)/inputs.order \
 	  || { cat $(BUILD)/inputs.order; echo "vlnggen: input is not in[11:0]"; rm -f $@; exit 1; }
 	@echo "vlnggen: $@ done"
+
+# Map the decoder onto sky130_fd_sc_hd cells for the power bench
+# synth_spice.tcl proves the mapped netlist equal to the RTL and checks every cell's ports
+# against the kit's SPICE subcircuits.
+$(BUILD)/decoder_cells.spice: soard_decoder.sv synth_spice.tcl Makefile
+	@echo "yosys: building $@"
+	@mkdir -p $(BUILD)
+	@rm -f $@
+	$(YOSYS) -q -l $(BUILD)/decoder_cells.log -p "tcl synth_spice.tcl soard_decoder.sv $@.tmp" \
+	  || { tail -n 30 $(BUILD)/decoder_cells.log; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@echo "yosys: $@ done"
 
 clean:
 	rm -rf $(BUILD)

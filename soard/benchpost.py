@@ -1,7 +1,8 @@
-"""Figures of the whole-DAC ramp and step benches, from the waveforms they write.
+"""Figures of the whole-DAC ramp, step and power benches, from the waveforms they write.
 
-Run as ``python -m soard.benchpost ramp`` or ``... step`` after the deck, with
-SIGNOFF_DIR set to the run folder (the deck writes ramp.txt or step.txt there).
+Run as ``python -m soard.benchpost ramp``, ``... step`` or ``... power`` after the deck,
+with SIGNOFF_DIR set to the run folder (the deck writes ramp.txt, step.txt or power.txt
+there).
 """
 
 import os
@@ -79,6 +80,41 @@ def step_figures(path):
     }
 
 
+# The power bench reads the cell decoder's outputs this long after the rising edge that
+# registers each code, 5 ns before the next one.
+DECODER_READ = 15e-9
+DECODER_BITS = 36
+
+
+def decoder_levels(code):
+    """Levels of d[0] to d[35] for a code: 31 thermometer bits, then code[4:0]."""
+    unary = [1 if code >> 5 > k else 0 for k in range(31)]
+    return unary + [(code >> bit) & 1 for bit in range(5)]
+
+
+def power_figures(path):
+    """Lowest high and highest low level of the cell decoder's outputs over the power codes."""
+    columns = measure.read_wrdata(path)
+    time = columns["time"]
+    outputs = []
+    for bit in range(DECODER_BITS):
+        for name in (f"v(dec_d{bit})", f"dec_d{bit}"):
+            if name in columns:
+                outputs.append(columns[name])
+                break
+        else:
+            raise measure.MeasureError(f"{path} has no v(dec_d{bit}) column")
+    codes = stimulus.POWER_CODES
+    high, low = [], []
+    for cycle, code in zip(stimulus.code_cycles(codes), codes):
+        at = stimulus.rising_edge(cycle) + DECODER_READ
+        for volts, level in zip(outputs, decoder_levels(code)):
+            (high if level else low).append(float(measure.sample(time, volts, at)[0]))
+    if not high or not low:
+        raise measure.MeasureError("the power codes leave some decoder level unread")
+    return {"decoder_high_min_v": min(high), "decoder_low_max_v": max(low)}
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("ramp", "step", "power"):
         print("usage: python -m soard.benchpost ramp|step|power", file=sys.stderr)
@@ -96,7 +132,7 @@ def main(argv):
         elif bench == "step":
             figures = step_figures(path)
         else:
-            figures = {}
+            figures = power_figures(path)
         figures.update(measure.read_counts(folder / "counts.txt"))
     except measure.MeasureError as error:
         print(f"{bench}: cannot measure: {error}", file=sys.stderr)

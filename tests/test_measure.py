@@ -270,3 +270,55 @@ def test_time_grid_covers_both_measured_changes():
 def test_only_the_step_stimulus_has_a_time_grid():
     assert "VGRID" in stimulus.include_text("step", stimulus.STEP_CODES)
     assert "VGRID" not in stimulus.include_text("ramp", stimulus.RAMP_CODES)
+
+
+# the cell decoder's outputs in the power bench
+def decoder_wave(codes, stuck=None, high=1.8):
+    """Ideal cell decoder outputs for a code sequence, each bit set 1 ns after its rising edge."""
+    stop = stimulus.stop_time(codes)
+    time = np.linspace(0, stop, int(stop / 100e-12) + 1)
+    columns = {f"v(dec_d{bit})": np.zeros_like(time) for bit in range(36)}
+    for cycle, code in zip(stimulus.code_cycles(codes), codes):
+        after = time >= stimulus.rising_edge(cycle) + 1e-9
+        for bit, level in enumerate(benchpost.decoder_levels(code)):
+            columns[f"v(dec_d{bit})"][after] = high * level
+    if stuck is not None:
+        columns[f"v(dec_d{stuck})"][:] = 0.0
+    return time, columns
+
+
+@pytest.mark.parametrize("code, ones", [(0, []), (31, [31, 32, 33, 34, 35]), (32, [0]), (1023, list(range(36)))])
+def test_decoder_levels_of_known_codes(code, ones):
+    levels = benchpost.decoder_levels(code)
+    assert len(levels) == 36
+    assert [bit for bit, level in enumerate(levels) if level] == ones
+
+
+def test_decoder_levels_count_the_thermometer():
+    for code in range(0, 1024, 32):
+        assert sum(benchpost.decoder_levels(code)[:31]) == code >> 5
+
+
+def test_power_figures_of_a_following_decoder(tmp_path):
+    time, columns = decoder_wave(stimulus.POWER_CODES)
+    path = tmp_path / "power.txt"
+    write_wave(path, time, columns)
+    figures = benchpost.power_figures(path)
+    assert figures["decoder_high_min_v"] == pytest.approx(1.8)
+    assert figures["decoder_low_max_v"] == pytest.approx(0.0)
+
+
+def test_power_figures_see_a_stuck_output(tmp_path):
+    time, columns = decoder_wave(stimulus.POWER_CODES, stuck=20)
+    path = tmp_path / "power.txt"
+    write_wave(path, time, columns)
+    assert benchpost.power_figures(path)["decoder_high_min_v"] == pytest.approx(0.0)
+
+
+def test_power_figures_without_a_decoder_column(tmp_path):
+    time, columns = decoder_wave(stimulus.POWER_CODES)
+    del columns["v(dec_d35)"]
+    path = tmp_path / "power.txt"
+    write_wave(path, time, columns)
+    with pytest.raises(measure.MeasureError, match="no v\\(dec_d35\\)"):
+        benchpost.power_figures(path)
