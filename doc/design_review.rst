@@ -40,13 +40,13 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - 6
      - Power leaves out the decoder, because d_cosim draws no supply current.
      - Minor
-     - The README says so until the synthesised decoder runs as kit cells in the power bench.
-     - README, power figure.
+     - The README said so until the synthesised decoder ran as kit cells in the power bench. It now does, on a supply of its own.
+     - Row power at tt (the deck prints decoder_mw and counts it in power_mw); project rows ``state_power_decoder_high`` and ``state_power_decoder_low``.
    * - 7
      - Transistor count and memory near the machine's limit.
      - Minor
-     - Budget of 2,200 transistors and 2.6 GB per run, ``-j 6``.
-     - Transistor count and bench memory recorded in the README.
+     - Budget of 2,200 transistors and 2.6 GB per run, ``-j 6``; the power deck, which adds the cell decoder, 2,800 and 3.2 GB.
+     - Transistor count and bench memory recorded in the README; the power deck's 2,601 transistors and 1.96 GB in doc/run_cost.rst.
    * - 8
      - The bench's 10 Mohm IREF shunt and the NMOS mirror's VDS difference move the full-scale ratio by up to 1.5 %.
      - Minor

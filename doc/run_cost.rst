@@ -141,3 +141,48 @@ Beyond about 1 ns the count hardly falls, because the points left sit at the clo
 At ss_1v62_m40 the coarse ramp on the extracted array gave an INL of 0.38515 LSB with 21,691 points and 1,082 CPU-s at 100 ps, and 0.38510 LSB with 13,074 points and 821 CPU-s at 1 ns (``signoff sim`` of copies of the configuration). The ramp's maximum step was not studied at ff_1v98_105.
 
 The decks now use 800 ps with the time grid (step) and 1 ns (ramp and power).
+
+Power bench with the decoder as kit cells
+-----------------------------------------
+
+Since commit 5151832 the power deck also runs the decoder as 54 sky130_fd_sc_hd cells (build/rtl/decoder_cells.spice, from ``make rtl``) beside the DAC, on a supply of its own. The plan allows this deck alone 2,800 transistors and 3.2 GB, against 2,200 and 2.6 GB for the other decks. The flattened run holds 2,601 MOSFETs, counted from ngspice's expanded listing (``listing e``) of the run's own deck: 2,090 in the DAC (376 in cs_array, 112 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers, 90 in the clock tree) and 511 in the cell decoder.
+
+The runs below are ``signoff sim`` of copies of signoff/soard.toml at tt on one 8-core machine. Peak memory is the largest resident set of the run's processes, from ``/usr/bin/time -v``.
+
+.. list-table:: Power bench at tt
+   :header-rows: 1
+
+   * - Run
+     - Power (mW)
+     - Decoder (mW)
+     - Time points
+     - Iterations
+     - CPU (s)
+     - Wall
+     - Peak memory
+   * - Commit f02dee9, decoder in d_cosim only
+     - 2.3435
+     - none
+     - 1,194
+     - 4,953
+     - 56
+     - 1 min 17 s
+     - 1.65 GB
+   * - Commit 5151832, clean clone
+     - 2.4166
+     - 0.0727
+     - 1,281
+     - 5,766
+     - 98
+     - 2 min 8 s
+     - 1.96 GB
+   * - Copy of that deck with 1.807 fF on each decoder output (no wire)
+     - 2.3875
+     - 0.0427
+     - 1,222
+     - 5,522
+     - 84
+     - 1 min 57 s
+     - 1.96 GB
+
+The first and last runs shared the machine with each other. A run of the committed deck before the commit took 78 CPU-s and 1 min 52 s with the same counts and figures. VDDA stays at 2.0939 mW and VDDD moves from 0.2423 to 0.2427 mW, because the clock, reset and code nodes now also drive the cell decoder's inputs. The slowest run, 2 min 8 s, times three is 6.4 min, well inside the bench's 30 minutes.

@@ -34,10 +34,10 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
 | steer_pair | spice/steer_pair.spice | Two pfet_01v8_lvt switches (8/0.35) |
 | latch_driver | spice/latch_driver.spice | Master-slave latch that takes D on the falling clock edge, then cross-coupled NOR gates with delayed sensing that make the low crossing |
 | load | spice/load.spice | Two 500 Ω res_high_po resistors (5.73/7.53) to VSSA |
-| decoder | rtl/soard_decoder.sv, spice/decoder.spice | Register and 5-to-31 thermometer decoder, run in ngspice through d_cosim and Verilator |
+| decoder | rtl/soard_decoder.sv, spice/decoder.spice, rtl/synth_spice.tcl | Register and 5-to-31 thermometer decoder, run in ngspice through d_cosim and Verilator; the power bench also runs it as sky130_fd_sc_hd cells mapped by Yosys (build/rtl/decoder_cells.spice) |
 | soard | spice/soard.spice | Top level: blocks, the kit clock-buffer tree (one clkbuf_4, four clkbuf_8), a kit buf_2 between each decoder output and its latch, and estimated wire loads |
 
-The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_array, 112 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL.
+The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_array, 112 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL, except in the power bench, which adds it beside the DAC as 54 kit cells with 511 transistors (280 in the 10 dfrtp_1 registers, 231 in 44 gates and inverters), so that deck holds 2,601.
 
 ## Results
 
@@ -54,15 +54,15 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 | Settling and glitch of 512 to 511 | | 1.12 ns, 0.70 pV·s | 2.12 ns, 1.58 pV·s | 1.23 ns, 0.71 pV·s | step |
 | Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 50.0 | 73.9 | 20.5 | zout |
 | Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.70 | 99.44 to 100.62 | 99.64 to 100.79 | fullscale |
-| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.34 (VDDA 2.09, VDDD 0.24) | | | power |
+| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.42 (VDDA 2.09, VDDD 0.24, decoder 0.07) | | | power |
 | Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (94 µV) | | | noise |
 | Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | logic |
 | Routed decoder, worst setup or hold slack at the slow and the fast library corner | ≥ 0 ns | 0.295, 0.289 | | | flow |
 | Routed decoder, routing DRC violations, unrouted nets and antenna violations | 0 | 0 | | | flow |
 
-The DNL and INL over all 1024 codes and the agreement of the model with the ramp are not built yet and stand in signoff/pending. The flow rows come from the later `.ci/run` on a clean clone of commit dcdd777, which added the flow and gave the other rows the same figures.
+The DNL and INL over all 1024 codes and the agreement of the model with the ramp are not built yet and stand in signoff/pending. The flow rows come from the later `.ci/run` on a clean clone of commit dcdd777, which added the flow and gave the other rows the same figures. The power row comes from `signoff sim` of a copy of signoff/soard.toml at tt on a clean clone of commit 5151832, which added the decoder as kit cells to the power bench. Without them the same bench gave 2.34 mW.
 
-The project adds its own rows for findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V), once without mismatch and once on 20 fixed seeds. The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves. Further rows check that every bench starts in the state it needs, with the switch gates at their rails and a VBP drift below 1 mV over each transient run. The step bench also holds the size of its 511-to-512 step between 0.5 and 1.5 LSB, so that a change that never happens cannot pass settling and glitch with figures near zero.
+The project adds its own rows for findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V), once without mismatch and once on 20 fixed seeds. The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves. Further rows check that every bench starts in the state it needs, with the switch gates at their rails and a VBP drift below 1 mV over each transient run. Two more hold the power bench's cell decoder to its codes: each output must sit at its rail 15 ns after every edge that registers a code, so that a decoder held in reset cannot pass with a small power figure. The step bench also holds the size of its 511-to-512 step between 0.5 and 1.5 LSB, so that a change that never happens cannot pass settling and glitch with figures near zero.
 
 | Project row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The project adds its own rows for findings of the design review. The headroom ro
 | Switch overlap at ≥ 25 % of the cell current | 50 to 300 ps | 94 | 184 | 60 | driver |
 | CS movement during a change | ≤ 30 mV | 15.0 | 23.4 | 10.7 | driver |
 
-The power figure leaves out the decoder, because d_cosim draws no supply current. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
+d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, as kit cells on a 1 Ω supply of its own, driven by the same clock, reset and code nodes, and adds its 0.073 mW to the DAC's. Each of its 36 outputs carries the buf_2 input it drives in soard (1.807 fF, the rise capacitance in the tt liberty) and 10 fF of wire. spice/soard.spice gives no wire estimate for D0 to D35, so the wire is the estimate it gives the buffered nets DB0 to DB35; with the pin alone the decoder draws 0.043 mW. The netlist is Yosys's mapping at tt, without the routed block's port, clock and hold buffers or its wiring. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
 ### Decoder flow
 
@@ -102,7 +102,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 | Block rows under mismatch (doc/mismatch_blocks.rst) | `signoff sim` with `--samples 20` | Every headroom row holds on 20 seeds at tt, ss, ff, sf and fs at 1.62 V and -40 C |
 | Crossing runs (doc/crossings.rst) | `make crossings` | Every block's shortest bench at seven crossings, and the coarse ramp at ff, 1.62 V and 105 C. Two misses there, both listed in signoff/pending: the cascode VSD with the CS nodes forced to 0.95 V (0.161 V), and a ramp INL of 0.871 LSB, inside the limit but over the plan's 0.5 LSB systematic share |
 | Coarse-ramp INL (doc/inl_analysis.rst) | `signoff sim` of experiment copies of the ramp | The ramp's INL split into cell, conductance and VBP terms, and the stiffer VBP that took it from 0.356 to 0.149 LSB at tt before the cascodes were widened |
-| Run cost of the whole-DAC benches (doc/run_cost.rst) | `signoff sim` of copies of the decks | The maximum steps and the step bench's time grid |
+| Run cost of the whole-DAC benches (doc/run_cost.rst) | `signoff sim` of copies of the decks | The maximum steps, the step bench's time grid, and the power deck's transistors, memory and time with the cell decoder (2,601, 1.96 GB, 2.1 min at most) |
 
 ## Planted faults
 
@@ -124,14 +124,14 @@ bias_gen lowers VBP's resistance sixteenfold with fifteen copies of the array's 
 
 ## Getting started
 
-You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with NumPy) and the sky130A kit under `$PDK_ROOT`. Two commands do all the set-up from a fresh clone:
+You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with its built-in slang front end, Python 3 with NumPy) and the sky130A kit under `$PDK_ROOT`. Two commands do all the set-up from a fresh clone:
 
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
-Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. The targets model, datasheet and fullramp are not built yet and stand in signoff/pending.
+Other targets are `make rtl` (the d_cosim library and the decoder's kit-cell netlist in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. For the power bench, `make rtl` runs rtl/synth_spice.tcl in Yosys, which maps the decoder onto sky130_fd_sc_hd cells with the tt 1.80 V liberty, proves the mapped netlist equal to the RTL with Yosys's equivalence passes, writes it with write_spice as build/rtl/decoder_cells.spice, and checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits. The targets model, datasheet and fullramp are not built yet and stand in signoff/pending.
 
 ## Sign-off
 
@@ -143,13 +143,13 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 ## Benches and run times
 
-The counts below come from the CI run above at tt. Time points and iterations do not depend on the machine. CPU seconds are ngspice's own analysis time.
+The counts below come from the CI run above at tt, except the power row, which comes from the `signoff sim` run of commit 5151832 named under Results (peak resident memory 1,956,236 kB by `/usr/bin/time -v`, 2 min 8 s of wall time). Time points and iterations do not depend on the machine. CPU seconds are ngspice's own analysis time.
 
 | Bench | Circuit | Points, iterations, CPU at tt | Memory |
 |---|---|---|---|
 | ramp | whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step | 12,157 points, 47,457 iterations, 545 CPU-s | 1.6 GB |
 | step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change | 1,952 points, 6,769 iterations, 97 CPU-s | 1.6 GB |
-| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step | 1,194 points, 4,953 iterations, 82 CPU-s | 1.6 GB |
+| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step, and the decoder as 54 kit cells (2,601 transistors) | 1,281 points, 5,766 iterations, 98 CPU-s | 2.0 GB |
 | fullscale | analog path at code 1023, operating point | 5 to 12 s a run | 1.4 GB |
 | noise | analog path at code 1023, .noise | 12 s | 1.4 GB |
 | zout | bias, array and one cell, .ac at 1 Hz | under 5 s | 0.4 GB |
@@ -160,9 +160,9 @@ The counts below come from the CI run above at tt. Time points and iterations do
 
 The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
-Each whole-DAC bench has a time limit of at least six times its slowest run on the developer's 8-core machine and never under 30 min. The slowest ramp took 14 min of wall time while eight runs shared that machine (`make mismatch`), so the ramp has 90 min. The step (slowest 2.3 min) and the power have 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
+Each whole-DAC bench has a time limit of at least six times its slowest run on the developer's 8-core machine and never under 30 min. The slowest ramp took 14 min of wall time while eight runs shared that machine (`make mismatch`), so the ramp has 90 min. The step (slowest 2.3 min) and the power (slowest 2.1 min, with the cell decoder) have 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
 
-The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine. The `.ci/run` above ran on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`, so `nproc` gave 2 and sign-off ran two workers) while other simulations filled the other six. `make check` took 1,436 s of wall time and 2,648 CPU-s (2,583 user, 66 system), 64 % of the budget, and the whole run 1,447 s. It ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml, with only the items of signoff/pending open. A second `.ci/run` on a clean clone of commit 710b077, which differs only in the ramp's time limit and in documents, ran on all 8 cores with six workers and nothing else on the machine. `make check` took 564 s of wall time and 2,206 CPU-s (2,144 user, 62 system), 53 % of the budget, and the whole run 572 s. It gave the same figures and the same two verdicts. A third `.ci/run` on a clean clone of commit dcdd777, which adds the decoder's flow, took 604 s of wall time for `make check` and 2,352 CPU-s (2,275 user, 77 system), 57 % of the budget, and 613 s in all. It met the three flow rows and left only the model rows open. The last `.ci/run`, on a clean clone of commit 778738d, which adds the step-size row, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget, and 656 s in all, with the same verdicts. The step-size row read 0.966, 0.903 and 1.003 LSB at tt, ss_1v62_m40 and ff_1v98_105.
+The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine. The `.ci/run` above ran on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`, so `nproc` gave 2 and sign-off ran two workers) while other simulations filled the other six. `make check` took 1,436 s of wall time and 2,648 CPU-s (2,583 user, 66 system), 64 % of the budget, and the whole run 1,447 s. It ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml, with only the items of signoff/pending open. A second `.ci/run` on a clean clone of commit 710b077, which differs only in the ramp's time limit and in documents, ran on all 8 cores with six workers and nothing else on the machine. `make check` took 564 s of wall time and 2,206 CPU-s (2,144 user, 62 system), 53 % of the budget, and the whole run 572 s. It gave the same figures and the same two verdicts. A third `.ci/run` on a clean clone of commit dcdd777, which adds the decoder's flow, took 604 s of wall time for `make check` and 2,352 CPU-s (2,275 user, 77 system), 57 % of the budget, and 613 s in all. It met the three flow rows and left only the model rows open. The last `.ci/run`, on a clean clone of commit 778738d, which adds the step-size row, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget, and 656 s in all, with the same verdicts. The step-size row read 0.966, 0.903 and 1.003 LSB at tt, ss_1v62_m40 and ff_1v98_105. A `make check JOBS=2` on a clean clone of commit 5151832, which adds the cell decoder to the power bench (not a `.ci/run`: `make rtl layout` had run before it, and four ngspice runs of another job shared the machine), took 1,320 s of wall time and 2,479 CPU-s (2,411 user, 68 system), 60 % of the budget. It ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml with only the model rows open, and its power run gave the same figures and counts as the `signoff sim` run named under Results, in 80 CPU-s.
 
 The sweep targets ran while other runs shared the machine's 8 cores. Their wall and CPU times, with every ngspice run counted, are in their records.
 
