@@ -1,10 +1,4 @@
-# synth_spice: the register and decoder as sky130_fd_sc_hd cells, in SPICE
-#
-# yosys -p "tcl synth_spice.tcl SOURCE OUTPUT" maps SOURCE (rtl/soard_decoder.sv) onto the
-# kit's cells at tt, 1.80 V, proves the mapped netlist equal to the RTL, and writes it with
-# write_spice as the subcircuit decoder_cells:
-#   clk rst_n code_0 .. code_9 d_0 .. d_35 VPWR VGND VPB VNB
-# The kit cells' subcircuits come from sky130_fd_sc_hd.spice, which the benches include.
+# Decoder as sky130_fd_sc_hd cells in SPICE
 
 if {$argc != 2} {
     error "usage: tcl synth_spice.tcl SOURCE OUTPUT"
