@@ -18,8 +18,6 @@ XDUT VDDA 0 VDDD 0 IREF CLK RST_N CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE
 * 2 pF column load, kit MIM capacitor
 XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
-.include benches/stimulus/latches_code0_dut.inc
-
 * saved vectors: output, bias, switch gates and supply currents
 .save v(outp) v(outn) v(xdut.vbp) i(vdda_source) i(vddd_source) v(iref) v(vdda_source) v(vddd_source)
 + v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.sw4) v(xdut.sw5) v(xdut.sw6) v(xdut.sw7) v(xdut.sw8)

@@ -4,6 +4,7 @@ power
 .model soard_decoder_cosim d_cosim simulation="$ROOT/build/rtl/soard_cosim.so" delay=1n
 .include benches/dac_fixture.inc
 .include benches/stimulus/power.inc
+.include benches/stimulus/latches_code0_dut.inc
 
 * 1 ns moves the power by 0.06 % against 100 ps
 .tran 20p {tstop} 0 1n

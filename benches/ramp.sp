@@ -4,6 +4,7 @@ ramp
 .model soard_decoder_cosim d_cosim simulation="$ROOT/build/rtl/soard_cosim.so" delay=1n
 .include benches/dac_fixture.inc
 .include benches/stimulus/ramp.inc
+.include benches/stimulus/latches_code0_dut.inc
 
 .options reltol=1e-4
 * A longer maximum step than 1 ns saves few points, since most sit at the edges.

@@ -4,6 +4,7 @@ step
 .model soard_decoder_cosim d_cosim simulation="$ROOT/build/rtl/soard_cosim.so" delay=1n
 .include benches/dac_fixture.inc
 .include benches/stimulus/step.inc
+.include benches/stimulus/latches_code0_dut.inc
 
 .options reltol=1e-4
 * An 800 ps maximum step, with the 100 ps time grid of the stimulus over the

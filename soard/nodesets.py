@@ -26,8 +26,8 @@ def lines_for(prefix, latch, gate, on):
     return lines
 
 
-def include_text(name, prefix, states, outputs):
-    text = [f"* {name} latch states, written by python -m soard.nodesets; do not edit"]
+def include_text(name, prefix, states, outputs, writer="python -m soard.nodesets"):
+    text = [f"* {name} latch states, written by {writer}; do not edit"]
     # start the bias near its solution, so Newton converges on the nodesets before any
     # gmin stepping, which would release the latches
     text.append(f".nodeset v({prefix}vbp)={{vdd-1.3}} v({prefix}vbc)={{vdd-1.35}}")

@@ -21,6 +21,9 @@ RAMP_CODES = [round(k * FULL_SCALE / 63) for k in range(64)]
 STEP_CODES = [0, FULL_SCALE, 511, 511, 512, 512, 511, 511]
 POWER_CODES = [0, FULL_SCALE] * 5
 
+# Reset release of a full-ramp segment, half way to the first rising edge
+SEGMENT_RELEASE = RISE_DELAY / 2
+
 # Time points forced after each measured change of the step bench. Without
 # them, an 800 ps maximum step leaves the settling tail so sparse at
 # ss_1v62_m40 that interpolating the band exit adds about 0.12 ns.
@@ -48,10 +51,14 @@ def stop_time(codes):
     return update_edge(code_cycles(codes)[-1]) + READ_DELAY + 2e-9
 
 
-def bit_waveform(codes, bit):
-    """PWL points of one CODE bit; each code is applied CODE_LEAD before its rising edge."""
-    points = [(0.0, 0)]
-    level = 0
+def bit_waveform(codes, bit, held=False):
+    """PWL points of one CODE bit; each code is applied CODE_LEAD before its rising edge.
+
+    With held, the bit starts at the first code's level, so that the register
+    takes the first code on every edge before it.
+    """
+    level = (codes[0] >> bit) & 1 if held else 0
+    points = [(0.0, level)]
     for cycle, code in zip(code_cycles(codes), codes):
         value = (code >> bit) & 1
         if value != level:
@@ -83,25 +90,31 @@ def pwl(points):
     return " ".join(f"{time:.6g} {{{level}*vddd}}" for time, level in points)
 
 
-def include_text(name, codes):
-    """The source lines of one bench, as ngspice text."""
+def source_lines(title, codes, release, held):
+    """Clock, reset and code sources, with the reset released at the given time."""
     lines = [
-        f"* {name} stimulus, written by python -m soard.stimulus; do not edit",
+        title,
         f".param tstop={stop_time(codes):.6g}",
         "",
         "* clock and reset through 50 ohm",
         f"VCLKSRC clk_source 0 PULSE(0 {{vddd}} {RISE_DELAY:.6g} {EDGE:.6g} {EDGE:.6g} "
         f"{PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
         "RCLK clk_source CLK 50",
-        f"VRSTSRC rst_source 0 PWL(0 0 {RESET_CYCLES * PERIOD - CODE_LEAD:.6g} 0 "
-        f"{RESET_CYCLES * PERIOD - CODE_LEAD + EDGE:.6g} {{vddd}})",
+        f"VRSTSRC rst_source 0 PWL(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vddd}})",
         "RRST rst_source RST_N 50",
         "",
         "* code bits through 50 ohm",
     ]
     for bit in range(BITS - 1, -1, -1):
-        lines.append(f"VCODE{bit} code_source{bit} 0 PWL({pwl(bit_waveform(codes, bit))})")
+        lines.append(f"VCODE{bit} code_source{bit} 0 PWL({pwl(bit_waveform(codes, bit, held))})")
         lines.append(f"RCODE{bit} code_source{bit} CODE{bit} 50")
+    return lines
+
+
+def include_text(name, codes):
+    """The source lines of one bench, as ngspice text."""
+    title = f"* {name} stimulus, written by python -m soard.stimulus; do not edit"
+    lines = source_lines(title, codes, RESET_CYCLES * PERIOD - CODE_LEAD, held=False)
     if name == "step":
         grid = " ".join(f"{time:.6g} 0" for time in time_grid(codes))
         lines += [
@@ -111,6 +124,18 @@ def include_text(name, codes):
             "RGRID grid 0 1k",
         ]
     return "\n".join(lines) + "\n"
+
+
+def segment_text(codes, title):
+    """Source lines of a full-ramp segment that starts settled at its first code.
+
+    The latches start at the first code, so the register must never hand them
+    code 0. The reset is released before the first rising edge and CODE holds
+    the first code from time 0, so the register takes that code on every edge
+    before the segment's own cycles and the latches take it again on each
+    falling edge. The read points fall on the same cycles as the coarse ramp's.
+    """
+    return "\n".join(source_lines(title, codes, SEGMENT_RELEASE, held=True)) + "\n"
 
 
 BENCHES = {"ramp": RAMP_CODES, "step": STEP_CODES, "power": POWER_CODES}

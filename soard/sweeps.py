@@ -176,23 +176,25 @@ def misses(value, limits):
 
 # size the pool and run signoff
 
-def pool_size(requested):
+def pool_size(requested, run_gb=RUN_MEMORY_GB):
+    """Workers: the request, the cores, six, and what 80 % of the free memory holds at run_gb a run."""
     available_kb = 0
     with open("/proc/meminfo") as handle:
         for line in handle:
             if line.startswith("MemAvailable:"):
                 available_kb = int(line.split()[1])
-    by_memory = int(0.8 * available_kb / (RUN_MEMORY_GB * 1024 * 1024))
+    by_memory = int(0.8 * available_kb / (run_gb * 1024 * 1024))
     return max(1, min(requested, os.cpu_count() or 1, 6, by_memory))
 
 
 class Invocation:
-    def __init__(self, name, benches, corners, jobs, config=CONFIG, schematic=False, samples=None):
+    def __init__(self, name, benches, corners, jobs, config=CONFIG, schematic=False, samples=None, folder=BUILD):
         self.name, self.benches, self.corners, self.jobs = name, benches, corners, jobs
         self.config, self.schematic, self.samples = config, schematic, samples
-        self.out = BUILD / name
+        self.folder = folder
+        self.out = folder / name
         self.netlist = "schematic" if schematic else "extracted"
-        self.returncode, self.wall_s, self.cpu_s = None, None, None
+        self.returncode, self.wall_s, self.cpu_s, self.peak_gb = None, None, None, None
 
     @property
     def command(self):
@@ -214,7 +216,7 @@ class Invocation:
         return sum((folder / "post.log").exists() for folder in self.expected)
 
     def start(self):
-        self.log = BUILD / f"{self.name}.log"
+        self.log = self.folder / f"{self.name}.log"
         self.log.parent.mkdir(parents=True, exist_ok=True)
         self.began = time.monotonic()
         with open(self.log, "w") as handle:
@@ -233,6 +235,9 @@ class Invocation:
         self.process.returncode = self.returncode
         self.wall_s = time.monotonic() - self.began
         self.cpu_s = usage.ru_utime + usage.ru_stime
+        # ru_maxrss of a reaped child covers its own reaped children too, so this is
+        # the largest process of the command, the ngspice run
+        self.peak_gb = usage.ru_maxrss / 1024**2
         print(f"finished {self.name}: exit {self.returncode}, {self.wall_s / 60:.1f} min wall, "
               f"{self.cpu_s / 60:.1f} min CPU", flush=True)
         return True
