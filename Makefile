@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so
 SEEDS ?= 20
 
-.PHONY: all rtl stimulus typical corners pex mismatch crossings check test signoff logic flow python layout clean
+.PHONY: all rtl stimulus typical corners pex mismatch fullramp crossings check test signoff logic flow python layout clean
 
 all: rtl
 
@@ -46,6 +46,10 @@ pex: rtl python layout
 # whole DAC at tt over SEEDS fixed seeds, recorded in doc/mismatch.rst
 mismatch: rtl python layout
 	$(PYTHON) -m soard.sweeps mismatch --seeds $(SEEDS) --jobs $(JOBS)
+
+# every code of the whole DAC at tt, in 16 segments of 64 codes, recorded in doc/fullramp.rst
+fullramp: rtl python layout
+	$(PYTHON) -m soard.fullramp run --jobs $(JOBS)
 
 # decoder benches in Icarus, then the decoder's flow
 logic:

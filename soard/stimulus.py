@@ -54,8 +54,7 @@ def stop_time(codes):
 def bit_waveform(codes, bit, held=False):
     """PWL points of one CODE bit; each code is applied CODE_LEAD before its rising edge.
 
-    With held, the bit starts at the first code's level, so that the register
-    takes the first code on every edge before it.
+    A held bit starts at the first code's level rather than at 0.
     """
     level = (codes[0] >> bit) & 1 if held else 0
     points = [(0.0, level)]
@@ -127,14 +126,10 @@ def include_text(name, codes):
 
 
 def segment_text(codes, title):
-    """Source lines of a full-ramp segment that starts settled at its first code.
-
-    The latches start at the first code, so the register must never hand them
-    code 0. The reset is released before the first rising edge and CODE holds
-    the first code from time 0, so the register takes that code on every edge
-    before the segment's own cycles and the latches take it again on each
-    falling edge. The read points fall on the same cycles as the coarse ramp's.
-    """
+    """Source lines of a full-ramp segment, which starts with its latches at its first code."""
+    # Release the reset before the first rising edge and hold the first code from
+    # time 0. The latches then take that code on every falling edge up to the
+    # segment's own cycles, where the coarse ramp's reset would hand them code 0.
     return "\n".join(source_lines(title, codes, SEGMENT_RELEASE, held=True)) + "\n"
 
 

@@ -188,11 +188,11 @@ def pool_size(requested, run_gb=RUN_MEMORY_GB):
 
 
 class Invocation:
-    def __init__(self, name, benches, corners, jobs, config=CONFIG, schematic=False, samples=None, folder=BUILD):
+    def __init__(self, name, benches, corners, jobs, config=CONFIG, schematic=False, samples=None, folder=None):
         self.name, self.benches, self.corners, self.jobs = name, benches, corners, jobs
         self.config, self.schematic, self.samples = config, schematic, samples
-        self.folder = folder
-        self.out = folder / name
+        self.folder = folder or BUILD
+        self.out = self.folder / name
         self.netlist = "schematic" if schematic else "extracted"
         self.returncode, self.wall_s, self.cpu_s, self.peak_gb = None, None, None, None
 
