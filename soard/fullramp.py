@@ -27,9 +27,9 @@ CODES = SEGMENTS * SEGMENT_CODES
 POINTS_FILE = "segment.csv"
 MODEL_SECONDS = 3600
 
-# Peak resident size of one segment's ngspice run, the largest of the proof runs
-# of segments 8 and 15 (wait4 of signoff sim); the pool is sized with it.
-SEGMENT_PEAK_GB = 1.63
+# Peak resident size of a segment's ngspice run, 1,653,516 kB in the proof runs of
+# segments 8 and 15 (ru_maxrss from wait4 on signoff sim, and VmHWM of ngspice)
+SEGMENT_PEAK_GB = 1.58
 
 # Limits of a settled start. A start whose latches pass through code 0 on the way
 # swings the output by the whole first code before the first read and leaves the
