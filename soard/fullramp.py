@@ -3,6 +3,7 @@
 import argparse
 import csv
 import importlib.util
+import json
 import math
 import os
 import pathlib
@@ -393,6 +394,10 @@ class Segment:
         return self
 
 
+def segment_invocation(index, config):
+    return sweeps.Invocation(segment_name(index), ["segment"], [CORNER], 1, config=config, folder=BUILD / "runs")
+
+
 def run_pool(invocations, pool):
     """Run the commands with at most pool of them at once, reporting once a minute."""
     waiting = list(invocations)
@@ -422,8 +427,7 @@ def run(indices, jobs):
     invocations = []
     for index in indices:
         config = write_segment(index, ramp_text, base_text)
-        invocations.append(sweeps.Invocation(segment_name(index), ["segment"], [CORNER], 1, config=config,
-                                             folder=BUILD / "runs"))
+        invocations.append(segment_invocation(index, config))
     wall = run_pool(invocations, pool)
     limits = sweeps.limits_for(sweeps.load_rows(CONFIG), "ramp", CORNER)
     segments = [Segment(index, invocation).read(limits) for index, invocation in zip(indices, invocations)]
@@ -518,14 +522,19 @@ def record(segments, pool, wall, jobs, result, failure, model):
         "latches code 0 instead. The segment's own codes follow on the same cycles as the coarse ramp's, so "
         "the first read point falls 73 ns after time 0, after three falling edges.\n\n"
         "Each segment is held to the coarse ramp's state rows (state_ramp_high, state_ramp_low and "
-        "state_ramp_vbp) at time 0 and, for the gates, again at the first read point. The start shift is the "
-        "output at the first read point less the output of the operating point, in the segment's own LSB, and "
-        f"must stay within {START_SHIFT_LSB} LSB, because a latch in the wrong state moves it by an LSB or "
-        "more.\n\n"
+        "state_ramp_vbp) at time 0 and, for the gates, again at the first read point. Two more figures, in the "
+        "segment's own LSB, show that the output did not leave its first code before the first read. The start "
+        "shift is the output at the first read point less the output of the operating point, and must stay "
+        f"within {START_SHIFT_LSB} LSB. The lead-in swing is the largest distance of the output from the "
+        f"operating point before the first read point, and must stay within {LEAD_SWING_LSB} LSB. "
+        "A trial ``signoff sim`` run of codes 512 to 515 on the extracted array, with the coarse ramp's reset "
+        "in place of the segment's, shows what the limits catch. Its latches took code 0 on the falling edges "
+        "at 15 and 35 ns, the output fell to 0 V until the edge at 55 ns (a lead-in swing of 516 LSB), and the "
+        "first read point still lay 0.064 LSB off, although its gates were back at their rails.\n\n"
     )
-    header = ["Segment", "Codes", "Off-gate low, start and first read (V)", "On-gate high, start and first "
-              "read (V)", "VBP drift (mV)", "Start shift (LSB)", "Time points", "CPU (s)", "Peak memory (GB)",
-              "Wall time (min)"]
+    header = ["Segment", "Codes", "Lowest off-gate level, start and first read (V)",
+              "Highest on-gate level, start and first read (V)", "VBP drift (mV)", "Start shift (LSB)",
+              "Lead-in swing (LSB)", "Time points", "CPU (s)", "Peak memory (GB)", "Wall time (min)"]
     body = []
     for segment in segments:
         values = segment.values
@@ -535,6 +544,7 @@ def record(segments, pool, wall, jobs, result, failure, model):
             f"{number(values.get('gate_high_min_v'))}, {number(values.get('read_gate_high_min_v'))}",
             f"{number(values.get('gate_low_max_v'), 3)}, {number(values.get('read_gate_low_max_v'), 3)}",
             number(values.get("vbp_drift_mv"), 3), number(values.get("start_shift_lsb"), 2),
+            number(values.get("lead_swing_lsb"), 2),
             number(values.get("tran_points")), number(values.get("tran_cpu_s")),
             number(invocation.peak_gb, 3), number(invocation.wall_s / 60 if invocation.wall_s else None, 3),
         ])
@@ -578,8 +588,38 @@ def record(segments, pool, wall, jobs, result, failure, model):
     print(f"wrote {DOC}", flush=True)
 
 
+def save_run(segments, pool, wall, jobs):
+    """Keep what only the running pool knows, so that the record can be written again."""
+    data = {"jobs": jobs, "pool": pool, "wall_s": wall, "cores": os.cpu_count(), "segments": [
+        {"index": s.index, "returncode": s.invocation.returncode, "wall_s": s.invocation.wall_s,
+         "cpu_s": s.invocation.cpu_s, "peak_gb": s.invocation.peak_gb} for s in segments]}
+    (BUILD / "run.json").write_text(json.dumps(data, indent=1) + "\n")
+
+
+def load_run():
+    """Segments of the last run, read again from their folders."""
+    path = BUILD / "run.json"
+    try:
+        data = json.loads(path.read_text())
+        limits = sweeps.limits_for(sweeps.load_rows(CONFIG), "ramp", CORNER)
+        segments = []
+        for entry in data["segments"]:
+            invocation = segment_invocation(entry["index"], BUILD / "configs" / f"{segment_name(entry['index'])}.toml")
+            invocation.returncode, invocation.wall_s = entry["returncode"], entry["wall_s"]
+            invocation.cpu_s, invocation.peak_gb = entry["cpu_s"], entry["peak_gb"]
+            segments.append(Segment(entry["index"], invocation).read(limits))
+        return segments, data["pool"], data["wall_s"], data["jobs"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FullrampError(f"cannot read the last run from {path}: {error}") from error
+
+
 def run_all(jobs):
     segments, pool, wall = run(list(range(SEGMENTS)), jobs)
+    save_run(segments, pool, wall, jobs)
+    return finish(segments, pool, wall, jobs)
+
+
+def finish(segments, pool, wall, jobs):
     result, failure = None, None
     try:
         volts = join({s.codes[0]: s.volts for s in segments if s.volts is not None})
@@ -605,11 +645,19 @@ def main(argv=None):
     runner = commands.add_parser("run", help="run the segments and write the record")
     runner.add_argument("--jobs", type=int, default=6)
     runner.add_argument("--segments", type=int, nargs="+", help="run only these segments (0 to 15), no record")
+    commands.add_parser("record", help="write the record again from the last run, without simulating")
     poster = commands.add_parser("post", help="measure one segment run in $SIGNOFF_DIR")
     poster.add_argument("first", type=int)
     args = parser.parse_args(argv)
     if args.command == "post":
         return post(args.first)
+    if args.command == "record":
+        try:
+            ok = finish(*load_run())
+        except FullrampError as error:
+            print(f"fullramp: {error}", file=sys.stderr)
+            return 1
+        return 0 if ok else 1
     if args.segments:
         if any(not 0 <= index < SEGMENTS for index in args.segments):
             parser.error(f"segments are 0 to {SEGMENTS - 1}")
