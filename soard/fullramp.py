@@ -314,8 +314,35 @@ def linearity(volts):
         "inl_lsb": float(inl[inl_code]),
         "inl_code": inl_code,
         "monotonic": bool(np.all(np.diff(volts) > 0)),
+        "coarse_inl_lsb": coarse_inl(volts) if volts.size == CODES else None,
+        "join": join_departure(dnl) if volts.size == CODES else None,
         "falling": [int(code) for code in np.nonzero(np.diff(volts) <= 0)[0] + 1],
     }
+
+
+def join_departure(dnl):
+    """Largest distance of a segment join's DNL from the mean DNL of the unary carries 32 codes either side.
+
+    dnl[k - 1] is the DNL of code k. The carries inside the segments share the
+    join's cell pattern, so a join that adds an error of its own stands out.
+    """
+    dnl = np.asarray(dnl, dtype=float)
+    if dnl.size != CODES - 1:
+        raise measure.MeasureError(f"join check needs the DNL of {CODES - 1} codes, not {dnl.size}")
+    departures = {}
+    for join_code in range(SEGMENT_CODES, CODES, SEGMENT_CODES):
+        half = SEGMENT_CODES // 2
+        mean = (dnl[join_code - half - 1] + dnl[join_code + half - 1]) / 2
+        departures[join_code] = float(dnl[join_code - 1] - mean)
+    code = max(departures, key=lambda key: abs(departures[key]))
+    return departures[code], code
+
+
+def coarse_inl(volts):
+    """Worst endpoint INL of the coarse ramp's 64 codes, taken from the joined record."""
+    codes = stimulus.RAMP_CODES
+    inl, _ = measure.inl_endpoint(codes, np.asarray(volts, dtype=float)[codes])
+    return measure.worst(inl)
 
 
 # the model's figures
@@ -460,7 +487,7 @@ def write_csv(path, volts, result):
     print(f"wrote {path}", flush=True)
 
 
-def record(segments, pool, wall, jobs, result, failure, model):
+def record(segments, pool, wall, jobs, result, failure, model, cores):
     figures, model_note, _ = model
     peak = max((s.invocation.peak_gb for s in segments if s.invocation.peak_gb), default=None)
     points = sum(s.values.get("tran_points", 0) for s in segments)
@@ -489,25 +516,32 @@ def record(segments, pool, wall, jobs, result, failure, model):
     else:
         if figures is not None:
             model_cells = [f"{figures['dnl_lsb']:.3f}", f"{figures['inl_lsb']:.3f}", "", "", "", ""]
-            text += f"The model's figures come from ``{model_note}``.\n\n"
+            model_text = f"The model's figures come from ``{model_note}``."
         else:
             model_cells = ["missing"] * 2 + [""] * 4
-            text += f"The model's figures are missing, because {model_note}.\n\n"
+            model_text = f"The model's figures are missing, because {model_note}."
         monotonic = "yes" if result["monotonic"] else f"no, falling into codes {short_list(result['falling'])}"
         body = [
             ["Worst DNL (LSB)", f"{result['dnl_lsb']:+.3f} (step from {result['dnl_code'] - 1} to "
                                 f"{result['dnl_code']})", model_cells[0]],
             ["Worst INL (LSB)", f"{result['inl_lsb']:+.3f} (code {result['inl_code']})", model_cells[1]],
             ["Monotonic", monotonic, model_cells[2]],
-            ["Output at code 0, V(0) (V)", f"{result['zero_v']:.5f}", model_cells[3]],
+            ["Output at code 0, V(0) (µV)", f"{result['zero_v'] * 1e6:.3f}", model_cells[3]],
             ["Full scale, V(1023) (V)", f"{result['fs_v']:.5f}", model_cells[4]],
             ["LSB (mV)", f"{result['lsb_v'] * 1e3:.5f}", model_cells[5]],
         ]
         text += sweeps.list_table("Static linearity at tt", ["Figure", "Transistors, extracted array", "Model"],
                                   body)
+        departure, join_code = result["join"]
         text += (
             "\nThe DNL of code k is the step from code k - 1 to code k, less one LSB. The joined record, with "
-            "each code's voltage, DNL, INL and segment, is build/fullramp/fullramp.csv.\n\n"
+            f"each code's voltage, DNL, INL and segment, is build/fullramp/fullramp.csv. {model_text}\n\n"
+            "A segment join falls on a carry of a unary cell, as do the codes 32 on either side of it inside "
+            "the neighbouring segments. The DNL at a join lies at most "
+            f"{abs(departure):.4f} LSB (code {join_code}) from the mean of those two, so the joins add no step "
+            "of their own. The 64 codes of the coarse ramp, taken from this record, give an INL of "
+            f"{result['coarse_inl_lsb']:+.3f} LSB. The coarse-ramp bench steps 16 or 17 codes a cycle, where each "
+            "segment here steps one.\n\n"
         )
 
     # how a segment starts
@@ -558,14 +592,14 @@ def record(segments, pool, wall, jobs, result, failure, model):
     text += (
         "Run cost\n--------\n\n"
         f"The segments ran as separate ``signoff sim`` commands, at most {pool} at once. The pool is the "
-        f"smallest of ``--jobs`` ({jobs}), the cores ({os.cpu_count()}), six, and what 80 % of the free "
+        f"smallest of ``--jobs`` ({jobs}), the cores ({cores}), six, and what 80 % of the free "
         f"memory holds at {SEGMENT_PEAK_GB} GB a segment. That figure is the largest peak resident size of the "
         "segment runs that proved the start, segments 8 and 15, read from wait4 on their ``signoff sim`` "
         "commands. The peak memory below is the same measure over this run.\n\n"
     )
     cost = [
         ["Wall time of the segments (min)", f"{wall / 60:.1f}"],
-        ["Cores, pool size", f"{os.cpu_count()}, {pool}"],
+        ["Cores, pool size", f"{cores}, {pool}"],
         ["Largest peak memory of a segment (GB)", number(peak, 3)],
         ["Time points, all segments", f"{points:,.0f}" + ("" if counted == len(segments) else
                                                            f" ({counted} of {len(segments)} segments)")],
@@ -608,7 +642,7 @@ def load_run():
             invocation.returncode, invocation.wall_s = entry["returncode"], entry["wall_s"]
             invocation.cpu_s, invocation.peak_gb = entry["cpu_s"], entry["peak_gb"]
             segments.append(Segment(entry["index"], invocation).read(limits))
-        return segments, data["pool"], data["wall_s"], data["jobs"]
+        return segments, data["pool"], data["wall_s"], data["jobs"], data["cores"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise FullrampError(f"cannot read the last run from {path}: {error}") from error
 
@@ -616,10 +650,10 @@ def load_run():
 def run_all(jobs):
     segments, pool, wall = run(list(range(SEGMENTS)), jobs)
     save_run(segments, pool, wall, jobs)
-    return finish(segments, pool, wall, jobs)
+    return finish(segments, pool, wall, jobs, os.cpu_count())
 
 
-def finish(segments, pool, wall, jobs):
+def finish(segments, pool, wall, jobs, cores):
     result, failure = None, None
     try:
         volts = join({s.codes[0]: s.volts for s in segments if s.volts is not None})
@@ -631,7 +665,7 @@ def finish(segments, pool, wall, jobs):
     model = model_figures()
     if model[0] is None:
         print(f"fullramp: the model's figures are missing: {model[1]}", flush=True)
-    record(segments, pool, wall, jobs, result, failure, model)
+    record(segments, pool, wall, jobs, result, failure, model, cores)
     if result is not None:
         print(f"fullramp: DNL {result['dnl_lsb']:+.3f} LSB at code {result['dnl_code']}, "
               f"INL {result['inl_lsb']:+.3f} LSB at code {result['inl_code']}, "

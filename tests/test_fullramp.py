@@ -72,6 +72,23 @@ def test_a_stuck_code_is_a_dnl_of_minus_one_and_not_monotonic():
     assert not result["monotonic"] and result["falling"] == [301]
 
 
+def test_a_join_with_a_step_of_its_own_stands_out():
+    steps = np.full(1023, 1.0)
+    steps[np.arange(31, 1023, 32)] += 0.05
+    volts = np.concatenate(([0.0], np.cumsum(steps))) * 1e-3
+    assert fullramp.join_departure(fullramp.linearity(volts)["dnl"])[0] == pytest.approx(0.0, abs=1e-9)
+    steps[383] -= 0.2
+    volts = np.concatenate(([0.0], np.cumsum(steps))) * 1e-3
+    departure, code = fullramp.join_departure(fullramp.linearity(volts)["dnl"])
+    assert code == 384
+    assert departure == pytest.approx(-0.2 * 1023 / volts[-1] * 1e-3, rel=1e-9)
+
+
+def test_coarse_codes_of_a_bow():
+    bow = 0.3 * 4 * CODES * (1023 - CODES) / 1023**2
+    assert fullramp.coarse_inl((CODES + bow) * LSB) == pytest.approx(0.3 * 4 * 520 * 503 / 1023**2, rel=1e-9)
+
+
 def test_a_voltage_that_is_not_a_number_fails():
     volts = CODES * LSB
     volts[10] = np.nan

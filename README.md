@@ -60,7 +60,7 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 | Routed decoder, worst setup or hold slack at the slow and the fast library corner | ≥ 0 ns | 0.295, 0.289 | | | flow |
 | Routed decoder, routing DRC violations, unrouted nets and antenna violations | 0 | 0 | | | flow |
 
-The DNL and INL over all 1024 codes and the agreement of the model with the ramp are not built yet and stand in signoff/pending. The flow rows come from the later `.ci/run` on a clean clone of commit dcdd777, which added the flow and gave the other rows the same figures.
+The model's DNL and INL over all 1024 codes and its agreement with the ramp are not built yet and stand in signoff/pending. The DNL and INL of the transistors over all 1024 codes are recorded outside CI by `make fullramp`. The flow rows come from the later `.ci/run` on a clean clone of commit dcdd777, which added the flow and gave the other rows the same figures.
 
 The project adds its own rows for findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V), once without mismatch and once on 20 fixed seeds. The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves. Further rows check that every bench starts in the state it needs, with the switch gates at their rails and a VBP drift below 1 mV over each transient run. The step bench also holds the size of its 511-to-512 step between 0.5 and 1.5 LSB, so that a change that never happens cannot pass settling and glitch with figures near zero.
 
@@ -98,6 +98,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 |---|---|---|
 | Whole-DAC runs at the corners (doc/corners.rst) | `make corners` | The same ramp and step figures at ss_1v62_m40 and ff_1v98_105 as CI |
 | Extracted array against schematic (doc/pex.rst) | `make pex` | At tt the extracted array adds 0.018 LSB to the ramp's INL (0.135 against 0.118) and 0.05 pV·s to the glitch |
+| Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4966 V. The model's figures are missing until soard/model.py exists |
 | Whole-DAC runs with mismatch (doc/mismatch.rst) | `make mismatch SEEDS=20` | On 20 seeds at tt the ramp's INL is 0.315 LSB on average and 0.640 LSB at worst, settling 3.23 ns and glitch 2.01 pV·s at worst. The driver rows hold on 5 seeds at the three corners (overlap 54 to 189 ps, CS movement 25.6 mV at worst) |
 | Block rows under mismatch (doc/mismatch_blocks.rst) | `signoff sim` with `--samples 20` | Every headroom row holds on 20 seeds at tt, ss, ff, sf and fs at 1.62 V and -40 C |
 | Crossing runs (doc/crossings.rst) | `make crossings` | Every block's shortest bench at seven crossings, and the coarse ramp at ff, 1.62 V and 105 C. Two misses there, both listed in signoff/pending: the cascode VSD with the CS nodes forced to 0.95 V (0.161 V), and a ramp INL of 0.871 LSB, inside the limit but over the plan's 0.5 LSB systematic share |
@@ -131,7 +132,7 @@ You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verila
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
-Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. The targets model, datasheet and fullramp are not built yet and stand in signoff/pending.
+Other targets are `make rtl` (the d_cosim library in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make fullramp` plays all 1024 codes through the whole DAC at tt on the extracted array, in 16 segments of 64 codes. soard/fullramp.py writes each segment's deck from benches/ramp.sp into build/fullramp, starts it settled at its first code and runs it through `signoff sim` on its own copy of signoff/soard.toml, at most `JOBS` at once and fewer where 80 % of the free memory does not hold a segment's measured peak of 1.58 GB. It joins the read points into build/fullramp/fullramp.csv and writes doc/fullramp.rst with the DNL and INL by endpoint fit. Where soard/model.py exists, it also runs the model at tt over 1024 codes; otherwise the record says that the model's figures are missing. It exits non-zero after writing its record when a segment fails, starts unsettled or lacks a figure, or when the model fails, and `python3 -m soard.fullramp record` writes the record again from the last run without simulating. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. The targets model and datasheet are not built yet and stand in signoff/pending.
 
 ## Sign-off
 
