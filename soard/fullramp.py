@@ -584,8 +584,8 @@ def record(segments, pool, wall, jobs, result, failure, model, cores):
         ])
     text += sweeps.list_table("Segments at tt, extracted array", header, body)
     text += (
-        "\nThe off-gate column is the lowest level of the gates that the first code holds high, and the "
-        "on-gate column the highest level of those it holds low.\n\n"
+        "\nAn off gate is a switch gate that the first code holds high, and an on gate one that it holds "
+        "low.\n\n"
     )
 
     # cost
