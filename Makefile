@@ -12,7 +12,7 @@ SEEDS ?= 20
 TABLES ?= build/signoff
 TABLES_RUN ?=
 
-.PHONY: all rtl stimulus typical corners pex mismatch model crossings datasheet check test signoff logic flow python layout clean
+.PHONY: all rtl stimulus typical corners pex mismatch model fullramp crossings datasheet check test signoff logic flow python layout clean
 
 all: rtl
 
@@ -56,6 +56,10 @@ mismatch: rtl python layout
 # model at the three corners, nominal and on SEEDS fixed seeds, recorded in doc/model.rst
 model: rtl python layout
 	$(PYTHON) -m soard.model sweep --seeds $(SEEDS) --jobs $(JOBS)
+
+# every code of the whole DAC at tt, in 16 segments of 64 codes, recorded in doc/fullramp.rst
+fullramp: rtl python layout
+	$(PYTHON) -m soard.fullramp run --jobs $(JOBS)
 
 # decoder benches in Icarus, then the decoder's flow
 logic:

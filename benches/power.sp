@@ -4,6 +4,7 @@ power
 .model soard_decoder_cosim d_cosim simulation="$ROOT/build/rtl/soard_cosim.so" delay=1n
 .include benches/dac_fixture.inc
 .include benches/stimulus/power.inc
+.include benches/stimulus/latches_code0_dut.inc
 
 * the register and decoder as kit cells, beside the DAC
 * build/rtl/decoder_cells.spice is written by make rtl (rtl/synth_spice.tcl, Yosys on
