@@ -26,7 +26,7 @@ WAKE_DIR = pathlib.Path("build/datasheet/wake")
 WAKE_CONFIG = pathlib.Path("build/datasheet/wake.toml")
 WAKE_DECK = "benches/wake.sp"
 MODEL_DIR = pathlib.Path("build/model")
-FULLRAMP = pathlib.Path("build/fullramp/ramp.csv")
+FULLRAMP = pathlib.Path("build/fullramp/fullramp.csv")
 CROSSINGS = pathlib.Path("doc/crossings.rst")
 CROSSINGS_TABLE = "Full-scale output V(1023) at the crossings"
 README = pathlib.Path("README.md")
@@ -35,7 +35,7 @@ PENDING = pathlib.Path("signoff/pending")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_HEADER = ["sample", "code", "inl_lsb", "dnl_lsb"]
-FULLRAMP_HEADER = ["code", "volts", "inl_lsb", "dnl_lsb"]
+FULLRAMP_HEADER = ["code", "volts", "dnl_lsb", "inl_lsb", "segment"]
 WAKE_FIGURES = ("wake_us", "wake_vbp_us", "full_ma", "lsb_na", "gm_ms", "vbp_band_uv", "vbp_v",
                 "settled_lsb", "tail_lsb", "stop_us", "iref_on_us", "tran_points", "tran_iterations", "tran_cpu_s")
 # A tenth of the 0.5 LSB band, so that the band exit does not move with the end point.
@@ -439,7 +439,22 @@ def read_model(path):
 
 
 def read_fullramp(path):
-    columns = read_columns(path, FULLRAMP_HEADER)
+    """The full ramp's joined record; code 0 has no DNL, so its field is empty."""
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != FULLRAMP_HEADER:
+            raise DatasheetError(f"{path} does not begin with the header {','.join(FULLRAMP_HEADER)}")
+        rows = []
+        for number, line in enumerate(reader, start=2):
+            if len(line) != len(FULLRAMP_HEADER):
+                raise DatasheetError(f"{path} line {number} has {len(line)} fields, not {len(FULLRAMP_HEADER)}")
+            first_dnl = number == 2 and line[2] == ""
+            rows.append([math.nan if first_dnl and index == 2 else parse_number(value, f"{path} line {number}")
+                         for index, value in enumerate(line)])
+    if not rows:
+        raise DatasheetError(f"{path} holds no data")
+    data = np.array(rows)
+    columns = {name: data[:, index] for index, name in enumerate(FULLRAMP_HEADER)}
     check_codes(columns["code"], str(path))
     return columns
 
@@ -1003,7 +1018,8 @@ def fullramp_section(inputs, pending, missing):
     plot_fullramp(columns, path)
     text += (f"The joined record of make fullramp ({inputs.fullramp}), {columns['code'].size} codes of the whole "
              f"DAC at tt. Worst |INL| {np.max(np.abs(columns['inl_lsb'])):.3f} LSB, worst |DNL| "
-             f"{np.max(np.abs(columns['dnl_lsb'])):.3f} LSB.\n\n")
+             f"{np.nanmax(np.abs(columns['dnl_lsb'])):.3f} LSB, from transistors on the extracted array. The model "
+             "gives its own figures for the same corner in the record Full ramp over 1024 codes.\n\n")
     return text + image(path, "Full ramp, output and INL and DNL", inputs.out) + "\n"
 
 

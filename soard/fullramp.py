@@ -45,7 +45,7 @@ RAMP_CHECKS = ".include benches/dac_checks.inc"
 
 STATE = ("gate_high_min_v", "gate_low_max_v", "read_gate_high_min_v", "read_gate_low_max_v", "vbp_drift_mv")
 POST = ("first_code", "start_shift_lsb", "lead_swing_lsb", "tran_points", "tran_iterations", "tran_cpu_s")
-MODEL_LINE = re.compile(r"^\s*(dnl_lsb|inl_lsb)\s*=\s*(\S+)\s*$", re.MULTILINE)
+MODEL_LINE = re.compile(r"^\s*(dnl_lsb|inl_lsb|monotonic|fs_v|lsb_mv)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class FullrampError(Exception):
@@ -351,7 +351,7 @@ def model_figures(module="soard.model", words=None):
     """The model's DNL and INL at tt, or the reason that they are missing, and whether that is a failure."""
     words = words or [sys.executable, "-m", module, "--corner", CORNER, "--codes", str(CODES)]
     if importlib.util.find_spec(module) is None:
-        return None, f"{module} does not exist yet, so the model was not run", False
+        return None, f"{module} is not found, so the model was not run", True
     command = shlex.join(["python3"] + words[1:])
     print(f"running {command}", flush=True)
     try:
@@ -515,7 +515,10 @@ def record(segments, pool, wall, jobs, result, failure, model, cores):
         text += f"No DNL or INL was measured, because {failure}.\n\n"
     else:
         if figures is not None:
-            model_cells = [f"{figures['dnl_lsb']:.3f}", f"{figures['inl_lsb']:.3f}", "", "", "", ""]
+            model_cells = [f"{figures['dnl_lsb']:.3f}", f"{figures['inl_lsb']:.3f}",
+                           ("yes" if figures.get("monotonic") else "no") if "monotonic" in figures else "", "",
+                           f"{figures['fs_v']:.5f}" if "fs_v" in figures else "",
+                           f"{figures['lsb_mv']:.5f}" if "lsb_mv" in figures else ""]
             model_text = f"The model's figures come from ``{model_note}``."
         else:
             model_cells = ["missing"] * 2 + [""] * 4

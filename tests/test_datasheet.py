@@ -27,7 +27,7 @@ def copy_spec(tmp_path):
 
 def inputs(tmp_path, **paths):
     names = {"tables": CASES / "tables", "run": "the test run", "wake": CASES / "wake", "model": CASES / "model",
-             "fullramp": CASES / "fullramp" / "ramp.csv", "crossings": CASES / "crossings.rst",
+             "fullramp": CASES / "fullramp" / "fullramp.csv", "crossings": CASES / "crossings.rst",
              "out": tmp_path / "datasheet.md", "plots": tmp_path}
     names.update(paths)
     return types.SimpleNamespace(**names)
