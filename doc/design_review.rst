@@ -147,7 +147,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Sixteen full-ramp segments at once need 26 to 46 GB on a 23 GB machine, and no segment holds both code 0 and code 1023 for its LSB.
      - Serious
      - A pool of at most min(cores, 6, 80 % of free memory over one segment's peak), and the LSB from the joined record.
-     - Not built yet: make-fullramp in ``signoff/pending``.
+     - ``make fullramp`` (Full ramp over 1024 codes): 16 segments of 64 codes at tt on the extracted array, run by a pool of 4 on 8 cores with a largest segment peak of 1.58 GB, joined into one record whose LSB is V(1023) of the last segment less V(0) of the first, over 1023. The record checks every join against the mean DNL of the carries beside it (0.0008 LSB at most).
    * - A1
      - With VBP stiffened, the ramp at tt (0.149 LSB) still holds a dynamic VBP term of about 0.056 LSB with the same sign as the output-conductance bow (about 0.081 LSB). A static model with g doubled then lands nearer the ramp (about 0.013 LSB) than the correct model (about 0.068 LSB), so the planned conductance row at about 0.05 LSB would fail the good design and could not catch a doubled g.
      - Serious

@@ -46,10 +46,12 @@ def record_key(body, header, netlist, root):
     """Hash of every input of the run, so that a record is reused only for the same run.
 
     The ramp and agree benches list the same cells, so their netlists differ only in comments.
+    The project's root is written back as $ROOT, so that a copy of the project (a planted
+    fault's) finds the records it copied with the build.
     """
     digest = hashlib.sha256()
     for part in (body, header.read_text(), netlist.read_text()):
-        digest.update(significant(part).encode())
+        digest.update(significant(part).replace(str(root), "$ROOT").encode())
     digest.update((root / "build/rtl/soard_cosim.so").read_bytes())
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     digest.update(version.stdout.encode())

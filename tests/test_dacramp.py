@@ -46,6 +46,19 @@ def test_key_ignores_comments_only(root):
     assert dacramp.record_key(body, other, first, root) != key
 
 
+def test_key_holds_in_a_copy_of_the_project(root, tmp_path_factory):
+    copy = tmp_path_factory.mktemp("copy")
+    for name in ("build/rtl/soard_cosim.so", "benches/fixture.inc", "benches/ramp.sp"):
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        (copy / name).write_bytes((root / name).read_bytes())
+    header = write(tmp_path_factory.mktemp("run") / "header.spice", ".temp 27\n")
+    netlist = write(header.parent / "cells.spice", "X1 a b cell\n")
+    key = dacramp.record_key(dacramp.deck_body(root), header, netlist, root)
+    assert dacramp.record_key(dacramp.deck_body(copy), header, netlist, copy) == key
+    (copy / "build/rtl/soard_cosim.so").write_bytes(b"another library")
+    assert dacramp.record_key(dacramp.deck_body(copy), header, netlist, copy) != key
+
+
 def test_kept_record_is_reused(root, monkeypatch):
     header = write(root / "header.spice", ".temp 27\n")
     netlist = write(root / "cells.spice", "X1 a b cell\n")
