@@ -43,40 +43,43 @@ The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_arra
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of the project on 2026-12-22 (`signoff run signoff/soard.toml`, commit b0cf5b9). Every DAC bench simulates the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's table calls these figures "met on the schematic", because the blocks other than the array have no layout.
+The headline figures below come from the `.ci/run` on a clean clone of commit bddcd80 on 2026-12-22 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
 
-Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD follows VDDA at each corner.
+Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD follows VDDA at each corner. The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
 
-| Row | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Bench |
+| Figure | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Source, bench |
 |---|---|---|---|---|---|
-| Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.135 | 0.147 | 0.220 | ramp |
-| Full-scale output, V(1023) | | 0.497 V | 0.545 V | 0.446 V | ramp |
-| Settling of 511 to 512, ±0.5 LSB | ≤ 15 ns | 0.79 | 1.63 | 0.63 | step |
-| Midscale glitch area | ≤ 10 pV·s | 0.63 | 1.17 | 0.74 | step |
-| Settling and glitch of 512 to 511 | | 1.12 ns, 0.70 pV·s | 2.12 ns, 1.58 pV·s | 1.23 ns, 0.71 pV·s | step |
-| Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 50.0 | 73.9 | 20.5 | zout |
-| Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.70 | 99.44 to 100.62 | 99.64 to 100.79 | fullscale |
-| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.42 (VDDA 2.09, VDDD 0.24, decoder 0.07) | | | power |
-| Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (94 µV) | | | noise |
-| Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | logic |
+| \|DNL\| over all 1024 codes, worst of 20 seeds, monotonic on all | ≤ 0.8 LSB | 0.301 | 0.397 | 0.283 | model, model |
+| \|INL\| over all 1024 codes, endpoint fit, worst of 20 seeds | ≤ 1.5 LSB | 0.660 | 0.738 | 0.630 | model, model |
+| Model against the DAC's coarse ramp, largest INL difference over 64 codes | ≤ 0.2 LSB | 0.021 | | | model and extracted, agree |
+| Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.135 | 0.147 | 0.220 | extracted, ramp |
+| Full ramp over 1024 codes: worst DNL, worst INL | | -0.098, +0.128 LSB, monotonic | | | extracted, `make fullramp` |
+| Full-scale output, V(1023) | | 0.497 V | 0.545 V | 0.446 V | extracted, ramp |
+| Settling of 511 to 512, ±0.5 LSB | ≤ 15 ns | 0.79 | 1.63 | 0.63 | extracted, step |
+| Midscale glitch area | ≤ 10 pV·s | 0.63 | 1.17 | 0.74 | extracted, step |
+| Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 50.0 | 73.9 | 20.5 | extracted, zout |
+| Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.70 | 99.44 to 100.62 | 99.64 to 100.79 | extracted, fullscale |
+| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.42 (VDDA 2.09, VDDD 0.24, decoder 0.07) | | | extracted, power |
+| Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (94 µV) | | | extracted, noise |
+| Bias wake-up, IREF on until full scale within 0.5 LSB | | 8.86 µs | 8.37 µs | 9.55 µs | extracted, `make datasheet` |
+| Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | RTL, logic |
 | Routed decoder, worst setup or hold slack at the slow and the fast library corner | ≥ 0 ns | 0.295, 0.289 | | | flow |
 | Routed decoder, routing DRC violations, unrouted nets and antenna violations | 0 | 0 | | | flow |
 
-The DNL and INL over all 1024 codes and the agreement of the model with the ramp are not built yet and stand in signoff/pending. The flow rows come from the later `.ci/run` on a clean clone of commit dcdd777, which added the flow and gave the other rows the same figures. The power row comes from `signoff sim` of a copy of signoff/soard.toml at tt on a clean clone of commit 5151832, which added the decoder as kit cells to the power bench. Without them the same bench gave 2.34 mW.
+The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, as 54 kit cells on a supply of its own, driven by the same clock, reset and code, and adds its 0.073 mW. That netlist is Yosys's mapping at tt, without the routed block's port, clock and hold buffers or its wiring. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
-The project adds its own rows for findings of the design review. The headroom rows hold the bias at 1.62 V and -40 C at every process corner, with every CS node at its highest allowed level (0.95 V), once without mismatch and once on 20 fixed seeds. The driver rows switch a real unary cell at midscale and measure how long both switches carry at least a quarter of the cell current, and how far the CS node moves. Further rows check that every bench starts in the state it needs, with the switch gates at their rails and a VBP drift below 1 mV over each transient run. Two more hold the power bench's cell decoder to its codes: each output must sit at its rail 15 ns after every edge that registers a code, so that a decoder held in reset cannot pass with a small power figure. The step bench also holds the size of its 511-to-512 step between 0.5 and 1.5 LSB, so that a change that never happens cannot pass settling and glitch with figures near zero.
+The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct (60 to 184 ps against 50 to 300 ps) and the CS node's movement (23.4 mV at worst against 30 mV). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. Two rows hold the model to the DAC on the agree bench at tt:
 
-| Project row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| VBP at 1.62 V, -40 C, nominal and worst of 20 seeds | ≥ 0.2 V | 0.267, 0.266 | 0.256, 0.255 | 0.277, 0.277 | headroom |
-| VBC at 1.62 V, -40 C, nominal and worst of 20 seeds | ≥ 0.2 V | 0.285, 0.278 | 0.251, 0.244 | 0.319, 0.313 | headroom |
-| Smallest source VSD at 1.62 V, -40 C, nominal and worst of 20 seeds | ≥ 0.30 V | 0.334, 0.324 | 0.320, 0.310 | 0.356, 0.347 | headroom |
-| Smallest cascode VSD at 1.62 V, -40 C, nominal and worst of 20 seeds | ≥ 0.2 V | 0.295, 0.270 | 0.315, 0.289 | 0.273, 0.248 | headroom |
-| Highest VCS, every cell on, 1.62 V, -40 C | ≤ 0.95 V | 0.778 | 0.868 | 0.688 | fullscale |
-| Switch overlap at ≥ 25 % of the cell current | 50 to 300 ps | 94 | 184 | 60 | driver |
-| CS movement during a change | ≤ 30 mV | 15.0 | 23.4 | 10.7 | driver |
+| Project row | Limit | Figure at tt | Source, bench |
+|---|---|---|---|
+| model_conductance: the model against the DAC's coarse ramp, nominal | ≤ 0.05 LSB | 0.0212 | model and extracted, agree |
+| model_agreement_seeded: the same on seeds 1 and 2, where the DAC's INL is 0.26 and 0.35 LSB | ≤ 0.2 LSB | 0.024, 0.029 | model and extracted, agree |
 
-d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, as kit cells on a 1 Ω supply of its own, driven by the same clock, reset and code nodes, and adds its 0.073 mW to the DAC's. Each of its 36 outputs carries the buf_2 input it drives in soard (1.807 fF, the rise capacitance in the tt liberty) and 10 fF of wire. spice/soard.spice gives no wire estimate for D0 to D35, so the wire is the estimate it gives the buffered nets DB0 to DB35; with the pin alone the decoder draws 0.043 mW. The netlist is Yosys's mapping at tt, without the routed block's port, clock and hold buffers or its wiring. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
+The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.05 LSB, set from the measured 0.021 LSB: with g dropped, doubled or of the wrong sign the model misses the ramp by 0.077, 0.058 and 0.142 LSB (doc/model_agreement.rst). model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds; `make mismatch` adds three (doc/mismatch.rst).
+
+### Model
+
+soard/model.py reads like its equations. From the block run it takes each cell's current I_j, its output conductance g_j and the conductance's rise h_j with the output, and the load R_L, and gives the output of code c as V(c) = R_L ΣI_j / (1 + R_L Σ(g_j + h_j V)) over the cells that c turns on, with DNL and INL over all 1024 codes by endpoint fit and monotonicity. For the coarse ramp at 50 MS/s it adds VBP's answer to the moving CS nodes, a first-order high-pass fitted to two AC points of the same run, and the recovery of the CS node of each cell that turns on. Settling, glitch and noise are estimates from the output time constant, the switch delay and `.noise` of a held full-scale state. `python3 -m soard.model --corner ss_1v62_m40 --codes 64` prints INL and DNL at the 64 coarse codes and over all codes (it runs the block deck through `signoff sim` first when build/model holds no run of that corner), and `make model` runs it at the three corners, nominal and on 20 seeds. One sample is one ngspice load, about 3 to 5 CPU-s on this machine kind. The equations, the block deck and the agreement are in doc/model_agreement.rst, with a failure note in doc/failures.
 
 ### Decoder flow
 
@@ -98,10 +101,13 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 
 | Record | Target or run | Headline |
 |---|---|---|
+| Model at the corners (doc/model.rst) | `make model` | Nominal and on 20 seeds at the three corners: worst DNL 0.397 LSB and worst INL 0.738 LSB over the 60 seeded runs, at ss_1v62_m40; monotonic on every run |
+| Model and agreement (doc/model_agreement.rst) | `signoff sim` of the agree bench, and of copies of soard/model.py | The equations and the block deck; the model agrees with the DAC's coarse ramp within 0.021 LSB at tt, where the static model alone misses by 0.063 LSB, and with g dropped, doubled or flipped by 0.077, 0.058 and 0.142 LSB |
+| Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4966 V, beside the model's 0.067 and 0.103 LSB |
+| Datasheet (doc/datasheet.md) | `make datasheet` | Every sign-off row at each corner, the full-scale output at the corners and crossings, the bias wake-up time (8.4 to 9.6 µs) and the plots |
 | Whole-DAC runs at the corners (doc/corners.rst) | `make corners` | The same ramp and step figures at ss_1v62_m40 and ff_1v98_105 as CI |
 | Extracted array against schematic (doc/pex.rst) | `make pex` | At tt the extracted array adds 0.018 LSB to the ramp's INL (0.135 against 0.118) and 0.05 pV·s to the glitch |
-| Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4966 V. The model's figures are missing until soard/model.py exists |
-| Whole-DAC runs with mismatch (doc/mismatch.rst) | `make mismatch SEEDS=20` | On 20 seeds at tt the ramp's INL is 0.315 LSB on average and 0.640 LSB at worst, settling 3.23 ns and glitch 2.01 pV·s at worst. The driver rows hold on 5 seeds at the three corners (overlap 54 to 189 ps, CS movement 25.6 mV at worst) |
+| Whole-DAC runs with mismatch (doc/mismatch.rst) | `make mismatch SEEDS=20` | On 20 seeds at tt the ramp's INL is 0.315 LSB on average and 0.640 LSB at worst, settling 3.23 ns and glitch 2.01 pV·s at worst. The driver rows hold on 5 seeds at the three corners (overlap 54 to 189 ps, CS movement 25.6 mV at worst). The model agrees with the DAC on seeds 1 to 3 |
 | Block rows under mismatch (doc/mismatch_blocks.rst) | `signoff sim` with `--samples 20` | Every headroom row holds on 20 seeds at tt, ss, ff, sf and fs at 1.62 V and -40 C |
 | Crossing runs (doc/crossings.rst) | `make crossings` | Every block's shortest bench at seven crossings, and the coarse ramp at ff, 1.62 V and 105 C. Two misses there, both listed in signoff/pending: the cascode VSD with the CS nodes forced to 0.95 V (0.161 V), and a ramp INL of 0.871 LSB, inside the limit but over the plan's 0.5 LSB systematic share |
 | Coarse-ramp INL (doc/inl_analysis.rst) | `signoff sim` of experiment copies of the ramp | The ramp's INL split into cell, conductance and VBP terms, and the stiffer VBP that took it from 0.356 to 0.149 LSB at tt before the cascodes were widened |
@@ -109,15 +115,17 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. All three were caught in the faults checks of the CI run above.
+Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. All five were caught in the faults checks of the CI run named under Results.
 
 | Fault | Slip | Check that catches it |
 |---|---|---|
-| cascode_width_slip | the cascode of unary cell 0 drawn 2.8 µm wide in place of 28 µm, in the layout and the schematic alike | zout (8.45, 5.79 and 8.04 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in a `signoff sim` of the zout bench on a patched copy) |
+| cascode_width_slip | the cascode of unary cell 0 drawn 2.8 µm wide in place of 28 µm, in the layout and the schematic alike | zout (8.45, 5.79 and 8.04 MΩ at tt, ss_1v62_m40 and ff_1v98_105) |
+| binary_cell_element_short | the 16 LSB cell drawn with three elements in place of four, its last slot left a dummy in the layout and the schematic alike, so LVS still matches | dnl (3.97 to 4.29 LSB over the 60 seeded model runs) |
+| model_drops_conductance | the model takes V = R_L ΣI_j, without the cells' output conductance | model_conductance (0.077 LSB at tt) |
 | decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
 | strap_track_slip | the 4 LSB cell drawn on the 2 LSB cell's strap track, which joins their source nodes | LVS of cs_array |
 
-A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3 and 20.8 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in `signoff sim` runs of the zout bench with the 16 µm cascodes, because VBP and VBC lie within 20 mV of each other. The zout row cannot catch it, so the width slip stands in its place. The fault that moves the model's DNL comes with the model.
+The array faults patch layout/cs_array.py and spice/cs_array.spice together and rebuild the array with `make layout`, because every DAC bench and the model's block runs simulate the extracted array. A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3 and 20.8 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in `signoff sim` runs of the zout bench with the 16 µm cascodes, because VBP and VBC lie within 20 mV of each other. The zout row cannot catch it, so the width slip stands in its place.
 
 ## Design notes
 
@@ -134,7 +142,7 @@ You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verila
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
-Other targets are `make rtl` (the d_cosim library and the decoder's kit-cell netlist in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. For the power bench, `make rtl` runs rtl/synth_spice.tcl in Yosys, which maps the decoder onto sky130_fd_sc_hd cells with the tt 1.80 V liberty, proves the mapped netlist equal to the RTL with Yosys's equivalence passes, writes it with write_spice as build/rtl/decoder_cells.spice, and checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits. `make model` runs the model bench through `signoff sim` at the three corners, without mismatch and on seeds 1 to SEEDS, and writes doc/model.rst and the per-code curves in build/model. `make datasheet` writes the datasheet, doc/datasheet.md, from the tables of the last `signoff run` (build/signoff, or `TABLES=folder`) and runs the bias wake-up bench at the three corners. It exits non-zero after writing the datasheet when a figure or plot is missing, and the datasheet's Missing section names each one with its reason. `make fullramp` plays all 1024 codes through the whole DAC at tt on the extracted array, in 16 segments of 64 codes. soard/fullramp.py writes each segment's deck from benches/ramp.sp into build/fullramp, starts it settled at its first code and runs it through `signoff sim` on its own copy of signoff/soard.toml, at most `JOBS` at once and fewer where 80 % of the free memory does not hold a segment's measured peak of 1.58 GB. It joins the read points into build/fullramp/fullramp.csv, takes the LSB from the joined record, and writes doc/fullramp.rst with the DNL and INL by endpoint fit next to the model's at tt. It exits non-zero after writing its record when a segment fails, starts unsettled or lacks a figure, or when the model fails, and `python3 -m soard.fullramp record` writes the record again from the last run without simulating.
+Other targets are `make rtl` (the d_cosim library and the decoder's kit-cell netlist in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS, runs the agree bench at tt on seeds 1 to 3, and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. For the power bench, `make rtl` runs rtl/synth_spice.tcl in Yosys, which maps the decoder onto sky130_fd_sc_hd cells with the tt 1.80 V liberty, proves the mapped netlist equal to the RTL with Yosys's equivalence passes, writes it with write_spice as build/rtl/decoder_cells.spice, and checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits. `make model` runs the model bench through `signoff sim` at the three corners, without mismatch and on seeds 1 to SEEDS, and writes doc/model.rst and the per-code curves in build/model. `make datasheet` writes the datasheet, doc/datasheet.md, from the tables of the last `signoff run` (build/signoff, or `TABLES=folder`) and runs the bias wake-up bench at the three corners. It exits non-zero after writing the datasheet when a figure or plot is missing, and the datasheet's Missing section names each one with its reason. `make fullramp` plays all 1024 codes through the whole DAC at tt on the extracted array, in 16 segments of 64 codes. soard/fullramp.py writes each segment's deck from benches/ramp.sp into build/fullramp, starts it settled at its first code and runs it through `signoff sim` on its own copy of signoff/soard.toml, at most `JOBS` at once and fewer where 80 % of the free memory does not hold a segment's measured peak of 1.58 GB. It joins the read points into build/fullramp/fullramp.csv, takes the LSB from the joined record, and writes doc/fullramp.rst with the DNL and INL by endpoint fit next to the model's at tt. It exits non-zero after writing its record when a segment fails, starts unsettled or lacks a figure, or when the model fails, and `python3 -m soard.fullramp record` writes the record again from the last run without simulating.
 
 ## Sign-off
 
@@ -146,26 +154,28 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 ## Benches and run times
 
-The counts below come from the CI run above at tt, except the power row, which comes from the `signoff sim` run of commit 5151832 named under Results (peak resident memory 1,956,236 kB by `/usr/bin/time -v`, 2 min 8 s of wall time). Time points and iterations do not depend on the machine. CPU seconds are ngspice's own analysis time.
+The counts below come from the CI run named under Results, at tt. Time points and iterations do not depend on the machine; CPU seconds are ngspice's own analysis time, and that machine ran the same ramp deck 1.86 times slower than the developer's machine of the earlier runs (1,012 CPU-s against 545 for the same 12,157 points and 47,457 iterations). Memory is the peak resident size of one run.
 
 | Bench | Circuit | Points, iterations, CPU at tt | Memory |
 |---|---|---|---|
-| ramp | whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step | 12,157 points, 47,457 iterations, 545 CPU-s | 1.6 GB |
-| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change | 1,952 points, 6,769 iterations, 97 CPU-s | 1.6 GB |
-| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step, and the decoder as 54 kit cells (2,601 transistors) | 1,281 points, 5,766 iterations, 98 CPU-s | 2.0 GB |
-| fullscale | analog path at code 1023, operating point | 5 to 12 s a run | 1.4 GB |
-| noise | analog path at code 1023, .noise | 12 s | 1.4 GB |
+| ramp | command (soard/dacramp.py): whole DAC, 64 codes, 1.34 µs at a 1 ns maximum step | 12,157 points, 47,457 iterations, 1,012 CPU-s | 1.6 GB |
+| agree | command (soard/model.py agree): the ramp bench's run at tt, taken from its kept record, and the model's block deck; on a seed, the ramp with mismatch and the model | at tt no simulation of its own besides the block deck; a seeded ramp 12,127 to 12,160 points, 910 CPU-s | 1.6 GB |
+| model | command (soard/model.py bench): bias_gen, the extracted array, 36 steering pairs and the load, one load with DC, AC and (nominal only) `.noise` | 6 to 11 s of wall time a sample with six at once, 5 s alone | 0.6 GB |
+| step | whole DAC, 8 codes, 215 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change | 1,952 points, 6,769 iterations, 147 CPU-s | 1.6 GB |
+| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step, and the decoder as 54 kit cells (2,601 transistors) | 1,281 points, 5,766 iterations, 177 CPU-s | 2.0 GB |
+| fullscale | analog path at code 1023, operating point | 20 to 28 s a run | 1.4 GB |
+| noise | analog path at code 1023, .noise | 39 s | 1.4 GB |
 | zout | bias, array and one cell, .ac at 1 Hz | under 5 s | 0.4 GB |
 | headroom | bias and array, operating point | under 5 s a run | under 0.4 GB |
-| driver | bias, array and one cell, 40 ns at a 5 ps maximum step | about 45 s | 0.4 GB |
+| driver | bias, array and one cell, 40 ns at a 5 ps maximum step | 97 to 116 s | 0.4 GB |
 | logic | Icarus benches of the decoder | a few seconds | |
-| flow | ORFS flow of the decoder, then OpenSTA at two corners | about 65 s, 77 CPU-s | 0.6 GB |
+| flow | ORFS flow of the decoder, then OpenSTA at two corners | about 105 s | 0.6 GB |
 
-The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
+The ramp bench is a command, so that the agree bench at tt reads the same run: soard/dacramp.py runs benches/ramp.sp and keeps its read points in build/ramp_records under a hash of the deck, the corner's header and netlist with comments left out and the project's root written as $ROOT, the decoder library and the ngspice version. A second bench or a planted fault's copy of the project that asks for the same ramp waits on the record's lock and reads it. The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
-Each whole-DAC bench has a time limit of at least six times its slowest run on the developer's 8-core machine and never under 30 min. The slowest ramp took 14 min of wall time while eight runs shared that machine (`make mismatch`), so the ramp has 90 min. The step (slowest 2.3 min) and the power (slowest 2.1 min, with the cell decoder) have 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
+Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run on the developer's machine and never under 30 minutes, and every other bench has 30. The slowest ramp took 14 min of wall time on the developer's machine while eight runs shared it (`make mismatch`), so the ramp and agree benches have 90, as have the full-ramp segments. In the CI run named under Results, on a slower machine, the slowest ramp took 18.0 min, a fifth of its limit, and the slowest step and the power 3.5 and 3.8 min against 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
 
-The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine. The `.ci/run` above ran on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`, so `nproc` gave 2 and sign-off ran two workers) while other simulations filled the other six. `make check` took 1,436 s of wall time and 2,648 CPU-s (2,583 user, 66 system), 64 % of the budget, and the whole run 1,447 s. It ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml, with only the items of signoff/pending open. A second `.ci/run` on a clean clone of commit 710b077, which differs only in the ramp's time limit and in documents, ran on all 8 cores with six workers and nothing else on the machine. `make check` took 564 s of wall time and 2,206 CPU-s (2,144 user, 62 system), 53 % of the budget, and the whole run 572 s. It gave the same figures and the same two verdicts. A third `.ci/run` on a clean clone of commit dcdd777, which adds the decoder's flow, took 604 s of wall time for `make check` and 2,352 CPU-s (2,275 user, 77 system), 57 % of the budget, and 613 s in all. It met the three flow rows and left only the model rows open. The last `.ci/run`, on a clean clone of commit 778738d, which adds the step-size row, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget, and 656 s in all, with the same verdicts. The step-size row read 0.966, 0.903 and 1.003 LSB at tt, ss_1v62_m40 and ff_1v98_105. A `make check JOBS=2` on a clean clone of commit 5151832, which adds the cell decoder to the power bench (not a `.ci/run`: `make rtl layout` had run before it, and four ngspice runs of another job shared the machine), took 1,320 s of wall time and 2,479 CPU-s (2,411 user, 68 system), 60 % of the budget. It ended SIGNOFF PASS on signoff/cs_array.toml and SIGNOFF OPEN on signoff/soard.toml with only the model rows open, and its power run gave the same figures and counts as the `signoff sim` run named under Results, in 80 CPU-s.
+The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine (design review R2). The last `.ci/run` before the model, on a clean clone of commit 778738d on that machine with six workers, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget. The `.ci/run` on a clean clone of commit bddcd80, which adds the model, agree and seeded rows and their two faults, ran on a machine of the same kind, also with 8 cores and six workers and nothing else running, which ran the same tt ramp deck in 1,012 CPU-s against 545. `make check` took 2,498 s of wall time and 8,516 CPU-s (8,360 user, 156 system), 4,585 CPU-s at the developer machine's speed (8,516 / 1.86), 111 % of the budget, and the whole run 2,523 s. Of that, the model_drops_conductance fault spent 754 CPU-s of ngspice time on a second tt ramp, because the kept ramp record's key held the project's absolute path, so the fault's copy of the project could not find it; the key now writes the root as $ROOT.
 
 The sweep targets ran while other runs shared the machine's 8 cores. Their wall and CPU times, with every ngspice run counted, are in their records.
 
