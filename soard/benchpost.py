@@ -131,8 +131,11 @@ def main(argv):
                     handle.write(f"{code},{volts:.9g},{error:.5f}\n")
         elif bench == "step":
             figures = step_figures(path)
-        else:
+        elif bench == "power":
             figures = power_figures(path)
+        else:
+            # the wake-up deck measures itself; only its counts are added
+            figures = {}
         figures.update(measure.read_counts(folder / "counts.txt"))
     except measure.MeasureError as error:
         print(f"{bench}: cannot measure: {error}", file=sys.stderr)

@@ -322,3 +322,14 @@ def test_power_figures_without_a_decoder_column(tmp_path):
     write_wave(path, time, columns)
     with pytest.raises(measure.MeasureError, match="no v\\(dec_d35\\)"):
         benchpost.power_figures(path)
+
+
+def test_wake_post_prints_its_counts_only(tmp_path, monkeypatch, capsys):
+    # the wake-up deck has no decoder, so its post must not look for one
+    write_wave(tmp_path / "wake.txt", np.array([0.0, 1e-6]), {"v(vbp)": np.array([1.8, 0.52])})
+    (tmp_path / "counts.txt").write_text(COUNTS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["benchpost", "wake"]) == 0
+    printed = capsys.readouterr().out
+    assert "tran_points = 19104" in printed
+    assert "decoder" not in printed

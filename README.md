@@ -43,7 +43,7 @@ The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_arra
 
 ## Results
 
-The headline figures below come from the `.ci/run` on a clean clone of commit bddcd80 on 2026-12-22 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
+The headline figures below come from the `.ci/run` on a clean clone of commit b1c9a0c on 2026-12-23 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml. The `.ci/run` of commit bddcd80 the day before gave every row the same figure. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
 
 Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD follows VDDA at each corner. The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
 
@@ -154,7 +154,7 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 ## Benches and run times
 
-The counts below come from the CI run named under Results, at tt. Time points and iterations do not depend on the machine; CPU seconds are ngspice's own analysis time, and that machine ran the same ramp deck 1.86 times slower than the developer's machine of the earlier runs (1,012 CPU-s against 545 for the same 12,157 points and 47,457 iterations). Memory is the peak resident size of one run.
+The counts below come from the `.ci/run` of commit bddcd80 at tt, which had the machine to itself. Time points and iterations do not depend on the machine; CPU seconds are ngspice's own analysis time, and that machine ran the same ramp deck 1.86 times slower than the developer's machine of the earlier runs (1,012 CPU-s against 545 for the same 12,157 points and 47,457 iterations). Memory is the peak resident size of one run.
 
 | Bench | Circuit | Points, iterations, CPU at tt | Memory |
 |---|---|---|---|
@@ -173,7 +173,7 @@ The counts below come from the CI run named under Results, at tt. Time points an
 
 The ramp bench is a command, so that the agree bench at tt reads the same run: soard/dacramp.py runs benches/ramp.sp and keeps its read points in build/ramp_records under a hash of the deck, the corner's header and netlist with comments left out and the project's root written as $ROOT, the decoder library and the ngspice version. A second bench or a planted fault's copy of the project that asks for the same ramp waits on the record's lock and reads it. The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
-Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run on the developer's machine and never under 30 minutes, and every other bench has 30. The slowest ramp took 14 min of wall time on the developer's machine while eight runs shared it (`make mismatch`), so the ramp and agree benches have 90, as have the full-ramp segments. In the CI run named under Results, on a slower machine, the slowest ramp took 18.0 min, a fifth of its limit, and the slowest step and the power 3.5 and 3.8 min against 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
+Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run on the developer's machine and never under 30 minutes, and every other bench has 30. The slowest ramp took 14 min of wall time on the developer's machine while eight runs shared it (`make mismatch`), so the ramp and agree benches have 90, as have the full-ramp segments. In the `.ci/run` of commit bddcd80, on a slower machine, the slowest ramp took 18.0 min, a fifth of its limit, and the slowest step and the power 3.5 and 3.8 min against 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
 
 The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine (design review R2). The last `.ci/run` before the model, on a clean clone of commit 778738d on that machine with six workers, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget. The `.ci/run` on a clean clone of commit bddcd80, which adds the model, agree and seeded rows and their two faults, ran on a machine of the same kind, also with 8 cores and six workers and nothing else running, which ran the same tt ramp deck in 1,012 CPU-s against 545. `make check` took 2,498 s of wall time and 8,516 CPU-s (8,360 user, 156 system), 4,585 CPU-s at the developer machine's speed (8,516 / 1.86), 111 % of the budget, and the whole run 2,523 s. Of that, the model_drops_conductance fault spent 754 CPU-s of ngspice time on a second tt ramp, because the kept ramp record's key held the project's absolute path, so the fault's copy of the project could not find it; the key now writes the root as $ROOT.
 
