@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - model_agreement at nominal tt cannot catch a wrong model, because the DAC's INL there is only the output-impedance bow.
      - Serious
      - A project row comparing model and DAC on fixed seeds, with the model fed from block runs that draw the DAC's own mismatch (cs_array is the first instance in soard and in the block deck).
-     - Project row ``model_agreement_seeded`` on seeds 1 and 2 at tt in CI (0.024 and 0.029 LSB where the DAC's INL is 0.26 and 0.35 LSB), and three seeds in ``make mismatch`` (Whole-DAC runs with mismatch). signoff takes two samples or more, so CI holds two seeds, not one.
+     - Project row ``model_agreement_seeded`` on seeds 1 and 2 at tt in CI (0.024 and 0.029 LSB where the DAC's INL is 0.35 and 0.26 LSB), and seeds 1 to 3 in ``make mismatch`` (0.024, 0.029 and 0.024 LSB, Whole-DAC runs with mismatch). signoff takes two samples or more, so CI holds two seeds, not one.
    * - 6
      - Power leaves out the decoder, because d_cosim draws no supply current.
      - Minor
@@ -132,7 +132,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Five or more ramps of about 45 minutes on a slow 2-core machine, three steps of 10.7 minutes and 120 model samples take CI over 120 minutes before the layout and the flow.
      - Serious
      - A CI budget of 16 times the CPU time of the first step deck (50 ps, tt) on the same machine, the maximum-step study before the agreement bench, model samples of about 5 s, one agreement seed in CI and three outside it.
-     - The CI run whose CPU total the README records against the budget. The model samples and agreement seeds are not built yet and stand in ``signoff/pending``.
+     - The ``.ci/run`` of commit b6670e5, whose CPU total the README records against the budget (Benches and run times): 8,188 CPU-s, 4,002 CPU-s at the developer machine's speed by the same run's tt ramp (97 %), or 4,114 by its ramp, step and power together (99.6 %). Model samples take 3 to 5 CPU-s on that machine. CI runs two agreement seeds, because signoff takes no fewer than two samples, and ``make mismatch`` runs three.
    * - R3
      - Time limits of three times the run leave no margin, because the spread between machines reached three times.
      - Serious
@@ -157,7 +157,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - CI's CPU budget of 4,130 CPU-s is not shown to hold once the agreement row adds a seeded tt ramp and its planted model fault reruns it: three ramps at up to 820 CPU-s, three steps, the power, the seeded headroom rows and two more tt ramps reach about 4,400 to 4,700 CPU-s before the model's block runs.
      - Minor
      - The agreement command keeps the DAC's ramp record so that a fault in the model alone reruns only the model, and CI's total CPU time is recorded after each change.
-     - The CI CPU total in the README for this work. The agreement command is not built yet.
+     - The agree bench reads the ramp bench's kept record at tt. The planted fault model_drops_conductance read it as well in the ``.ci/run`` of commit b6670e5 (ramp_kept = 1). In the run of commit bddcd80 it had rerun the tt ramp, 754 CPU-s, because the record's key held the project's absolute path; the key now writes the root as $ROOT. CI's total in that last run was 97 to 99.6 % of the budget at the developer machine's speed (README, Benches and run times).
    * - A3
      - zout at ff_1v98_105 is 20.5 MΩ, under the plan's 30 MΩ design target, which by Equation 1 of the paper bows the output by about 0.2 LSB.
      - Minor

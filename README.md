@@ -73,7 +73,7 @@ The project adds its own rows for findings of the design review; the datasheet l
 | Project row | Limit | Figure at tt | Source, bench |
 |---|---|---|---|
 | model_conductance: the model against the DAC's coarse ramp, nominal | ≤ 0.05 LSB | 0.0212 | model and extracted, agree |
-| model_agreement_seeded: the same on seeds 1 and 2, where the DAC's INL is 0.26 and 0.35 LSB | ≤ 0.2 LSB | 0.024, 0.029 | model and extracted, agree |
+| model_agreement_seeded: the same on seeds 1 and 2, where the DAC's INL is 0.35 and 0.26 LSB | ≤ 0.2 LSB | 0.024, 0.029 | model and extracted, agree |
 
 The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.05 LSB, set from the measured 0.021 LSB: with g dropped, doubled or of the wrong sign the model misses the ramp by 0.077, 0.058 and 0.142 LSB (doc/model_agreement.rst). model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds; `make mismatch` adds three (doc/mismatch.rst).
 
@@ -175,7 +175,7 @@ The ramp bench is a command, so that the agree bench at tt reads the same run: s
 
 Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run on the developer's machine and never under 30 minutes, and every other bench has 30. The slowest ramp took 14 min of wall time on the developer's machine while eight runs shared it (`make mismatch`), so the ramp and agree benches have 90, as have the full-ramp segments. In the `.ci/run` of commit bddcd80, on a slower machine, the slowest ramp took 18.0 min, a fifth of its limit, and the slowest step and the power 3.5 and 3.8 min against 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
 
-The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine (design review R2). The last `.ci/run` before the model, on a clean clone of commit 778738d on that machine with six workers, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget. The `.ci/run` on a clean clone of commit bddcd80, which adds the model, agree and seeded rows and their two faults, ran on a machine of the same kind, also with 8 cores and six workers and nothing else running, which ran the same tt ramp deck in 1,012 CPU-s against 545. `make check` took 2,498 s of wall time and 8,516 CPU-s (8,360 user, 156 system), 4,585 CPU-s at the developer machine's speed (8,516 / 1.86), 111 % of the budget, and the whole run 2,523 s. Of that, the model_drops_conductance fault spent 754 CPU-s of ngspice time on a second tt ramp, because the kept ramp record's key held the project's absolute path, so the fault's copy of the project could not find it; the key now writes the root as $ROOT.
+The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine (design review R2). The last `.ci/run` before the model, on a clean clone of commit 778738d on that machine with six workers, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget. The `.ci/run` on a clean clone of commit bddcd80, which adds the model, agree and seeded rows and their two faults, ran on a machine of the same kind, also with 8 cores and six workers and nothing else running, which ran the same tt ramp deck in 1,012 CPU-s against 545. `make check` took 2,498 s of wall time and 8,516 CPU-s (8,360 user, 156 system), 4,585 CPU-s at the developer machine's speed (8,516 / 1.86), 111 % of the budget, and the whole run 2,523 s. Of that, the model_drops_conductance fault spent 754 CPU-s of ngspice time on a second tt ramp, because the kept ramp record's key held the project's absolute path, so the fault's copy of the project could not find it; the key now writes the root as $ROOT. The last `.ci/run`, on a clean clone of commit b6670e5, in which that fault read the kept record, ran with six workers and, after its first minutes, nothing else on the machine. `make check` took 2,089 s of wall time and 8,188 CPU-s (8,061 user, 127 system), and the whole run 2,110 s; it ended SIGNOFF PASS on both configurations with the same figures. That run's tt ramp took 1,115 CPU-s against 545, so at the developer machine's speed CI took 8,188 / 2.05 = 4,002 CPU-s, 97 % of the budget. Its step and power runs give factors of 1.73 and 1.95, and with the three together (1.99) the total is 4,114 CPU-s, 99.6 %. CI is therefore inside the budget, with no margin left. The seeded agreement row costs two tt ramps where the plan counted one, because signoff takes no fewer than two samples.
 
 The sweep targets ran while other runs shared the machine's 8 cores. Their wall and CPU times, with every ngspice run counted, are in their records.
 
