@@ -2,24 +2,30 @@
 .include spice/soard.spice
 .include spice/decoder.spice
 
-* supplies through 1 ohm
+* every supply and ground through 1 ohm
 VDDA_SOURCE vdda_source 0 {vdd}
 RVDDA vdda_source VDDA 1
+RVSSA VSSA 0 1
 VDDD_SOURCE vddd_source 0 {vddd}
 RVDDD vddd_source VDDD 1
+RVSSD VSSD 0 1
+VDDDRV_SOURCE vdddrv_source 0 {vddd}
+RVDDDRV vdddrv_source VDDDRV 1
+RVSSDRV VSSDRV 0 1
 
 * reference current with its source impedance
 IREF_SOURCE 0 IREF 10u
 RIREF IREF 0 10meg
 CIREF IREF 0 1p
 
-XDUT VDDA 0 VDDD 0 IREF CLK RST_N CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUTP OUTN soard
+XDUT VDDA VSSA VDDD VSSD VDDDRV VSSDRV IREF CLK RST_N CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUTP OUTN soard
 
 * 2 pF column load, kit MIM capacitor
 XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
-* saved vectors: output, bias, switch gates and supply currents
-.save v(outp) v(outn) v(xdut.vbp) i(vdda_source) i(vddd_source) v(iref) v(vdda_source) v(vddd_source)
+* saved vectors: output, bias, switch gates, supplies and grounds
+.save v(outp) v(outn) v(xdut.vbp) i(vdda_source) i(vddd_source) i(vdddrv_source) v(iref)
++ v(vdda_source) v(vddd_source) v(vdddrv_source) v(vssa) v(vssd) v(vssdrv)
 + v(xdut.sw0) v(xdut.sw1) v(xdut.sw2) v(xdut.sw3) v(xdut.sw4) v(xdut.sw5) v(xdut.sw6) v(xdut.sw7) v(xdut.sw8)
 + v(xdut.sw9) v(xdut.sw10) v(xdut.sw11) v(xdut.sw12) v(xdut.sw13) v(xdut.sw14) v(xdut.sw15) v(xdut.sw16)
 + v(xdut.sw17) v(xdut.sw18) v(xdut.sw19) v(xdut.sw20) v(xdut.sw21) v(xdut.sw22) v(xdut.sw23) v(xdut.sw24)

@@ -15,7 +15,8 @@ power
 .include build/rtl/decoder_cells.spice
 VDEC_SOURCE vdec_source 0 {vddd}
 RVDEC vdec_source VDEC 1
-XDECCELLS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 DEC_D0 DEC_D1 DEC_D2 DEC_D3 DEC_D4 DEC_D5 DEC_D6 DEC_D7 DEC_D8 DEC_D9 DEC_D10 DEC_D11 DEC_D12 DEC_D13 DEC_D14 DEC_D15 DEC_D16 DEC_D17 DEC_D18 DEC_D19 DEC_D20 DEC_D21 DEC_D22 DEC_D23 DEC_D24 DEC_D25 DEC_D26 DEC_D27 DEC_D28 DEC_D29 DEC_D30 DEC_D31 DEC_D32 DEC_D33 DEC_D34 DEC_D35 VDEC 0 VDEC 0 decoder_cells
+RVSSDEC VSSDEC 0 1
+XDECCELLS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 DEC_D0 DEC_D1 DEC_D2 DEC_D3 DEC_D4 DEC_D5 DEC_D6 DEC_D7 DEC_D8 DEC_D9 DEC_D10 DEC_D11 DEC_D12 DEC_D13 DEC_D14 DEC_D15 DEC_D16 DEC_D17 DEC_D18 DEC_D19 DEC_D20 DEC_D21 DEC_D22 DEC_D23 DEC_D24 DEC_D25 DEC_D26 DEC_D27 DEC_D28 DEC_D29 DEC_D30 DEC_D31 DEC_D32 DEC_D33 DEC_D34 DEC_D35 VDEC VSSDEC VDEC VSSDEC decoder_cells
 
 * load on each decoder output, as in soard: a buf_2 input and the wire to it
 * A capacitor stands for the buf_2 input. The supply pays only the charge of a rising
@@ -87,15 +88,19 @@ meas tran vddd_current avg i(vddd_source) from=45n to=245n
 meas tran iref_volts avg v(iref) from=45n to=245n
 meas tran vdda_volts avg v(vdda_source) from=45n to=245n
 meas tran vddd_volts avg v(vddd_source) from=45n to=245n
+meas tran vdddrv_current avg i(vdddrv_source) from=45n to=245n
+meas tran vdddrv_volts avg v(vdddrv_source) from=45n to=245n
 meas tran decoder_current avg i(vdec_source) from=45n to=245n
 meas tran decoder_volts avg v(vdec_source) from=45n to=245n
 let vdda_mw = -1000 * vdda_current * vdda_volts
 let vddd_mw = -1000 * vddd_current * vddd_volts
+let vdddrv_mw = -1000 * vdddrv_current * vdddrv_volts
 let decoder_mw = -1000 * decoder_current * decoder_volts
 let iref_mw = 1000 * 10e-6 * iref_volts
-let power_mw = vdda_mw + vddd_mw + decoder_mw + iref_mw
+let power_mw = vdda_mw + vddd_mw + vdddrv_mw + decoder_mw + iref_mw
 echo "vdda_mw = $&vdda_mw"
 echo "vddd_mw = $&vddd_mw"
+echo "vdddrv_mw = $&vdddrv_mw"
 echo "decoder_mw = $&decoder_mw"
 echo "power_mw = $&power_mw"
 

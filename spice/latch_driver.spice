@@ -1,5 +1,5 @@
 * latch_driver
-.subckt latch_driver D CLK SW SWB VDDD VSSD
+.subckt latch_driver D CLK SW SWB VDDD VSSD VDDDRV VSSDRV
 
 * invert the clock locally
 * The wider pfet roughly balances the CKB edges.
@@ -27,6 +27,10 @@ XS4P SB CKB sp VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XS4N SB CLK sn VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XS3N sn S VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
+* output stages on the drivers' own supply pair
+* The on switch's gate sits at this ground, so it must carry none of the clock
+* inverter's or the latches' edge currents; those stay on VDDD and VSSD.
+
 * drive SW, NOR of S and delayed SWB
 * A gate output may rise only after the other output has fallen and the sense delay has
 * passed, so both switches conduct through the change. The 0.3 um pull-down gives the
@@ -34,29 +38,29 @@ XS3N sn S VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * current is handed over gradually instead of both switches sitting fully on. The
 * delayed input drives the rail-side pull-up so that its falling edge does not couple
 * into the switch gate.
-XA1N SW S VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow tail
-XA2N SW SWBD VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds SW low until SWB is down
-XA1P ap SWBD VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fast enable
-XA2P SW S ap VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow start
+XA1N SW S VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow tail
+XA2N SW SWBD VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds SW low until SWB is down
+XA1P ap SWBD VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fast enable
+XA2P SW S ap VDDDRV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow start
 
 * drive SWB, NOR of SB and delayed SW
-XB1N SWB SB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow tail
-XB2N SWB SWD VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds SWB low until SW is down
-XB1P bp SWD VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fast enable
-XB2P SWB SB bp VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow start
+XB1N SWB SB VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow tail
+XB2N SWB SWD VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds SWB low until SW is down
+XB1P bp SWD VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fast enable
+XB2P SWB SB bp VDDDRV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow start
 
 * sense SW going low
 * The 1 um pfet raises the first threshold, so the other gate starts rising sooner and
 * the crossing sits near 0.02 to 0.04 V at tt.
-XC1N swi SW VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XC1P swi SW VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XC2N SWD swi VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XC2P SWD swi VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XC1N swi SW VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XC1P swi SW VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XC2N SWD swi VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XC2P SWD swi VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * sense SWB going low
-XD1N swbi SWB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XD1P swbi SWB VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XD2N SWBD swbi VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XD2P SWBD swbi VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XD1N swbi SWB VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XD1P swbi SWB VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XD2N SWBD swbi VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XD2P SWBD swbi VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 .ends latch_driver

@@ -1,5 +1,5 @@
 * soard top level
-.subckt soard VDDA VSSA VDDD VSSD IREF CLK RST_N CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUTP OUTN
+.subckt soard VDDA VSSA VDDD VSSD VDDDRV VSSDRV IREF CLK RST_N CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUTP OUTN
 
 * current-source array first, so an array-only run with the same seed draws the same mismatch
 XARRAY VDDA VBP VBC CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15 CS16 CS17 CS18 CS19 CS20 CS21 CS22 CS23 CS24 CS25 CS26 CS27 CS28 CS29 CS30 CS31 CS32 CS33 CS34 CS35 cs_array
@@ -55,42 +55,42 @@ XCKB2 CKR VSSD VSSD VDDD VDDD CK2 sky130_fd_sc_hd__clkbuf_8
 XCKB3 CKR VSSD VSSD VDDD VDDD CK3 sky130_fd_sc_hd__clkbuf_8
 
 * cell latches and drivers
-XLD0 DB0 CK0 SW0 SWB0 VDDD VSSD latch_driver
-XLD1 DB1 CK0 SW1 SWB1 VDDD VSSD latch_driver
-XLD2 DB2 CK0 SW2 SWB2 VDDD VSSD latch_driver
-XLD3 DB3 CK0 SW3 SWB3 VDDD VSSD latch_driver
-XLD4 DB4 CK0 SW4 SWB4 VDDD VSSD latch_driver
-XLD5 DB5 CK0 SW5 SWB5 VDDD VSSD latch_driver
-XLD6 DB6 CK0 SW6 SWB6 VDDD VSSD latch_driver
-XLD7 DB7 CK0 SW7 SWB7 VDDD VSSD latch_driver
-XLD8 DB8 CK0 SW8 SWB8 VDDD VSSD latch_driver
-XLD9 DB9 CK1 SW9 SWB9 VDDD VSSD latch_driver
-XLD10 DB10 CK1 SW10 SWB10 VDDD VSSD latch_driver
-XLD11 DB11 CK1 SW11 SWB11 VDDD VSSD latch_driver
-XLD12 DB12 CK1 SW12 SWB12 VDDD VSSD latch_driver
-XLD13 DB13 CK1 SW13 SWB13 VDDD VSSD latch_driver
-XLD14 DB14 CK1 SW14 SWB14 VDDD VSSD latch_driver
-XLD15 DB15 CK1 SW15 SWB15 VDDD VSSD latch_driver
-XLD16 DB16 CK1 SW16 SWB16 VDDD VSSD latch_driver
-XLD17 DB17 CK1 SW17 SWB17 VDDD VSSD latch_driver
-XLD18 DB18 CK2 SW18 SWB18 VDDD VSSD latch_driver
-XLD19 DB19 CK2 SW19 SWB19 VDDD VSSD latch_driver
-XLD20 DB20 CK2 SW20 SWB20 VDDD VSSD latch_driver
-XLD21 DB21 CK2 SW21 SWB21 VDDD VSSD latch_driver
-XLD22 DB22 CK2 SW22 SWB22 VDDD VSSD latch_driver
-XLD23 DB23 CK2 SW23 SWB23 VDDD VSSD latch_driver
-XLD24 DB24 CK2 SW24 SWB24 VDDD VSSD latch_driver
-XLD25 DB25 CK2 SW25 SWB25 VDDD VSSD latch_driver
-XLD26 DB26 CK2 SW26 SWB26 VDDD VSSD latch_driver
-XLD27 DB27 CK3 SW27 SWB27 VDDD VSSD latch_driver
-XLD28 DB28 CK3 SW28 SWB28 VDDD VSSD latch_driver
-XLD29 DB29 CK3 SW29 SWB29 VDDD VSSD latch_driver
-XLD30 DB30 CK3 SW30 SWB30 VDDD VSSD latch_driver
-XLD31 DB31 CK3 SW31 SWB31 VDDD VSSD latch_driver
-XLD32 DB32 CK3 SW32 SWB32 VDDD VSSD latch_driver
-XLD33 DB33 CK3 SW33 SWB33 VDDD VSSD latch_driver
-XLD34 DB34 CK3 SW34 SWB34 VDDD VSSD latch_driver
-XLD35 DB35 CK3 SW35 SWB35 VDDD VSSD latch_driver
+XLD0 DB0 CK0 SW0 SWB0 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD1 DB1 CK0 SW1 SWB1 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD2 DB2 CK0 SW2 SWB2 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD3 DB3 CK0 SW3 SWB3 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD4 DB4 CK0 SW4 SWB4 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD5 DB5 CK0 SW5 SWB5 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD6 DB6 CK0 SW6 SWB6 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD7 DB7 CK0 SW7 SWB7 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD8 DB8 CK0 SW8 SWB8 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD9 DB9 CK1 SW9 SWB9 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD10 DB10 CK1 SW10 SWB10 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD11 DB11 CK1 SW11 SWB11 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD12 DB12 CK1 SW12 SWB12 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD13 DB13 CK1 SW13 SWB13 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD14 DB14 CK1 SW14 SWB14 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD15 DB15 CK1 SW15 SWB15 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD16 DB16 CK1 SW16 SWB16 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD17 DB17 CK1 SW17 SWB17 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD18 DB18 CK2 SW18 SWB18 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD19 DB19 CK2 SW19 SWB19 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD20 DB20 CK2 SW20 SWB20 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD21 DB21 CK2 SW21 SWB21 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD22 DB22 CK2 SW22 SWB22 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD23 DB23 CK2 SW23 SWB23 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD24 DB24 CK2 SW24 SWB24 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD25 DB25 CK2 SW25 SWB25 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD26 DB26 CK2 SW26 SWB26 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD27 DB27 CK3 SW27 SWB27 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD28 DB28 CK3 SW28 SWB28 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD29 DB29 CK3 SW29 SWB29 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD30 DB30 CK3 SW30 SWB30 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD31 DB31 CK3 SW31 SWB31 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD32 DB32 CK3 SW32 SWB32 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD33 DB33 CK3 SW33 SWB33 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD34 DB34 CK3 SW34 SWB34 VDDD VSSD VDDDRV VSSDRV latch_driver
+XLD35 DB35 CK3 SW35 SWB35 VDDD VSSD VDDDRV VSSDRV latch_driver
 
 * steering pairs
 XSP0 CS0 SW0 SWB0 OUTP OUTN VDDA steer_pair
