@@ -57,19 +57,40 @@ def transition(time, volts, codes, first_index, lsb):
     return settle, glitch
 
 
+def feedthrough(time, volts, codes, index, lsb):
+    """Largest excursion from the held level around the clock edges while codes[index] is
+    held, in LSB with its sign. The held level is the read point of the second cycle."""
+    cycles = stimulus.code_cycles(codes)
+    edges = stimulus.hold_edges(codes, index)
+    held = float(measure.sample(time, volts, stimulus.update_edge(cycles[index + 1]) + stimulus.READ_DELAY)[0])
+    start = edges[0] - FEEDTHROUGH_LEAD
+    stop = stimulus.update_edge(cycles[index + 1]) + stimulus.READ_DELAY
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"the waveform holds no samples around the held code {codes[index]}")
+    return measure.worst(volts[inside] - held) / lsb
+
+
+# The feedthrough window opens this long before the first clock edge of the hold, when the
+# change into the held code has long settled.
+FEEDTHROUGH_LEAD = 1e-9
+
+
 def step_figures(path):
     columns = measure.read_wrdata(path)
     time, volts = columns["time"], output(columns, path)
     codes = stimulus.STEP_CODES
     points = read_points(codes, time, volts)
     zero = points[codes.index(0)]
-    full = points[codes.index(stimulus.FULL_SCALE)]
+    full = points[stimulus.held_index(codes, stimulus.FULL_SCALE) + 1]
     lsb = (full - zero) / stimulus.FULL_SCALE
     if not lsb > 0:
         raise measure.MeasureError(f"LSB from codes 0 and {stimulus.FULL_SCALE} is {lsb:.4g} V")
     up, down = stimulus.measured_changes(codes)
     settle_up, glitch_up = transition(time, volts, codes, up, lsb)
     settle_down, glitch_down = transition(time, volts, codes, down, lsb)
+    through = {code: feedthrough(time, volts, codes, stimulus.held_index(codes, code), lsb)
+               for code in stimulus.FEEDTHROUGH_CODES}
     return {
         "settle_ns": settle_up * 1e9,
         "glitch_pvs": glitch_up * 1e12,
@@ -77,6 +98,8 @@ def step_figures(path):
         "glitch_down_pvs": glitch_down * 1e12,
         "step_lsb": float((points[up] - points[up - 1]) / lsb),
         "lsb_mv": lsb * 1e3,
+        "feedthrough_lsb": max(abs(value) for value in through.values()),
+        **{f"feedthrough_{code}_lsb": value for code, value in through.items()},
     }
 
 

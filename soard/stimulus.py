@@ -18,17 +18,23 @@ BITS = 10
 FULL_SCALE = 2**BITS - 1
 
 RAMP_CODES = [round(k * FULL_SCALE / 63) for k in range(64)]
-STEP_CODES = [0, FULL_SCALE, 511, 511, 512, 512, 511, 511]
+# Full scale is held three cycles so that the step from 0 has settled before the two
+# cycles whose clock edges the feedthrough figure reads.
+STEP_CODES = [0, FULL_SCALE, FULL_SCALE, FULL_SCALE, 511, 511, 512, 512, 511, 511]
 POWER_CODES = [0, FULL_SCALE] * 5
 
 # Reset release of a full-ramp segment, half way to the first rising edge
 SEGMENT_RELEASE = RISE_DELAY / 2
+
+# Codes held for two cycles in the step bench, at which the clock feedthrough is read
+FEEDTHROUGH_CODES = (512, FULL_SCALE)
 
 # Time points forced after each measured change of the step bench. Without
 # them, an 800 ps maximum step leaves the settling tail so sparse at
 # ss_1v62_m40 that interpolating the band exit adds about 0.12 ns.
 GRID_PITCH = 100e-12
 GRID_SPAN = 5e-9
+FEEDTHROUGH_SPAN = 2e-9
 
 
 def rising_edge(cycle):
@@ -75,14 +81,35 @@ def measured_changes(codes):
     return up, down
 
 
+def held_index(codes, code):
+    """Index of the last two cycles of the first run in which the sequence holds a code."""
+    for index in range(len(codes) - 1):
+        if codes[index] == code and codes[index + 1] == code:
+            while index + 2 < len(codes) and codes[index + 2] == code:
+                index += 1
+            return index
+    raise ValueError(f"code {code} is never held for two cycles")
+
+
+def hold_edges(codes, index):
+    """Clock edges at the CLK pin while the code of codes[index] is held: the rising and
+    falling edges of its second cycle and the rising edge that registers the next code."""
+    second = code_cycles(codes)[index + 1]
+    return [rising_edge(second), update_edge(second), rising_edge(second + 1)]
+
+
 def time_grid(codes):
-    """Breakpoints every GRID_PITCH from each measured update edge over GRID_SPAN."""
+    """Breakpoints every GRID_PITCH over GRID_SPAN from each measured update edge, and over
+    FEEDTHROUGH_SPAN from each clock edge of a held feedthrough code."""
     cycles = code_cycles(codes)
     times = []
     for index in measured_changes(codes):
         edge = update_edge(cycles[index])
         times.extend(edge + k * GRID_PITCH for k in range(round(GRID_SPAN / GRID_PITCH) + 1))
-    return times
+    for code in FEEDTHROUGH_CODES:
+        for edge in hold_edges(codes, held_index(codes, code)):
+            times.extend(edge + k * GRID_PITCH for k in range(round(FEEDTHROUGH_SPAN / GRID_PITCH) + 1))
+    return sorted(times)
 
 
 def pwl(points):

@@ -235,13 +235,68 @@ def test_step_figures_of_a_clean_step(tmp_path):
 
 
 def test_step_figures_see_a_glitch(tmp_path):
-    edge = stimulus.update_edge(stimulus.code_cycles(stimulus.STEP_CODES)[4])
+    up, _ = stimulus.measured_changes(stimulus.STEP_CODES)
+    edge = stimulus.update_edge(stimulus.code_cycles(stimulus.STEP_CODES)[up])
     time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3, glitch=(edge + 0.5e-9, -5e-3, 1e-9))
     path = tmp_path / "step.txt"
     write_wave(path, time, {"v(outp)": volts})
     figures = benchpost.step_figures(path)
     assert figures["glitch_pvs"] > 5.0
     assert figures["glitch_down_pvs"] < 1.0
+
+
+def hold_bump(code, edge_number, height):
+    """A 1 ns bump on the output after one clock edge of a held feedthrough code."""
+    codes = stimulus.STEP_CODES
+    edge = stimulus.hold_edges(codes, stimulus.held_index(codes, code))[edge_number]
+    return (edge + 0.2e-9, height, 1e-9)
+
+
+def test_feedthrough_of_a_clean_step_is_nil(tmp_path):
+    time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3)
+    path = tmp_path / "step.txt"
+    write_wave(path, time, {"v(outp)": volts})
+    figures = benchpost.step_figures(path)
+    assert abs(figures["feedthrough_lsb"]) < 1e-3
+    assert set(figures) >= {"feedthrough_512_lsb", "feedthrough_1023_lsb"}
+
+
+@pytest.mark.parametrize("code, edge_number, height_lsb", [
+    (512, 0, -0.3), (512, 1, 0.7), (512, 2, -1.2), (1023, 0, 0.4), (1023, 2, -0.9)])
+def test_feedthrough_reads_a_bump_at_each_hold_edge(tmp_path, code, edge_number, height_lsb):
+    lsb = 0.5e-3
+    time, volts = dac_wave(stimulus.STEP_CODES, lsb, glitch=hold_bump(code, edge_number, height_lsb * lsb))
+    path = tmp_path / "step.txt"
+    write_wave(path, time, {"v(outp)": volts})
+    figures = benchpost.step_figures(path)
+    assert figures[f"feedthrough_{code}_lsb"] == pytest.approx(height_lsb, rel=0.01)
+    assert figures["feedthrough_lsb"] == pytest.approx(abs(height_lsb), rel=0.01)
+    other = 1023 if code == 512 else 512
+    assert abs(figures[f"feedthrough_{other}_lsb"]) < 1e-3
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.8), (-0.8, 0.3)])
+def test_feedthrough_takes_the_larger_of_both_codes(tmp_path, first, second):
+    lsb = 0.5e-3
+    time, volts = dac_wave(stimulus.STEP_CODES, lsb, glitch=hold_bump(512, 1, first * lsb))
+    _, bump = dac_wave(stimulus.STEP_CODES, 0.0, glitch=hold_bump(1023, 1, second * lsb))
+    path = tmp_path / "step.txt"
+    write_wave(path, time, {"v(outp)": volts + bump})
+    figures = benchpost.step_figures(path)
+    assert figures["feedthrough_lsb"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_feedthrough_leaves_out_the_change_into_the_code(tmp_path):
+    # the steps into 512 and 1023 at the plan's slowest output time constant end before the hold window
+    time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3, tau=1.65e-9)
+    path = tmp_path / "step.txt"
+    write_wave(path, time, {"v(outp)": volts})
+    assert benchpost.step_figures(path)["feedthrough_lsb"] < 0.01
+
+
+def test_feedthrough_needs_a_held_code():
+    with pytest.raises(ValueError, match="never held"):
+        stimulus.held_index([0, 512, 511, 512], 512)
 
 
 def test_step_figures_without_output_column(tmp_path):
@@ -265,6 +320,15 @@ def test_time_grid_covers_both_measured_changes():
         assert window[-1] == pytest.approx(edge + stimulus.GRID_SPAN)
         assert np.diff(window) == pytest.approx(stimulus.GRID_PITCH)
     assert np.all(np.diff(grid) > 0)
+
+
+def test_time_grid_covers_every_hold_edge():
+    codes = stimulus.STEP_CODES
+    grid = np.array(stimulus.time_grid(codes))
+    for code in stimulus.FEEDTHROUGH_CODES:
+        for edge in stimulus.hold_edges(codes, stimulus.held_index(codes, code)):
+            window = grid[(grid >= edge - 1e-15) & (grid <= edge + stimulus.FEEDTHROUGH_SPAN + 1e-15)]
+            assert window.size == round(stimulus.FEEDTHROUGH_SPAN / stimulus.GRID_PITCH) + 1
 
 
 def test_only_the_step_stimulus_has_a_time_grid():
