@@ -1,8 +1,9 @@
 array
 * cell currents of cs_array against their weights, fed from bench sources alone
 
-* supply, reference current into the array's own reference stack, cascode gates on VBP
-VDDA vdda 0 {vdd}
+* supply through 1 ohm, reference current into the array's own reference stack, cascode gates on VBP
+VDDA vdda_source 0 {vdd}
+RVDDA vdda_source vdda 1
 IREF vbp 0 10u
 EVBC vbc 0 vbp 0 1
 

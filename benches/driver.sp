@@ -1,11 +1,17 @@
 driver bench
-* feed the supplies through 1 ohm
+* feed every supply and ground through 1 ohm
 VA vdda_in 0 {vdd}
 RA vdda_in VDDA 1
+RSA VSSA 0 1
 VD vddd_in 0 {vddd}
 RD vddd_in VDDD 1
+RSD VSSD 0 1
+VDR vdddrv_in 0 {vddd}
+RDR vdddrv_in VDDDRV 1
+RSDR VSSDRV 0 1
 VB vddb_in 0 {vddd}
 RB vddb_in VDDB 1
+RSB VSSB 0 1
 
 * source IREF through 10 Mohm and 1 pF
 IREF 0 IREF 10u
@@ -13,73 +19,74 @@ RREF IREF 0 10Meg
 CREF IREF 0 1p
 
 * bias the array
-XBIAS VDDA 0 IREF VBP VBC bias_gen
+XBIAS VDDA VSSA IREF VBP VBC bias_gen
 XARR VDDA VBP VBC CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11
 + CS12 CS13 CS14 CS15 CS16 CS17 CS18 CS19 CS20 CS21 CS22 CS23
 + CS24 CS25 CS26 CS27 CS28 CS29 CS30 CS31 CS32 CS33 CS34 CS35 cs_array
 
 * meter the unary cell under test
-XDRV D CLKL SW SWB VDDD 0 latch_driver
+XDRV D CLKL SW SWB VDDD VSSD VDDDRV VSSDRV latch_driver
 XPAIR CS0 SW SWB OUTPD OUTND VDDA steer_pair
 VMP OUTPD OUTP 0
 VMN OUTND OUTN 0
 
 * estimated wire loads of the level above, as in soard
-CWCS CS0 0 25f
-CWD D 0 10f
+CWCS CS0 VSSA 25f
+CWD D VSSD 10f
 
-* hold the other cells at midscale, 15 unary cells on OUTP and the rest on OUTN
+* hold the other cells at midscale, 15 unary cells on OUTP and the rest on OUTN, their
+* gates at the drivers' rails
 * With the cell under test on OUTP the outputs sit at 512 and 511 LSB, as after the
 * midscale step, and on OUTN at 480 and 543 LSB, so VCS settles within 2 mV in
 * either state.
-XP1 CS1 0 VDDD OUTP OUTN VDDA steer_pair
-XP2 CS2 0 VDDD OUTP OUTN VDDA steer_pair
-XP3 CS3 0 VDDD OUTP OUTN VDDA steer_pair
-XP4 CS4 0 VDDD OUTP OUTN VDDA steer_pair
-XP5 CS5 0 VDDD OUTP OUTN VDDA steer_pair
-XP6 CS6 0 VDDD OUTP OUTN VDDA steer_pair
-XP7 CS7 0 VDDD OUTP OUTN VDDA steer_pair
-XP8 CS8 0 VDDD OUTP OUTN VDDA steer_pair
-XP9 CS9 0 VDDD OUTP OUTN VDDA steer_pair
-XP10 CS10 0 VDDD OUTP OUTN VDDA steer_pair
-XP11 CS11 0 VDDD OUTP OUTN VDDA steer_pair
-XP12 CS12 0 VDDD OUTP OUTN VDDA steer_pair
-XP13 CS13 0 VDDD OUTP OUTN VDDA steer_pair
-XP14 CS14 0 VDDD OUTP OUTN VDDA steer_pair
-XP15 CS15 0 VDDD OUTP OUTN VDDA steer_pair
-XP16 CS16 VDDD 0 OUTP OUTN VDDA steer_pair
-XP17 CS17 VDDD 0 OUTP OUTN VDDA steer_pair
-XP18 CS18 VDDD 0 OUTP OUTN VDDA steer_pair
-XP19 CS19 VDDD 0 OUTP OUTN VDDA steer_pair
-XP20 CS20 VDDD 0 OUTP OUTN VDDA steer_pair
-XP21 CS21 VDDD 0 OUTP OUTN VDDA steer_pair
-XP22 CS22 VDDD 0 OUTP OUTN VDDA steer_pair
-XP23 CS23 VDDD 0 OUTP OUTN VDDA steer_pair
-XP24 CS24 VDDD 0 OUTP OUTN VDDA steer_pair
-XP25 CS25 VDDD 0 OUTP OUTN VDDA steer_pair
-XP26 CS26 VDDD 0 OUTP OUTN VDDA steer_pair
-XP27 CS27 VDDD 0 OUTP OUTN VDDA steer_pair
-XP28 CS28 VDDD 0 OUTP OUTN VDDA steer_pair
-XP29 CS29 VDDD 0 OUTP OUTN VDDA steer_pair
-XP30 CS30 VDDD 0 OUTP OUTN VDDA steer_pair
-XP31 CS31 VDDD 0 OUTP OUTN VDDA steer_pair
-XP32 CS32 VDDD 0 OUTP OUTN VDDA steer_pair
-XP33 CS33 VDDD 0 OUTP OUTN VDDA steer_pair
-XP34 CS34 VDDD 0 OUTP OUTN VDDA steer_pair
-XP35 CS35 VDDD 0 OUTP OUTN VDDA steer_pair
+XP1 CS1 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP2 CS2 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP3 CS3 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP4 CS4 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP5 CS5 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP6 CS6 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP7 CS7 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP8 CS8 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP9 CS9 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP10 CS10 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP11 CS11 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP12 CS12 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP13 CS13 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP14 CS14 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP15 CS15 VSSDRV VDDDRV OUTP OUTN VDDA steer_pair
+XP16 CS16 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP17 CS17 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP18 CS18 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP19 CS19 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP20 CS20 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP21 CS21 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP22 CS22 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP23 CS23 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP24 CS24 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP25 CS25 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP26 CS26 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP27 CS27 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP28 CS28 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP29 CS29 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP30 CS30 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP31 CS31 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP32 CS32 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP33 CS33 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP34 CS34 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
+XP35 CS35 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
 
 * load both outputs with 500 ohm and 2 pF
-XLOAD OUTP OUTN 0 load
+XLOAD OUTP OUTN VSSA load
 XCP OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCN OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* drive CLK and D through kit buffers on their own supply
+* drive CLK and D through kit buffers on their own supply, grounded through 1 ohm
 VCLK clk_src 0 PULSE(0 {vddd} 2n 100p 100p 9.9n 20n)
 RCLK clk_src clk_in 50
-XCB clk_in 0 0 VDDB VDDB CLKL sky130_fd_sc_hd__clkbuf_4
+XCB clk_in VSSB VSSB VDDB VDDB CLKL sky130_fd_sc_hd__clkbuf_4
 VDAT d_src 0 PULSE(0 {vddd} 5n 100p 100p 19.9n 40n)
 RDAT d_src d_in 50
-XDB d_in 0 0 VDDB VDDB D sky130_fd_sc_hd__buf_2
+XDB d_in VSSB VSSB VDDB VDDB D sky130_fd_sc_hd__buf_2
 
 * start with D = 0 held
 .nodeset v(xdrv.m)=0 v(xdrv.mb)={vddd} v(xdrv.s)=0 v(xdrv.sb)={vddd}
@@ -87,11 +94,11 @@ XDB d_in 0 0 VDDB VDDB D sky130_fd_sc_hd__buf_2
 .options reltol=1e-4
 .control
 set num_threads=1
-save v(sw) v(swb) v(cs0) v(clkl) v(vddd) i(vmp) i(vmn) i(vd)
+save v(sw) v(swb) v(cs0) v(clkl) v(vdddrv) i(vmp) i(vmn) i(vd) i(vdr)
 tran 1p 40n 0 5p
 
 * check the start state
-let supply = v(vddd)[0]
+let supply = v(vdddrv)[0]
 let sw_v = v(sw)[0]
 let swb_v = v(swb)[0]
 echo "sw_v = $&sw_v"
@@ -102,7 +109,7 @@ if (sw_v < 0.9*supply) or (swb_v > 0.1*supply)
 end
 
 * Preset every result to 1e30 because a failed measure keeps the old value.
-foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 overlap1 overlap2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge swhigh0 swblow0 swlow1 swbhigh1
+foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 overlap1 overlap2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
   let $name = 1e30
 end
 
@@ -138,11 +145,12 @@ meas tran tcross2 when gates=0 td=31.5n
 meas tran cross2 find v(sw) when gates=0 td=31.5n
 meas tran tclock2 when v(clkl)=$&half fall=1 td=31.5n
 
-* integrate the driver supply over one period with one change
+* integrate both driver supplies over one period with one change
 meas tran charge integ i(vd) from=10n to=30n
+meas tran charge_drv integ i(vdr) from=10n to=30n
 
 * stop on any failed measure or a crossing outside its window
-foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 overlap1 overlap2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge swhigh0 swblow0 swlow1 swbhigh1
+foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 overlap1 overlap2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
   let value = $name
   if value > 1e29
     echo "ERROR: measure $name failed"
@@ -178,7 +186,7 @@ let cross_v = (cross1 + cross2 + abs(cross1 - cross2))/2
 let delay1 = tcross1 - tclock1
 let delay2 = tcross2 - tclock2
 let delay_ps = 1e12*(delay1 + delay2 + abs(delay1 - delay2))/2
-let driver_uw = -1e6*charge*supply/20n
+let driver_uw = -1e6*(charge + charge_drv)*supply/20n
 let icell_ua = 1e6*icell1
 echo "icell_ua = $&icell_ua"
 echo "overlap_ps = $&overlap_ps"

@@ -1,14 +1,16 @@
 headroom
 
-* supply and reference
-VDDA vdda 0 {vdd}
+* supply and ground through 1 ohm, and the reference
+VDDA vdda_source 0 {vdd}
+RVDDA vdda_source vdda 1
+RVSSA vssa 0 1
 IREF 0 iref 10u
 RREF iref 0 10Meg
 CREF iref 0 1p
 VPIN iref irefpin 0
 
 * blocks under test
-XBIAS vdda 0 irefpin vbp vbc bias_gen
+XBIAS vdda vssa irefpin vbp vbc bias_gen
 XARR vdda vbp vbc cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11
 + cs12 cs13 cs14 cs15 cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23
 + cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31 cs32 cs33 cs34 cs35 cs_array

@@ -1,11 +1,13 @@
 wake
 * bias start-up: IREF switched on, full-scale current settled to 0.5 LSB
 
-* supplies through 1 ohm
+* every supply and ground through 1 ohm, the drivers' pair for the held switch gates
 VDDA_SOURCE vdda_source 0 {vdd}
 RVDDA vdda_source VDDA 1
-VDDD_SOURCE vddd_source 0 {vddd}
-RVDDD vddd_source VDDD 1
+RVSSA VSSA 0 1
+VDDDRV_SOURCE vdddrv_source 0 {vddd}
+RVDDDRV vdddrv_source VDDDRV 1
+RVSSDRV VSSDRV 0 1
 
 * reference current with a 10 ns edge at iref_on, with its source impedance, sensed at the pin
 .param iref_on = 0.5u
@@ -16,53 +18,53 @@ CIREF iref_source 0 1p
 VIREF_SENSE iref_source IREF 0
 
 XARRAY VDDA VBP VBC CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15 CS16 CS17 CS18 CS19 CS20 CS21 CS22 CS23 CS24 CS25 CS26 CS27 CS28 CS29 CS30 CS31 CS32 CS33 CS34 CS35 cs_array
-XBIAS VDDA 0 IREF VBP VBC bias_gen
+XBIAS VDDA VSSA IREF VBP VBC bias_gen
 
 * every cell steered to OUTP as at code 1023
 * The switch gates sit at the rails where the latches hold them, so that the CS
 * nodes rise with the current to their full-scale level and kick VBP through the
 * cascodes as in the DAC, without 1,224 latch transistors in the run.
-XSP0 CS0 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP1 CS1 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP2 CS2 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP3 CS3 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP4 CS4 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP5 CS5 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP6 CS6 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP7 CS7 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP8 CS8 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP9 CS9 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP10 CS10 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP11 CS11 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP12 CS12 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP13 CS13 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP14 CS14 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP15 CS15 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP16 CS16 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP17 CS17 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP18 CS18 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP19 CS19 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP20 CS20 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP21 CS21 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP22 CS22 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP23 CS23 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP24 CS24 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP25 CS25 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP26 CS26 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP27 CS27 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP28 CS28 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP29 CS29 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP30 CS30 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP31 CS31 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP32 CS32 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP33 CS33 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP34 CS34 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
-XSP35 CS35 0 VDDD OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP0 CS0 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP1 CS1 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP2 CS2 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP3 CS3 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP4 CS4 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP5 CS5 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP6 CS6 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP7 CS7 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP8 CS8 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP9 CS9 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP10 CS10 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP11 CS11 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP12 CS12 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP13 CS13 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP14 CS14 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP15 CS15 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP16 CS16 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP17 CS17 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP18 CS18 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP19 CS19 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP20 CS20 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP21 CS21 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP22 CS22 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP23 CS23 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP24 CS24 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP25 CS25 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP26 CS26 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP27 CS27 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP28 CS28 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP29 CS29 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP30 CS30 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP31 CS31 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP32 CS32 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP33 CS33 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP34 CS34 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
+XSP35 CS35 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
 VOUTP_SENSE OUTP_CELLS OUTP 0
 VOUTN_SENSE OUTN_CELLS OUTN 0
 
 * load and 2 pF column load
-XLOAD OUTP OUTN 0 load
+XLOAD OUTP OUTN VSSA load
 XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .save v(vbp) v(vbc) v(iref) v(outp) i(voutp_sense) i(voutn_sense) i(viref_sense)
