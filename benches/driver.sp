@@ -167,9 +167,12 @@ if (swhigh0 < 0.8*supply) or (swblow0 > 0.2*supply) or (swlow1 > 0.2*supply) or 
 end
 
 * print the figures
+* overlap_ps is the shorter of the two changes, kept for the mismatch records.
 * cs_step_mv counts from the level before the change, so it includes the small settled
 * shift of VCS between the two outputs (cs_shift_mv). cs_jump_mv is the part of the
 * excursion that lies outside the two settled levels.
+let overlap_up_ps = 1e12*overlap1
+let overlap_down_ps = 1e12*overlap2
 let overlap_ps = 1e12*(overlap1 + overlap2 - abs(overlap1 - overlap2))/2
 let rise1 = high1 - (vbefore1 + vafter1 + abs(vbefore1 - vafter1))/2
 let fall1 = (vbefore1 + vafter1 - abs(vbefore1 - vafter1))/2 - low1
@@ -189,6 +192,8 @@ let delay_ps = 1e12*(delay1 + delay2 + abs(delay1 - delay2))/2
 let driver_uw = -1e6*(charge + charge_drv)*supply/20n
 let icell_ua = 1e6*icell1
 echo "icell_ua = $&icell_ua"
+echo "overlap_up_ps = $&overlap_up_ps"
+echo "overlap_down_ps = $&overlap_down_ps"
 echo "overlap_ps = $&overlap_ps"
 echo "cs_step_mv = $&cs_step_mv"
 echo "cs_jump_mv = $&cs_jump_mv"
