@@ -231,6 +231,14 @@ def deck_cells(deck, root, seen=None):
     return names
 
 
+def bench_cells(bench, root):
+    """Cells that a bench simulates: those its deck instantiates, or a command's cell list."""
+    if bench.get("deck"):
+        return deck_cells(bench["deck"], root)
+    listed = bench.get("cell", [])
+    return {name.lower() for name in ([listed] if isinstance(listed, str) else listed)}
+
+
 def source_of(row, netlists, config, root):
     """Where the figures of a row come from, in words."""
     bench = row["figure"].split(".")[0]
@@ -244,10 +252,9 @@ def source_of(row, netlists, config, root):
         command = config["benches"].get(bench, {}).get("command", "")
         return f"own command ({command})" if command else "own command"
     if netlists == {"schematic"}:
-        deck = config["benches"].get(bench, {}).get("deck")
+        used = bench_cells(config["benches"].get(bench, {}), root)
         drawn = sorted(name for name, cell in config["cells"].items() if cell.get("layout"))
-        used = deck_cells(deck, root) if deck else set()
-        extracted = [name for name in drawn if name in used]
+        extracted = [name for name in drawn if name.lower() in used]
         if extracted:
             return f"extracted {', '.join(extracted)}, other blocks schematic"
         return "schematic"

@@ -56,6 +56,19 @@ def test_rows_of_the_known_table():
     assert datasheet.status_text(dnl) == "not measured (the model is not built yet)"
 
 
+# a command bench takes its source from its cell list
+def test_command_benches_name_their_extracted_cells():
+    config = datasheet.load_config(pathlib.Path("tests/cases/datasheet/signoff/command.toml"), ROOT)
+    spec = CASES / "tables" / "command" / "spec"
+    rows = datasheet.build_rows(config, datasheet.read_table(spec / "table.md"),
+                                datasheet.read_values(spec / "values.csv"), {}, ROOT)
+    sources = {row["name"]: row["source"] for row in rows}
+    assert sources == {"dnl": "model", "fs_ratio": "",
+                       "ramp_typical": "extracted cs_array, other blocks schematic", "bias_vbp": "schematic"}
+    assert datasheet.bench_cells(config["benches"]["bias"], ROOT) == {"bias_gen"}
+    assert datasheet.bench_cells({"command": "run.sh"}, ROOT) == set()
+
+
 def test_rows_print_as_a_table():
     text = datasheet.rows_table(demo_rows(), ["tt", "ss_1v62_m40"], lambda row: row["bench"])
     lines = text.splitlines()
