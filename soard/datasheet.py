@@ -823,7 +823,8 @@ def write_datasheet(inputs, missing):
     text.append(pins_table(README))
     text.append("## Operating corners\n")
     text.append("Every sign-off row holds at the three corners below unless the row names fewer. "
-                "VDDD follows VDDA at each corner.\n")
+                "VDDD and VDDDRV follow VDDA at each corner. Every supply and ground pin meets the "
+                "testbench through its own 1 Ω.\n")
     corner_rows = []
     for corner in main["corners"]:
         corner_rows.append([corner["name"], corner["process"], f"{corner['vdd']} V",

@@ -19,7 +19,8 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | Pin | Direction | Description |
 |---|---|---|
 | VDDA, VSSA | supply | Analog 1.8 V (1.62 to 1.98 V): bias, array, steering pairs, load |
-| VDDD, VSSD | supply | Digital 1.8 V: latches, drivers, clock tree, decoder buffers |
+| VDDD, VSSD | supply | Digital 1.8 V: cell latches and their clock inverters, clock tree, decoder buffers |
+| VDDDRV, VSSDRV | supply | Switch drivers' 1.8 V: the NOR drivers and sense inverters of the 36 latch_drivers, which hold the switch gates. Tie it to the same 1.8 V as VDDD, through its own pins and wiring |
 | IREF | in | 10 µA sourced into the pin |
 | CLK | in | 50 MHz clock. CODE is registered on the rising edge and the output updates on the falling edge |
 | RST_N | in | Active low, clears the register to code 0 |
@@ -34,7 +35,7 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | bias_gen | spice/bias_gen.spice | Self-cascoded NMOS mirror from IREF that sinks 10 µA from the array's reference stack (VBP) and from the VBC stack; fifteen copies of the reference stack, each on its own 10 µA sink, that bring VBP's resistance to 0.8 kΩ; MOS decoupling |
 | cs_array | spice/cs_array.spice | 255 pfet_01v8 elements of 4 LSB (12/6), length-scaled 1 and 2 LSB sources, one 0.15 µm cascode per cell (28 µm for a unary cell), the reference stack and 79 dummies |
 | steer_pair | spice/steer_pair.spice | Two pfet_01v8_lvt switches (8/0.35) |
-| latch_driver | spice/latch_driver.spice | Master-slave latch that takes D on the falling clock edge, then cross-coupled NOR gates with delayed sensing that make the low crossing |
+| latch_driver | spice/latch_driver.spice | Master-slave latch that takes D on the falling clock edge (on VDDD and VSSD), then cross-coupled NOR gates with delayed sensing that make the low crossing (on VDDDRV and VSSDRV) |
 | load | spice/load.spice | Two 500 Ω res_high_po resistors (5.73/7.53) to VSSA |
 | decoder | rtl/soard_decoder.sv, spice/decoder.spice, rtl/synth_spice.tcl | Register and 5-to-31 thermometer decoder, run in ngspice through d_cosim and Verilator; the power bench also runs it as sky130_fd_sc_hd cells mapped by Yosys (build/rtl/decoder_cells.spice) |
 | soard | spice/soard.spice | Top level: blocks, the kit clock-buffer tree (one clkbuf_4, four clkbuf_8), a kit buf_2 between each decoder output and its latch, and estimated wire loads |
@@ -45,7 +46,7 @@ The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_arra
 
 The headline figures below come from the `.ci/run` on a clean clone of commit b1c9a0c on 2026-12-23 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml. The `.ci/run` of commit bddcd80 the day before gave every row the same figure. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
 
-Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD follows VDDA at each corner. The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
+Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD and VDDDRV follow VDDA at each corner. Every bench feeds each supply and ground pin through its own 1 Ω. The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
 
 | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Source, bench |
 |---|---|---|---|---|---|
