@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from soard import dacramp, measure, nodesets, stimulus
+from soard import dacramp, measure, nodesets, stimulus, timing
 
 CELLS = 36
 UNARY = 31
@@ -33,9 +33,6 @@ CS_HZ = 10e6
 NOISE_BAND = (1e3, 250e6)
 NOISE_POINTS = 10
 NOISE_LEVEL = 0.5
-
-# the switch driver's output crosses this long after the update edge at the CLK pin
-SWITCH_DELAY = 0.35e-9
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -387,7 +384,9 @@ def ramp_points(cells, blocks, codes, with_vbp=True):
     start_share = float(start @ cells.current / cells.current.sum())
 
     cycles = stimulus.code_cycles(codes)
-    switches = [stimulus.update_edge(cycle) + SWITCH_DELAY for cycle in cycles]
+    # The switches change at the update edge here. Their delay, under 1 ns, moves the
+    # read points 18 ns later by under 0.01 LSB.
+    switches = [stimulus.update_edge(cycle) for cycle in cycles]
     reads = [stimulus.update_edge(cycle) + stimulus.READ_DELAY for cycle in cycles]
     time = np.arange(0, reads[-1] + TIME_STEP, TIME_STEP)
 
@@ -477,28 +476,55 @@ def output_noise(cells, blocks):
 
 # settling and glitch of a transition
 
-def transition(cells, blocks, first, second):
-    """Settling to 0.5 LSB and glitch area of a change between two codes, from the update edge."""
+def transition(cells, blocks, switching, first, second):
+    """Settling to 0.5 LSB and glitch area of a change between two codes, from the update edge.
+
+    Each cell that changes moves its current at the delay of its direction and puts
+    that direction's charge into the output beyond its step, both read from the timing
+    run on the line in the cell current. Counted from the first change at t0, a cell
+    that changes later adds -dI (t - t0) to the charge Q, and the output answers the
+    step dV and Q with its time constant: the error is -dV up to t0 and
+    (Q / C - dV) exp(-(t - t0) / tau) after it.
+    """
     codes = list(range(FULL_SCALE + 1))
     volts = output_volts(cells, cell_states(codes))
     lsb = (volts[-1] - volts[0]) / FULL_SCALE
-    step = abs(volts[second] - volts[first])
+    step = volts[second] - volts[first]
+    before, after = cell_states([first, second])
+    pair = -blocks.cell_admittance[timing.CELL].imag / (2 * math.pi * CAP_HZ)
+
+    # delay, charge and current step of every cell that changes
+    changes = []
+    for cell in np.flatnonzero(before != after):
+        direction = switching.on if after[cell] else switching.off
+        delay, charge = direction.at(cells.current[cell], pair)
+        changes.append((delay, charge, (after[cell] - before[cell]) * cells.current[cell]))
+    if not changes:
+        return 0.0, 0.0
+    start = min(delay for delay, _, _ in changes)
+    charge = sum(charge - current * (delay - start) for delay, charge, current in changes)
+
+    # output error after the first change
     tau_out = cells.load * cells.capacitance
-    settle = SWITCH_DELAY + (tau_out * math.log(step / (0.5 * lsb)) if step > 0.5 * lsb else 0.0)
-    glitch = step * (SWITCH_DELAY + tau_out)
+    error = charge / cells.capacitance - step
+    band = 0.5 * lsb
+    if abs(error) > band:
+        settle = start + tau_out * math.log(abs(error) / band)
+    else:
+        settle = start if abs(step) > band else 0.0
+    glitch = abs(step) * start + abs(error) * tau_out
     return settle, glitch
 
 
 # summary of one corner and seed
 
-def figures(cells, blocks):
+def figures(cells, blocks, switching=None):
     codes = list(range(FULL_SCALE + 1))
     volts = output_volts(cells, cell_states(codes))
     inl, dnl, lsb = linearity(codes, volts)
     coarse = stimulus.RAMP_CODES
     coarse_inl, _, _ = linearity(coarse, volts[coarse])
     gain, tau = vbp_response(blocks)
-    settle, glitch = transition(cells, blocks, 511, 512)
     noise = output_noise(cells, blocks) if blocks.noise_hertz is not None else None
     conductance = cells.conductance[0] + 2 * cells.curvature[0] * 0.5
     zout = 1 / conductance if conductance > 0 else math.inf
@@ -516,9 +542,20 @@ def figures(cells, blocks):
         "vbc_v": blocks.vbc,
         "vbp_tau_ns": tau * 1e9,
         "vbp_kick_uv": gain * 1e6,
-        "settle_ns": settle * 1e9,
-        "glitch_pvs": glitch * 1e12,
     }
+    if switching is not None:
+        settle, glitch = transition(cells, blocks, switching, 511, 512)
+        values.update({
+            "delay_on_ns": switching.on.full.delay * 1e9,
+            "delay_off_ns": switching.off.full.delay * 1e9,
+            "charge_on_fc": switching.on.full.charge * 1e15,
+            "charge_off_fc": switching.off.full.charge * 1e15,
+            "settle_ns": settle * 1e9,
+            "glitch_pvs": glitch * 1e12,
+            "timing_points": switching.counts["tran_points"],
+            "timing_iterations": switching.counts["tran_iterations"],
+            "timing_cpu_s": switching.counts["tran_cpu_s"],
+        })
     if noise is not None:
         values.update({"noise_uv": noise * 1e6, "noise_lsb": noise / lsb})
     return values, volts, inl, dnl
@@ -547,11 +584,16 @@ def print_figures(values):
 
 
 def bench():
-    """Model bench: block runs at the corner and seed, then the model over every code."""
+    """Model bench: block runs at the corner and seed, then the model over every code.
+
+    The timing run goes with the nominal run of each corner only; a seeded sample
+    prints no settling or glitch.
+    """
     folder, header, netlist = signoff_inputs()
     blocks = run_blocks(folder / "blocks", header, netlist)
     cells = fit_cells(blocks)
-    values, volts, inl, dnl = figures(cells, blocks)
+    switching = None if seeded(header) else timing.run(folder / "timing", header, netlist)
+    values, volts, inl, dnl = figures(cells, blocks, switching)
     write_codes(folder / "codes.csv", volts, inl, dnl)
     print_figures(values)
 
@@ -607,8 +649,12 @@ CONFIG = pathlib.Path("signoff/soard.toml")
 OUT = pathlib.Path("build/model")
 RECORD = pathlib.Path("doc/model.rst")
 CORNERS = ("tt", "ss_1v62_m40", "ff_1v98_105")
-SUMMARY = ("dnl_lsb", "inl_lsb", "monotonic", "inl64_lsb", "fs_v", "lsb_mv", "zout_mohm", "tau_out_ns",
-           "vbp_tau_ns", "settle_ns", "glitch_pvs", "noise_uv", "noise_lsb")
+STATIC = ("dnl_lsb", "inl_lsb", "monotonic", "inl64_lsb", "fs_v", "lsb_mv", "zout_mohm", "tau_out_ns", "vbp_tau_ns")
+NOMINAL = ("delay_on_ns", "delay_off_ns", "charge_on_fc", "charge_off_fc", "settle_ns", "glitch_pvs",
+           "noise_uv", "noise_lsb")
+SUMMARY = STATIC + NOMINAL
+TIMING_COST = ("timing_points", "timing_iterations", "timing_cpu_s")
+DAC_STEP = ("settle_ns", "glitch_pvs")
 
 
 def invocation(name, corners, samples, jobs):
@@ -669,16 +715,26 @@ def read_codes(path):
     return rows
 
 
-def read_printed(folder, names=SUMMARY):
+def read_printed(folder, names=SUMMARY, logs=("command.log",)):
     from soard import sweeps
 
-    log = folder / "command.log"
-    if not log.exists():
-        raise ModelError(f"no command.log in {folder}")
-    values, problems = sweeps.pick(sweeps.parse_figures(log.read_text(errors="replace")), names)
+    paths = [folder / log for log in logs if (folder / log).exists()]
+    if not paths:
+        raise ModelError(f"no {' or '.join(logs)} in {folder}")
+    text = "\n".join(path.read_text(errors="replace") for path in paths)
+    values, problems = sweeps.pick(sweeps.parse_figures(text), names)
     if problems:
-        raise ModelError(f"{log}: {'; '.join(problems)}")
+        raise ModelError(f"{', '.join(str(path) for path in paths)}: {'; '.join(problems)}")
     return values
+
+
+def step_invocation(jobs):
+    from soard import sweeps
+
+    run = sweeps.Invocation("step", ["step"], CORNERS, jobs, config=CONFIG)
+    run.out = OUT / "step"
+    run.log = OUT / "step.log"
+    return run
 
 
 def sweep(jobs, seeds):
@@ -686,17 +742,23 @@ def sweep(jobs, seeds):
     from soard import sweeps
 
     OUT.mkdir(parents=True, exist_ok=True)
-    runs = [invocation("nominal", CORNERS, 0, jobs), invocation("seeds", CORNERS, seeds, jobs)]
+    runs = [invocation("nominal", CORNERS, 0, jobs), invocation("seeds", CORNERS, seeds, jobs), step_invocation(jobs)]
     for run in runs:
         sweeps.run_all([run])
 
-    nominal, seeded, failures = {}, {corner: {} for corner in CORNERS}, []
+    nominal, seeded, dac, failures = {}, {corner: {} for corner in CORNERS}, {}, []
     for corner in CORNERS:
+        # the DAC's step at the same corner
+        try:
+            dac[corner] = read_printed(runs[2].out / "spec" / "step" / corner, DAC_STEP, ("run.log", "post.log"))
+        except ModelError as error:
+            failures.append(str(error))
+
         curves = []
         for sample in [None] + list(range(1, seeds + 1)):
             folder = corner_folder(corner, sample)
             try:
-                values = read_printed(folder, SUMMARY if sample is None else SUMMARY[:-2])
+                values = read_printed(folder, SUMMARY + TIMING_COST if sample is None else STATIC)
                 rows = read_codes(folder / "codes.csv")
             except ModelError as error:
                 failures.append(str(error))
@@ -709,14 +771,14 @@ def sweep(jobs, seeds):
         (OUT / f"{corner}.csv").write_text("sample,code,inl_lsb,dnl_lsb\n" + "\n".join(curves) + "\n")
         print(f"model: wrote {OUT / f'{corner}.csv'}", flush=True)
 
-    RECORD.write_text(model_record(runs, nominal, seeded, seeds, failures))
+    RECORD.write_text(model_record(runs, nominal, seeded, dac, seeds, failures))
     print(f"model: wrote {RECORD}", flush=True)
     for failure in failures:
         print(f"model: {failure}", file=sys.stderr)
     return 1 if failures or any(run.returncode != 0 for run in runs) else 0
 
 
-def model_record(runs, nominal, seeded, seeds, failures):
+def model_record(runs, nominal, seeded, dac, seeds, failures):
     from soard import sweeps
 
     text = sweeps.generated_header("Model at the corners", "model", "python -m soard.model sweep").replace(
@@ -725,8 +787,18 @@ def model_record(runs, nominal, seeded, seeds, failures):
         "The model takes each cell's current and output conductance, the load, VBP's answer to the CS nodes "
         "and the noise current from one block deck of bias_gen, the extracted cs_array, 36 steering pairs and "
         "the load, run through ``signoff sim`` at each corner. Every figure below comes from the model fed with "
-        "the extracted array. DNL and INL are taken over all 1024 codes by endpoint fit. Settling, glitch and "
-        "noise are estimates from the output time constant and a held full-scale state.\n\n"
+        "the extracted array. DNL and INL are taken over all 1024 codes by endpoint fit. The noise is an "
+        "estimate from a held full-scale state.\n\n"
+        "Settling and glitch come from a timing run at each corner without mismatch. It holds the clock tree "
+        "of soard from the CLK pin, the nine latch_drivers of one clock branch, the extracted array with its "
+        "bias, the 36 steering pairs and the load with its 2 pF column capacitor, every supply and ground "
+        f"through 1 ohm. Unary cell {timing.CELL}, the one that turns on from 511 to 512, leaves OUTP and "
+        "comes back at its own current, then again with a bench sink taking part of its current. Each change "
+        "gives the delay from the update edge at the CLK pin to the crossing of the two switch gates, and the "
+        "charge that the cell puts into OUTP beyond an ideal step at that crossing. A line through the two "
+        "currents gives the delay and charge of a change of any cell, so the five binary cells that leave OUTP "
+        "at 511 to 512 add theirs. The output then answers the step and the sum of the charges with its time "
+        "constant. The delay and charge in the table are those of the unary cell at its own current.\n\n"
     )
     header = ["Figure"] + list(CORNERS)
     rows = []
@@ -734,6 +806,26 @@ def model_record(runs, nominal, seeded, seeds, failures):
         rows.append([name] + [sweeps.number(nominal[corner][name]) if corner in nominal else "failed"
                               for corner in CORNERS])
     text += sweeps.list_table("Nominal model at each corner", header, rows) + "\n"
+
+    # model against the DAC's step
+    rows = []
+    for corner in CORNERS:
+        model_values, dac_values = nominal.get(corner, {}), dac.get(corner, {})
+        rows.append([corner] + [sweeps.number(values[name]) if name in values else "failed"
+                                for values, name in ((model_values, "settle_ns"), (dac_values, "settle_ns"),
+                                                     (model_values, "glitch_pvs"), (dac_values, "glitch_pvs"))])
+    text += sweeps.list_table("Settling and glitch of 511 to 512, model and DAC",
+                              ["Corner", "Model settling (ns)", "DAC settling (ns)", "Model glitch (pV*s)",
+                               "DAC glitch (pV*s)"], rows) + "\n"
+    text += (
+        "The DAC's figures come from the step bench on the whole DAC with the extracted array (run ``step`` "
+        "below), and the model's from the nominal model runs (run ``nominal``). The limits are 15 ns of "
+        "settling and 10 pV*s of glitch.\n\n"
+    )
+    rows = [[corner] + [sweeps.number(nominal[corner][name]) if corner in nominal else "failed"
+                        for name in TIMING_COST] for corner in CORNERS]
+    text += sweeps.list_table("Cost of the timing run", ["Corner", "Time points", "Iterations", "CPU (s)"],
+                              rows) + "\n"
 
     rows = []
     for name in ("dnl_lsb", "inl_lsb", "inl64_lsb"):
@@ -767,7 +859,7 @@ def main(argv):
     if len(argv) > 1 and argv[1] in ("bench", "agree"):
         try:
             bench() if argv[1] == "bench" else agree()
-        except (ModelError, dacramp.RampError, measure.MeasureError) as error:
+        except (ModelError, timing.TimingError, dacramp.RampError, measure.MeasureError) as error:
             print(f"model {argv[1]}: {error}", file=sys.stderr)
             return 1
         return 0
