@@ -27,9 +27,9 @@ WINDOW = 9e-9
 AVERAGE = 1e-9
 
 # Largest time step and charge tolerance, from a study at the three corners against
-# 50 ps (25 ps at ss_1v62_m40) and 1e-16 C: settling within 0.006 ns and glitch within
-# 0.01 pV*s. ngspice's default charge tolerance of 10 fC lets the handover of a few uA
-# go by in steps that move its charge by 0.1 fC.
+# 50 ps (25 ps at ss_1v62_m40) and 1e-16 C: settling within 0.02 ns and glitch within
+# 0.011 pV*s, in about half the time points. ngspice's default charge tolerance of
+# 10 fC lets the handover of a few uA go by in steps that move its charge by 0.1 fC.
 MAX_STEP = 100e-12
 CHGTOL = 1e-15
 RELTOL = 1e-4
@@ -83,7 +83,9 @@ def reduced_top(lines, cell, states):
 
     The other latch_drivers of the branch hold their data on a rail, and the cells on the
     other branches keep their switch pairs with the gates held on the drivers' rails, so
-    the array carries its own currents and CS loads.
+    the array carries its own currents and CS loads. The other clock branches keep their
+    buffers and wire loads without latches, since a branch's load reaches the root only
+    through its buffer's input.
     """
     branch = branch_of(lines, cell)
     latched = {int(words[0][3:]) for words in lines if words[0].upper().startswith("XLD") and words[2] == branch}
