@@ -52,7 +52,7 @@ The coarse ramp adds two dynamic terms, each taken from the same block deck.
 - **VBP disturbance.** With u the share of the current that is on, the CS nodes sum to X = u V(OUTP) + (1 − u) V(OUTN). VBP answers X as a high-pass, a X sτ / (1 + sτ), with a and τ fitted from the 1 MHz point (128.6 µV per volt and 73.6 ns at tt). VBP then moves every on cell's current by −gm_j ΔVBP. The model plays the ramp's code sequence on a 20 ps grid, with the outputs settling at R_L C_out (1.20 ns at tt) after each change.
 - **CS recovery.** A cell that moves to OUTP starts with its CS node at the level it held on OUTN. A node above its new level discharges into OUTP at τ = C_CS / g_s. A node below it rises while the switch current is I exp(x), so it lags for many τ at up to I / C_CS. The 1 LSB cell has τ = 3.98 ns at tt, and its lag is still 0.04 LSB at the read point 18 ns after the update edge.
 
-Settling and glitch of a change are estimates from the switch delay (0.35 ns, typed in) and the output time constant. The noise is an estimate from a held full-scale state, as ngspice has no noise analysis for a clocked circuit. The model gave 99.1 µV (0.204 LSB) at tt, and the noise bench, which holds code 1023 with its latches, 93.8 µV (0.193 LSB).
+Settling and glitch of a change come from a second deck at each corner without mismatch, a transient of the clock tree, one branch of latch_drivers and one unary change, which gives the delay from the update edge to the switch and the charge of the change beyond its step. The model's record, Model at the corners, describes it and compares its figures with the step bench. The noise is an estimate from a held full-scale state, as ngspice has no noise analysis for a clocked circuit. The model gave 99.1 µV (0.204 LSB) at tt, and the noise bench, which holds code 1023 with its latches, 93.8 µV (0.193 LSB).
 
 Agreement at tt
 ---------------
