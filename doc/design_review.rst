@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the requirements alone. A second review of the plan added two cases (13 and 14). The changes that the first circuits made to the plan (length-scaled LSB sources, the composite reference source, self-cascoded sinks, the CS capacitor, the driver topology and the bench nodesets) were then reviewed again against the requirements and the changed plan alone, which added cases 15 to 17. The first working DAC was then read as a whole (netlists, decks, measurement code, CI and the step waveforms at tt and ss), and a clean clone's CI was run on a second machine of the same kind, which gave cases L1 to L5. A reviewer who had no part in the plan for the remaining work read that plan alone and gave cases R1 to R5. The changes that this work then made (the fifteen VBP stack copies, the 3 by 3 VBC stack, the 28 µm cascodes, the step bench's time grid and the seeded rows) were reviewed again against the specification and the changed plan alone, which gave cases A1 to A5. Each finding below is kept with the test or run that now covers it. Where no run covers it yet, the reason is given and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the requirements alone. A second review of the plan added two cases (13 and 14). The changes that the first circuits made to the plan (length-scaled LSB sources, the composite reference source, self-cascoded sinks, the CS capacitor, the driver topology and the bench nodesets) were then reviewed again against the requirements and the changed plan alone, which added cases 15 to 17. The first working DAC was then read as a whole (netlists, decks, measurement code, CI and the step waveforms at tt and ss), and a clean clone's CI was run on a second machine of the same kind, which gave cases L1 to L5. A reviewer who had no part in the plan for the remaining work read that plan alone and gave cases R1 to R5. The changes that this work then made (the fifteen VBP stack copies, the 3 by 3 VBC stack, the 28 µm cascodes, the step bench's time grid and the seeded rows) were reviewed again against the specification and the changed plan alone, which gave cases A1 to A5. The signed-off DAC was then read as a whole again, with runs at conditions that CI never uses, which gave cases S1 to S7, and the plan for the second mode and the drawn switching path was read by one reviewer who had no part in it, which gave cases P1 to P5. Each finding below is kept with the test or run that now covers it. Where no run covers it yet, the reason is given and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +173,63 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Minor
      - Add ff at 1.62 V and 105 C with res and cap high to ``make crossings``, and run the coarse ramp there once.
      - ``make crossings`` and the coarse ramp at that crossing (Crossing runs). Both showed misses: the cascode VSD with the CS nodes forced to 0.95 V is 0.161 V, and the ramp's INL is 0.871 LSB, inside its limit but over the plan's systematic share. Neither is mended, and both stand in ``signoff/pending`` (crossing-ff-hot-cascode, crossing-ff-hot-ramp).
+   * - S1
+     - Every bench tied VSSA and VSSD to node 0 while the supplies went through 1 Ω. With the grounds through 1 Ω too, the step bench gave 30.8 ns of settling at tt against the 15 ns limit, because every clock edge lifted the on switches' gates with VSSD and dipped OUTP by 1 to 2.3 LSB.
+     - Serious
+     - Every supply and ground pin of every bench goes through its own 1 Ω. The latch_driver's NOR drivers and sense inverters run on a supply pair of their own (VDDDRV and VSSDRV), and the latch and its clock inverter stay on VDDD and VSSD. The step bench prints the feedthrough with 512 and 1023 held.
+     - Rows settling and glitch and the project row feedthrough (0.5 LSB) on the step bench at the three corners. Clock feedthrough and the drivers' supply pair records the whole DAC at tt with one digital ground (30.8 ns, 2.34 LSB), with the whole latch_driver on the pair (0.82 ns, 0.76 LSB) and with the output stages alone on it (0.81 ns, 0.050 LSB).
+   * - S2
+     - The ramp's read points were kept in build/ramp_records under a hash that left out the measuring code and the kit's model files, and the agree bench, ``make mismatch`` and a planted fault's copy read them back.
+     - Serious
+     - No kept record. The ramp bench runs the model's block deck in the same command, at the same corner and seed, and prints model_diff_lsb beside its INL. The agree bench is gone.
+     - Locked row model_agreement and project rows model_conductance, model_agreement_seeded and model_agreement_corners, all on ramp.model_diff_lsb. The planted fault model_drops_conductance reruns the tt ramp in its copy.
+   * - S3
+     - The model's settling and glitch came from a switch delay of 0.35 ns typed into the model, so no driver or skew slip could move them, and the 4 MHz VBP point was read and never used.
+     - Serious
+     - The model bench runs a short transient at nominal at each corner (the clock tree, one branch of latch_drivers, a unary change on its steer_pair, the load and every supply and ground through 1 Ω) and takes each cell's delay and glitch charge from it. The 4 MHz point checks the first-order VBP fit.
+     - The model bench's settle_ns and glitch_pvs at the three corners, with the model against the DAC's step in Model at the corners. The 4 MHz check fails the model bench when it departs, with a pytest case that shows it failing.
+   * - S4
+     - The datasheet gave "schematic" as the source of every row measured by a command bench, though those benches simulate the extracted array.
+     - Serious
+     - A command bench's source comes from its cell list in the configuration.
+     - The pytest case ``test_command_benches_name_their_extracted_cells``.
+   * - S5
+     - driver_overlap held only the shorter of the two changes, so its upper bound never saw the longer one (114 against 94 ps at tt, 204 against 180 ps at ss_1v62_m40).
+     - Minor
+     - The driver bench prints both changes.
+     - Project rows driver_overlap (OUTN to OUTP) and driver_overlap_down (OUTP to OUTN), each 50 to 300 ps, at the three corners.
+   * - S6
+     - CI's CPU budget counted step-deck runs, whose cost fell to a quarter, and machines differ by 1.7 to 2.1 times on the same deck.
+     - Minor
+     - CI's CPU is counted in tt coarse ramps of the same run, at most 10. The DNL fault aims at a nominal model row, so it reruns 3 model samples in place of 60.
+     - ``.ci/run`` prints the ratio and fails over 10 (soard/cpuratio.py, with its pytest cases). Project row dnl_nominal carries the fault binary_cell_element_short.
+   * - S7
+     - The model's VBP term made the model worse at ff_1v98_105: 0.19 LSB from the DAC nominal and up to 0.200 LSB on seeds, where the static part alone missed by 0.086 LSB.
+     - Serious
+     - MODEL_FIX
+     - Project row model_agreement_corners on the ramp bench, 0.1 LSB at ss_1v62_m40 and ff_1v98_105.
+   * - P1
+     - A supply pair for the whole latch_driver still leaves its ground carrying the clock inverter and the clocked latch gates. A reduced deck gave -0.43 LSB of feedthrough at 512, and about 2.25 times that can be expected at 1023.
+     - Serious
+     - Only the output stages move to the drivers' pair. The feedthrough is measured with 512 and with 1023 held. When the latch_driver is drawn, its driver stages sit in a deep n-well of their own.
+     - The whole DAC at tt gave -0.44 and -0.76 LSB with the whole latch_driver on the pair and 0.050 and 0.034 LSB with the output stages alone (Clock feedthrough and the drivers' supply pair). Project row feedthrough. The deep n-well belongs to the latch_driver's layout, which is not drawn yet.
+   * - P2
+     - A timing transient in every model sample would add about 2.8 tt ramps of CPU to CI, beyond what a slow 2-core machine finishes in 120 minutes.
+     - Serious
+     - The timing transient runs once per corner at nominal, the DNL fault aims at a nominal row, and the budget is 10 tt ramps.
+     - Seeded model samples print no settling or glitch and run no transient. The ratio printed by ``.ci/run``.
+   * - P3
+     - An ``alter`` of delvto replaces the kit's own threshold shift, which carries the process corner and each device's mismatch draw.
+     - Serious
+     - Read each device's delvto and set it to that value plus the gradient.
+     - Later work: the gradient run of the whole DAC in both switching orders.
+   * - P4
+     - A load drawn as series res_high_po segments passes LVS against a one-device schematic and simulates high, because each segment carries its own head resistance.
+     - Serious
+     - The schematic holds the drawn segments or fingers with their lengths solved for 500 Ω, and the load's own row holds R and the match.
+     - Later work: the load's layout and its configuration of kind analog.
+   * - P5
+     - A self-checking bench that takes the switching order from the RTL's table cannot catch a table that names one cell twice.
+     - Serious
+     - With SEQ high the bench checks the order without the table.
+     - Later work: the switching sequence and its logic fault.
