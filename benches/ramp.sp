@@ -22,7 +22,7 @@ run
 rusage traniter tranpoints rejected totiter trantime > counts.txt
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(outp) v(outn)
+wrdata ramp.txt v(outp) v(outn) v(xdut.vbp)
 .endc
 
 .include benches/dac_checks.inc

@@ -1,23 +1,20 @@
-"""Coarse ramp of the whole DAC, kept for every bench that reads it."""
+"""Coarse ramp of the whole DAC and the model's agreement with it."""
 
-import fcntl
-import hashlib
-import json
 import os
 import pathlib
 import re
 import subprocess
 import sys
 
-import numpy as np
-
-from soard import benchpost, measure, stimulus
+from soard import benchpost, measure, model, stimulus
 
 RAMP_DECK = pathlib.Path("benches/ramp.sp")
-RECORDS = pathlib.Path("build/ramp_records")
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 STATE = ("gate_high_min_v", "gate_low_max_v", "vbp_v", "vbp_drift_mv")
+
+# start state that a ramp must show before the model is held to it
+STATE_LIMITS = {"gate_high_min_v": (1.5, None), "gate_low_max_v": (-0.1, 0.1), "vbp_drift_mv": (-1.0, 1.0)}
 
 
 class RampError(ValueError):
@@ -42,27 +39,6 @@ def deck_body(root):
     return inline(RAMP_DECK, root).split("\n", 1)[1]
 
 
-def record_key(body, header, netlist, root):
-    """Hash of every input of the run, so that a record is reused only for the same run.
-
-    The ramp and agree benches list the same cells, so their netlists differ only in comments.
-    The project's root is written back as $ROOT, so that a copy of the project (a planted
-    fault's) finds the records it copied with the build.
-    """
-    digest = hashlib.sha256()
-    for part in (body, header.read_text(), netlist.read_text()):
-        digest.update(significant(part).replace(str(root), "$ROOT").encode())
-    digest.update((root / "build/rtl/soard_cosim.so").read_bytes())
-    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    digest.update(version.stdout.encode())
-    return digest.hexdigest()[:32]
-
-
-def significant(text):
-    """Netlist text without comment lines, which name the bench that wrote it."""
-    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-
-
 def log_figures(text):
     """Every 'name = number' line of an ngspice log."""
     values = {}
@@ -76,11 +52,11 @@ def log_figures(text):
     return values
 
 
-def simulate(folder, header, netlist, body):
-    """Run the ramp deck in a folder and measure it."""
+def simulate(folder, header, netlist, root):
+    """Run the ramp deck in a folder; return its read points and figures."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "ramp.sp"
-    deck.write_text(f"coarse ramp\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n")
+    deck.write_text(f"coarse ramp\n.include \"{header}\"\n.include \"{netlist}\"\n{deck_body(root)}\n")
     print(f"ramp: running the whole DAC in {folder}", file=sys.stderr, flush=True)
     with open(folder / "ramp.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -96,33 +72,17 @@ def simulate(folder, header, netlist, body):
     except measure.MeasureError as error:
         raise RampError(str(error)) from error
     figures.update({name: printed[name] for name in STATE})
-    return [float(value) for value in points], figures
+    return points, figures
 
 
-def run(folder, header, netlist, root):
-    """Read points and figures of the coarse ramp, and whether they came from a kept record."""
-    body = deck_body(root)
-    key = record_key(body, header, netlist, root)
-    records = root / RECORDS
-    records.mkdir(parents=True, exist_ok=True)
-    record = records / f"{key}.json"
-
-    # Hold the record's lock while simulating, so a second run of the same ramp waits and reuses it.
-    with open(records / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if record.exists():
-            try:
-                kept = json.loads(record.read_text())
-                points, figures = np.array(kept["points"], dtype=float), dict(kept["figures"])
-            except (ValueError, KeyError, TypeError) as error:
-                raise RampError(f"the kept record {record} is unreadable ({error}); delete it to rerun") from error
-            if points.shape != (len(stimulus.RAMP_CODES),):
-                raise RampError(f"the kept record {record} holds {points.size} read points, not {len(stimulus.RAMP_CODES)}")
-            print(f"ramp: taken from the kept record {record}", file=sys.stderr, flush=True)
-            return points, figures, True
-        points, figures = simulate(folder, header, netlist, body)
-        record.write_text(json.dumps({"points": points, "figures": figures}))
-        return np.array(points), figures, False
+def check_state(values, where):
+    """Refuse a DAC ramp that did not start with its latches and bias set."""
+    for name, (low, high) in STATE_LIMITS.items():
+        if name not in values:
+            raise RampError(f"the DAC ramp in {where} printed no {name}")
+        value = values[name]
+        if (low is not None and value < low) or (high is not None and value > high):
+            raise RampError(f"the DAC ramp in {where} started in the wrong state: {name} = {value:.4g}")
 
 
 def write_points(path, points):
@@ -133,6 +93,11 @@ def write_points(path, points):
             handle.write(f"{code},{volts:.9g},{error:.5f}\n")
 
 
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def main():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
@@ -141,14 +106,24 @@ def main():
         return 1
     folder, header, netlist = (pathlib.Path(os.environ[name]) for name in names)
     try:
-        points, figures, kept = run(folder, header, netlist, pathlib.Path.cwd())
+        # run the model's block deck first, since it takes seconds and the ramp minutes
+        blocks = model.run_blocks(folder / "blocks", header, netlist, noise=False)
+        cells = model.fit_cells(blocks)
+        points, figures = simulate(folder, header, netlist, pathlib.Path.cwd())
         write_points(folder / "ramp_points.csv", points)
-    except (RampError, measure.MeasureError, OSError) as error:
+    except (RampError, model.ModelError, measure.MeasureError, OSError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
-    figures["ramp_kept"] = int(kept)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
+
+    # hold the model to this ramp only when the ramp started as it must
+    try:
+        check_state(figures, folder)
+        agreement = model.agreement(cells, blocks, points, folder / "agree.csv")
+    except (RampError, model.ModelError, measure.MeasureError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+    print_figures(agreement)
     return 0
 
 

@@ -6,12 +6,13 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 
-from soard import dacramp, measure, nodesets, stimulus
+from soard import measure, nodesets, stimulus
 
 CELLS = 36
 UNARY = 31
@@ -22,9 +23,18 @@ CELL_WEIGHTS = [32] * UNARY + [1, 2, 4, 8, 16]
 # output levels of the cell sweep, past the largest full scale of any corner
 OUT_LEVELS = (0.0, 0.3, 0.6)
 
+# output levels of the CS node sweep; the on switch nears its linear region at the top
+CS_STEP = 0.02
+CS_LEVELS = tuple(round(index * CS_STEP, 6) for index in range(round(OUT_LEVELS[-1] / CS_STEP) + 1))
+
 # frequencies of the block deck's AC runs
 VBP_FIT_HZ = 1e6
 VBP_CHECK_HZ = 4e6
+
+# The first-order fit of VBP must predict its VBP_CHECK_HZ point within this share
+# of the point. Block runs departed by 8.9, 7.0 and 9.1 % at tt, ss_1v62_m40 and
+# ff_1v98_105, and a time constant twice the true one departs by 23 %.
+VBP_CHECK_TOLERANCE = 0.15
 CAP_HZ = 100e6
 GM_HZ = 1.0
 CS_HZ = 10e6
@@ -57,10 +67,14 @@ def block_deck(header, netlist, noise=True):
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
-        "* supplies through 1 ohm, as in the DAC benches",
+        "* every supply and ground through 1 ohm, as in the DAC benches",
         "VDDA_SOURCE vdda_source 0 {vdd}",
         "RVDDA vdda_source VDDA 1",
-        "VDDD VDDD 0 {vddd}",
+        "VDDD_SOURCE vddd_source 0 {vddd}",
+        "RVDDD vddd_source VDDD 1",
+        "RVSSD VSSD 0 1",
+        "RVSSA_BIAS VSSA_BIAS 0 1",
+        "RVSSA_LOAD VSSA_LOAD 0 1",
         "",
         "* reference current with its source impedance",
         "IREF_SOURCE 0 IREF 10u",
@@ -69,13 +83,13 @@ def block_deck(header, netlist, noise=True):
         "",
         "* array first, so a seeded run draws the same mismatch as soard",
         f"XARRAY VDDA VBP VBC {cell_ports()} cs_array",
-        "XBIAS VDDA 0 IREF VBP_BIAS VBC bias_gen",
+        "XBIAS VDDA VSSA_BIAS IREF VBP_BIAS VBC bias_gen",
         "VBP_TEST VBP_BIAS VBP DC 0 AC 0",
         "",
         "* every cell steered to OUT through its own sense source",
     ]
     for cell in range(CELLS):
-        lines.append(f"XSP{cell} CS{cell} 0 VDDD OUT{cell} DUMP VDDA steer_pair")
+        lines.append(f"XSP{cell} CS{cell} VSSD VDDD OUT{cell} DUMP VDDA steer_pair")
         lines.append(f"VSENSE{cell} OUT{cell} OUT 0")
         lines.append(f"ICS{cell} 0 CS{cell} DC 0 AC 0")
     lines += [
@@ -83,7 +97,7 @@ def block_deck(header, netlist, noise=True):
         "VDUMP DUMP 0 DC 0.25",
         "",
         "* output load and 2 pF column, sensed apart",
-        "XLOAD LOADP LOADN 0 load",
+        "XLOAD LOADP LOADN VSSA_LOAD load",
         "XCOLUMN LOADP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47",
         "VLOAD_SENSE LOADP OUT 0",
         "VLOADN LOADN 0 0",
@@ -104,17 +118,21 @@ def block_deck(header, netlist, noise=True):
         "set wr_singlescale",
         "set wr_vecnames",
         "",
-        "* cell currents and CS nodes over the output range",
+        "* cell currents over the output range",
         f"dc VOUT {OUT_LEVELS[0]} {OUT_LEVELS[-1]} {OUT_LEVELS[1] - OUT_LEVELS[0]}",
-        f"wrdata dc.txt {sense} i(vload_sense) v(vbp) v(vbc) {cs}",
+        f"wrdata dc.txt {sense} i(vload_sense) v(vssa_load) v(vbp) v(vbc)",
         "",
-        "* VBP's answer to a move of every CS node, and the output capacitance, at mid-range",
+        "* CS nodes over the output range",
+        f"dc VOUT {CS_LEVELS[0]} {CS_LEVELS[-1]} {CS_STEP}",
+        f"wrdata cs.txt {cs}",
+        "",
+        "* VBP's and the CS nodes' answer to a move of the output, and the output capacitance, at mid-range",
         f"alter @vout[dc] = {OUT_LEVELS[1] / 2:g}",
         "alter @vout[acmag] = 1",
         f"ac lin 1 {VBP_FIT_HZ:g} {VBP_FIT_HZ:g}",
-        f"wrdata ac_fit.txt v(vbp)",
+        f"wrdata ac_fit.txt v(vbp) {cs}",
         f"ac lin 1 {VBP_CHECK_HZ:g} {VBP_CHECK_HZ:g}",
-        f"wrdata ac_check.txt v(vbp)",
+        f"wrdata ac_check.txt v(vbp) {cs}",
         f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
         f"wrdata ac_cap.txt {sense} i(vload_sense)",
         "",
@@ -189,11 +207,15 @@ class Blocks:
     levels: np.ndarray        # output voltages of the cell sweep
     currents: np.ndarray      # cell currents into the output, levels by cells
     load_currents: np.ndarray  # current into the load at each level
-    cs_volts: np.ndarray      # CS node voltages, levels by cells
+    load_ground: np.ndarray   # the load's ground pin at each level, above node 0 by its 1 ohm
+    cs_levels: np.ndarray     # output voltages of the CS node sweep
+    cs_volts: np.ndarray      # CS node voltages, CS levels by cells
     vbp: float
     vbc: float
-    vbp_fit: complex          # VBP per volt of every CS node's output, at VBP_FIT_HZ
-    vbp_check: complex        # the same at VBP_CHECK_HZ
+    vbp_fit: complex          # VBP per volt of output with every cell on it, at VBP_FIT_HZ
+    cs_fit: np.ndarray        # each CS node per volt of that output, at VBP_FIT_HZ
+    vbp_check: complex        # the same two at VBP_CHECK_HZ
+    cs_check: np.ndarray
     cell_admittance: np.ndarray  # output admittance of each cell at CAP_HZ
     load_admittance: complex  # load and column admittance at CAP_HZ
     gm: np.ndarray            # rise of each cell current per volt fall of VBP
@@ -210,7 +232,12 @@ def read_blocks(folder, noise=True):
     if levels.size != len(OUT_LEVELS) or not np.allclose(levels, OUT_LEVELS, atol=1e-9):
         raise ModelError(f"{path} holds output levels {levels}, not {OUT_LEVELS}")
     currents = np.column_stack([column(dc, f"i(vsense{cell})", path) for cell in range(CELLS)])
-    cs_volts = np.column_stack([column(dc, f"v(cs{cell})", path) for cell in range(CELLS)])
+    cs_path = folder / "cs.txt"
+    cs_dc = read_columns(cs_path)
+    cs_levels = cs_dc["sweep"]
+    if cs_levels.size != len(CS_LEVELS) or not np.allclose(cs_levels, CS_LEVELS, atol=1e-9):
+        raise ModelError(f"{cs_path} holds {cs_levels.size} output levels, not {len(CS_LEVELS)} from 0 to {CS_LEVELS[-1]} V")
+    cs_volts = np.column_stack([column(cs_dc, f"v(cs{cell})", cs_path) for cell in range(CELLS)])
     fit = read_columns(folder / "ac_fit.txt")
     check = read_columns(folder / "ac_check.txt")
     cap = read_columns(folder / "ac_cap.txt")
@@ -221,11 +248,16 @@ def read_blocks(folder, noise=True):
         levels=levels,
         currents=currents,
         load_currents=-column(dc, "i(vload_sense)", path),
+        load_ground=column(dc, "v(vssa_load)", path),
+        cs_levels=cs_levels,
         cs_volts=cs_volts,
         vbp=float(column(dc, "v(vbp)", path)[0]),
         vbc=float(column(dc, "v(vbc)", path)[0]),
         vbp_fit=complex(column(fit, "v(vbp)", folder / "ac_fit.txt")[0]),
+        cs_fit=np.array([complex(column(fit, f"v(cs{cell})", folder / "ac_fit.txt")[0]) for cell in range(CELLS)]),
         vbp_check=complex(column(check, "v(vbp)", folder / "ac_check.txt")[0]),
+        cs_check=np.array([complex(column(check, f"v(cs{cell})", folder / "ac_check.txt")[0])
+                           for cell in range(CELLS)]),
         cell_admittance=np.array([complex(column(cap, f"i(vsense{cell})", folder / "ac_cap.txt")[0]) for cell in range(CELLS)]),
         load_admittance=complex(column(cap, "i(vload_sense)", folder / "ac_cap.txt")[0]),
         gm=np.array([float(np.real(column(gm, f"i(vsense{cell})", folder / "ac_gm.txt")[0])) for cell in range(CELLS)]),
@@ -235,13 +267,14 @@ def read_blocks(folder, noise=True):
     )
 
 
-def run_blocks(folder, header, netlist):
+def run_blocks(folder, header, netlist, noise=None):
     """Write and run the block deck in a folder; return its results."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "blocks.sp"
     # Seeded runs leave the noise out, because mismatch does not move it and it costs a fifth of the run.
-    noise = not seeded(header)
+    if noise is None:
+        noise = not seeded(header)
     deck.write_text(block_deck(header, netlist, noise))
     print(f"model: running the block deck in {folder}", file=sys.stderr)
     with open(folder / "blocks.log", "w") as log:
@@ -269,7 +302,9 @@ class Cells:
     gm: np.ndarray          # dI_j / d(-VBP)
     load: float             # R_L
     capacitance: float      # output node to ground: load, column and every switch drain
-    cs_curve: np.ndarray    # CS node voltage against output voltage, quadratic coefficients by cell
+    cs_levels: np.ndarray   # output voltages at which the CS nodes were swept
+    cs_sweep: np.ndarray    # CS node voltage with the on switch at each of those outputs, levels by cells
+    cs_curve: np.ndarray    # quadratic through the sweep's points at OUT_LEVELS, coefficients by cell
     cs_capacitance: np.ndarray
     cs_conductance: np.ndarray  # conductance into the CS node through its on switch
 
@@ -280,7 +315,7 @@ def fit_cells(blocks):
     drop = blocks.currents[0] - blocks.currents[1:]
     basis = np.column_stack([levels[1:], levels[1:] ** 2])
     conductance, curvature = np.linalg.solve(basis, drop)
-    loads = levels[1:] / blocks.load_currents[1:]
+    loads = (levels[1:] - blocks.load_ground[1:]) / blocks.load_currents[1:]
     if not np.all(loads > 0):
         raise ModelError(f"the load draws no current from a positive output (R = {loads} ohm)")
     # admittances into the load and the cells, from the sense currents that flow out of them
@@ -290,7 +325,9 @@ def fit_cells(blocks):
     if not np.all(cs_admittance.real > 0) or not np.all(cs_admittance.imag > 0):
         raise ModelError("a CS node impedance is not a conductance in parallel with a capacitance")
     return Cells(
-        cs_curve=np.polyfit(levels, blocks.cs_volts, 2),
+        cs_levels=blocks.cs_levels.copy(),
+        cs_sweep=blocks.cs_volts.copy(),
+        cs_curve=np.polyfit(levels, blocks.cs_volts[[int(np.argmin(np.abs(blocks.cs_levels - level))) for level in levels]], 2),
         cs_capacitance=cs_admittance.imag / (2 * math.pi * CS_HZ),
         cs_conductance=cs_admittance.real,
         current=blocks.currents[0].copy(),
@@ -338,19 +375,42 @@ def linearity(codes, volts):
 
 # bias disturbance
 
+def cs_shares(blocks):
+    """Each cell's share of the array's current, the weight of its CS node in the CS sum."""
+    current = blocks.currents[0]
+    return current / current.sum()
+
+
+def vbp_answer(blocks, vbp, cs):
+    """VBP per volt of the CS sum, from one AC point of VBP and of every CS node."""
+    return vbp / (cs_shares(blocks) @ cs)
+
+
 def vbp_response(blocks):
     """High-frequency VBP move per volt of the CS sum, and VBP's time constant.
 
-    VBP answers a move X of every CS node's output as a X s tau / (1 + s tau),
-    since the source gate-drain capacitance injects charge into a node held by
-    the reference diodes.
+    VBP answers a move X of the CS sum as a X s tau / (1 + s tau), since each
+    source's gate-drain capacitance, behind its cascode, injects charge into a
+    node held by the reference diodes. The fit takes the point at VBP_FIT_HZ and
+    must predict the point at VBP_CHECK_HZ within VBP_CHECK_TOLERANCE.
     """
-    inverse = 1 / blocks.vbp_fit
+    answer = vbp_answer(blocks, blocks.vbp_fit, blocks.cs_fit)
+    inverse = 1 / answer
     if not (inverse.real > 0 and inverse.imag < 0):
-        raise ModelError(f"VBP's answer {blocks.vbp_fit:.4g} at {VBP_FIT_HZ:g} Hz is not a first-order high-pass")
+        raise ModelError(f"VBP's answer {answer:.4g} at {VBP_FIT_HZ:g} Hz is not a first-order high-pass")
     gain = 1 / inverse.real
     tau = -inverse.real / (2 * math.pi * VBP_FIT_HZ * inverse.imag)
+    departure = vbp_departure(blocks, gain, tau)
+    if departure > VBP_CHECK_TOLERANCE:
+        raise ModelError(f"the first-order fit of VBP misses its {VBP_CHECK_HZ:g} Hz point by {departure:.1%}, "
+                         f"more than {VBP_CHECK_TOLERANCE:.0%}")
     return gain, tau
+
+
+def vbp_departure(blocks, gain, tau):
+    """Distance of the fit's prediction at VBP_CHECK_HZ from the simulated point, over that point."""
+    answer = vbp_answer(blocks, blocks.vbp_check, blocks.cs_check)
+    return abs(first_order_vbp(gain, tau, VBP_CHECK_HZ) - answer) / abs(answer)
 
 
 def first_order_vbp(gain, tau, hertz):
@@ -363,57 +423,74 @@ def first_order_vbp(gain, tau, hertz):
 TIME_STEP = 20e-12
 
 
-def ramp_points(cells, blocks, codes, with_vbp=True):
-    """Output at the read point of each code of a ramp played at 50 MS/s.
+def ramp_timing(codes):
+    """Switch times, read times and the time grid of a ramp played at 50 MS/s."""
+    cycles = stimulus.code_cycles(codes)
+    switches = np.array([stimulus.update_edge(cycle) + SWITCH_DELAY for cycle in cycles])
+    reads = np.array([stimulus.update_edge(cycle) + stimulus.READ_DELAY for cycle in cycles])
+    time = np.arange(0, reads[-1] + TIME_STEP, TIME_STEP)
+    return switches, reads, time
 
-    The outputs move to each code's static level with the output time constant
-    after the switches change. The CS sum X = u V(OUTP) + (1 - u) V(OUTN), with u
-    the share of the current that is on, disturbs VBP through vbp_response, and
-    VBP moves every on cell's current by its gm.
+
+def ramp_waves(cells, blocks, codes):
+    """Output, CS sum and VBP waveforms of a ramp, on the grid of ramp_timing.
+
+    Both outputs move to each code's static level with the output time constant
+    after the switches change, from the reset state, code 0. Every CS node sits
+    at its swept level for the output that its switch conducts to, so the CS sum
+    X = sum(w_j V_CS,j) carries the switch's own curve, which steepens as the
+    output nears full scale. VBP answers X through vbp_response.
     """
-    states = cell_states(codes)
+    states = np.vstack([cell_states([0]), cell_states(codes)])
     outp = output_volts(cells, states)
     outn = output_volts(cells, 1 - states)
-    if not with_vbp:
-        return outp
-    share = states @ cells.current / cells.current.sum()
-    gain, tau = vbp_response(blocks)
+    switches, reads, time = ramp_timing(codes)
     tau_out = cells.load * cells.capacitance
 
-    # states before the first code are the reset state, code 0
-    start = cell_states([0])[0]
-    start_outp = float(output_volts(cells, start[None, :])[0])
-    start_outn = float(output_volts(cells, 1 - start[None, :])[0])
-    start_share = float(start @ cells.current / cells.current.sum())
-
-    cycles = stimulus.code_cycles(codes)
-    switches = [stimulus.update_edge(cycle) + SWITCH_DELAY for cycle in cycles]
-    reads = [stimulus.update_edge(cycle) + stimulus.READ_DELAY for cycle in cycles]
-    time = np.arange(0, reads[-1] + TIME_STEP, TIME_STEP)
-
-    # output waveforms and the CS sum
-    level_p = np.full_like(time, start_outp)
-    level_n = np.full_like(time, start_outn)
-    on_share = np.full_like(time, start_share)
-    previous_p, previous_n = start_outp, start_outn
-    for index, switch in enumerate(switches):
+    # output waveforms, and the state in force at each time
+    level_p = np.full_like(time, outp[0])
+    level_n = np.full_like(time, outn[0])
+    for index, switch in enumerate(switches, start=1):
         after = time >= switch
         settle = np.exp(-(time[after] - switch) / tau_out)
         at_switch_p = np.interp(switch, time, level_p)
         at_switch_n = np.interp(switch, time, level_n)
         level_p[after] = outp[index] + (at_switch_p - outp[index]) * settle
         level_n[after] = outn[index] + (at_switch_n - outn[index]) * settle
-        on_share[after] = share[index]
-    cs_sum = on_share * level_p + (1 - on_share) * level_n
+    state = np.searchsorted(switches, time, side="right")
+
+    # CS sum, each on cell at its OUTP level and each off cell at its OUTN level
+    shares = cs_shares(blocks)
+    cs_sum = np.zeros_like(time)
+    for cell in range(CELLS):
+        on = states[state, cell] > 0.5
+        level = np.where(on, level_p, level_n)
+        cs_sum += shares[cell] * np.interp(level, cells.cs_levels, cells.cs_sweep[:, cell])
 
     # VBP = gain (X - X low-passed by tau), from a settled start
+    gain, tau = vbp_response(blocks)
     decay = math.exp(-TIME_STEP / tau)
     lowpass = np.empty_like(cs_sum)
     value = cs_sum[0]
     for index, sample in enumerate(cs_sum):
         value = sample + (value - sample) * decay
         lowpass[index] = value
-    vbp = gain * (cs_sum - lowpass)
+    return time, level_p, cs_sum, gain * (cs_sum - lowpass)
+
+
+def ramp_points(cells, blocks, codes, with_vbp=True):
+    """Output at the read point of each code of a ramp played at 50 MS/s.
+
+    VBP moves every on cell's current by its gm, and a cell that turns on
+    recovers its CS node from its OUTN level to its OUTP level.
+    """
+    states = cell_states(codes)
+    outp = output_volts(cells, states)
+    outn = output_volts(cells, 1 - states)
+    if not with_vbp:
+        return outp
+    switches, reads, _ = ramp_timing(codes)
+    time, _, _, vbp = ramp_waves(cells, blocks, codes)
 
     # each on cell's current moves by -gm dVBP
     vbp_at_reads = np.interp(reads, time, vbp)
@@ -422,11 +499,14 @@ def ramp_points(cells, blocks, codes, with_vbp=True):
     current = -(states @ cells.gm) * vbp_at_reads
 
     # a cell that moves to OUTP brings its CS node to the OUTP level through its switch
+    start = cell_states([0])[0]
+    start_outn = float(output_volts(cells, 1 - start[None, :])[0])
     before = np.vstack([start, states[:-1]])
     before_outn = np.concatenate([[start_outn], outn[:-1]])
     for index, switch in enumerate(switches):
         turned_on = np.flatnonzero((states[index] > 0.5) & (before[index] < 0.5))
-        offset = cs_volts(cells, before_outn[index]) - cs_volts(cells, outp[index])
+        # A CS node below OUTP is charged from OUTP through the switch, which then conducts backwards.
+        offset = np.maximum(cs_volts(cells, before_outn[index]), outp[index]) - cs_volts(cells, outp[index])
         for later in range(index, len(codes)):
             elapsed = reads[later] - switch
             current[later] += sum(cs_recovery(cells, cell, offset[cell], elapsed) for cell in turned_on)
@@ -434,7 +514,7 @@ def ramp_points(cells, blocks, codes, with_vbp=True):
 
 
 def cs_volts(cells, output):
-    """CS node voltage of every cell with its on switch at an output voltage."""
+    """CS node voltage of every cell with its on switch at an output voltage, on the quadratic of cs_curve."""
     return np.polyval(cells.cs_curve, output)
 
 
@@ -556,49 +636,25 @@ def bench():
     print_figures(values)
 
 
-STATE_LIMITS = {"gate_high_min_v": (1.5, None), "gate_low_max_v": (-0.1, 0.1), "vbp_drift_mv": (-1.0, 1.0)}
-
-
-def check_state(values, where):
-    """Refuse a DAC ramp that did not start with its latches and bias set."""
-    for name, (low, high) in STATE_LIMITS.items():
-        if name not in values:
-            raise ModelError(f"the DAC ramp in {where} printed no {name}")
-        value = values[name]
-        if (low is not None and value < low) or (high is not None and value > high):
-            raise ModelError(f"the DAC ramp in {where} started in the wrong state: {name} = {value:.4g}")
-
-
-def agree():
-    """Agreement bench: the DAC's coarse ramp against the model on its own block runs."""
-    folder, header, netlist = signoff_inputs()
-    root = pathlib.Path.cwd()
-    dac, dac_values, kept = dacramp.run(folder / "ramp", header, netlist, root)
-    check_state(dac_values, folder / "ramp")
-    blocks = run_blocks(folder / "blocks", header, netlist)
-    cells = fit_cells(blocks)
-
+def agreement(cells, blocks, dac, path):
+    """The model's coarse ramp against the DAC's read points, with both curves written to path."""
     codes = stimulus.RAMP_CODES
     dac_inl, _ = measure.inl_endpoint(codes, dac)
     model = ramp_points(cells, blocks, codes)
     model_inl, _, _ = linearity(codes, model)
     static_inl, _, _ = linearity(codes, ramp_points(cells, blocks, codes, with_vbp=False))
 
-    with open(folder / "agree.csv", "w") as handle:
+    with open(path, "w") as handle:
         handle.write("code,dac_volts,model_volts,dac_inl_lsb,model_inl_lsb,static_inl_lsb\n")
         for index, code in enumerate(codes):
             handle.write(f"{code},{dac[index]:.9g},{model[index]:.9g},{dac_inl[index]:.5f},"
                          f"{model_inl[index]:.5f},{static_inl[index]:.5f}\n")
 
-    values = {
-        "inl_diff_lsb": float(np.max(np.abs(model_inl - dac_inl))),
+    return {
+        "model_diff_lsb": float(np.max(np.abs(model_inl - dac_inl))),
         "static_diff_lsb": float(np.max(np.abs(static_inl - dac_inl))),
-        "dac_inl64_lsb": float(np.max(np.abs(dac_inl))),
         "model_inl64_lsb": float(np.max(np.abs(model_inl))),
-        "ramp_kept": int(kept),
     }
-    values.update({f"dac_{name}": dac_values[name] for name in ("fs_v", "tran_points", "tran_iterations", "tran_cpu_s")})
-    print_figures(values)
 
 
 # model at the corners outside sign-off
@@ -627,13 +683,16 @@ def corner_folder(corner, sample=None):
 
 
 def simulate_nominal(corner):
-    """Block runs of one corner through signoff sim, for a report without `make model`."""
-    command = ["signoff", "sim", str(CONFIG), "model", "--corner", corner, "--samples", "0",
-               "--out", str(OUT / "nominal")]
+    """Block runs of one corner through signoff sim, in a folder cleared first; returns the blocks folder."""
+    out = OUT / "report"
+    shutil.rmtree(out, ignore_errors=True)
+    command = ["signoff", "sim", str(CONFIG), "model", "--corner", corner, "--samples", "0", "--out", str(out)]
     print(f"model: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not (corner_folder(corner) / "codes.csv").exists():
+    folder = out / "spec" / "model" / corner
+    if result.returncode != 0 or not (folder / "codes.csv").exists():
         raise ModelError(f"signoff sim of the model at {corner} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return folder / "blocks"
 
 
 def coarse_codes(count):
@@ -643,9 +702,7 @@ def coarse_codes(count):
 
 
 def report(corner, count):
-    folder = corner_folder(corner) / "blocks"
-    if not (folder / "dc.txt").exists():
-        simulate_nominal(corner)
+    folder = simulate_nominal(corner)
     blocks = read_blocks(folder)
     cells = fit_cells(blocks)
     values, volts, inl, dnl = figures(cells, blocks)
@@ -764,10 +821,10 @@ def main(argv):
         except ModelError as error:
             print(f"model: {error}", file=sys.stderr)
             return 1
-    if len(argv) > 1 and argv[1] in ("bench", "agree"):
+    if len(argv) > 1 and argv[1] == "bench":
         try:
-            bench() if argv[1] == "bench" else agree()
-        except (ModelError, dacramp.RampError, measure.MeasureError) as error:
+            bench()
+        except (ModelError, measure.MeasureError) as error:
             print(f"model {argv[1]}: {error}", file=sys.stderr)
             return 1
         return 0

@@ -1,28 +1,23 @@
-"""Kept coarse-ramp records."""
+"""Coarse-ramp bench and its agreement with the model."""
 
-import json
-import pathlib
+import subprocess
 
+import numpy as np
 import pytest
 
-from soard import dacramp, stimulus
+from soard import dacramp, model, stimulus
+
+GOOD_STATE = {"gate_high_min_v": 1.8, "gate_low_max_v": 0.0, "vbp_v": 0.52, "vbp_drift_mv": 0.1}
 
 
 @pytest.fixture
 def root(tmp_path):
-    (tmp_path / "build/rtl").mkdir(parents=True)
-    (tmp_path / "build/rtl/soard_cosim.so").write_bytes(b"library")
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches/fixture.inc").write_text("R1 a 0 1k\n")
     (tmp_path / "benches/ramp.sp").write_text(
         "ramp\n.model x d_cosim simulation=\"$ROOT/build/rtl/soard_cosim.so\"\n"
         ".include benches/fixture.inc\n.include /opt/kit/models.spice\n.end\n")
     return tmp_path
-
-
-def write(path, text):
-    path.write_text(text)
-    return path
 
 
 def test_inline_writes_in_project_includes(root):
@@ -33,69 +28,137 @@ def test_inline_writes_in_project_includes(root):
     assert not body.startswith("ramp")
 
 
-def test_key_ignores_comments_only(root):
-    body = dacramp.deck_body(root)
-    header = write(root / "header.spice", ".temp 27\n")
-    first = write(root / "a.spice", "* cells of bench ramp\nX1 a b cell\n")
-    second = write(root / "b.spice", "* cells of bench agree\nX1 a b cell\n")
-    changed = write(root / "c.spice", "* cells of bench agree\nX1 a c cell\n")
-    key = dacramp.record_key(body, header, first, root)
-    assert dacramp.record_key(body, header, second, root) == key
-    assert dacramp.record_key(body, header, changed, root) != key
-    other = write(root / "hot.spice", ".temp 105\n")
-    assert dacramp.record_key(body, other, first, root) != key
+def test_wrong_start_state_fails():
+    dacramp.check_state(GOOD_STATE, "here")
+    with pytest.raises(dacramp.RampError, match="wrong state"):
+        dacramp.check_state({**GOOD_STATE, "gate_low_max_v": 0.9}, "here")
+    with pytest.raises(dacramp.RampError, match="wrong state"):
+        dacramp.check_state({**GOOD_STATE, "vbp_drift_mv": -1.5}, "here")
+    with pytest.raises(dacramp.RampError, match="printed no vbp_drift_mv"):
+        dacramp.check_state({"gate_high_min_v": 1.8, "gate_low_max_v": 0.0}, "here")
 
 
-def test_key_holds_in_a_copy_of_the_project(root, tmp_path_factory):
-    copy = tmp_path_factory.mktemp("copy")
-    for name in ("build/rtl/soard_cosim.so", "benches/fixture.inc", "benches/ramp.sp"):
-        (copy / name).parent.mkdir(parents=True, exist_ok=True)
-        (copy / name).write_bytes((root / name).read_bytes())
-    header = write(tmp_path_factory.mktemp("run") / "header.spice", ".temp 27\n")
-    netlist = write(header.parent / "cells.spice", "X1 a b cell\n")
-    key = dacramp.record_key(dacramp.deck_body(root), header, netlist, root)
-    assert dacramp.record_key(dacramp.deck_body(copy), header, netlist, copy) == key
-    (copy / "build/rtl/soard_cosim.so").write_bytes(b"another library")
-    assert dacramp.record_key(dacramp.deck_body(copy), header, netlist, copy) != key
+def test_bench_needs_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert dacramp.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_kept_record_is_reused(root, monkeypatch):
-    header = write(root / "header.spice", ".temp 27\n")
-    netlist = write(root / "cells.spice", "X1 a b cell\n")
-    key = dacramp.record_key(dacramp.deck_body(root), header, netlist, root)
-    records = root / dacramp.RECORDS
-    records.mkdir(parents=True)
-    points = [0.001 * index for index in range(len(stimulus.RAMP_CODES))]
-    (records / f"{key}.json").write_text(json.dumps({"points": points, "figures": {"fs_v": 0.063}}))
+# the bench with its simulations replaced
 
-    def refuse(*args):
-        raise AssertionError("simulated although a record was kept")
-
-    monkeypatch.setattr(dacramp, "simulate", refuse)
-    read, figures, kept = dacramp.run(root / "run", header, netlist, root)
-    assert kept
-    assert list(read) == points
-    assert figures == {"fs_v": 0.063}
+RAMP_POINTS = np.array(stimulus.RAMP_CODES, dtype=float) * 0.5 / 1023
 
 
-def test_missing_record_is_simulated_and_kept(root, monkeypatch):
-    header = write(root / "header.spice", ".temp 27\n")
-    netlist = write(root / "cells.spice", "X1 a b cell\n")
-    points = [0.002 * index for index in range(len(stimulus.RAMP_CODES))]
-    monkeypatch.setattr(dacramp, "simulate", lambda *args: (points, {"fs_v": 0.126}))
-    _, _, kept = dacramp.run(root / "run", header, netlist, root)
-    assert not kept
-    _, figures, kept = dacramp.run(root / "again", header, netlist, root)
-    assert kept and figures == {"fs_v": 0.126}
+def fake_bench(root, monkeypatch, state=None, blocks_fail=False):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(root / name.lower()))
+    (root / "signoff_dir").mkdir()
+    monkeypatch.chdir(root)
+    calls = []
+
+    def run_blocks(folder, header, netlist, noise=None):
+        calls.append(("blocks", noise))
+        if blocks_fail:
+            raise model.ModelError("ngspice failed on blocks.sp (exit 1)")
+        return "blocks"
+
+    def simulate(folder, header, netlist, project):
+        calls.append("ramp")
+        figures = {"inl64_lsb": 0.0, "fs_v": 0.5, "tran_points": 12000.0}
+        return RAMP_POINTS.copy(), {**figures, **(state or GOOD_STATE)}
+
+    def agreement(cells, blocks, dac, path):
+        calls.append("agreement")
+        assert np.array_equal(dac, RAMP_POINTS)
+        return {"model_diff_lsb": 0.021, "static_diff_lsb": 0.063, "model_inl64_lsb": 0.125}
+
+    monkeypatch.setattr(model, "run_blocks", run_blocks)
+    monkeypatch.setattr(model, "fit_cells", lambda blocks: "cells")
+    monkeypatch.setattr(model, "agreement", agreement)
+    monkeypatch.setattr(dacramp, "simulate", simulate)
+    return calls
 
 
-@pytest.mark.parametrize("text", ["{not json", json.dumps({"points": [1.0, 2.0], "figures": {}}), json.dumps({"figures": {}})])
-def test_bad_record_fails(root, text):
-    header = write(root / "header.spice", ".temp 27\n")
-    netlist = write(root / "cells.spice", "X1 a b cell\n")
-    key = dacramp.record_key(dacramp.deck_body(root), header, netlist, root)
-    records = root / dacramp.RECORDS
-    records.mkdir(parents=True)
-    (records / f"{key}.json").write_text(text)
-    with pytest.raises(dacramp.RampError, match="kept record"):
-        dacramp.run(root / "run", header, netlist, root)
+def test_bench_prints_the_agreement_beside_the_ramp(root, monkeypatch, capsys):
+    calls = fake_bench(root, monkeypatch)
+    assert dacramp.main() == 0
+    printed = capsys.readouterr().out
+    assert "inl64_lsb = 0\n" in printed and "model_diff_lsb = 0.021\n" in printed
+    assert "static_diff_lsb = 0.063\n" in printed and "tran_points = 12000\n" in printed
+    assert calls == [("blocks", False), "ramp", "agreement"]
+    assert (root / "signoff_dir/ramp_points.csv").read_text().splitlines()[1] == "0,0,0.00000"
+
+
+def test_bench_refuses_a_ramp_in_the_wrong_state(root, monkeypatch, capsys):
+    calls = fake_bench(root, monkeypatch, state={**GOOD_STATE, "gate_high_min_v": 0.2})
+    assert dacramp.main() == 1
+    output = capsys.readouterr()
+    assert "gate_high_min_v = 0.2\n" in output.out
+    assert "model_diff_lsb" not in output.out
+    assert "wrong state" in output.err
+    assert "agreement" not in calls
+
+
+def test_failed_block_deck_stops_the_bench(root, monkeypatch, capsys):
+    calls = fake_bench(root, monkeypatch, blocks_fail=True)
+    assert dacramp.main() == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "ngspice failed on blocks.sp" in output.err
+    assert calls == [("blocks", False)]
+
+
+# the ramp run with ngspice replaced
+
+def fake_ngspice(log, ramp, counts=True):
+    def run(command, cwd, stdout, stderr):
+        stdout.write(log)
+        stdout.flush()
+        (cwd / "ramp.txt").write_text(ramp)
+        if counts:
+            (cwd / "counts.txt").write_text(
+                "Transient iterations = 47457\nTransient timepoints = 12157\nRejected timepoints = 51\n"
+                "Total iterations = 47600\nTransient analysis time = 545.2\n")
+        return subprocess.CompletedProcess(command, 0)
+    return run
+
+
+def ramp_text():
+    times = np.arange(0, stimulus.stop_time(stimulus.RAMP_CODES), 1e-9)
+    rows = ["time v(outp) v(outn) v(xdut.vbp)"]
+    for time in times:
+        cycle = int((time - stimulus.update_edge(0)) // stimulus.PERIOD) - stimulus.RESET_CYCLES
+        code = stimulus.RAMP_CODES[min(max(cycle, 0), 63)] if cycle >= 0 else 0
+        rows.append(f"{time:.6e} {code * 0.5 / 1023:.9e} {0.5 - code * 0.5 / 1023:.9e} 0.52")
+    return "\n".join(rows) + "\n"
+
+
+LOG = "gate_high_min_v = 1.79\ngate_low_max_v = 0.001\nvbp_v = 0.523\nvbp_drift_mv = 0.02\n"
+
+
+def test_ramp_run_is_measured(root, monkeypatch):
+    monkeypatch.setattr(subprocess, "run", fake_ngspice(LOG, ramp_text()))
+    points, figures = dacramp.simulate(root / "run", root / "header.spice", root / "cells.spice", root)
+    assert points.shape == (64,)
+    assert figures["inl64_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["vbp_drift_mv"] == 0.02 and figures["tran_points"] == 12157
+    deck = (root / "run/ramp.sp").read_text()
+    assert deck.startswith("coarse ramp\n") and "R1 a 0 1k" in deck
+
+
+def test_ramp_without_a_state_figure_fails(root, monkeypatch):
+    monkeypatch.setattr(subprocess, "run", fake_ngspice(LOG.replace("vbp_drift_mv", "vbp_drift"), ramp_text()))
+    with pytest.raises(dacramp.RampError, match="printed no vbp_drift_mv"):
+        dacramp.simulate(root / "run", root / "header.spice", root / "cells.spice", root)
+
+
+def test_garbled_ramp_fails(root, monkeypatch):
+    monkeypatch.setattr(subprocess, "run", fake_ngspice(LOG, ramp_text().replace("v(outp)", "v(out)")))
+    with pytest.raises(dacramp.RampError, match="no v\\(outp\\)"):
+        dacramp.simulate(root / "run", root / "header.spice", root / "cells.spice", root)
+
+
+def test_ramp_without_counts_fails(root, monkeypatch):
+    monkeypatch.setattr(subprocess, "run", fake_ngspice(LOG, ramp_text(), counts=False))
+    with pytest.raises(dacramp.RampError, match="counts"):
+        dacramp.simulate(root / "run", root / "header.spice", root / "cells.spice", root)

@@ -5,32 +5,40 @@ import math
 import numpy as np
 import pytest
 
-from soard import model, stimulus
+from soard import measure, model, stimulus
 
 UNIT = 1e-6 * 1000 / 1023
 LOAD = 500.0
 
 
-def make_blocks(currents=None, conductance=0.0, curvature=0.0, gain=1e-4, tau=75e-9):
-    """Block results of an ideal array: binary weights, every cell with the same g per LSB."""
+def make_blocks(currents=None, conductance=0.0, curvature=0.0, gain=1e-3, tau=75e-9, cs_slope=0.1):
+    """Block results of an ideal array: binary weights, every cell with the same g per LSB.
+
+    Every CS node follows the output at cs_slope, and VBP answers the CS sum with
+    gain and tau, so VBP per volt of output is cs_slope times that.
+    """
     weights = np.array(model.CELL_WEIGHTS, dtype=float)
     currents = UNIT * weights if currents is None else np.asarray(currents, dtype=float)
     levels = np.array(model.OUT_LEVELS)
     g = conductance * weights
     h = curvature * weights
     table = currents[None, :] - g[None, :] * levels[:, None] - h[None, :] * levels[:, None] ** 2
-    s_tau = 2j * math.pi * model.VBP_FIT_HZ * tau
-    cs_volts = 0.7 + 0.1 * levels[:, None] + np.zeros((3, model.CELLS))
+    cs_levels = np.array(model.CS_LEVELS)
+    cs_volts = 0.7 + cs_slope * cs_levels[:, None] + np.zeros((cs_levels.size, model.CELLS))
     cs_admittance = 30e-6 * weights + 2j * math.pi * model.CS_HZ * 100e-15
     return model.Blocks(
         levels=levels,
         currents=table,
         load_currents=levels / LOAD,
+        load_ground=np.zeros(levels.size),
+        cs_levels=cs_levels,
         cs_volts=cs_volts,
         vbp=0.52,
         vbc=0.55,
-        vbp_fit=gain * s_tau / (1 + s_tau),
-        vbp_check=model.first_order_vbp(gain, tau, model.VBP_CHECK_HZ),
+        vbp_fit=cs_slope * model.first_order_vbp(gain, tau, model.VBP_FIT_HZ),
+        cs_fit=np.full(model.CELLS, cs_slope + 0j),
+        vbp_check=cs_slope * model.first_order_vbp(gain, tau, model.VBP_CHECK_HZ),
+        cs_check=np.full(model.CELLS, cs_slope + 0j),
         cell_admittance=np.full(model.CELLS, -1j * 2 * math.pi * model.CAP_HZ * 10e-15),
         load_admittance=-(1 / LOAD + 2j * math.pi * model.CAP_HZ * 2e-12),
         gm=7.5 * currents,
@@ -109,9 +117,19 @@ def test_non_monotonic_unary_cell():
 
 
 def test_vbp_fit_returns_gain_and_time_constant():
-    blocks = make_blocks(gain=1.2e-4, tau=74e-9)
+    blocks = make_blocks(gain=1.2e-3, tau=74e-9)
     gain, tau = model.vbp_response(blocks)
-    assert gain == pytest.approx(1.2e-4, rel=1e-9)
+    assert gain == pytest.approx(1.2e-3, rel=1e-9)
+    assert tau == pytest.approx(74e-9, rel=1e-9)
+
+
+def test_vbp_fit_is_per_volt_of_the_cs_sum():
+    # the same VBP per volt of output with CS nodes that follow twice as far is half the answer
+    blocks = make_blocks(gain=1.2e-3, tau=74e-9)
+    blocks.cs_fit = 2 * blocks.cs_fit
+    blocks.cs_check = 2 * blocks.cs_check
+    gain, tau = model.vbp_response(blocks)
+    assert gain == pytest.approx(0.6e-3, rel=1e-9)
     assert tau == pytest.approx(74e-9, rel=1e-9)
 
 
@@ -119,6 +137,28 @@ def test_vbp_fit_refuses_a_wrong_sign():
     blocks = make_blocks()
     blocks.vbp_fit = -blocks.vbp_fit
     with pytest.raises(model.ModelError, match="high-pass"):
+        model.vbp_response(blocks)
+
+
+def test_vbp_check_passes_a_first_order_answer():
+    blocks = make_blocks(gain=1e-3, tau=75e-9)
+    assert model.vbp_departure(blocks, *model.vbp_response(blocks)) < 1e-12
+
+    # a second pole at 40 MHz moves the 4 MHz point by 10 % of itself and still passes
+    pole = 1 / (1 + 1j * model.VBP_CHECK_HZ / 40e6)
+    blocks.vbp_check = blocks.vbp_check * pole
+    departure = model.vbp_departure(blocks, *model.vbp_response(blocks))
+    assert departure == pytest.approx(0.1, rel=1e-9)
+    assert departure < model.VBP_CHECK_TOLERANCE
+
+
+def test_vbp_check_fails_a_time_constant_twice_as_long():
+    # the fit takes tau = 75 ns from the 1 MHz point, while the 4 MHz point is that of 150 ns
+    blocks = make_blocks(gain=1e-3, tau=75e-9)
+    blocks.vbp_check = 0.1 * model.first_order_vbp(1e-3, 150e-9, model.VBP_CHECK_HZ)
+    expected = abs(model.first_order_vbp(1, 75e-9, model.VBP_CHECK_HZ) / model.first_order_vbp(1, 150e-9, model.VBP_CHECK_HZ) - 1)
+    assert expected == pytest.approx(0.234, abs=0.001)
+    with pytest.raises(model.ModelError, match="misses its 4e\\+06 Hz point by 23.4%"):
         model.vbp_response(blocks)
 
 
@@ -142,22 +182,71 @@ def test_cs_node_below_its_level_lags():
 
 
 def test_vbp_term_follows_the_ramp():
-    # Near code 1023 the CS sum rises at about 2 V_fs per full scale, so VBP sits near
-    # gain tau dX/dt above its level and the output drops by R_L gm VBP.
-    blocks = make_blocks(gain=1e-4, tau=75e-9)
-    blocks.cs_volts[:] = 0.7
+    # Near code 1023 the CS sum rises at about 2 V_fs cs_slope per full scale, so VBP
+    # sits near gain tau dX/dt above its level and the output drops by R_L gm VBP.
+    blocks = make_blocks(gain=1e-3, tau=75e-9)
     cells = model.fit_cells(blocks)
     codes = stimulus.RAMP_CODES
     static = model.ramp_points(cells, blocks, codes, with_vbp=False)
     moved = model.ramp_points(cells, blocks, codes)
-    slope = 2 * static[-1] * (16 / 1023) / stimulus.PERIOD
-    expected = -LOAD * cells.gm.sum() * 1e-4 * 75e-9 * slope
+    slope = 0.1 * 2 * static[-1] * (16 / 1023) / stimulus.PERIOD
+    expected = -LOAD * cells.gm.sum() * 1e-3 * 75e-9 * slope
     assert expected * 1.05 < moved[-1] - static[-1] < expected * 0.6
 
-    quiet = make_blocks(gain=1e-9, tau=75e-9)
-    quiet.cs_volts[:] = 0.7
-    difference = model.ramp_points(model.fit_cells(quiet), quiet, codes) - static
-    assert np.max(np.abs(difference)) < np.max(np.abs(moved - static)) / 100
+    # with VBP held still only the CS recovery is left, which has faded by the last code
+    quiet = make_blocks(gain=1e-8, tau=75e-9)
+    recovery = model.ramp_points(model.fit_cells(quiet), quiet, codes) - static
+    assert abs(recovery[-1]) < abs(expected) / 1000
+
+
+def test_cs_sum_takes_each_switch_at_its_own_output():
+    # CS nodes that follow the output at 0.1 V/V up to 0.3 V and at 0.5 V/V above it
+    blocks = make_blocks()
+    levels = np.array(model.CS_LEVELS)
+    blocks.cs_volts[:] = (0.7 + 0.1 * levels + 0.4 * np.clip(levels - 0.3, 0, None))[:, None]
+    cells = model.fit_cells(blocks)
+    codes = stimulus.RAMP_CODES
+    time, outp, cs_sum, _ = model.ramp_waves(cells, blocks, codes)
+    _, reads, _ = model.ramp_timing(codes)
+    shares = np.array(model.CELL_WEIGHTS, dtype=float) / 1023
+
+    # at each read both outputs have settled, so the sum is the swept curve at each switch's output
+    for index in (0, 31, 63):
+        state = model.cell_states([codes[index]])[0]
+        high = float(model.output_volts(cells, state[None, :])[0])
+        low = float(model.output_volts(cells, 1 - state[None, :])[0])
+        curve = lambda volts: 0.7 + 0.1 * volts + 0.4 * max(volts - 0.3, 0)
+        expected = shares @ np.where(state > 0.5, curve(high), curve(low))
+        assert np.interp(reads[index], time, cs_sum) == pytest.approx(expected, abs=1e-6)
+        assert np.interp(reads[index], time, outp) == pytest.approx(high, rel=1e-6)
+
+    # at code 0 every switch conducts to OUTN at full scale, on the steep part of the curve
+    assert np.interp(reads[0], time, cs_sum) == pytest.approx(0.7 + 0.1 * 0.5 + 0.4 * 0.2, abs=1e-6)
+
+
+def test_cs_node_below_outp_starts_at_outp(monkeypatch):
+    # CS nodes 0.2 V above a grounded output sit below OUTP near full scale, so the
+    # switch that turns on there conducts backwards and lifts its node to OUTP first
+    blocks = make_blocks()
+    blocks.cs_volts[:] = (0.2 + 0.1 * np.array(model.CS_LEVELS))[:, None]
+    cells = model.fit_cells(blocks)
+    offsets = {}
+    monkeypatch.setattr(model, "cs_recovery",
+                        lambda cells, cell, offset, elapsed: offsets.setdefault(cell, []).append(offset) or 0.0)
+    codes = stimulus.RAMP_CODES
+    model.ramp_points(cells, blocks, codes)
+    outp = model.output_volts(cells, model.cell_states(codes))
+    outn = model.output_volts(cells, 1 - model.cell_states(codes))
+
+    # at code 49 the node comes down from its OUTN level of code 32, far above OUTP
+    first = codes.index(49)
+    assert offsets[31][0] == pytest.approx(0.1 * (outn[first - 1] - outp[first]), abs=1e-9)
+
+    # at code 991 the node would start at 0.2 V, below OUTP, so it starts at OUTP
+    last = codes.index(991)
+    assert 0.2 + 0.1 * outn[last - 1] < outp[last]
+    assert offsets[31][last - len(codes)] == pytest.approx(outp[last] - (0.2 + 0.1 * outp[last]), abs=1e-9)
+    assert offsets[31][last - len(codes)] > 0.2
 
 
 def test_white_noise_through_the_output_pole():
@@ -186,25 +275,29 @@ def test_coarse_codes_are_the_ramp_codes():
 
 def write_results(folder, blocks):
     sense = " ".join(f"i(vsense{cell})" for cell in range(model.CELLS))
-    cs = " ".join(f"v(cs{cell})" for cell in range(model.CELLS))
-    rows = [f"v-sweep {sense} i(vload_sense) v(vbp) v(vbc) {cs}"]
+    cs_names = [f"v(cs{cell})" for cell in range(model.CELLS)]
+    rows = [f"v-sweep {sense} i(vload_sense) v(vssa_load) v(vbp) v(vbc)"]
     for index, level in enumerate(blocks.levels):
-        values = [level, *blocks.currents[index], -blocks.load_currents[index], blocks.vbp, blocks.vbc,
-                  *blocks.cs_volts[index]]
+        values = [level, *blocks.currents[index], -blocks.load_currents[index], blocks.load_ground[index],
+                  blocks.vbp, blocks.vbc]
         rows.append(" ".join(f"{value:.12e}" for value in values))
     (folder / "dc.txt").write_text("\n".join(rows) + "\n")
+    rows = [f"v-sweep {' '.join(cs_names)}"]
+    rows += [" ".join(f"{value:.12e}" for value in [level, *blocks.cs_volts[index]])
+             for index, level in enumerate(blocks.cs_levels)]
+    (folder / "cs.txt").write_text("\n".join(rows) + "\n")
 
     def complex_file(name, names, values):
         header = " ".join(["frequency"] + [item for item in names for _ in (0, 1)])
         numbers = [1.0] + [part for value in values for part in (value.real, value.imag)]
         (folder / name).write_text(header + "\n" + " ".join(f"{value:.12e}" for value in numbers) + "\n")
 
-    complex_file("ac_fit.txt", ["v(vbp)"], [blocks.vbp_fit])
-    complex_file("ac_check.txt", ["v(vbp)"], [blocks.vbp_check])
+    complex_file("ac_fit.txt", ["v(vbp)"] + cs_names, [blocks.vbp_fit, *blocks.cs_fit])
+    complex_file("ac_check.txt", ["v(vbp)"] + cs_names, [blocks.vbp_check, *blocks.cs_check])
     sense_names = [f"i(vsense{cell})" for cell in range(model.CELLS)]
     complex_file("ac_cap.txt", sense_names + ["i(vload_sense)"], [*blocks.cell_admittance, blocks.load_admittance])
     complex_file("ac_gm.txt", sense_names, [complex(value) for value in blocks.gm])
-    complex_file("ac_cs.txt", [f"v(cs{cell})" for cell in range(model.CELLS)], list(blocks.cs_impedance))
+    complex_file("ac_cs.txt", cs_names, list(blocks.cs_impedance))
     rows = ["frequency onoise_spectrum"] + [f"{hertz:.12e} {value:.12e}"
                                              for hertz, value in zip(blocks.noise_hertz, blocks.noise_current)]
     (folder / "noise.txt").write_text("\n".join(rows) + "\n")
@@ -216,7 +309,36 @@ def test_block_results_round_trip(tmp_path):
     read = model.read_blocks(tmp_path)
     assert np.allclose(read.currents, blocks.currents, rtol=1e-11)
     assert read.vbp_fit == pytest.approx(blocks.vbp_fit, rel=1e-11)
+    assert np.allclose(read.cs_check, blocks.cs_check, rtol=1e-11)
+    assert np.allclose(read.cs_volts, blocks.cs_volts, rtol=1e-11)
     assert np.allclose(read.cs_impedance, blocks.cs_impedance, rtol=1e-11)
+
+
+def test_load_is_taken_from_its_own_ground():
+    blocks = make_blocks()
+    blocks.load_currents = blocks.levels / (LOAD + 1.0)
+    blocks.load_ground = blocks.load_currents * 1.0
+    assert model.fit_cells(blocks).load == pytest.approx(LOAD, rel=1e-12)
+
+
+def test_cs_sweep_at_other_levels_fails(tmp_path):
+    blocks = make_blocks()
+    blocks.cs_levels = blocks.cs_levels[:-1]
+    blocks.cs_volts = blocks.cs_volts[:-1]
+    write_results(tmp_path, blocks)
+    with pytest.raises(model.ModelError, match="cs.txt holds 30 output levels"):
+        model.read_blocks(tmp_path)
+
+
+def test_block_deck_gives_every_supply_and_ground_its_own_ohm():
+    deck = model.block_deck("header.spice", "cells.spice", noise=False)
+    for line in ("RVDDA vdda_source VDDA 1", "RVDDD vddd_source VDDD 1", "RVSSD VSSD 0 1",
+                 "RVSSA_BIAS VSSA_BIAS 0 1", "RVSSA_LOAD VSSA_LOAD 0 1"):
+        assert line in deck.splitlines()
+    assert "XBIAS VDDA VSSA_BIAS IREF VBP_BIAS VBC bias_gen" in deck
+    assert "XLOAD LOADP LOADN VSSA_LOAD load" in deck
+    assert "XSP0 CS0 VSSD VDDD OUT0 DUMP VDDA steer_pair" in deck
+    assert not any(line.startswith(("VDDD ", "XBIAS")) and " 0 " in line for line in deck.splitlines())
 
 
 def test_missing_block_results_fail(tmp_path):
@@ -249,13 +371,37 @@ def test_block_results_at_other_levels_fail(tmp_path):
         model.read_blocks(tmp_path)
 
 
-def test_wrong_start_state_fails():
-    good = {"gate_high_min_v": 1.8, "gate_low_max_v": 0.0, "vbp_drift_mv": 0.1}
-    model.check_state(good, "here")
-    with pytest.raises(model.ModelError, match="wrong state"):
-        model.check_state({**good, "gate_low_max_v": 0.9}, "here")
-    with pytest.raises(model.ModelError, match="printed no vbp_drift_mv"):
-        model.check_state({"gate_high_min_v": 1.8, "gate_low_max_v": 0.0}, "here")
+def test_agreement_of_the_model_with_itself_is_zero(tmp_path):
+    blocks = make_blocks(conductance=2e-11)
+    cells = model.fit_cells(blocks)
+    points = model.ramp_points(cells, blocks, stimulus.RAMP_CODES)
+    values = model.agreement(cells, blocks, points, tmp_path / "agree.csv")
+    assert values["model_diff_lsb"] < 1e-9
+    assert values["static_diff_lsb"] > 1e-3
+    rows = (tmp_path / "agree.csv").read_text().splitlines()
+    assert rows[0] == "code,dac_volts,model_volts,dac_inl_lsb,model_inl_lsb,static_inl_lsb" and len(rows) == 65
+
+
+@pytest.mark.parametrize("index", [20, 40])
+def test_agreement_finds_a_code_off_by_a_tenth(tmp_path, index):
+    blocks = make_blocks()
+    cells = model.fit_cells(blocks)
+    points = model.ramp_points(cells, blocks, stimulus.RAMP_CODES)
+    _, lsb = measure.inl_endpoint(stimulus.RAMP_CODES, points)
+    shifted = points.copy()
+    shifted[index] += 0.1 * lsb
+    values = model.agreement(cells, blocks, shifted, tmp_path / "agree.csv")
+    assert values["model_diff_lsb"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_agreement_with_a_short_ramp_fails(tmp_path):
+    blocks = make_blocks()
+    cells = model.fit_cells(blocks)
+    points = model.ramp_points(cells, blocks, stimulus.RAMP_CODES)
+    with pytest.raises(measure.MeasureError):
+        model.agreement(cells, blocks, points[:-1], tmp_path / "agree.csv")
+    with pytest.raises(measure.MeasureError):
+        model.agreement(cells, blocks, np.full(64, np.nan), tmp_path / "agree.csv")
 
 
 def test_bench_needs_signoff(monkeypatch):
