@@ -3,7 +3,6 @@
 import argparse
 import csv
 import importlib.util
-import json
 import math
 import os
 import pathlib
@@ -625,34 +624,8 @@ def record(segments, pool, wall, jobs, result, failure, model, cores):
     print(f"wrote {DOC}", flush=True)
 
 
-def save_run(segments, pool, wall, jobs):
-    """Keep what only the running pool knows, so that the record can be written again."""
-    data = {"jobs": jobs, "pool": pool, "wall_s": wall, "cores": os.cpu_count(), "segments": [
-        {"index": s.index, "returncode": s.invocation.returncode, "wall_s": s.invocation.wall_s,
-         "cpu_s": s.invocation.cpu_s, "peak_gb": s.invocation.peak_gb} for s in segments]}
-    (BUILD / "run.json").write_text(json.dumps(data, indent=1) + "\n")
-
-
-def load_run():
-    """Segments of the last run, read again from their folders."""
-    path = BUILD / "run.json"
-    try:
-        data = json.loads(path.read_text())
-        limits = sweeps.limits_for(sweeps.load_rows(CONFIG), "ramp", CORNER)
-        segments = []
-        for entry in data["segments"]:
-            invocation = segment_invocation(entry["index"], BUILD / "configs" / f"{segment_name(entry['index'])}.toml")
-            invocation.returncode, invocation.wall_s = entry["returncode"], entry["wall_s"]
-            invocation.cpu_s, invocation.peak_gb = entry["cpu_s"], entry["peak_gb"]
-            segments.append(Segment(entry["index"], invocation).read(limits))
-        return segments, data["pool"], data["wall_s"], data["jobs"], data["cores"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise FullrampError(f"cannot read the last run from {path}: {error}") from error
-
-
 def run_all(jobs):
     segments, pool, wall = run(list(range(SEGMENTS)), jobs)
-    save_run(segments, pool, wall, jobs)
     return finish(segments, pool, wall, jobs, os.cpu_count())
 
 
@@ -682,19 +655,11 @@ def main(argv=None):
     runner = commands.add_parser("run", help="run the segments and write the record")
     runner.add_argument("--jobs", type=int, default=6)
     runner.add_argument("--segments", type=int, nargs="+", help="run only these segments (0 to 15), no record")
-    commands.add_parser("record", help="write the record again from the last run, without simulating")
     poster = commands.add_parser("post", help="measure one segment run in $SIGNOFF_DIR")
     poster.add_argument("first", type=int)
     args = parser.parse_args(argv)
     if args.command == "post":
         return post(args.first)
-    if args.command == "record":
-        try:
-            ok = finish(*load_run())
-        except FullrampError as error:
-            print(f"fullramp: {error}", file=sys.stderr)
-            return 1
-        return 0 if ok else 1
     if args.segments:
         if any(not 0 <= index < SEGMENTS for index in args.segments):
             parser.error(f"segments are 0 to {SEGMENTS - 1}")

@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import shlex
+import shutil
 import statistics
 import subprocess
 import sys
@@ -23,11 +24,11 @@ REPORT_SECONDS = 60
 
 STATE = ("gate_high_min_v", "gate_low_max_v", "vbp_drift_mv")
 COST = ("tran_points", "tran_iterations", "tran_cpu_s")
+AGREEMENT = ("model_diff_lsb", "static_diff_lsb", "model_inl64_lsb")
 FIGURES = {
-    "ramp": ("inl64_lsb", "fs_v") + COST + STATE,
+    "ramp": ("inl64_lsb", "fs_v") + AGREEMENT + COST + STATE,
     "step": ("settle_ns", "glitch_pvs", "settle_down_ns", "glitch_down_pvs") + COST + STATE,
     "driver": ("overlap_ps", "cs_step_mv", "cross_v"),
-    "agree": ("inl_diff_lsb", "static_diff_lsb", "dac_inl64_lsb", "model_inl64_lsb", "ramp_kept"),
 }
 OPTIONAL = {"settle_down_ns", "glitch_down_pvs"}
 SAMPLED = (
@@ -36,6 +37,7 @@ SAMPLED = (
     ("step", "glitch_pvs", "glitch", "mismatch_glitch"),
 )
 AGREE_SEEDS = 3
+AGREE_TITLE = "Model against the DAC"
 DRIVER_SEEDS = 5
 DRIVER_CORNERS = ("tt", "ss_1v62_m40", "ff_1v98_105")
 DRIVER_SAMPLED = (
@@ -49,6 +51,9 @@ LABELS = {
     "glitch_pvs": "Glitch of 511 to 512 (pV*s)",
     "settle_down_ns": "Settling of 512 to 511 (ns)",
     "glitch_down_pvs": "Glitch of 512 to 511 (pV*s)",
+    "model_diff_lsb": "Model against the DAC, largest INL difference (LSB)",
+    "static_diff_lsb": "Static model against the DAC, largest INL difference (LSB)",
+    "model_inl64_lsb": "Model's INL over 64 codes (LSB)",
     "tran_points": "Time points",
     "tran_iterations": "Iterations",
     "tran_cpu_s": "CPU (s)",
@@ -218,6 +223,8 @@ class Invocation:
         return sum((folder / "post.log").exists() or (folder / "command.log").exists() for folder in self.expected)
 
     def start(self):
+        # clear the last run's folders, so that a run that writes nothing cannot pass on old figures
+        shutil.rmtree(self.out, ignore_errors=True)
         self.log = self.folder / f"{self.name}.log"
         self.log.parent.mkdir(parents=True, exist_ok=True)
         self.began = time.monotonic()
@@ -549,40 +556,77 @@ def mismatch(jobs, seeds):
         others.append(f"{seeds} samples ran on only {len(seeds_seen)} different seeds")
     driver_text, driver_ok, driver_runs = driver_seeds(config, jobs)
     text += driver_text
-    agree_text, agree_ok, agree_runs = agree_seeds(config, jobs)
-    text += agree_text
-    text += "\nFailures\n--------\n\n" + failure_lines(runs + driver_runs + agree_runs, others)
+    text += agreement_section([run for run in runs if run.bench == "ramp"],
+                              "The ramps are those of the table above.")
+    text += "\nFailures\n--------\n\n" + failure_lines(runs + driver_runs, others)
     write(DOC / "mismatch.rst", text)
     ok = invocation.returncode == 0 and not others and not any(run.problems for run in runs)
-    return ok and driver_ok and agree_ok and all(stats[figure] for _, figure in figures if figure not in OPTIONAL)
+    return ok and driver_ok and all(stats[figure] for _, figure in figures if figure not in OPTIONAL)
 
 
-def agree_seeds(config, jobs):
-    """The model against the DAC's coarse ramp at tt on AGREE_SEEDS seeds: a section of the record and its status."""
-    invocation = Invocation("mismatch_agree", ["agree"], ["tt"], jobs, config=config, samples=AGREE_SEEDS)
-    run_all([invocation])
-    runs = runs_of(invocation)
-    limits = {"inl_diff_lsb": [("model_agreement_seeded", None, 0.2)]}
+def agreement_section(runs, source):
+    """The model against the DAC's coarse ramp at tt, run by run: a section of the mismatch record."""
+    rows = {"nominal": {"model_diff_lsb": [("model_conductance", None, 0.05)]},
+            "seeded": {"model_diff_lsb": [("model_agreement_seeded", None, 0.2)]}}
     header = ["Seed", "Model against DAC (LSB)", "Static model against DAC (LSB)", "DAC INL (LSB)",
-              "Model INL (LSB)", "Ramp from a kept record"]
+              "Model INL (LSB)"]
     body = []
     for run in sorted(runs, key=lambda run: -1 if run.seed is None else run.seed):
         seed = "none" if run.seed is None else str(run.seed)
-        body.append([seed] + [cell(run, figure, limits) for figure in FIGURES["agree"][:4]]
-                    + ["yes" if run.values.get("ramp_kept") else "no"])
-    title = f"Model against the DAC on {AGREE_SEEDS} seeds"
+        limits = rows["nominal" if run.seed is None else "seeded"]
+        body.append([seed] + [cell(run, figure, limits)
+                              for figure in ("model_diff_lsb", "static_diff_lsb", "inl64_lsb", "model_inl64_lsb")])
     text = (
-        f"\n{title}\n" + "-" * len(title) + "\n\n"
-        f"The agree bench plays the coarse ramp on the DAC at tt on seeds 1 to {AGREE_SEEDS} and on the run without "
-        "mismatch, and compares its INL with the model's, which comes from block runs of the same seed. cs_array is "
-        "the first instance in soard and in the model's block deck, so both draw the same mismatch for the array. "
-        "The limit is the project row model_agreement_seeded (0.2 LSB). A ramp that another bench of this target "
-        "already ran on the same seed is taken from its kept record.\n\n"
+        f"\n{AGREE_TITLE}\n" + "-" * len(AGREE_TITLE) + "\n\n"
+        "Each ramp run simulates the DAC's coarse ramp and the model's block deck at the same corner and seed, "
+        "and compares the two INL curves over the 64 codes. cs_array is the first instance in soard and in the "
+        "block deck, so both draw the same mismatch for the array. The limits are the project rows "
+        "model_conductance (0.05 LSB, the run without mismatch) and model_agreement_seeded (0.2 LSB, "
+        f"every seed). {source}\n\n"
     )
-    text += invocation_table([invocation])
-    text += "\n" + list_table("Model against the DAC by seed, tt, extracted array", header, body)
-    ok = invocation.returncode == 0 and not any(run.problems for run in runs)
-    return text, ok, runs
+    text += list_table("Model against the DAC by seed, tt, DAC on the extracted array", header, body)
+    problems = [run for run in runs if run.problems]
+    if problems:
+        text += "\nFailed runs: " + " ".join(f"{run.label} ({'; '.join(run.problems)})." for run in problems) + "\n"
+    return text
+
+
+def replace_section(text, title, section):
+    """The record with its section under title replaced, up to the next section heading."""
+    lines = text.splitlines(keepends=True)
+    heading = [index for index, line in enumerate(lines[:-1])
+               if line.startswith(title) and set(lines[index + 1].strip()) == {"-"}]
+    if len(heading) != 1:
+        raise SweepError(f"the record holds {len(heading)} sections titled '{title}', not one")
+    start = heading[0]
+    end = next((index for index in range(start + 2, len(lines) - 1)
+                if lines[index].strip() and set(lines[index + 1].strip()) == {"-"}
+                and len(lines[index + 1].strip()) == len(lines[index].strip())), len(lines))
+    return "".join(lines[:start]) + section.lstrip("\n") + "\n" + "".join(lines[end:])
+
+
+def agreement(jobs, seeds):
+    """The ramp at tt on seeds 1 to seeds alone, written into the agreement section of the mismatch record."""
+    invocation = Invocation("mismatch_agreement", ["ramp"], ["tt"], jobs, samples=seeds)
+    run_all([invocation])
+    runs = runs_of(invocation)
+    source = (
+        f"These ramps come from their own run of ``python3 -m soard.sweeps agreement --seeds {seeds}`` on "
+        "signoff/soard.toml, in the commands below, and not from the 20-seed set of the tables above, which was "
+        "not run again.\n\n" + invocation_table([invocation]).rstrip("\n")
+    )
+    section = agreement_section(runs, source)
+    path = DOC / "mismatch.rst"
+    try:
+        text = replace_section(path.read_text(), AGREE_TITLE, section)
+    except (OSError, SweepError) as error:
+        # keep the record whole and leave the section beside the runs
+        aside = invocation.out / "agreement.rst"
+        aside.write_text(section)
+        print(f"agreement: cannot place the section in {path} ({error}); it is in {aside}", file=sys.stderr)
+        return False
+    write(path, text)
+    return invocation.returncode == 0 and not any(run.problems for run in runs)
 
 
 def driver_seeds(config, jobs):
@@ -628,7 +672,7 @@ def driver_seeds(config, jobs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m soard.sweeps", description="Whole-DAC sweeps outside sign-off")
-    parser.add_argument("target", choices=("corners", "pex", "mismatch"))
+    parser.add_argument("target", choices=("corners", "pex", "mismatch", "agreement"))
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--jobs", type=int, default=6)
     args = parser.parse_args(argv)
@@ -638,6 +682,8 @@ def main(argv=None):
         ok = corners(jobs)
     elif args.target == "pex":
         ok = pex(jobs)
+    elif args.target == "agreement":
+        ok = agreement(jobs, args.seeds)
     else:
         ok = mismatch(jobs, args.seeds)
     if not ok:

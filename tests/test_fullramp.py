@@ -281,15 +281,11 @@ def test_record_of_a_bowed_ramp(tmp_path, monkeypatch):
     assert rows[0] == "code,volts,dnl_lsb,inl_lsb,segment" and len(rows) == 1025
     assert rows[512].startswith("511,") and rows[-1].endswith(",15")
 
-    # write the record again from the kept run
-    (tmp_path / "fullramp.rst").unlink()
-    assert fullramp.main(["record"]) == 0
-    assert (tmp_path / "fullramp.rst").read_text() == record
 
-
-def test_record_without_a_run_fails(tmp_path, monkeypatch):
+def test_there_is_no_record_without_a_run(tmp_path, monkeypatch):
     use_tmp(tmp_path, monkeypatch, None)
-    assert fullramp.main(["record"]) == 1
+    with pytest.raises(SystemExit):
+        fullramp.main(["record"])
 
 
 def test_a_missing_segment_record_fails_the_target(tmp_path, monkeypatch):

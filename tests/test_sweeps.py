@@ -11,6 +11,8 @@ vbp_drift_mv = -0.0451514
 Note: Simulation executed from .control section
 """
 
+AGREEMENT = "model_diff_lsb = 0.0212\nstatic_diff_lsb = 0.0627\nmodel_inl64_lsb = 0.125\n"
+
 STEP_POST = """settle_ns = 0.799193
 glitch_pvs = 0.571361
 tran_iterations = 5888
@@ -139,7 +141,7 @@ def fake_corner_runs(returncode, post):
         for invocation in invocations:
             invocation.returncode, invocation.wall_s, invocation.cpu_s = returncode, 60.0, 120.0
             for folder in invocation.expected:
-                bench_post = post if folder.parent.name == "step" else "inl64_lsb = 1.7\nfs_v = 0.5\n" + STEP_POST
+                bench_post = post if folder.parent.name == "step" else "inl64_lsb = 1.7\nfs_v = 0.5\n" + AGREEMENT + STEP_POST
                 write_run(folder, post=bench_post)
     return run_all
 
@@ -163,7 +165,7 @@ def test_corners_fails_when_signoff_fails(tmp_path, monkeypatch):
     assert "exit 1" in (tmp_path / "corners.rst").read_text()
 
 
-def fake_mismatch_runs(cs_step_mv=16.0):
+def fake_mismatch_runs(cs_step_mv=16.0, model_diff=0.02):
     def run_all(invocations):
         for invocation in invocations:
             invocation.returncode, invocation.wall_s, invocation.cpu_s = 0, 60.0, 120.0
@@ -172,11 +174,10 @@ def fake_mismatch_runs(cs_step_mv=16.0):
                 index = int(folder.name.partition("_sample_")[2] or 0)
                 seed = 40000 + index
                 post = f"inl64_lsb = {0.3 + index / 10}\nfs_v = 0.5\n" + STEP_POST
+                if folder.parent.name == "ramp":
+                    post += f"model_diff_lsb = {model_diff + index / 100}\nstatic_diff_lsb = 0.06\nmodel_inl64_lsb = 0.29\n"
                 if folder.parent.name == "driver":
                     post = f"overlap_ps = {90 + index}\ncs_step_mv = {cs_step_mv + index}\ncross_v = 0.03\n"
-                if folder.parent.name == "agree":
-                    post = (f"inl_diff_lsb = {0.02 + index / 100}\nstatic_diff_lsb = 0.06\ndac_inl64_lsb = 0.3\n"
-                            f"model_inl64_lsb = 0.29\nramp_kept = 1\n")
                 write_run(folder, post=post)
                 (folder / "run.sp").write_text(f"* run\n.option seed={seed}\n")
                 if index:
@@ -210,11 +211,76 @@ def test_mismatch_record_lists_the_driver_seeds(tmp_path, monkeypatch):
     assert "     - 91 (seed 40001) to 95 (seed 40005)\n     - 32 (seed 40005)" in record
 
 
-def test_mismatch_record_lists_the_agreement_seeds(tmp_path, monkeypatch):
+def test_mismatch_record_takes_the_agreement_from_its_ramps(tmp_path, monkeypatch):
     monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
     monkeypatch.setattr(sweeps, "DOC", tmp_path)
     monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs())
-    assert sweeps.main(["mismatch", "--seeds", "2", "--jobs", "1"]) == 0
+    assert sweeps.main(["mismatch", "--seeds", "3", "--jobs", "1"]) == 0
     record = (tmp_path / "mismatch.rst").read_text()
-    assert "Model against the DAC on 3 seeds" in record
-    assert "   * - 40003\n     - 0.05\n" in record
+    section = record[record.index("\nModel against the DAC\n"):record.index("\nFailures\n")]
+    assert "   * - 40003\n     - 0.05\n     - 0.06\n     - 0.6\n" in section
+    assert "   * - none\n     - 0.02\n" in section
+    assert "agree" not in [path.name for path in (tmp_path / "build/mismatch/spec").iterdir()]
+
+
+def test_agreement_over_its_rows_is_marked(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+    monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs(model_diff=0.18))
+    assert sweeps.main(["mismatch", "--seeds", "3", "--jobs", "1"]) == 0
+    record = (tmp_path / "mismatch.rst").read_text()
+    assert "   * - none\n     - 0.18 (over the limit of model_conductance)\n" in record
+    assert "   * - 40001\n     - 0.19\n" in record
+    assert "   * - 40003\n     - 0.21 (over the limit of model_agreement_seeded)\n" in record
+
+
+RECORD = """Whole-DAC runs with mismatch
+============================
+
+Driver on 5 seeds
+-----------------
+
+driver table
+
+Model against the DAC on 3 seeds
+--------------------------------
+
+old agreement
+
+Failures
+--------
+
+* old failure.
+"""
+
+
+def test_agreement_alone_replaces_its_section(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+    (tmp_path / "mismatch.rst").write_text(RECORD)
+    monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs())
+    assert sweeps.main(["agreement", "--seeds", "2", "--jobs", "1"]) == 0
+    record = (tmp_path / "mismatch.rst").read_text()
+    assert "old agreement" not in record and "driver table" in record and "* old failure." in record
+    assert record.index("driver table") < record.index("\nModel against the DAC\n") < record.index("\nFailures\n")
+    assert "``python3 -m soard.sweeps agreement --seeds 2``" in record
+    assert "   * - 40002\n     - 0.04\n" in record
+
+
+def test_agreement_alone_without_its_section_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+    (tmp_path / "mismatch.rst").write_text(RECORD.replace("Model against the DAC on 3 seeds", "Something else"))
+    monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs())
+    assert sweeps.main(["agreement", "--seeds", "2", "--jobs", "1"]) == 1
+    assert (tmp_path / "mismatch.rst").read_text() == RECORD.replace("Model against the DAC on 3 seeds", "Something else")
+    assert (tmp_path / "build/mismatch_agreement/agreement.rst").exists()
+
+
+def test_a_run_clears_the_last_runs_folders(tmp_path, monkeypatch):
+    invocation = sweeps.Invocation("corners", ["ramp"], ["tt"], 1, folder=tmp_path)
+    stale = write_run(invocation.out / "spec" / "ramp" / "tt", post="inl64_lsb = 0.1\n")
+    monkeypatch.setattr(sweeps.subprocess, "Popen", lambda *args, **kwargs: None)
+    invocation.start()
+    assert not stale.exists()
+    assert sweeps.Run("ramp", "tt", "extracted", stale).read().problems == ["no run folder"]
