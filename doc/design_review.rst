@@ -142,7 +142,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The 0.2 LSB agreement cannot catch a wrong output-conductance term, since the bow over 64 codes is 0.094 LSB at tt and seeds do not change it.
      - Serious
      - A project row on the agreement run with a tolerance set from the measured difference, and a planted model fault that drops g.
-     - Project row ``model_conductance`` at 0.05 LSB on the agree bench at tt (0.0212 LSB measured), and the planted fault model_drops_conductance, which must fail it in the faults check of ``signoff run signoff/soard.toml``. With g dropped, doubled or flipped the model misses the ramp by 0.077, 0.058 and 0.142 LSB (Model and agreement).
+     - Project row ``model_conductance`` at 0.05 LSB on the ramp bench at tt (0.0191 LSB measured), and the planted fault model_drops_conductance, which must fail it in the faults check of ``signoff run signoff/soard.toml``. With g dropped, doubled or flipped the model misses the ramp by 0.061, 0.075 and 0.126 LSB (Model and agreement).
    * - R5
      - Sixteen full-ramp segments at once need 26 to 46 GB on a 23 GB machine, and no segment holds both code 0 and code 1023 for its LSB.
      - Serious
@@ -152,12 +152,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With VBP stiffened, the ramp at tt (0.149 LSB) still holds a dynamic VBP term of about 0.056 LSB with the same sign as the output-conductance bow (about 0.081 LSB). A static model with g doubled then lands nearer the ramp (about 0.013 LSB) than the correct model (about 0.068 LSB), so the planned conductance row at about 0.05 LSB would fail the good design and could not catch a doubled g.
      - Serious
      - Take the dynamic term out before the comparison, either by correcting each read point with the VBP movement times the cells' transconductance from a block run, or by taking the row's DAC side from operating points at fixed codes. The correct model must pass while g dropped and g doubled both fail.
-     - The model corrects each read point by VBP's movement, from a first-order high-pass fitted to the block deck's AC answer, times each on cell's gm, and adds the CS recovery of cells that move to OUTP. Rows model_agreement and model_conductance hold it at 0.0212 LSB at tt, where the static model misses by 0.063 LSB, and g dropped and doubled miss by 0.077 and 0.058 LSB (Model and agreement).
+     - The model corrects each read point by VBP's movement, from a first-order high-pass fitted to the block deck's AC answer to the CS nodes, times each on cell's gm, and adds the CS recovery of cells that move to OUTP. Rows model_agreement and model_conductance hold it at 0.0191 LSB at tt on the ramp bench, where the static model misses by 0.062 LSB, and g dropped and doubled miss by 0.061 and 0.075 LSB (Model and agreement).
    * - A2
      - CI's CPU budget of 4,130 CPU-s is not shown to hold once the agreement row adds a seeded tt ramp and its planted model fault reruns it: three ramps at up to 820 CPU-s, three steps, the power, the seeded headroom rows and two more tt ramps reach about 4,400 to 4,700 CPU-s before the model's block runs.
      - Minor
      - The agreement command keeps the DAC's ramp record so that a fault in the model alone reruns only the model, and CI's total CPU time is recorded after each change.
-     - The agree bench reads the ramp bench's kept record at tt. The planted fault model_drops_conductance read it as well in the ``.ci/run`` of commit b6670e5 (ramp_kept = 1). In the run of commit bddcd80 it had rerun the tt ramp, 754 CPU-s, because the record's key held the project's absolute path; the key now writes the root as $ROOT. CI's total in that last run was 97 to 99.6 % of the budget at the developer machine's speed (README, Benches and run times).
+     - The kept record was later removed, because benches share no results. The ramp bench now runs the model's block deck itself, so the agreement costs no ramp of its own, and the planted fault model_drops_conductance reruns the tt ramp (about 545 CPU-s at the developer machine's speed). CI's total in the ``.ci/run`` of commit b6670e5, which read the kept record, was 97 to 99.6 % of the budget (README, Benches and run times), so that fault's ramp will likely take CI over it. No ``.ci/run`` has measured that yet.
    * - A3
      - zout at ff_1v98_105 is 20.5 MΩ, under the plan's 30 MΩ design target, which by Equation 1 of the paper bows the output by about 0.2 LSB.
      - Minor

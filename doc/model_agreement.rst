@@ -1,12 +1,12 @@
 Model and agreement
 ===================
 
-The model in soard/model.py gives the static linearity over all 1024 codes from block runs, and the coarse ramp that the whole DAC plays at 50 MS/s. The dnl and inl rows judge its static figures at three corners on 20 seeds. The agree bench compares its coarse ramp with the DAC's at tt.
+The model in soard/model.py gives the static linearity over all 1024 codes from block runs, and the coarse ramp that the whole DAC plays at 50 MS/s. The dnl and inl rows judge its static figures at three corners on 20 seeds. The ramp bench runs the DAC's coarse ramp and the model's block deck in one command at the same corner and seed, and prints the model's agreement with the DAC beside the ramp's own figures.
 
 Block deck
 ----------
 
-Each corner and seed gets one block deck: bias_gen, the extracted cs_array (instantiated first, as in soard), 36 steering pairs steered to a held output through one sense source each, and the load with its 2 pF column capacitor on a separate sense source. It loads once and runs these analyses.
+Each corner and seed gets one block deck: bias_gen, the extracted cs_array (instantiated first, as in soard), 36 steering pairs steered to a held output through one sense source each, and the load with its 2 pF column capacitor on a separate sense source. As in the DAC benches, every supply and ground meets the deck through its own 1 Ω: VDDA, VDDD (the off switch gates), VSSD (the on switch gates), the bias ground and the load ground. The load's resistance is taken from its own terminals, so the 1 Ω in its ground does not count into R_L. The deck loads once and runs these analyses.
 
 .. list-table:: What the block deck measures
    :header-rows: 1
@@ -15,14 +15,17 @@ Each corner and seed gets one block deck: bias_gen, the extracted cs_array (inst
      - Measurement
      - Used for
    * - DC sweep of the output at 0, 0.3 and 0.6 V
-     - Each cell's current and CS node voltage, the load current
-     - I_j, g_j and its rise with the output, CS level against the output, R_L
-   * - AC at 1 MHz, every CS node moving with the output
-     - VBP per volt of output
-     - VBP's high-frequency kick and its time constant
+     - Each cell's current, the load current and the load's ground
+     - I_j, g_j and its rise with the output, R_L
+   * - DC sweep of the output from 0 to 0.6 V in 20 mV steps
+     - Each CS node with its switch conducting to the output
+     - The CS sum that disturbs VBP, and the CS levels of the recovery term
+   * - AC at 1 MHz, every cell on the moving output
+     - VBP and every CS node per volt of output
+     - VBP's answer to the CS sum and its time constant
    * - AC at 4 MHz, the same excitation
-     - VBP per volt of output
-     - A check of the first-order fit (printed, not used)
+     - The same
+     - A check of the first-order fit, which fails the bench when it departs
    * - AC at 100 MHz
      - Output admittance of the cells and the load
      - Output capacitance and time constant
@@ -32,11 +35,11 @@ Each corner and seed gets one block deck: bias_gen, the extracted cs_array (inst
    * - AC at 10 MHz into every CS node
      - CS node impedance
      - CS capacitance and the on switch's conductance
-   * - Noise, 1 kHz to 1 GHz, output held at 0.5 V
+   * - Noise, 1 kHz to 1 GHz, output held at 0.5 V (model bench only, without mismatch)
      - Short-circuit noise current into the output
      - Output noise estimate
 
-One sample takes one ngspice load and about 3 CPU-s here with the kit's own ngspice settings (``ngbehavior=hsa``), which signoff puts in every run's init file.
+One sample takes one ngspice load and about 3 to 5 CPU-s with the kit's own ngspice settings (``ngbehavior=hsa``), which signoff puts in every run's init file.
 
 Equations
 ---------
@@ -47,48 +50,201 @@ Each cell's current into an output at V is I_j − g_j V − h_j V², fitted thr
 
 solved by a few fixed-point steps. DNL and INL are taken against the line through codes 0 and 1023, and the DAC is monotonic when every step is positive. A unary cell's conductance rises fourfold from 0 to 0.5 V (295 MΩ at 0 V, 50 MΩ incremental at 0.5 V at tt), so the curvature term is needed.
 
-The coarse ramp adds two dynamic terms, each taken from the same block deck.
+The coarse ramp adds two dynamic terms, each taken from the same block deck. The model plays the ramp's code sequence on a 20 ps grid, with both outputs settling at R_L C_out (1.20 ns at tt) after each change.
 
-- **VBP disturbance.** With u the share of the current that is on, the CS nodes sum to X = u V(OUTP) + (1 − u) V(OUTN). VBP answers X as a high-pass, a X sτ / (1 + sτ), with a and τ fitted from the 1 MHz point (128.6 µV per volt and 73.6 ns at tt). VBP then moves every on cell's current by −gm_j ΔVBP. The model plays the ramp's code sequence on a 20 ps grid, with the outputs settling at R_L C_out (1.20 ns at tt) after each change.
-- **CS recovery.** A cell that moves to OUTP starts with its CS node at the level it held on OUTN. A node above its new level discharges into OUTP at τ = C_CS / g_s. A node below it rises while the switch current is I exp(x), so it lags for many τ at up to I / C_CS. The 1 LSB cell has τ = 3.98 ns at tt, and its lag is still 0.04 LSB at the read point 18 ns after the update edge.
+- **VBP disturbance.** Each source's gate-drain capacitance, behind its cascode, couples the cell's CS node into VBP. Every CS node sits at its swept level for the output that its switch conducts to, on cells on OUTP and off cells on OUTN alike. The CS sum X = Σ w_j V_CS,j weighs each node by its cell's share w_j of the array current. VBP answers X as a high-pass, a X sτ / (1 + sτ), with a and τ fitted from the 1 MHz point of VBP over the same sum of the AC CS nodes (1,649 µV per volt of X and 73.1 ns at tt, 2,310 µV and 60.3 ns at ss_1v62_m40, 1,429 µV and 84.8 ns at ff_1v98_105). VBP then moves every on cell's current by −gm_j ΔVBP.
+- **CS recovery.** A cell that moves to OUTP starts with its CS node at the level it held on OUTN. A node above its new level discharges into OUTP at τ = C_CS / g_s. A node below it rises while the switch current is I exp(x), so it lags for many τ at up to I / C_CS. A node that would start below OUTP itself starts at OUTP instead, because its switch, whose gate sits at 0 V, then conducts backwards from OUTP and charges the node, at ff_1v98_105 with about ten times the 1 LSB cell's current. The recovery takes the CS levels from the quadratic through the swept levels at 0, 0.3 and 0.6 V.
+
+The first-order fit must predict the 4 MHz point of VBP over the CS sum within 15 % of that point, or the bench fails. The fit departs by 8.9, 7.0 and 9.1 % at tt, ss_1v62_m40 and ff_1v98_105, and by 8.9 to 9.0 % on seeds 1 to 3 at tt (block runs of the ramp bench in the Results table), because VBP's network is not exactly first order. A time constant twice the true one departs by 23 %, and a second pole at 40 MHz by 10 %.
 
 Settling and glitch of a change are estimates from the switch delay (0.35 ns, typed in) and the output time constant. The noise is an estimate from a held full-scale state, as ngspice has no noise analysis for a clocked circuit. The model gave 99.1 µV (0.204 LSB) at tt, and the noise bench, which holds code 1023 with its latches, 93.8 µV (0.193 LSB).
 
-Agreement at tt
----------------
+Agreement on the ramp bench
+---------------------------
 
-The agree bench runs the coarse ramp on the DAC and the model on its own block deck, and prints the largest difference between their INL over the 64 codes. The DAC's ramp is the one the ramp bench runs. soard.dacramp keeps its read points in build/ramp_records under a hash of the deck, the corner's header and the netlist, so the ramp and agree benches at tt share one run, and a fault in the model alone reruns only the model.
+The ramp bench (``python3 -m soard.dacramp``) first runs the model's block deck, then the DAC's coarse ramp (benches/ramp.sp), both through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Its cell list names every block that either deck simulates. It prints the ramp's figures, its state figures and run counts, and then three figures of the model.
 
-.. list-table:: Agreement at tt, extracted array (``signoff sim signoff/soard.toml agree --corner tt``, build/t2, whose ramps came from the kept records of the run in build/t1)
+.. list-table:: Figures of the ramp bench
    :header-rows: 1
 
-   * - Run
+   * - Figure
+     - Meaning
+   * - inl64_lsb
+     - The DAC's INL over the 64 coarse codes, endpoint fit
+   * - model_diff_lsb
+     - Largest difference between the model's INL and the DAC's INL over the 64 codes
+   * - static_diff_lsb
+     - The same for the static model, without the VBP and recovery terms
+   * - model_inl64_lsb
+     - The model's INL over the 64 codes
+
+The bench refuses a DAC ramp that started in the wrong state. When a switch gate or VBP misses the limits of the state rows, it prints the ramp's figures but no agreement and exits non-zero. Each run folder also holds agree.csv with the DAC's and the model's read points and INL code by code. Nothing is kept between runs, so each run of the bench simulates both decks.
+
+.. list-table:: Ramp bench with the mended model, DAC on the extracted array
+   :header-rows: 1
+
+   * - Corner and seed
      - DAC INL (LSB)
      - Model INL (LSB)
-     - Difference (LSB)
-     - Static model's difference (LSB)
-   * - No mismatch
-     - 0.135
-     - 0.125
-     - 0.0212
-     - 0.0627
-   * - Seed 1
-     - 0.258
-     - 0.278
-     - 0.0243
-     - 0.0555
-   * - Seed 2
-     - 0.346
-     - 0.336
-     - 0.0287
-     - 0.0562
+     - Model against DAC (LSB)
+     - Static model against DAC (LSB)
+     - Row and limit
+   * - tt
+     - 0.1362
+     - 0.1420
+     - 0.0191
+     - 0.0623
+     - model_conductance, 0.05
+   * - tt, seed 1
+     - 0.3466
+     - 0.3489
+     - 0.0213
+     - 0.0564
+     - model_agreement_seeded, 0.2
+   * - tt, seed 2
+     - 0.2570
+     - 0.2606
+     - 0.0201
+     - 0.0570
+     - model_agreement_seeded, 0.2
+   * - tt, seed 3
+     - 0.1954
+     - 0.1944
+     - 0.0223
+     - 0.0575
+     - (``make mismatch`` only)
+   * - ss_1v62_m40
+     - 0.1471
+     - 0.1298
+     - 0.0531
+     - 0.0708
+     - model_agreement_corners, 0.1
+   * - ff_1v98_105
+     - 0.2225
+     - 0.2276
+     - 0.0277
+     - 0.0876
+     - model_agreement_corners, 0.1
 
-With the seeds the DAC's INL doubles while the difference stays near 0.025 LSB, so the block deck draws the array's mismatch exactly as the DAC does. The static model, which leaves both dynamic terms out, misses by 0.056 to 0.063 LSB. Without the CS recovery alone the difference at tt is 0.065 LSB, and it is largest just after the 1 LSB cell turns on.
+The tt lines come from ``python3 -m soard.sweeps agreement --seeds 3`` (``signoff sim signoff/soard.toml ramp --corner tt --samples 3 -j 3 --out build/sweeps/mismatch_agreement``), and the other two from ``signoff sim signoff/soard.toml ramp --corner ss_1v62_m40,ff_1v98_105 --samples 0 -j 2 --out build/exp/final_corners``. Each run simulated its own DAC ramp and block deck. The static model's difference does not depend on the dynamic terms, so it is the same as before the mend.
+
+The rows that hold model_diff_lsb are the specification's model_agreement (0.2 LSB at tt), model_conductance (0.05 LSB at tt, nominal), model_agreement_seeded (0.2 LSB at tt on two seeds) and model_agreement_corners (0.1 LSB at ss_1v62_m40 and ff_1v98_105).
+
+The model fast and hot
+----------------------
+
+The model as landed took VBP's answer per volt of output, fitted at 0.15 V, and the CS sum as u V(OUTP) + (1 − u) V(OUTN), with u the share of the current that is on. At ff_1v98_105 it missed the DAC by 0.192 LSB, where the static model alone missed by 0.088 LSB. These before figures come from the ramp bench with the model as landed and the block deck with its new grounds (``signoff sim signoff/soard.toml ramp --corner tt,ss_1v62_m40,ff_1v98_105 --samples 0 -j 3 --out build/exp/ramp_b1``).
+
+.. list-table:: Model as landed, ramp bench, DAC on the extracted array (build/exp/ramp_b1)
+   :header-rows: 1
+
+   * - Corner
+     - DAC INL (LSB)
+     - Model against DAC (LSB)
+     - Static model against DAC (LSB)
+   * - tt
+     - 0.1362
+     - 0.0215
+     - 0.0623
+   * - ss_1v62_m40
+     - 0.1471
+     - 0.0512
+     - 0.0708
+   * - ff_1v98_105
+     - 0.2225
+     - 0.1922
+     - 0.0876
+
+Two causes were found, by comparing the model's VBP waveform and its per-code terms with the DAC's VBP and output (the ramp bench now writes v(xdut.vbp) beside the outputs in ramp.txt).
+
+The VBP term was too small. An experiment copy of the block deck (build/exp/vbplevels, on the header and netlist of a model bench run at each corner) took the AC answer at output levels from 0 to 0.55 V. VBP per volt of output rose from 59 to 440 µV at ff_1v98_105 and from 48 to 187 µV at tt, while VBP per volt of the CS sum stayed within 668 to 695 µV at ff and 683 to 712 µV at tt. The charge into VBP follows the CS nodes, not the output. The CS nodes follow the output through the on switch's drain conductance, which grows as the output nears the CS level. At ff the pfet_01v8_lvt switch's threshold is 0.14 V, so near full scale the switch nears its linear region. A unary cell's CS node then moves 0.44 V per volt of output against 0.11 V at 0.15 V, where the landed term was fitted. The landed VBP excursion at the read points was about 37 % of the DAC's at ff_1v98_105 and 55 to 63 % at tt. With the CS sum taken on each node's swept level, the model's VBP follows the DAC's within about 1.1 µV at both corners.
+
+.. list-table:: VBP at the read points, change from its start (µV), ramp bench runs of the Results table
+   :header-rows: 1
+
+   * - Code
+     - DAC, tt
+     - Landed, tt
+     - Mended, tt
+     - DAC, ff_1v98_105
+     - Landed, ff_1v98_105
+     - Mended, ff_1v98_105
+   * - 114
+     - −7.93
+     - −4.96
+     - −8.06
+     - −15.89
+     - −6.06
+     - −15.94
+   * - 552
+     - −0.59
+     - −0.26
+     - −0.33
+     - −1.49
+     - −0.49
+     - −0.96
+   * - 909
+     - +6.37
+     - +4.44
+     - +6.47
+     - +12.71
+     - +5.55
+     - +12.82
+   * - 1023
+     - +11.09
+     - +5.95
+     - +9.98
+     - +20.83
+     - +7.49
+     - +19.97
+
+The recovery term was wrong at one code. With the VBP term mended, the model followed the DAC's INL at ff_1v98_105 within 0.03 LSB except at code 991, where it read −0.176 LSB against the DAC's +0.022 LSB. Code 991 is the first read after the 1 LSB cell turns on near full scale. Its CS node came from its OUTN level at code 974, 0.28 V, while OUTP sat at 0.43 V and the node's new level at 0.44 V. The recovery term let only the 1 µA cell current charge the node's 79 fF, about 12 ns for the 0.15 V offset. The switch's gate sits at 0 V, so with OUTP above its threshold the switch conducts backwards and charges the node from OUTP. One switch of a steering pair, with its gate and one terminal at 0 V, carried 7.5 µA with 0.4 V on its other terminal at ff_1v98_105, against 0.18 µA at tt and 0.09 nA at ss_1v62_m40 (a DC sweep in an experiment copy of the block deck). The recovery now starts such a node at OUTP.
+
+.. list-table:: Model against the DAC (LSB) with each part of the mend, largest difference and its code
+   :header-rows: 1
+
+   * - Corner and seed
+     - As landed
+     - VBP term mended
+     - Recovery limit only
+     - Both
+   * - tt
+     - 0.0215 (844)
+     - 0.0191 (49)
+     - 0.0215 (844)
+     - 0.0191 (991)
+   * - tt, seed 1
+     - 0.0252 (309)
+     - 0.0213 (49)
+     - 0.0252 (309)
+     - 0.0213 (49)
+   * - tt, seed 2
+     - 0.0295 (812)
+     - 0.0201 (49)
+     - 0.0295 (812)
+     - 0.0201 (49)
+   * - ss_1v62_m40
+     - 0.0512 (991)
+     - 0.0531 (991)
+     - 0.0512 (991)
+     - 0.0531 (991)
+   * - ff_1v98_105
+     - 0.1922 (991)
+     - 0.1831 (991)
+     - 0.0534 (812)
+     - 0.0277 (49)
+
+The Both column is what the ramp bench printed in the runs of the Results table. The other columns were computed with soard/model.py, and with the landed terms copied from it, on the block results and DAC read points that those runs left in their folders. At tt, ss_1v62_m40 and ff_1v98_105 the landed column also matches what the ramp bench printed with the landed model in build/exp/ramp_b1 (0.0215, 0.0512 and 0.1922 LSB).
+
+What is left
+------------
+
+At tt and ss_1v62_m40 the largest difference sits at code 991 too, where the DAC lags by 0.05 and 0.06 LSB. Its output there still rises with a time constant of about 4 ns between 10 and 18 ns after the update edge, like the 1 LSB cell's CS node (3.98 ns at tt in the model). The 16 LSB cell, which turns on at the same code, has a node time constant of 0.5 ns and no lag left at the read point. The recovery term gives the 1 LSB cell a lag of 0.050 LSB at tt and 0.022 LSB at ss_1v62_m40. At tt it reaches the DAC only because its CS levels come from the quadratic through the swept levels at 0, 0.3 and 0.6 V, which puts the cell's level near full scale about 20 mV above the swept one (an offset of 75 against 64 mV). With the swept levels in the recovery term, the difference at tt was 0.036 LSB on the same runs. A recovery that integrates the node against a switch's own DC curve in both directions (an experiment copy of the block deck with one switch swept from its CS terminal) left 0.069 LSB, because it lets the node rise too fast. The recovery term therefore keeps the quadratic and the weak-inversion rise. A better law for a node that rises, which would close the gap at ss_1v62_m40, is not done. The figures of this section were computed on the runs of build/exp/ramp_b1, with the block deck run again by hand on the same header and netlist (its CS levels lie within 0.45 mV of a run under signoff).
 
 Conductance row
 ---------------
 
-The specification's agreement limit of 0.2 LSB cannot catch a wrong output conductance, so the project row model_conductance holds the same difference to 0.05 LSB, a little over twice the 0.0212 LSB measured. The model with its conductance changed, on the block run and DAC ramp of the no-mismatch line above, gives these differences.
+The specification's agreement limit of 0.2 LSB cannot catch a wrong output conductance, so the project row model_conductance holds the same difference to 0.05 LSB at tt. The model with its conductance changed gives these differences. They were computed by soard/model.py with g_j and h_j scaled, on the block results and DAC ramp of the tt run in the Results table, and were not printed by a bench.
 
 .. list-table:: Model with its conductance changed, tt
    :header-rows: 1
@@ -96,12 +252,14 @@ The specification's agreement limit of 0.2 LSB cannot catch a wrong output condu
    * - Conductance
      - Difference (LSB)
    * - As measured
-     - 0.0212
+     - 0.0191
    * - Dropped
-     - 0.0768
+     - 0.0606
    * - Doubled
-     - 0.0584
+     - 0.0746
    * - Sign flipped
-     - 0.142
+     - 0.1257
 
-The planted fault model_drops_conductance patches the output equation to V = R_L ΣI_j and must fail model_conductance. The planted fault binary_cell_element_short draws the 16 LSB cell with three elements in the layout and the schematic. A model run at tt on a patched copy gave a DNL of 4.01 LSB and a non-monotonic DAC (``signoff sim signoff/soard.toml model --corner tt --samples 0`` in that copy), so the dnl row catches it.
+The planted fault model_drops_conductance patches the output equation to V = R_L ΣI_j and must fail model_conductance. The patch applies to this soard/model.py (``patch --dry-run -p1``). On a patched copy of the tree, ``signoff sim signoff/soard.toml ramp --corner tt --samples 0 --out build/exp/fault_tt`` simulated its own tt ramp and block deck and printed model_diff_lsb = 0.0606 LSB, so model_conductance failed. The faults check of ``signoff run`` was not run.
+
+The planted fault binary_cell_element_short draws the 16 LSB cell with three elements in the layout and the schematic. A model run at tt on a patched copy gave a DNL of 4.01 LSB and a non-monotonic DAC (``signoff sim signoff/soard.toml model --corner tt --samples 0`` in that copy), so the dnl row catches it. That run was made before the mend and was not repeated.

@@ -220,7 +220,7 @@ class Invocation:
         return [self.out / "spec" / bench / folder for bench in self.benches for folder in folders]
 
     def done(self):
-        return sum((folder / "post.log").exists() or (folder / "command.log").exists() for folder in self.expected)
+        return sum(finished(folder) for folder in self.expected)
 
     def start(self):
         # clear the last run's folders, so that a run that writes nothing cannot pass on old figures
@@ -250,6 +250,14 @@ class Invocation:
         print(f"finished {self.name}: exit {self.returncode}, {self.wall_s / 60:.1f} min wall, "
               f"{self.cpu_s / 60:.1f} min CPU", flush=True)
         return True
+
+
+def finished(folder):
+    """True once a deck's post script has run, or a command has printed a figure."""
+    if (folder / "post.log").exists():
+        return True
+    log = folder / "command.log"
+    return log.exists() and any(FIGURE_LINE.match(line) for line in log.read_text(errors="replace").splitlines())
 
 
 def run_all(invocations):
@@ -612,8 +620,8 @@ def agreement(jobs, seeds):
     runs = runs_of(invocation)
     source = (
         f"These ramps come from their own run of ``python3 -m soard.sweeps agreement --seeds {seeds}`` on "
-        "signoff/soard.toml, in the commands below, and not from the 20-seed set of the tables above, which was "
-        "not run again.\n\n" + invocation_table([invocation]).rstrip("\n")
+        "signoff/soard.toml, in the commands below, and not from the ramps of the tables above, which were "
+        "not run again with them.\n\n" + invocation_table([invocation]).rstrip("\n")
     )
     section = agreement_section(runs, source)
     path = DOC / "mismatch.rst"

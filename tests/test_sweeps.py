@@ -284,3 +284,14 @@ def test_a_run_clears_the_last_runs_folders(tmp_path, monkeypatch):
     invocation.start()
     assert not stale.exists()
     assert sweeps.Run("ramp", "tt", "extracted", stale).read().problems == ["no run folder"]
+
+
+def test_a_command_counts_as_done_once_it_prints_a_figure(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    assert not sweeps.finished(folder)
+    (folder / "command.log").write_text("ramp: running the whole DAC\n")
+    assert not sweeps.finished(folder)
+    (folder / "command.log").write_text("ramp: running the whole DAC\ninl64_lsb = 0.136\n")
+    assert sweeps.finished(folder)
+    assert sweeps.finished(write_run(tmp_path / "deck"))

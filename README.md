@@ -68,18 +68,19 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 
 The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, as 54 kit cells on a supply of its own, driven by the same clock, reset and code, and adds its 0.073 mW. That netlist is Yosys's mapping at tt, without the routed block's port, clock and hold buffers or its wiring. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
-The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct (60 to 184 ps against 50 to 300 ps) and the CS node's movement (23.4 mV at worst against 30 mV). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. Two rows hold the model to the DAC on the agree bench at tt:
+The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct (60 to 184 ps against 50 to 300 ps) and the CS node's movement (23.4 mV at worst against 30 mV). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. The ramp bench runs the DAC's coarse ramp and the model's block deck at the same corner and seed and prints the model's agreement, model_diff_lsb, beside the ramp's INL. The specification's model_agreement row holds it to 0.2 LSB at tt, and three project rows hold it tighter or elsewhere:
 
-| Project row | Limit | Figure at tt | Source, bench |
+| Project row | Limit | Corners and samples | Source, bench |
 |---|---|---|---|
-| model_conductance: the model against the DAC's coarse ramp, nominal | ≤ 0.05 LSB | 0.0212 | model and extracted, agree |
-| model_agreement_seeded: the same on seeds 1 and 2, where the DAC's INL is 0.35 and 0.26 LSB | ≤ 0.2 LSB | 0.024, 0.029 | model and extracted, agree |
+| model_conductance: the model against the DAC's coarse ramp, nominal | ≤ 0.05 LSB | tt | model and extracted, ramp |
+| model_agreement_seeded: the same with the model's block runs drawing the DAC's own mismatch | ≤ 0.2 LSB | tt, seeds 1 and 2 | model and extracted, ramp |
+| model_agreement_corners: the same at the extreme corners | ≤ 0.1 LSB | ss_1v62_m40, ff_1v98_105 | model and extracted, ramp |
 
-The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.05 LSB, set from the measured 0.021 LSB: with g dropped, doubled or of the wrong sign the model misses the ramp by 0.077, 0.058 and 0.142 LSB (doc/model_agreement.rst). model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds; `make mismatch` adds three (doc/mismatch.rst).
+The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.05 LSB. With g dropped, doubled or of the wrong sign the model misses the ramp at tt by 0.061, 0.075 and 0.126 LSB (doc/model_agreement.rst). model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds, and `make mismatch` gives every seed of its ramp runs. model_agreement_corners holds the VBP and CS recovery terms where they are largest (design review S7, doc/model_agreement.rst).
 
 ### Model
 
-soard/model.py reads like its equations. From the block run it takes each cell's current I_j, its output conductance g_j and the conductance's rise h_j with the output, and the load R_L, and gives the output of code c as V(c) = R_L ΣI_j / (1 + R_L Σ(g_j + h_j V)) over the cells that c turns on, with DNL and INL over all 1024 codes by endpoint fit and monotonicity. For the coarse ramp at 50 MS/s it adds VBP's answer to the moving CS nodes, a first-order high-pass fitted to two AC points of the same run, and the recovery of the CS node of each cell that turns on. Settling, glitch and noise are estimates from the output time constant, the switch delay and `.noise` of a held full-scale state. `python3 -m soard.model --corner ss_1v62_m40 --codes 64` prints INL and DNL at the 64 coarse codes and over all codes (it runs the block deck through `signoff sim` first when build/model holds no run of that corner), and `make model` runs it at the three corners, nominal and on 20 seeds. One sample is one ngspice load, about 3 to 5 CPU-s on this machine kind. The equations, the block deck and the agreement are in doc/model_agreement.rst, with a failure note in doc/failures.
+soard/model.py reads like its equations. From the block run it takes each cell's current I_j, its output conductance g_j and the conductance's rise h_j with the output, and the load R_L, and gives the output of code c as V(c) = R_L ΣI_j / (1 + R_L Σ(g_j + h_j V)) over the cells that c turns on, with DNL and INL over all 1024 codes by endpoint fit and monotonicity. For the coarse ramp at 50 MS/s it adds VBP's answer to the moving CS nodes, each on its own swept level for the output that its switch conducts to, and the recovery of the CS node of each cell that turns on. VBP's answer is a first-order high-pass fitted to the 1 MHz point of an AC run, and the bench fails when the fit misses the 4 MHz point by more than 15 %. Settling, glitch and noise are estimates from the output time constant, the switch delay and `.noise` of a held full-scale state. `python3 -m soard.model --corner ss_1v62_m40 --codes 64` runs the block deck through `signoff sim` and prints INL and DNL at the 64 coarse codes and over all codes, and `make model` runs it at the three corners, nominal and on 20 seeds. One sample is one ngspice load, about 3 to 5 CPU-s on this machine kind. The equations, the block deck and the agreement are in doc/model_agreement.rst, with a failure note in doc/failures.
 
 ### Decoder flow
 
@@ -102,7 +103,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 | Record | Target or run | Headline |
 |---|---|---|
 | Model at the corners (doc/model.rst) | `make model` | Nominal and on 20 seeds at the three corners: worst DNL 0.397 LSB and worst INL 0.738 LSB over the 60 seeded runs, at ss_1v62_m40; monotonic on every run |
-| Model and agreement (doc/model_agreement.rst) | `signoff sim` of the agree bench, and of copies of soard/model.py | The equations and the block deck; the model agrees with the DAC's coarse ramp within 0.021 LSB at tt, where the static model alone misses by 0.063 LSB, and with g dropped, doubled or flipped by 0.077, 0.058 and 0.142 LSB |
+| Model and agreement (doc/model_agreement.rst) | `signoff sim` of the ramp bench | The equations and the block deck, the agreement with the DAC's coarse ramp at the three corners, and why the VBP term failed at ff_1v98_105 and how it was mended |
 | Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4966 V, beside the model's 0.067 and 0.103 LSB |
 | Datasheet (doc/datasheet.md) | `make datasheet` | Every sign-off row at each corner, the full-scale output at the corners and crossings, the bias wake-up time (8.4 to 9.6 µs) and the plots |
 | Whole-DAC runs at the corners (doc/corners.rst) | `make corners` | The same ramp and step figures at ss_1v62_m40 and ff_1v98_105 as CI |
@@ -121,7 +122,7 @@ Each planted fault is a patch in tests/faults that `signoff run` applies to a co
 |---|---|---|
 | cascode_width_slip | the cascode of unary cell 0 drawn 2.8 µm wide in place of 28 µm, in the layout and the schematic alike | zout (8.45, 5.79 and 8.04 MΩ at tt, ss_1v62_m40 and ff_1v98_105) |
 | binary_cell_element_short | the 16 LSB cell drawn with three elements in place of four, its last slot left a dummy in the layout and the schematic alike, so LVS still matches | dnl (3.97 to 4.29 LSB over the 60 seeded model runs) |
-| model_drops_conductance | the model takes V = R_L ΣI_j, without the cells' output conductance | model_conductance (0.077 LSB at tt) |
+| model_drops_conductance | the model takes V = R_L ΣI_j, without the cells' output conductance | model_conductance (0.061 LSB at tt) |
 | decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
 | strap_track_slip | the 4 LSB cell drawn on the 2 LSB cell's strap track, which joins their source nodes | LVS of cs_array |
 
@@ -142,7 +143,7 @@ You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verila
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
-Other targets are `make rtl` (the d_cosim library and the decoder's kit-cell netlist in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS, runs the agree bench at tt on seeds 1 to 3, and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. For the power bench, `make rtl` runs rtl/synth_spice.tcl in Yosys, which maps the decoder onto sky130_fd_sc_hd cells with the tt 1.80 V liberty, proves the mapped netlist equal to the RTL with Yosys's equivalence passes, writes it with write_spice as build/rtl/decoder_cells.spice, and checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits. `make model` runs the model bench through `signoff sim` at the three corners, without mismatch and on seeds 1 to SEEDS, and writes doc/model.rst and the per-code curves in build/model. `make datasheet` writes the datasheet, doc/datasheet.md, from the tables of the last `signoff run` (build/signoff, or `TABLES=folder`) and runs the bias wake-up bench at the three corners. It exits non-zero after writing the datasheet when a figure or plot is missing, and the datasheet's Missing section names each one with its reason. `make fullramp` plays all 1024 codes through the whole DAC at tt on the extracted array, in 16 segments of 64 codes. soard/fullramp.py writes each segment's deck from benches/ramp.sp into build/fullramp, starts it settled at its first code and runs it through `signoff sim` on its own copy of signoff/soard.toml, at most `JOBS` at once and fewer where 80 % of the free memory does not hold a segment's measured peak of 1.58 GB. It joins the read points into build/fullramp/fullramp.csv, takes the LSB from the joined record, and writes doc/fullramp.rst with the DNL and INL by endpoint fit next to the model's at tt. It exits non-zero after writing its record when a segment fails, starts unsettled or lacks a figure, or when the model fails, and `python3 -m soard.fullramp record` writes the record again from the last run without simulating.
+Other targets are `make rtl` (the d_cosim library and the decoder's kit-cell netlist in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS, and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma, and the model's agreement with each seed's ramp. `python3 -m soard.sweeps agreement --seeds 3` runs the ramp bench alone on seeds 1 to 3 and rewrites only that agreement section. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. For the power bench, `make rtl` runs rtl/synth_spice.tcl in Yosys, which maps the decoder onto sky130_fd_sc_hd cells with the tt 1.80 V liberty, proves the mapped netlist equal to the RTL with Yosys's equivalence passes, writes it with write_spice as build/rtl/decoder_cells.spice, and checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits. `make model` runs the model bench through `signoff sim` at the three corners, without mismatch and on seeds 1 to SEEDS, and writes doc/model.rst and the per-code curves in build/model. `make datasheet` writes the datasheet, doc/datasheet.md, from the tables of the last `signoff run` (build/signoff, or `TABLES=folder`) and runs the bias wake-up bench at the three corners. It exits non-zero after writing the datasheet when a figure or plot is missing, and the datasheet's Missing section names each one with its reason. `make fullramp` plays all 1024 codes through the whole DAC at tt on the extracted array, in 16 segments of 64 codes. soard/fullramp.py writes each segment's deck from benches/ramp.sp into build/fullramp, starts it settled at its first code and runs it through `signoff sim` on its own copy of signoff/soard.toml, at most `JOBS` at once and fewer where 80 % of the free memory does not hold a segment's measured peak of 1.58 GB. It joins the read points into build/fullramp/fullramp.csv, takes the LSB from the joined record, and writes doc/fullramp.rst with the DNL and INL by endpoint fit next to the model's at tt. It exits non-zero after writing its record when a segment fails, starts unsettled or lacks a figure, or when the model fails.
 
 ## Sign-off
 
@@ -171,11 +172,11 @@ The counts below come from the `.ci/run` of commit bddcd80 at tt, which had the 
 | logic | Icarus benches of the decoder | a few seconds | |
 | flow | ORFS flow of the decoder, then OpenSTA at two corners | about 105 s | 0.6 GB |
 
-The ramp bench is a command, so that the agree bench at tt reads the same run: soard/dacramp.py runs benches/ramp.sp and keeps its read points in build/ramp_records under a hash of the deck, the corner's header and netlist with comments left out and the project's root written as $ROOT, the decoder library and the ngspice version. A second bench or a planted fault's copy of the project that asks for the same ramp waits on the record's lock and reads it. The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
+The ramp bench is a command (soard/dacramp.py) that runs the model's block deck and then benches/ramp.sp in its own run folder, so that the model's agreement comes from the same run as the ramp. No bench reads a result that another bench or an earlier run wrote, and a planted fault's copy simulates its own ramp. The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
-Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run on the developer's machine and never under 30 minutes, and every other bench has 30. The slowest ramp took 14 min of wall time on the developer's machine while eight runs shared it (`make mismatch`), so the ramp and agree benches have 90, as have the full-ramp segments. In the `.ci/run` of commit bddcd80, on a slower machine, the slowest ramp took 18.0 min, a fifth of its limit, and the slowest step and the power 3.5 and 3.8 min against 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
+Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run on the developer's machine and never under 30 minutes, and every other bench has 30. The slowest ramp took 14 min of wall time on the developer's machine while eight runs shared it (`make mismatch`), so the ramp bench has 90, as have the full-ramp segments. In the `.ci/run` of commit bddcd80, on a slower machine, the slowest ramp took 18.0 min, a fifth of its limit, and the slowest step and the power 3.5 and 3.8 min against 30. `make check` and `.ci/run` take one sign-off worker a core, at most six, and `.ci/run` prints CI's wall, user and system time.
 
-The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine (design review R2). The last `.ci/run` before the model, on a clean clone of commit 778738d on that machine with six workers, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget. The `.ci/run` on a clean clone of commit bddcd80, which adds the model, agree and seeded rows and their two faults, ran on a machine of the same kind, also with 8 cores and six workers and nothing else running, which ran the same tt ramp deck in 1,012 CPU-s against 545. `make check` took 2,498 s of wall time and 8,516 CPU-s (8,360 user, 156 system), 4,585 CPU-s at the developer machine's speed (8,516 / 1.86), 111 % of the budget, and the whole run 2,523 s. Of that, the model_drops_conductance fault spent 754 CPU-s of ngspice time on a second tt ramp, because the kept ramp record's key held the project's absolute path, so the fault's copy of the project could not find it; the key now writes the root as $ROOT. The last `.ci/run`, on a clean clone of commit b6670e5, in which that fault read the kept record, ran with six workers and, after its first minutes, nothing else on the machine. `make check` took 2,089 s of wall time and 8,188 CPU-s (8,061 user, 127 system), and the whole run 2,110 s; it ended SIGNOFF PASS on both configurations with the same figures. That run's tt ramp took 1,115 CPU-s against 545, so at the developer machine's speed CI took 8,188 / 2.05 = 4,002 CPU-s, 97 % of the budget. Its step and power runs give factors of 1.73 and 1.95, and with the three together (1.99) the total is 4,114 CPU-s, 99.6 %. CI is therefore inside the budget, with no margin left. The seeded agreement row costs two tt ramps where the plan counted one, because signoff takes no fewer than two samples.
+The budget for CI's total CPU time is 16 step runs at 50 ps, 16 × 258 = 4,130 CPU-s on the developer's machine (design review R2). The last `.ci/run` before the model, on a clean clone of commit 778738d on that machine with six workers, took 646 s of wall time for `make check` and 2,588 CPU-s (2,507 user, 82 system), 63 % of the budget. The `.ci/run` on a clean clone of commit bddcd80, which adds the model, agree and seeded rows and their two faults, ran on a machine of the same kind, also with 8 cores and six workers and nothing else running, which ran the same tt ramp deck in 1,012 CPU-s against 545. `make check` took 2,498 s of wall time and 8,516 CPU-s (8,360 user, 156 system), 4,585 CPU-s at the developer machine's speed (8,516 / 1.86), 111 % of the budget, and the whole run 2,523 s. Of that, the model_drops_conductance fault spent 754 CPU-s of ngspice time on a second tt ramp, because the kept ramp record's key held the project's absolute path, so the fault's copy of the project could not find it. The last `.ci/run`, on a clean clone of commit b6670e5, in which that fault read the kept record, ran with six workers and, after its first minutes, nothing else on the machine. `make check` took 2,089 s of wall time and 8,188 CPU-s (8,061 user, 127 system), and the whole run 2,110 s; it ended SIGNOFF PASS on both configurations with the same figures. That run's tt ramp took 1,115 CPU-s against 545, so at the developer machine's speed CI took 8,188 / 2.05 = 4,002 CPU-s, 97 % of the budget. Its step and power runs give factors of 1.73 and 1.95, and with the three together (1.99) the total is 4,114 CPU-s, 99.6 %. CI is therefore inside the budget, with no margin left. The seeded agreement row costs two tt ramps where the plan counted one, because signoff takes no fewer than two samples. Since the kept ramp record was removed (design review S2), the model_drops_conductance fault reruns the tt ramp, so CI holds one more tt ramp than in that run, about 545 CPU-s or 13 % of the budget at the developer machine's speed. No `.ci/run` has measured that yet, and it will likely take CI over the budget.
 
 The sweep targets ran while other runs shared the machine's 8 cores. Their wall and CPU times, with every ngspice run counted, are in their records.
 
