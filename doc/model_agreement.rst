@@ -55,7 +55,7 @@ The coarse ramp adds two dynamic terms, each taken from the same block deck. The
 - **VBP disturbance.** Each source's gate-drain capacitance, behind its cascode, couples the cell's CS node into VBP. Every CS node sits at its swept level for the output that its switch conducts to, on cells on OUTP and off cells on OUTN alike. The CS sum X = Σ w_j V_CS,j weighs each node by its cell's share w_j of the array current. VBP answers X as a high-pass, a X sτ / (1 + sτ), with a and τ fitted from the 1 MHz point of VBP over the same sum of the AC CS nodes (1,649 µV per volt of X and 73.1 ns at tt, 2,310 µV and 60.3 ns at ss_1v62_m40, 1,429 µV and 84.8 ns at ff_1v98_105). VBP then moves every on cell's current by −gm_j ΔVBP.
 - **CS recovery.** A cell that moves to OUTP starts with its CS node at the level it held on OUTN. A node above its new level discharges into OUTP at τ = C_CS / g_s. A node below it rises while the switch current is I exp(x), so it lags for many τ at up to I / C_CS. A node that would start below OUTP itself starts at OUTP instead, because its switch, whose gate sits at 0 V, then conducts backwards from OUTP and charges the node, at ff_1v98_105 with about ten times the 1 LSB cell's current. The recovery takes the CS levels from the quadratic through the swept levels at 0, 0.3 and 0.6 V.
 
-The first-order fit must predict the 4 MHz point of VBP over the CS sum within 15 % of that point, or the bench fails. The fit departs by 8.9, 7.0 and 9.1 % at tt, ss_1v62_m40 and ff_1v98_105, and by 8.9 to 9.0 % on seeds 1 to 3 at tt (block runs of the ramp bench in the Results table), because VBP's network is not exactly first order. A time constant twice the true one departs by 23 %, and a second pole at 40 MHz by 10 %.
+The first-order fit must predict the 4 MHz point of VBP over the CS sum within 15 % of that point, or the bench fails. The fit departs by 8.9, 7.0 and 9.1 % at tt, ss_1v62_m40 and ff_1v98_105, and by 8.9 to 9.0 % on seeds 1 to 3 at tt (block runs of the ramp bench in the Results table), because VBP's network is not exactly first order. At the seven crossing corners of ``make crossings`` the model bench gave 7.5 to 9.5 % (``signoff sim build/crossings.toml model --samples 0 --out build/exp/crossing_model``). A time constant twice the true one departs by 23 %, and a second pole at 40 MHz by 10 %.
 
 Settling and glitch of a change are estimates from the switch delay (0.35 ns, typed in) and the output time constant. The noise is an estimate from a held full-scale state, as ngspice has no noise analysis for a clocked circuit. The model gave 99.1 µV (0.204 LSB) at tt, and the noise bench, which holds code 1023 with its latches, 93.8 µV (0.193 LSB).
 

@@ -31,9 +31,9 @@ CS_LEVELS = tuple(round(index * CS_STEP, 6) for index in range(round(OUT_LEVELS[
 VBP_FIT_HZ = 1e6
 VBP_CHECK_HZ = 4e6
 
-# The first-order fit of VBP must predict its VBP_CHECK_HZ point within this share
-# of the point. Block runs departed by 8.9, 7.0 and 9.1 % at tt, ss_1v62_m40 and
-# ff_1v98_105, and a time constant twice the true one departs by 23 %.
+# The first-order fit of VBP must predict its VBP_CHECK_HZ point within this share of
+# it. Block runs departed by 8.9, 7.0 and 9.1 % at tt, ss_1v62_m40 and ff_1v98_105 (7.5
+# to 9.5 % at the crossings), and a time constant twice the true one departs by 23 %.
 VBP_CHECK_TOLERANCE = 0.15
 CAP_HZ = 100e6
 GM_HZ = 1.0
