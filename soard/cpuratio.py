@@ -10,7 +10,6 @@ from soard import measure
 
 RUNS = pathlib.Path("build/signoff/soard")
 RAMP_RUN = pathlib.Path("spec/ramp/tt")
-SHARED_RUN = pathlib.Path("spec/agree/tt")
 LIMIT = 10.0
 # bash writes the decimal point of its locale
 TIMES_FIELD = re.compile(r"(\d+)m(\d+)(?:[.,](\d+))?s")
@@ -64,13 +63,10 @@ def find_ramp_run(runs):
     """The ngspice run folder of the tt coarse ramp in a signoff run's folder.
 
     The ramp deck writes counts.txt and ramp.txt where it runs, which is the ramp bench's
-    tt folder or a folder below it. A ramp bench that printed ramp_kept = 1 took its points
-    from a record that the agree bench's run left, so its deck ran below that bench's folder.
+    tt folder or a folder below it.
     """
     bench = runs / RAMP_RUN
     found = ramp_runs(bench)
-    if not found and printed(bench).get("ramp_kept") == 1:
-        found = ramp_runs(runs / SHARED_RUN)
     if len(found) != 1:
         where = ", ".join(str(path) for path in found) or "none"
         raise CpuError(f"expected one run of the ramp deck under {bench}, found {where}")
@@ -85,9 +81,10 @@ def ramp_cpu_s(runs):
     except measure.MeasureError as error:
         raise CpuError(str(error)) from error
 
-    # Take Transient analysis time: it holds the device load and the matrix solves of every
-    # time point. It leaves out reading the kit and the initial operating point, about 1 %
-    # of a ramp, and no other count of the ramp's run holds CPU time.
+    # Take Transient analysis time: it holds the device evaluations and the matrix solves of
+    # every time point. It leaves out reading and expanding the kit's models and the initial
+    # operating point, about a minute of a whole-DAC run, so the ratio errs high. No other
+    # count of the ramp's run holds CPU time.
     seconds = counts["tran_cpu_s"]
     if not (math.isfinite(seconds) and seconds > 0):
         raise CpuError(f"the ramp's analysis time in {folder / 'counts.txt'} is {seconds}")

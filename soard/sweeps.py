@@ -28,7 +28,7 @@ AGREEMENT = ("model_diff_lsb", "static_diff_lsb", "model_inl64_lsb")
 FIGURES = {
     "ramp": ("inl64_lsb", "fs_v") + AGREEMENT + COST + STATE,
     "step": ("settle_ns", "glitch_pvs", "settle_down_ns", "glitch_down_pvs") + COST + STATE,
-    "driver": ("overlap_ps", "cs_step_mv", "cross_v"),
+    "driver": ("overlap_up_ps", "overlap_down_ps", "cs_step_mv", "cross_v"),
 }
 OPTIONAL = {"settle_down_ns", "glitch_down_pvs"}
 SAMPLED = (
@@ -41,7 +41,8 @@ AGREE_TITLE = "Model against the DAC"
 DRIVER_SEEDS = 5
 DRIVER_CORNERS = ("tt", "ss_1v62_m40", "ff_1v98_105")
 DRIVER_SAMPLED = (
-    ("driver", "overlap_ps", "driver_overlap", "mismatch_driver_overlap"),
+    ("driver", "overlap_up_ps", "driver_overlap", "mismatch_driver_overlap"),
+    ("driver", "overlap_down_ps", "driver_overlap_down", "mismatch_driver_overlap_down"),
     ("driver", "cs_step_mv", "driver_cs_step", "mismatch_driver_cs_step"),
 )
 LABELS = {
@@ -648,7 +649,8 @@ def driver_seeds(config, jobs):
               for _, figure, locked, _ in DRIVER_SAMPLED}
 
     # figures of every corner and seed, and the worst of each corner
-    header = ["Corner", "Seed", "Overlap (ps)", "CS movement (mV)", "Gate crossing (V)"]
+    header = ["Corner", "Seed", "Overlap, OUTN to OUTP (ps)", "Overlap, OUTP to OUTN (ps)", "CS movement (mV)",
+              "Gate crossing (V)"]
     body = []
     for corner in DRIVER_CORNERS:
         chosen = sorted((run for run in runs if run.corner == corner),
@@ -656,20 +658,22 @@ def driver_seeds(config, jobs):
         for run in chosen:
             seed = "none" if run.seed is None else str(run.seed)
             body.append([corner, seed] + [cell(run, figure, limits) for figure in FIGURES["driver"]])
-        seeded = [run for run in chosen if run.seed is not None and "overlap_ps" in run.values
-                  and "cs_step_mv" in run.values]
+        seeded = [run for run in chosen if run.seed is not None
+                  and all(name in run.values for name in ("overlap_up_ps", "overlap_down_ps", "cs_step_mv"))]
         if seeded:
-            shortest = min(seeded, key=lambda run: run.values["overlap_ps"])
-            longest = max(seeded, key=lambda run: run.values["overlap_ps"])
+            spans = []
+            for name in ("overlap_up_ps", "overlap_down_ps"):
+                shortest = min(seeded, key=lambda run: run.values[name])
+                longest = max(seeded, key=lambda run: run.values[name])
+                spans.append(f"{number(shortest.values[name])} (seed {shortest.seed}) to "
+                             f"{number(longest.values[name])} (seed {longest.seed})")
             largest = max(seeded, key=lambda run: run.values["cs_step_mv"])
-            body.append([corner, "worst",
-                         f"{number(shortest.values['overlap_ps'])} (seed {shortest.seed}) to "
-                         f"{number(longest.values['overlap_ps'])} (seed {longest.seed})",
-                         f"{number(largest.values['cs_step_mv'])} (seed {largest.seed})", ""])
+            body.append([corner, "worst"] + spans + [f"{number(largest.values['cs_step_mv'])} (seed {largest.seed})", ""])
     text = (
         f"\nDriver on {DRIVER_SEEDS} seeds\n" + "-" * len(f"Driver on {DRIVER_SEEDS} seeds") + "\n\n"
         f"The driver bench switches one unary cell at midscale at the three corners on seeds 1 to {DRIVER_SEEDS}, "
-        "held to the limits of the project rows driver_overlap (50 to 300 ps) and driver_cs_step (30 mV). "
+        "held to the limits of the project rows driver_overlap and driver_overlap_down (50 to 300 ps each) and "
+        "driver_cs_step (30 mV). "
         "They run here rather than in CI, where 15 more driver runs would add about 740 CPU-s.\n\n"
     )
     text += invocation_table([invocation])

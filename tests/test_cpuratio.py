@@ -36,7 +36,7 @@ def test_times_of_the_shell_and_its_children():
 
 def test_ramp_run_in_the_bench_folder(tmp_path):
     folder = ramp_run(tmp_path / "spec" / "ramp" / "tt")
-    command_log(folder, "inl64_lsb = 0.1353\ntran_cpu_s = 545.5\nramp_kept = 0\n")
+    command_log(folder, "inl64_lsb = 0.1353\ntran_cpu_s = 545.5\n")
     assert cpuratio.ramp_cpu_s(tmp_path) == (545.5, folder)
 
 
@@ -45,13 +45,6 @@ def test_ramp_run_below_the_bench_folder(tmp_path):
     (tmp_path / "spec" / "ramp" / "tt" / "blocks").mkdir()
     folder = ramp_run(tmp_path / "spec" / "ramp" / "tt" / "ramp", cpu="1115")
     assert cpuratio.ramp_cpu_s(tmp_path) == (1115, folder)
-
-
-def test_kept_ramp_is_found_in_the_agree_run(tmp_path):
-    command_log(tmp_path / "spec" / "ramp" / "tt", "tran_cpu_s = 545.5\nramp_kept = 1\n")
-    folder = ramp_run(tmp_path / "spec" / "agree" / "tt" / "ramp")
-    ramp_run(tmp_path / "spec" / "ramp" / "tt_sample_1")
-    assert cpuratio.ramp_cpu_s(tmp_path) == (545.5, folder)
 
 
 def test_ratio_within_and_over_the_limit(tmp_path, capsys):
@@ -77,15 +70,15 @@ def test_garbled_times_fail(text):
 
 
 def test_missing_ramp_run_fails(tmp_path):
-    with pytest.raises(cpuratio.CpuError, match="cannot read .*command.log"):
+    with pytest.raises(cpuratio.CpuError, match="expected one run of the ramp deck .* found none"):
         cpuratio.ramp_cpu_s(tmp_path)
-    command_log(tmp_path / "spec" / "ramp" / "tt", "ramp_kept = 0\n")
+    command_log(tmp_path / "spec" / "ramp" / "tt", "inl64_lsb = 0.1353\n")
     with pytest.raises(cpuratio.CpuError, match="expected one run of the ramp deck .* found none"):
         cpuratio.ramp_cpu_s(tmp_path)
 
 
 def test_two_ramp_runs_fail(tmp_path):
-    command_log(ramp_run(tmp_path / "spec" / "ramp" / "tt"), "ramp_kept = 0\n")
+    command_log(ramp_run(tmp_path / "spec" / "ramp" / "tt"), "inl64_lsb = 0.1353\n")
     ramp_run(tmp_path / "spec" / "ramp" / "tt" / "ramp")
     with pytest.raises(cpuratio.CpuError, match="expected one run"):
         cpuratio.ramp_cpu_s(tmp_path)
@@ -93,7 +86,7 @@ def test_two_ramp_runs_fail(tmp_path):
 
 def test_garbled_counts_fail(tmp_path):
     folder = ramp_run(tmp_path / "spec" / "ramp" / "tt", cpu="lots")
-    command_log(folder, "ramp_kept = 0\n")
+    command_log(folder, "inl64_lsb = 0.1353\n")
     with pytest.raises(cpuratio.CpuError, match="not a number"):
         cpuratio.ramp_cpu_s(tmp_path)
     (folder / "counts.txt").write_text(COUNTS.replace("Transient analysis time = 545.5\n", ""))
@@ -112,5 +105,5 @@ def test_counts_that_the_bench_did_not_print_fail(tmp_path):
 
 
 def test_unreadable_times_file_fails(tmp_path):
-    command_log(ramp_run(tmp_path / "spec" / "ramp" / "tt"), "ramp_kept = 0\n")
+    command_log(ramp_run(tmp_path / "spec" / "ramp" / "tt"), "inl64_lsb = 0.1353\n")
     assert cpuratio.main([str(tmp_path / "absent.txt"), "--runs", str(tmp_path)]) == 1

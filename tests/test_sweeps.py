@@ -107,13 +107,15 @@ def test_mismatch_config_samples_the_whole_dac_rows(tmp_path, monkeypatch):
     data = tomllib.loads(sweeps.mismatch_config(7).read_text())
     sampled = {row["name"]: row for row in data["spec"] if row["name"].startswith("mismatch_")}
     whole_dac = {"mismatch_ramp_inl", "mismatch_settling", "mismatch_glitch"}
-    assert set(sampled) == whole_dac | {"mismatch_driver_overlap", "mismatch_driver_cs_step"}
+    assert set(sampled) == whole_dac | {"mismatch_driver_overlap", "mismatch_driver_overlap_down",
+                                        "mismatch_driver_cs_step"}
     assert sampled["mismatch_settling"]["figure"] == "step.settle_ns"
     assert sampled["mismatch_settling"]["max"] == 15
     assert all(sampled[name]["samples"] == 7 and sampled[name]["corners"] == ["tt"] for name in whole_dac)
     overlap = sampled["mismatch_driver_overlap"]
     assert (overlap["min"], overlap["max"], overlap["samples"]) == (50, 300, 5)
     assert "corners" not in overlap
+    assert sampled["mismatch_driver_overlap_down"]["figure"] == "driver.overlap_down_ps"
     assert sampled["mismatch_driver_cs_step"]["max"] == 30
 
 
@@ -177,7 +179,7 @@ def fake_mismatch_runs(cs_step_mv=16.0, model_diff=0.02):
                 if folder.parent.name == "ramp":
                     post += f"model_diff_lsb = {model_diff + index / 100}\nstatic_diff_lsb = 0.06\nmodel_inl64_lsb = 0.29\n"
                 if folder.parent.name == "driver":
-                    post = f"overlap_ps = {90 + index}\ncs_step_mv = {cs_step_mv + index}\ncross_v = 0.03\n"
+                    post = f"overlap_up_ps = {90 + index}\noverlap_down_ps = {80 + index}\ncs_step_mv = {cs_step_mv + index}\ncross_v = 0.03\n"
                 write_run(folder, post=post)
                 (folder / "run.sp").write_text(f"* run\n.option seed={seed}\n")
                 if index:
@@ -207,8 +209,8 @@ def test_mismatch_record_lists_the_driver_seeds(tmp_path, monkeypatch):
     monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs(cs_step_mv=27.0))
     assert sweeps.main(["mismatch", "--seeds", "2", "--jobs", "1"]) == 0
     record = (tmp_path / "mismatch.rst").read_text()
-    assert "   * - ss_1v62_m40\n     - 40005\n     - 95\n     - 32 (over the limit of driver_cs_step)" in record
-    assert "     - 91 (seed 40001) to 95 (seed 40005)\n     - 32 (seed 40005)" in record
+    assert "   * - ss_1v62_m40\n     - 40005\n     - 95\n     - 85\n     - 32 (over the limit of driver_cs_step)" in record
+    assert "     - 91 (seed 40001) to 95 (seed 40005)\n     - 81 (seed 40001) to 85 (seed 40005)\n     - 32 (seed 40005)" in record
 
 
 def test_mismatch_record_takes_the_agreement_from_its_ramps(tmp_path, monkeypatch):
