@@ -261,6 +261,8 @@ def use_tmp(tmp_path, monkeypatch, run_pool):
     monkeypatch.setattr(fullramp, "BUILD", tmp_path / "build")
     monkeypatch.setattr(fullramp, "DOC", tmp_path / "fullramp.rst")
     monkeypatch.setattr(fullramp, "run_pool", run_pool)
+    # stand in for the model, which would otherwise simulate its block deck
+    monkeypatch.setattr(fullramp, "model_figures", lambda: (None, "the model is not run in this test", False))
 
 
 def test_record_of_a_bowed_ramp(tmp_path, monkeypatch):
