@@ -81,7 +81,7 @@ The 0.2 LSB agreement of the specification cannot tell a wrong output-conductanc
 
 ### Model
 
-soard/model.py reads like its equations. From the block run it takes each cell's current I_j, its output conductance g_j and the conductance's rise h_j with the output, and the load R_L, and gives the output of code c as V(c) = R_L ΣI_j / (1 + R_L Σ(g_j + h_j V)) over the cells that c turns on, with DNL and INL over all 1024 codes by endpoint fit and monotonicity. For the coarse ramp at 50 MS/s it adds VBP's answer to the moving CS nodes, each on its own swept level for the output that its switch conducts to, and the recovery of the CS node of each cell that turns on. VBP's answer is a first-order high-pass fitted to the 1 MHz point of an AC run, and the bench fails when the fit misses the 4 MHz point by more than 15 %. Settling, glitch and noise are estimates from the output time constant, the switch delay and `.noise` of a held full-scale state. `python3 -m soard.model --corner ss_1v62_m40 --codes 64` runs the block deck through `signoff sim` and prints INL and DNL at the 64 coarse codes and over all codes, and `make model` runs it at the three corners, nominal and on 20 seeds. One sample is one ngspice load, about 3 to 5 CPU-s on this machine kind. The equations, the block deck and the agreement are in doc/model_agreement.rst, with a failure note in doc/failures.
+soard/model.py reads like its equations. From the block run it takes each cell's current I_j, its output conductance g_j and the conductance's rise h_j with the output, and the load R_L, and gives the output of code c as V(c) = R_L ΣI_j / (1 + R_L Σ(g_j + h_j V)) over the cells that c turns on, with DNL and INL over all 1024 codes by endpoint fit and monotonicity. For the coarse ramp at 50 MS/s it adds VBP's answer to the moving CS nodes, each on its own swept level for the output that its switch conducts to, and the recovery of the CS node of each cell that turns on. VBP's answer is a first-order high-pass fitted to the 1 MHz point of an AC run, and the bench fails when the fit misses the 4 MHz point by more than 15 %. At nominal the model bench also runs a short transient of the clock tree from the CLK pin, one branch of nine latch_drivers and a unary change on its steer_pair into the load, with every supply and ground through 1 Ω. It takes from it the delay from the update edge to the switch crossing and the charge that a change puts into OUTP beyond its step, at two cell currents, so that every cell that changes at 511 to 512 gets its own. Settling and glitch come from these and the output time constant, and noise from `.noise` of a held full-scale state (soard/timing.py). `python3 -m soard.model --corner ss_1v62_m40 --codes 64` runs the block deck through `signoff sim` and prints INL and DNL at the 64 coarse codes and over all codes, and `make model` runs it at the three corners, nominal and on 20 seeds. A seeded sample is one ngspice load, about 3 to 5 CPU-s on this machine kind, and a nominal sample with its transient about 50 to 60 s. The equations, the block deck and the agreement are in doc/model_agreement.rst, with a failure note in doc/failures.
 
 ### Decoder flow
 
