@@ -206,7 +206,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - S7
      - The model's VBP term made the model worse at ff_1v98_105: 0.19 LSB from the DAC nominal and up to 0.200 LSB on seeds, where the static part alone missed by 0.086 LSB.
      - Serious
-     - MODEL_FIX
+     - VBP answers the sum of the CS nodes, each on its level swept over the output range in the block deck, in place of the outputs weighted by the share of current. The charge that reaches VBP follows the CS nodes, which follow the output more steeply near full scale when fast and hot. A CS node that would start below OUTP when its cell turns on starts at OUTP, because its switch then conducts backwards from OUTP. Model and agreement and the failure note Model missed the DAC fast and hot hold the analysis.
      - Project row model_agreement_corners on the ramp bench, 0.1 LSB at ss_1v62_m40 and ff_1v98_105.
    * - P1
      - A supply pair for the whole latch_driver still leaves its ground carrying the clock inverter and the clocked latch gates. A reduced deck gave -0.43 LSB of feedthrough at 512, and about 2.25 times that can be expected at 1023.
