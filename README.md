@@ -112,7 +112,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 | Datasheet (doc/datasheet.md) | `make datasheet` | Every sign-off row at each corner, the full-scale output at the corners and crossings, the bias wake-up time (8.4 to 9.6 µs) and the plots |
 | Whole-DAC runs at the corners (doc/corners.rst) | `make corners` | The same ramp and step figures at ss_1v62_m40 and ff_1v98_105 as CI, from a run before the grounds went through 1 Ω (not rerun since) |
 | Extracted array against schematic (doc/pex.rst) | `make pex` | At tt the extracted array adds 0.018 LSB to the ramp's INL (0.135 against 0.118) and 0.05 pV·s to the glitch, from a run before the grounds went through 1 Ω (not rerun since) |
-| Whole-DAC runs with mismatch (doc/mismatch.rst) | `make mismatch SEEDS=20` | On 20 seeds at tt the ramp's INL is 0.315 LSB on average and 0.640 LSB at worst, settling 3.23 ns and glitch 2.01 pV·s at worst. The driver rows hold on 5 seeds at the three corners (overlap 54 to 189 ps, CS movement 25.6 mV at worst). The model agrees with the DAC on seeds 1 to 3 |
+| Whole-DAC runs with mismatch (doc/mismatch.rst) | `make mismatch SEEDS=20` | On 20 seeds at tt the ramp's INL is 0.315 LSB on average and 0.640 LSB at worst, settling 3.23 ns and glitch 2.01 pV·s at worst. The driver rows hold on 5 seeds at the three corners (overlap 54 to 189 ps, CS movement 25.6 mV at worst). These 20-seed and driver figures come from a run before the grounds went through 1 Ω and are not rerun. The agreement section was rerun on the current design with `python3 -m soard.sweeps agreement --seeds 3`: the model agrees with the DAC within 0.023 LSB without mismatch and 0.022 to 0.024 LSB on seeds 1 to 3 |
 | Block rows under mismatch (doc/mismatch_blocks.rst) | `signoff sim` with `--samples 20` | Every headroom row holds on 20 seeds at tt, ss, ff, sf and fs at 1.62 V and -40 C |
 | Crossing runs (doc/crossings.rst) | `make crossings` | Every block's shortest bench at seven crossings, and the coarse ramp at ff, 1.62 V and 105 C. Two misses there, both listed in signoff/pending: the cascode VSD with the CS nodes forced to 0.95 V (0.160 V), and a ramp INL of 0.871 LSB, inside the limit but over the plan's 0.5 LSB systematic share |
 | Coarse-ramp INL (doc/inl_analysis.rst) | `signoff sim` of experiment copies of the ramp | The ramp's INL split into cell, conductance and VBP terms, and the stiffer VBP that took it from 0.356 to 0.149 LSB at tt before the cascodes were widened |
