@@ -63,7 +63,7 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 | Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.70 | 99.44 to 100.62 | 99.64 to 100.79 | extracted, fullscale |
 | Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.42 (VDDA 2.09, VDDD 0.17, VDDDRV 0.07, decoder 0.07) | | | extracted, power |
 | Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (93.6 µV) | | | extracted, noise |
-| Bias wake-up, IREF on until full scale within 0.5 LSB | | 8.86 µs | 8.37 µs | 9.55 µs | extracted, `make datasheet` |
+| Bias wake-up, IREF on until full scale within 0.5 LSB | | 8.86 µs | 8.38 µs | 9.55 µs | extracted, `make datasheet` |
 | Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | RTL, logic |
 | Routed decoder, worst setup or hold slack at the slow and the fast library corner | ≥ 0 ns | 0.295, 0.289 | | | flow |
 | Routed decoder, routing DRC violations, unrouted nets and antenna violations | 0 | 0 | | | flow |
@@ -108,7 +108,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 | Model at the corners (doc/model.rst) | `make model` | Nominal and on 20 seeds at the three corners: worst DNL 0.397 LSB and worst INL 0.738 LSB over the 60 seeded runs, at ss_1v62_m40; monotonic on every run. The model's settling and glitch from its timing run beside the DAC's step: 0.82/1.79/0.76 ns against 0.81/1.62/0.86 ns, and 0.45/1.19/0.54 pV·s against 0.69/1.22/0.87 pV·s at tt, ss_1v62_m40 and ff_1v98_105 |
 | Clock feedthrough and the drivers' supply pair (doc/clock_feedthrough.rst) | `signoff sim` of the step bench, and of copies with other driver supplies | With every ground through 1 Ω and one digital ground the step settles in 30.8 ns at tt; the drivers' own pair brings it to 0.81 ns and the feedthrough from 2.34 to 0.05 LSB |
 | Model and agreement (doc/model_agreement.rst) | `signoff sim` of the ramp bench | The equations and the block deck, the agreement with the DAC's coarse ramp at the three corners, and why the VBP term failed at ff_1v98_105 and how it was mended |
-| Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4966 V, beside the model's 0.067 and 0.103 LSB |
+| Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array with every supply and ground through 1 Ω, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4978 V, beside the model's 0.067 and 0.103 LSB |
 | Datasheet (doc/datasheet.md) | `make datasheet` | Every sign-off row at each corner, the full-scale output at the corners and crossings, the bias wake-up time (8.4 to 9.6 µs) and the plots |
 | Whole-DAC runs at the corners (doc/corners.rst) | `make corners` | The same ramp and step figures at ss_1v62_m40 and ff_1v98_105 as CI, from a run before the grounds went through 1 Ω (not rerun since) |
 | Extracted array against schematic (doc/pex.rst) | `make pex` | At tt the extracted array adds 0.018 LSB to the ramp's INL (0.135 against 0.118) and 0.05 pV·s to the glitch, from a run before the grounds went through 1 Ω (not rerun since) |
@@ -159,7 +159,7 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 ## Benches and run times
 
-The counts below come from the `.ci/run` on a clean clone of commit 44ef2c5 with six workers on 8 cores. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` for the ramp deck and from the earlier runs in doc/run_cost.rst for the others; the drivers' supply pair added no transistor.
+The counts below come from the `.ci/run` on a clean clone of commit 44ef2c5 with six workers on 8 cores. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` on commit 40daa4a for the ramp deck (1.58 GB) and from the earlier runs in doc/run_cost.rst for the others. The drivers' supply pair added no transistor.
 
 | Bench | Circuit | Points, iterations, CPU at tt | Wall time of the slowest run | Memory |
 |---|---|---|---|---|
