@@ -80,6 +80,8 @@ The ramp bench (``python3 -m soard.dacramp``) first runs the model's block deck,
 
 The bench refuses a DAC ramp that started in the wrong state. When a switch gate or VBP misses the limits of the state rows, it prints the ramp's figures but no agreement and exits non-zero. Each run folder also holds agree.csv with the DAC's and the model's read points and INL code by code. Nothing is kept between runs, so each run of the bench simulates both decks.
 
+The figures in the tables below come from ``signoff sim`` runs of the ramp bench in which the model still switched its cells 0.35 ns after the update edge, a delay then typed into the model. The model now switches them at the update edge, since the timing run took over the delay. The CI run (.ci/run) on a clean clone of commit 44ef2c5 gave 0.0231 LSB at tt, 0.0232 and 0.0222 LSB on seeds 1 and 2, and 0.0549 and 0.0303 LSB at ss_1v62_m40 and ff_1v98_105.
+
 .. list-table:: Ramp bench with the mended model, DAC on the extracted array
    :header-rows: 1
 
