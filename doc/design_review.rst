@@ -142,7 +142,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The 0.2 LSB agreement cannot catch a wrong output-conductance term, since the bow over 64 codes is 0.094 LSB at tt and seeds do not change it.
      - Serious
      - A project row on the agreement run with a tolerance set from the measured difference, and a planted model fault that drops g.
-     - Project row ``model_conductance`` at 0.05 LSB on the ramp bench at tt (0.0191 LSB measured), and the planted fault model_drops_conductance, which must fail it in the faults check of ``signoff run signoff/soard.toml``. With g dropped, doubled or flipped the model misses the ramp by 0.061, 0.075 and 0.126 LSB (Model and agreement).
+     - Project row ``model_conductance`` at 0.05 LSB on the ramp bench at tt (0.0231 LSB in the CI run of commit 44ef2c5), and the planted fault model_drops_conductance, which must fail it in the faults check of ``signoff run signoff/soard.toml``. With g dropped, doubled or flipped the model misses the ramp by 0.061, 0.075 and 0.126 LSB (Model and agreement).
    * - R5
      - Sixteen full-ramp segments at once need 26 to 46 GB on a 23 GB machine, and no segment holds both code 0 and code 1023 for its LSB.
      - Serious
@@ -152,7 +152,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - With VBP stiffened, the ramp at tt (0.149 LSB) still holds a dynamic VBP term of about 0.056 LSB with the same sign as the output-conductance bow (about 0.081 LSB). A static model with g doubled then lands nearer the ramp (about 0.013 LSB) than the correct model (about 0.068 LSB), so the planned conductance row at about 0.05 LSB would fail the good design and could not catch a doubled g.
      - Serious
      - Take the dynamic term out before the comparison, either by correcting each read point with the VBP movement times the cells' transconductance from a block run, or by taking the row's DAC side from operating points at fixed codes. The correct model must pass while g dropped and g doubled both fail.
-     - The model corrects each read point by VBP's movement, from a first-order high-pass fitted to the block deck's AC answer to the CS nodes, times each on cell's gm, and adds the CS recovery of cells that move to OUTP. Rows model_agreement and model_conductance hold it at 0.0191 LSB at tt on the ramp bench, where the static model misses by 0.062 LSB, and g dropped and doubled miss by 0.061 and 0.075 LSB (Model and agreement).
+     - The model corrects each read point by VBP's movement, from a first-order high-pass fitted to the block deck's AC answer to the CS nodes, times each on cell's gm, and adds the CS recovery of cells that move to OUTP. Rows model_agreement and model_conductance hold it at 0.0231 LSB at tt (CI run of commit 44ef2c5) on the ramp bench, where the static model misses by 0.062 LSB, and g dropped and doubled miss by 0.061 and 0.075 LSB (Model and agreement).
    * - A2
      - CI's CPU budget of 4,130 CPU-s is not shown to hold once the agreement row adds a seeded tt ramp and its planted model fault reruns it: three ramps at up to 820 CPU-s, three steps, the power, the seeded headroom rows and two more tt ramps reach about 4,400 to 4,700 CPU-s before the model's block runs.
      - Minor
