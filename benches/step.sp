@@ -9,7 +9,9 @@ step
 .options reltol=1e-4
 * An 800 ps maximum step, with the 100 ps time grid of the stimulus over the
 * two measured changes, gives settling and glitch within 0.04 ns and 0.03 pV*s
-* of a 25 ps run at the three corners.
+* of a 25 ps run at the three corners. The same grid over the clock edges of the
+* held codes gives the feedthrough within 0.002 LSB of a 200 ps step with a 25 ps
+* grid at tt.
 .tran 10p {tstop} 0 800p
 
 .control

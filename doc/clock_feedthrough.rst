@@ -67,4 +67,4 @@ With one digital ground the output leaves the ±0.5 LSB band again at every cloc
      - 2,674, 9,144
      - 2,629, 8,547
 
-The step bench holds 1023 for three cycles and 512 for two, and reads the feedthrough over the edges of the last two cycles of each hold (the rising and falling edges of the last cycle and the rising edge that registers the next code), from 1 ns before the first of them to the read point of the last cycle, against the level at that read point. The project row feedthrough holds it within 0.5 LSB at every corner.
+The step bench holds 1023 for three cycles and 512 for two, and reads the feedthrough over the edges of the last two cycles of each hold (the rising and falling edges of the last cycle and the rising edge that registers the next code), from 1 ns before the first of them to the read point of the last cycle, against the level at that read point. The project row feedthrough holds it within 0.5 LSB at every corner. The same grid of time points every 100 ps that the step bench forces after each measured change is forced over the 2 ns after each of these clock edges. A copy of the bench at tt with a 200 ps maximum step and a 25 ps grid (6,020 time points against 2,596) gave 0.048 and 0.032 LSB at 512 and 1023, against 0.050 and 0.034 LSB, and settling and glitch within 0.001 ns and 0.004 pV·s.
