@@ -15,7 +15,7 @@ On the drivers' own pair the same edges move VSSDRV by 0.08 mV at most and the o
 Measurements
 ------------
 
-All figures below come from ``signoff sim signoff/soard.toml step`` on the whole DAC with the extracted current-source array, the other blocks as schematics, and every supply and ground through 1 Ω. The first two designs were run as experiment copies of the project whose only change is the latch_driver's supply connections. The excursions at each edge were read from the same runs with the ground and gate nodes written out as well.
+All figures below come from ``signoff sim signoff/soard.toml step`` on commit db8f952 on the whole DAC with the extracted current-source array, the other blocks as schematics, and every supply and ground through 1 Ω. The first two designs were run as experiment copies of the project whose only change is the latch_driver's supply connections. The excursions at each edge were read from the same runs with the ground and gate nodes written out as well.
 
 .. list-table:: Whole DAC at tt, every supply and ground through 1 Ω
    :header-rows: 1
@@ -42,6 +42,8 @@ All figures below come from ``signoff sim signoff/soard.toml step`` on the whole
      - +0.034
 
 With one digital ground the output leaves the ±0.5 LSB band again at every clock edge of the two-period settling window, so settling is read at the last edge, 30.8 ns. With the whole latch_driver on the new pair, its ground still carries the clock inverter and the clocked gates of both latches, and 1023 still moves OUTP by 0.76 LSB, over the 0.5 LSB settling band. Only the design with the output stages alone on the pair meets the plan's 0.25 LSB target.
+
+The CI run (.ci/run) on a clean clone of commit 44ef2c5 gave the same figures for the chosen design at the three corners.
 
 .. list-table:: Chosen design at the three corners
    :header-rows: 1
