@@ -2,8 +2,6 @@
 
 import sys
 
-import klayout.db as db
-
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -60,10 +58,21 @@ UNIT = dict(w=12000, l=6000)
 ARRAY_WIDTH = (COLUMNS + 2) * SLOT_X
 ARRAY_HEIGHT = (ROWS + 2) * SLOT_Y
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("cs_array")
+# klayout is imported when drawing, so that a plain Python can read the placement
+db = None
+layout = None
+top = None
 layers = {}
+
+
+def open_layout():
+    global db, layout, top
+    import klayout.db
+
+    db = klayout.db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("cs_array")
 
 
 def snap(value):
@@ -203,8 +212,8 @@ def via_stack(x0, x1, y0, y1):
         via2(x + VIA2_SIZE // 2, centre)
 
 
-def draw():
-    # assign slots to cells, row 0 at the top
+def placement():
+    """Slots of every cell's elements, row 0 at the top: plan[(row, column)] and cells[cell]."""
     plan = {}
     cells = {}
     for cell in range(31):
@@ -226,9 +235,37 @@ def draw():
             plan[(row, column)] = dict(cell=cell, **size)
             if size["l"] > UNIT["l"]:
                 plan[(row, column + 1)] = "covered"
+    return plan, cells
 
-    def origin(row, column):
-        return (column + 1) * SLOT_X, (ROWS - row) * SLOT_Y
+
+def origin(row, column):
+    return (column + 1) * SLOT_X, (ROWS - row) * SLOT_Y
+
+
+def element_centres():
+    """Gate centre of every element in um from the array's centre, x to the right and y up.
+
+    Returns (cell, index, x, y, w, l) with index counting a cell's elements from
+    the left, as the schematic numbers them.
+    """
+    plan, _ = placement()
+    centres = []
+    counts = {}
+    for (row, column), entry in sorted(plan.items(), key=lambda item: (item[0][0], item[0][1])):
+        if not isinstance(entry, dict):
+            continue
+        x0, y0 = origin(row, column)
+        x = x0 + 210 + DIFF_END + entry["l"] / 2 - ARRAY_WIDTH / 2
+        y = y0 + DIFF_Y0 + entry["w"] / 2 - ARRAY_HEIGHT / 2
+        index = counts.get(entry["cell"], 0)
+        counts[entry["cell"]] = index + 1
+        centres.append((entry["cell"], index, x / 1000, y / 1000, entry["w"] / 1000, entry["l"] / 1000))
+    return centres
+
+
+def draw():
+    open_layout()
+    plan, cells = placement()
 
     # draw elements and dummies in plain row-column order
     for row in range(-1, ROWS + 1):

@@ -343,9 +343,9 @@ def conductance_at(cells, volts):
 
 # static output
 
-def cell_states(codes):
-    """On-state of every cell, codes by cells."""
-    states = [nodesets.code_states(code) for code in codes]
+def cell_states(codes, order=None):
+    """On-state of every cell, codes by cells, with the unary cells in the given order."""
+    states = [nodesets.code_states(code, order) for code in codes]
     return np.array([[state[cell] for cell in range(CELLS)] for state in states], dtype=float)
 
 
@@ -431,7 +431,7 @@ def ramp_timing(codes):
     return switches, reads, time
 
 
-def ramp_waves(cells, blocks, codes):
+def ramp_waves(cells, blocks, codes, order=None):
     """Output, CS sum and VBP waveforms of a ramp, on the grid of ramp_timing.
 
     Both outputs move to each code's static level with the output time constant
@@ -440,7 +440,7 @@ def ramp_waves(cells, blocks, codes):
     X = sum(w_j V_CS,j) carries the switch's own curve, which steepens as the
     output nears full scale. VBP answers X through vbp_response.
     """
-    states = np.vstack([cell_states([0]), cell_states(codes)])
+    states = np.vstack([cell_states([0]), cell_states(codes, order)])
     outp = output_volts(cells, states)
     outn = output_volts(cells, 1 - states)
     switches, reads, time = ramp_timing(codes)
@@ -477,19 +477,19 @@ def ramp_waves(cells, blocks, codes):
     return time, level_p, cs_sum, gain * (cs_sum - lowpass)
 
 
-def ramp_points(cells, blocks, codes, with_vbp=True):
+def ramp_points(cells, blocks, codes, with_vbp=True, order=None):
     """Output at the read point of each code of a ramp played at 50 MS/s.
 
     VBP moves every on cell's current by its gm, and a cell that turns on
     recovers its CS node from its OUTN level to its OUTP level.
     """
-    states = cell_states(codes)
+    states = cell_states(codes, order)
     outp = output_volts(cells, states)
     outn = output_volts(cells, 1 - states)
     if not with_vbp:
         return outp
     switches, reads, _ = ramp_timing(codes)
-    time, _, _, vbp = ramp_waves(cells, blocks, codes)
+    time, _, _, vbp = ramp_waves(cells, blocks, codes, order)
 
     # each on cell's current moves by -gm dVBP
     vbp_at_reads = np.interp(reads, time, vbp)
@@ -678,13 +678,13 @@ def bench():
     print_figures(values)
 
 
-def agreement(cells, blocks, dac, path):
+def agreement(cells, blocks, dac, path, order=None):
     """The model's coarse ramp against the DAC's read points, with both curves written to path."""
     codes = stimulus.RAMP_CODES
     dac_inl, _ = measure.inl_endpoint(codes, dac)
-    model = ramp_points(cells, blocks, codes)
+    model = ramp_points(cells, blocks, codes, order=order)
     model_inl, _, _ = linearity(codes, model)
-    static_inl, _, _ = linearity(codes, ramp_points(cells, blocks, codes, with_vbp=False))
+    static_inl, _, _ = linearity(codes, ramp_points(cells, blocks, codes, with_vbp=False, order=order))
 
     with open(path, "w") as handle:
         handle.write("code,dac_volts,model_volts,dac_inl_lsb,model_inl_lsb,static_inl_lsb\n")

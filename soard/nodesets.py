@@ -42,10 +42,13 @@ def include_text(name, prefix, states, outputs, writer="python -m soard.nodesets
     return "\n".join(text) + "\n"
 
 
-def code_states(code):
-    """Cell states for a code: unary cells 0 to 30 by thermometer, 31 to 35 by the five LSBs."""
+def code_states(code, order=None):
+    """Cell states for a code: thermometer step k turns on unary cell order[k] (cell k
+    without an order), and cells 31 to 35 follow the five LSBs."""
+    order = range(31) if order is None else order
     unary = code >> 5
-    states = {cell: cell < unary for cell in range(31)}
+    states = {cell: step < unary for step, cell in enumerate(order)}
+    states = {cell: states[cell] for cell in range(31)}
     for bit in range(5):
         states[31 + bit] = bool((code >> bit) & 1)
     return states
