@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from soard import measure, nodesets, stimulus, timing
+from soard import measure, nodesets, sequence, stimulus, timing
 
 CELLS = 36
 UNARY = 31
@@ -596,6 +596,116 @@ def transition(cells, blocks, switching, first, second):
     return settle, glitch
 
 
+# gradients across the array
+
+# tolerances are the gradients at which the worst INL over 1024 codes reaches this bound
+GRADIENT_INL = 0.5
+ANGLES = np.radians(np.arange(0, 360, 5))
+GRADIENT_SEARCH = (0.0, 20.0)
+GRADIENT_RESOLUTION = 1e-4
+
+
+@dataclasses.dataclass
+class Gradient:
+    """A current gradient across the array, about its centre.
+
+    linear is g in % of the element current per 100 um along the angle (degrees
+    from x, the array's columns counted left to right; y points up the rows);
+    symmetric is q in % per (100 um)^2 of distance from the centre.
+    """
+
+    linear: float = 0.0
+    angle: float = 0.0
+    symmetric: float = 0.0
+
+
+def gradient_factors(positions, gradient):
+    """Each cell's current over its own: the mean of 1 + g (x cos a + y sin a) + q r^2 over its elements."""
+    factors = np.empty(CELLS)
+    angle = math.radians(gradient.angle)
+    for cell in range(CELLS):
+        x = positions[cell][:, 0] / sequence.LENGTH
+        y = positions[cell][:, 1] / sequence.LENGTH
+        along = x * math.cos(angle) + y * math.sin(angle)
+        factors[cell] = np.mean(1 + gradient.linear / 100 * along + gradient.symmetric / 100 * (x ** 2 + y ** 2))
+    return factors
+
+
+def with_gradient(cells, positions, gradient):
+    return dataclasses.replace(cells, current=cells.current * gradient_factors(positions, gradient))
+
+
+def threshold_shift(cells, positions, volts, angle):
+    """Cells under a linear threshold gradient of volts per 100 um applied to every element.
+
+    A pfet_01v8 element whose delvto rises by dV conducts gm dV more, with gm the
+    cell's own from its block run shared equally by its elements. The reference
+    stack's elements move VBP by their mean shift, weighted by their W/L, and every
+    cell answers that through its gm too.
+    """
+    angle = math.radians(angle)
+
+    def shifts(cell):
+        x = positions[cell][:, 0] / sequence.LENGTH
+        y = positions[cell][:, 1] / sequence.LENGTH
+        return volts * (x * math.cos(angle) + y * math.sin(angle))
+
+    reference = positions["ref"]
+    vbp_shift = float(np.average(shifts("ref"), weights=reference[:, 2]))
+    moved = np.array([cells.gm[cell] * (np.mean(shifts(cell)) - vbp_shift) for cell in range(CELLS)])
+    return dataclasses.replace(cells, current=cells.current + moved)
+
+
+def static_inl(cells, states):
+    """INL and DNL over all 1024 codes from their cell states, without the bias disturbance."""
+    inl, dnl, _ = linearity(list(range(FULL_SCALE + 1)), output_volts(cells, states))
+    return inl, dnl
+
+
+def worst_linear(cells, positions, states, linear):
+    """Worst |INL| over every angle for a linear gradient of the given size."""
+    return max(float(np.max(np.abs(static_inl(with_gradient(cells, positions, Gradient(linear, math.degrees(angle))),
+                                              states)[0])))
+               for angle in ANGLES)
+
+
+def worst_symmetric(cells, positions, states, symmetric):
+    """Worst |INL| for a symmetric gradient of either sign."""
+    return max(float(np.max(np.abs(static_inl(with_gradient(cells, positions, Gradient(symmetric=sign * symmetric)),
+                                              states)[0])))
+               for sign in (1, -1))
+
+
+def tolerance(worst):
+    """Largest gradient at which worst(gradient) stays within GRADIENT_INL, by bisection; 0 when none does."""
+    low, high = GRADIENT_SEARCH
+    if worst(low) > GRADIENT_INL:
+        return 0.0
+    if worst(high) <= GRADIENT_INL:
+        raise ModelError(f"the INL stays within {GRADIENT_INL} LSB up to a gradient of {high}, past the search")
+    while high - low > GRADIENT_RESOLUTION:
+        middle = (low + high) / 2
+        if worst(middle) <= GRADIENT_INL:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def gradient_figures(cells, positions, order):
+    """Each mode's linear and symmetric tolerance, and their ratios of SEQ high to SEQ low."""
+    values = {}
+    codes = list(range(FULL_SCALE + 1))
+    for mode, mode_order in (("low", None), ("high", order)):
+        states = cell_states(codes, mode_order)
+        values[f"tolerance_linear_{mode}"] = tolerance(lambda size: worst_linear(cells, positions, states, size))
+        values[f"tolerance_symmetric_{mode}"] = tolerance(lambda size: worst_symmetric(cells, positions, states, size))
+    for kind in ("linear", "symmetric"):
+        low = values[f"tolerance_{kind}_low"]
+        values[f"gradient_ratio_{kind}"] = values[f"tolerance_{kind}_high"] / low if low > 0 else math.inf
+    return values
+
+
 # summary of one corner and seed
 
 def figures(cells, blocks, switching=None):
@@ -664,17 +774,26 @@ def print_figures(values):
 
 
 def bench():
-    """Model bench: block runs at the corner and seed, then the model over every code.
+    """Model bench: block runs at the corner and seed, then the model over every code in both modes.
 
-    The timing run goes with the nominal run of each corner only; a seeded sample
-    prints no settling or glitch.
+    The timing run and the gradient tolerances go with the nominal run of each
+    corner only; a seeded sample prints neither.
     """
     folder, header, netlist = signoff_inputs()
     blocks = run_blocks(folder / "blocks", header, netlist)
     cells = fit_cells(blocks)
-    switching = None if seeded(header) else timing.run(folder / "timing", header, netlist)
+    nominal = not seeded(header)
+    switching = timing.run(folder / "timing", header, netlist) if nominal else None
     values, volts, inl, dnl = figures(cells, blocks, switching)
     write_codes(folder / "codes.csv", volts, inl, dnl)
+
+    # the same cells with the unary cells in the switching sequence
+    order = sequence.read_order()
+    inl_high, dnl_high = static_inl(cells, cell_states(list(range(FULL_SCALE + 1)), order))
+    values["dnl_sequence_lsb"] = float(np.max(np.abs(dnl_high)))
+    values["inl_sequence_lsb"] = float(np.max(np.abs(inl_high)))
+    if nominal:
+        values.update(gradient_figures(cells, sequence.cell_elements(), order))
     print_figures(values)
 
 
@@ -747,17 +866,25 @@ def coarse_codes(count):
     return sorted({round(index * FULL_SCALE / (count - 1)) for index in range(count)})
 
 
-def report(corner, count):
+def report(corner, count, mode="low", gradient=None):
     folder = simulate_nominal(corner)
     blocks = read_blocks(folder)
     cells = fit_cells(blocks)
-    values, volts, inl, dnl = figures(cells, blocks)
-    codes = coarse_codes(count)
-    coarse_inl, coarse_dnl, _ = linearity(codes, volts[codes])
+    values, _, _, _ = figures(cells, blocks)
+    order = sequence.read_order() if mode == "high" else None
+    gradient = gradient or Gradient()
+    moved = with_gradient(cells, sequence.cell_elements(), gradient)
+    codes = list(range(FULL_SCALE + 1))
+    volts = output_volts(moved, cell_states(codes, order))
+    inl, dnl, _ = linearity(codes, volts)
+    coarse = coarse_codes(count)
+    coarse_inl, coarse_dnl, _ = linearity(coarse, volts[coarse])
     print(f"model at {corner}, extracted array, blocks from {folder}")
-    print(f"at {len(codes)} codes: INL {np.max(np.abs(coarse_inl)):.4f} LSB, DNL {np.max(np.abs(coarse_dnl)):.4f} LSB")
-    print(f"over all {FULL_SCALE + 1} codes: INL {values['inl_lsb']:.4f} LSB, DNL {values['dnl_lsb']:.4f} LSB, "
-          f"{'monotonic' if values['monotonic'] else 'not monotonic'}")
+    print(f"SEQ {mode}, linear gradient {gradient.linear:g} % per 100 um at {gradient.angle:g} degrees, "
+          f"symmetric {gradient.symmetric:g} % per (100 um)^2")
+    print(f"at {len(coarse)} codes: INL {np.max(np.abs(coarse_inl)):.4f} LSB, DNL {np.max(np.abs(coarse_dnl)):.4f} LSB")
+    print(f"over all {FULL_SCALE + 1} codes: INL {np.max(np.abs(inl)):.4f} LSB, DNL {np.max(np.abs(dnl)):.4f} LSB, "
+          f"{'monotonic' if np.all(np.diff(volts) > 0) else 'not monotonic'}")
     print_figures(values)
 
 
@@ -916,17 +1043,22 @@ def main(argv):
     if len(argv) > 1 and argv[1] == "bench":
         try:
             bench()
-        except (ModelError, timing.TimingError, measure.MeasureError) as error:
+        except (ModelError, timing.TimingError, measure.MeasureError, sequence.SequenceError) as error:
             print(f"model {argv[1]}: {error}", file=sys.stderr)
             return 1
         return 0
     parser = argparse.ArgumentParser(prog="python -m soard.model")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--codes", type=int, default=64)
+    parser.add_argument("--sequence", choices=("low", "high"), default="low", help="the SEQ pin")
+    parser.add_argument("--gradient", type=float, default=0.0, help="linear gradient, %% of the element current per 100 um")
+    parser.add_argument("--angle", type=float, default=0.0, help="its angle in degrees from the array's x axis")
+    parser.add_argument("--symmetric", type=float, default=0.0, help="symmetric gradient, %% per (100 um)^2")
     options = parser.parse_args(argv[1:])
     try:
-        report(options.corner, options.codes)
-    except (ModelError, measure.MeasureError) as error:
+        report(options.corner, options.codes, options.sequence,
+               Gradient(options.gradient, options.angle, options.symmetric))
+    except (ModelError, measure.MeasureError, sequence.SequenceError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0
