@@ -12,7 +12,7 @@ SEEDS ?= 20
 TABLES ?= build/signoff
 TABLES_RUN ?=
 
-.PHONY: all rtl stimulus typical corners pex mismatch model fullramp crossings datasheet check test signoff logic flow python layout clean
+.PHONY: all rtl stimulus sequence typical corners pex mismatch model fullramp gradient crossings datasheet check test signoff logic flow python layout clean
 
 all: rtl
 
@@ -35,6 +35,10 @@ layout:
 stimulus:
 	$(PYTHON) -m soard.stimulus
 	$(PYTHON) -m soard.nodesets
+
+# rewrite the unary cells' order for SEQ high from the layout's placement
+sequence:
+	$(PYTHON) -m soard.sequence
 
 # whole DAC at tt: coarse ramp and the 511-to-512 step
 typical: rtl python layout
@@ -60,6 +64,10 @@ model: rtl python layout
 # every code of the whole DAC at tt, in 16 segments of 64 codes, recorded in doc/fullramp.rst
 fullramp: rtl python layout
 	$(PYTHON) -m soard.fullramp run --jobs $(JOBS)
+
+# coarse ramp in both orders under a threshold gradient, against the model
+gradient: rtl python layout
+	$(PYTHON) -m soard.gradient run --jobs $(JOBS)
 
 # decoder benches in Icarus, then the decoder's flow
 logic:
