@@ -49,7 +49,12 @@ PLOT_NAMES = {
     "fullramp": "datasheet_full_ramp.png",
     "step": "datasheet_step.png",
     "wake": "datasheet_wake.png",
+    "sequence": "datasheet_sequence.png",
 }
+SEQUENCE_FIGURES = ("tolerance_linear_low", "tolerance_linear_high", "gradient_ratio_linear",
+                    "tolerance_symmetric_low", "tolerance_symmetric_high", "gradient_ratio_symmetric")
+# linear gradient of the plot of worst INL against angle, in % per 100 um
+SEQUENCE_GRADIENT = 0.5
 
 
 class DatasheetError(Exception):
@@ -602,6 +607,20 @@ def plot_model(curves, path):
     save(figure, path)
 
 
+def plot_sequence(curves, gradient, path):
+    figure, axes = new_figure()
+    axis = axes[0][0]
+    for (mode, (angles, worst)), color in zip(curves.items(), ("tab:blue", "tab:orange")):
+        axis.plot(angles, worst, color=color, linewidth=1.0, label=f"SEQ {mode}")
+    axis.set_xlabel("Gradient angle from the array's x axis (degrees)")
+    axis.set_ylabel(f"Worst |INL| at {gradient:g} % per 100 µm (LSB)")
+    axis.set_xlim(0, 360)
+    axis.set_ylim(bottom=0)
+    axis.grid(alpha=0.3)
+    axis.legend()
+    save(figure, path)
+
+
 def plot_ramp(traces, path):
     figure, axes = new_figure(2, 1)
     for index, (corner, (codes, volts, inl)) in enumerate(traces.items()):
@@ -872,6 +891,10 @@ def write_datasheet(inputs, missing):
     text.append(fullramp_section(inputs, pending, missing))
     text.append(ramp_section(inputs, corners, missing))
 
+    # switching sequence
+    text.append("## Switching sequence\n")
+    text.append(sequence_section(inputs, corners, missing))
+
     # dynamic plots
     text.append("## Midscale step\n")
     text.append(step_section(inputs, corners, missing))
@@ -978,6 +1001,65 @@ def wake_section(inputs, corners, missing):
              "seventeen sinks, and the array carries little current until IREF nears its final level. The current "
              "then settles exponentially as IREF does. The plot stops at 0.01 LSB, near the simulator's accuracy.\n\n")
     return text + image(path, "Full-scale current error after IREF switches on", inputs.out)
+
+
+def sequence_curves(blocks_folder, gradient):
+    """Worst INL over 1024 codes against the gradient's angle, in both modes, from one run's block results."""
+    import numpy as np
+    from soard import model, sequence
+
+    blocks = model.read_blocks(blocks_folder)
+    cells = model.fit_cells(blocks)
+    positions = sequence.cell_elements()
+    codes = list(range(model.FULL_SCALE + 1))
+    angles = np.arange(0, 361, 2)
+    curves = {}
+    for mode, order in (("low", None), ("high", sequence.read_order())):
+        states = model.cell_states(codes, order)
+        worst = [float(np.max(np.abs(model.static_inl(
+            model.with_gradient(cells, positions, model.Gradient(gradient, float(angle))), states)[0])))
+            for angle in angles]
+        curves[mode] = (angles, worst)
+    return curves
+
+
+def sequence_section(inputs, corners, missing):
+    text = (
+        "SEQ chooses the order in which the thermometer turns the 31 unary cells on. With SEQ low, cell k turns "
+        "on at step k, in the row-column order of the drawn array, so a gradient across the array adds up along "
+        "the ramp and bows the INL. With SEQ high, step k turns on the cell of a fixed order computed from the "
+        "cells' positions in the layout, chosen so that linear gradients at any angle and a symmetric gradient "
+        "about the array's centre cancel as the code rises. The binary cells and the timing are the same in both "
+        "modes. SEQ is registered with CODE, and you hold it for a whole ramp. Use SEQ high unless you need the "
+        "plain order, for example to locate a faulty cell. Without gradients both modes give the same figures.\n\n"
+        "The tolerance of a mode is the largest gradient for which the model's worst INL over all codes stays "
+        "within 0.5 LSB, over every angle for a linear gradient g (in % of the element current per 100 µm) and "
+        "for either sign of a symmetric gradient q (in % per (100 µm)² from the centre). The figures come from "
+        f"the model bench's nominal runs of {inputs.run}, each fed from its own block runs on the extracted "
+        "array.\n\n"
+    )
+    rows = []
+    for corner in corners:
+        figures, problems = read_figures(inputs.tables / "soard" / "spec" / "model" / corner, SEQUENCE_FIGURES)
+        if problems:
+            rows.append([corner, missing.add(f"gradient tolerances at {corner}", "; ".join(problems))] + [""] * 5)
+            continue
+        rows.append([corner] + [f"{figures[name]:.3f}" if "tolerance" in name else f"{figures[name]:.2f}"
+                                for name in SEQUENCE_FIGURES])
+    text += markdown_table(["Corner", "g, SEQ low", "g, SEQ high", "Ratio", "q, SEQ low", "q, SEQ high", "Ratio"], rows)
+    path = plot_path(inputs, "sequence")
+    blocks = inputs.tables / "soard" / "spec" / "model" / "tt" / "blocks"
+    from soard import model, sequence
+    try:
+        curves = sequence_curves(blocks, SEQUENCE_GRADIENT)
+    except (model.ModelError, sequence.SequenceError, OSError) as error:
+        drop_stale(path)
+        return text + "\n" + missing.add("worst INL against gradient angle", str(error)) + "\n"
+    plot_sequence(curves, SEQUENCE_GRADIENT, path)
+    text += (f"\nThe plot gives the worst INL in each mode under a linear gradient of {SEQUENCE_GRADIENT:g} % per "
+             f"100 µm at every angle, from the model fed with the block runs of the model bench at tt in the same "
+             "run.\n\n")
+    return text + image(path, "Worst INL against gradient angle in both modes", inputs.out)
 
 
 def model_section(inputs, corners, pending, missing):
