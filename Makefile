@@ -19,7 +19,7 @@ all: rtl
 # build the decoder for ngspice's d_cosim, and as kit cells for the power bench
 rtl: $(COSIM) $(CELLS)
 
-$(COSIM): $(wildcard rtl/*.sv rtl/*.v) rtl/Makefile
+$(COSIM): $(wildcard rtl/*.sv rtl/*.svh rtl/*.v) rtl/Makefile
 	$(MAKE) -C rtl cosim
 
 $(CELLS): rtl/soard_decoder.sv rtl/synth_spice.tcl rtl/Makefile

@@ -18,7 +18,7 @@ IREF_SOURCE 0 IREF 10u
 RIREF IREF 0 10meg
 CIREF IREF 0 1p
 
-XDUT VDDA VSSA VDDD VSSD VDDDRV VSSDRV IREF CLK RST_N CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUTP OUTN soard
+XDUT VDDA VSSA VDDD VSSD VDDDRV VSSDRV IREF CLK RST_N SEQ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUTP OUTN soard
 
 * 2 pF column load, kit MIM capacitor
 XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -2,6 +2,7 @@
 
 BUILD   := ../build/rtl
 SOURCES := soard_cosim.v soard_decoder.sv
+HEADERS := soard_sequence.svh
 OBJDIR  := $(BUILD)/soard_cosim_obj_dir
 YOSYS   ?= yosys
 
@@ -16,11 +17,11 @@ cells: $(BUILD)/decoder_cells.spice
 # Build the d_cosim library
 # vlnggen writes into the current folder and names the library after the first
 # .v argument, so it runs inside the build folder with soard_cosim.v first.
-$(BUILD)/soard_cosim.so: $(SOURCES) Makefile
+$(BUILD)/soard_cosim.so: $(SOURCES) $(HEADERS) Makefile
 	@echo "vlnggen: building $@"
 	@mkdir -p $(BUILD)
 	@rm -rf $(OBJDIR) $@
-	cd $(BUILD) && ngspice vlnggen -- --top-module soard_cosim $(addprefix $(CURDIR)/,$(SOURCES)) > vlnggen.log 2>&1 \
+	cd $(BUILD) && ngspice vlnggen -- --top-module soard_cosim -I$(CURDIR) $(addprefix $(CURDIR)/,$(SOURCES)) > vlnggen.log 2>&1 \
 	  || { tail -n 30 vlnggen.log; exit 1; }
 	@test -s $@ || { tail -n 30 $(BUILD)/vlnggen.log; echo "vlnggen: $@ was not written"; exit 1; }
 	@echo "vlnggen: checking the port order"
@@ -28,8 +29,8 @@ $(BUILD)/soard_cosim.so: $(SOURCES) Makefile
 	@printf 'VL_DATA(8,out_binary,4,0)\nVL_DATA(,out_unary,30,0)\n' | cmp -s - $(BUILD)/outputs.order \
 	  || { cat $(BUILD)/outputs.order; echo "vlnggen: output order is not {out_binary, out_unary}"; rm -f $@; exit 1; }
 	@grep '^VL_DATA' $(OBJDIR)/inputs.h | tr -d ' ' > $(BUILD)/inputs.order
-	@echo 'VL_DATA(16,in,11,0)' | cmp -s - $(BUILD)/inputs.order \
-	  || { cat $(BUILD)/inputs.order; echo "vlnggen: input is not in[11:0]"; rm -f $@; exit 1; }
+	@echo 'VL_DATA(16,in,12,0)' | cmp -s - $(BUILD)/inputs.order \
+	  || { cat $(BUILD)/inputs.order; echo "vlnggen: input is not in[12:0]"; rm -f $@; exit 1; }
 	@echo "vlnggen: $@ done"
 
 # Map the decoder onto sky130_fd_sc_hd cells for the power bench

@@ -1,7 +1,7 @@
 // soard_cosim
 
 module soard_cosim (
-    input  wire [11:0] in,
+    input  wire [12:0] in,
     output wire [4:0]  out_binary,
     output wire [30:0] out_unary
 );
@@ -16,10 +16,11 @@ module soard_cosim (
     assign out_binary = d[35:31];
     assign out_unary  = d[30:0];
 
-    // Unpack {clk, rst_n, code[9:0]}
+    // Unpack {clk, rst_n, seq, code[9:0]}
     soard_decoder decoder (
-        .clk  (in[11]),
-        .rst_n(in[10]),
+        .clk  (in[12]),
+        .rst_n(in[11]),
+        .seq  (in[10]),
         .code (in[9:0]),
         .d    (d)
     );

@@ -1,14 +1,17 @@
 """Coarse ramp of the whole DAC and the model's agreement with it."""
 
+import argparse
 import os
 import pathlib
 import re
 import subprocess
 import sys
 
-from soard import benchpost, measure, model, stimulus
+from soard import benchpost, measure, model, sequence, stimulus
 
-RAMP_DECK = pathlib.Path("benches/ramp.sp")
+# ramp deck by the level of SEQ
+DECKS = {"low": pathlib.Path("benches/ramp.sp"), "high": pathlib.Path("benches/ramp_sequence.sp")}
+RAMP_DECK = DECKS["low"]
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 STATE = ("gate_high_min_v", "gate_low_max_v", "vbp_v", "vbp_drift_mv")
@@ -34,9 +37,9 @@ def inline(path, root):
     return "\n".join(lines)
 
 
-def deck_body(root):
+def deck_body(root, deck=RAMP_DECK):
     """The ramp deck without its title line, to follow a corner's header and netlist."""
-    return inline(RAMP_DECK, root).split("\n", 1)[1]
+    return inline(deck, root).split("\n", 1)[1]
 
 
 def log_figures(text):
@@ -52,11 +55,11 @@ def log_figures(text):
     return values
 
 
-def simulate(folder, header, netlist, root):
-    """Run the ramp deck in a folder; return its read points and figures."""
+def simulate(folder, header, netlist, root, source=RAMP_DECK):
+    """Run a ramp deck in a folder; return its read points and figures."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "ramp.sp"
-    deck.write_text(f"coarse ramp\n.include \"{header}\"\n.include \"{netlist}\"\n{deck_body(root)}\n")
+    deck.write_text(f"coarse ramp\n.include \"{header}\"\n.include \"{netlist}\"\n{deck_body(root, source)}\n")
     print(f"ramp: running the whole DAC in {folder}", file=sys.stderr, flush=True)
     with open(folder / "ramp.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -98,7 +101,13 @@ def print_figures(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m soard.dacramp", description=__doc__)
+    parser.add_argument("--sequence", choices=sorted(DECKS), default="low",
+                        help="level of SEQ: low plays benches/ramp.sp, high benches/ramp_sequence.sp")
+    args = parser.parse_args(argv)
+    source = DECKS[args.sequence]
+
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -106,12 +115,14 @@ def main():
         return 1
     folder, header, netlist = (pathlib.Path(os.environ[name]) for name in names)
     try:
+        order = sequence.read_order() if args.sequence == "high" else None
+
         # run the model's block deck first, since it takes seconds and the ramp minutes
         blocks = model.run_blocks(folder / "blocks", header, netlist, noise=False)
         cells = model.fit_cells(blocks)
-        points, figures = simulate(folder, header, netlist, pathlib.Path.cwd())
+        points, figures = simulate(folder, header, netlist, pathlib.Path.cwd(), source)
         write_points(folder / "ramp_points.csv", points)
-    except (RampError, model.ModelError, measure.MeasureError, OSError) as error:
+    except (RampError, sequence.SequenceError, model.ModelError, measure.MeasureError, OSError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
@@ -119,7 +130,7 @@ def main():
     # hold the model to this ramp only when the ramp started as it must
     try:
         check_state(figures, folder)
-        agreement = model.agreement(cells, blocks, points, folder / "agree.csv")
+        agreement = model.agreement(cells, blocks, points, folder / "agree.csv", order=order)
     except (RampError, model.ModelError, measure.MeasureError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
@@ -128,4 +139,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -8,6 +8,8 @@ on every edge.
 import pathlib
 import sys
 
+from soard import sequence
+
 PERIOD = 20e-9
 RISE_DELAY = 5e-9
 EDGE = 100e-12
@@ -116,8 +118,8 @@ def pwl(points):
     return " ".join(f"{time:.6g} {{{level}*vddd}}" for time, level in points)
 
 
-def source_lines(title, codes, release, held):
-    """Clock, reset and code sources, with the reset released at the given time."""
+def source_lines(title, codes, release, held, sequence=False):
+    """Clock, reset, SEQ and code sources, with the reset released at the given time."""
     lines = [
         title,
         f".param tstop={stop_time(codes):.6g}",
@@ -129,6 +131,10 @@ def source_lines(title, codes, release, held):
         f"VRSTSRC rst_source 0 PWL(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vddd}})",
         "RRST rst_source RST_N 50",
         "",
+        f"* sequence mode {'high' if sequence else 'low'} for the whole run, through 50 ohm",
+        f"VSEQSRC seq_source 0 {{{int(sequence)}*vddd}}",
+        "RSEQ seq_source SEQ 50",
+        "",
         "* code bits through 50 ohm",
     ]
     for bit in range(BITS - 1, -1, -1):
@@ -137,11 +143,11 @@ def source_lines(title, codes, release, held):
     return lines
 
 
-def include_text(name, codes):
+def include_text(name, codes, sequence=False):
     """The source lines of one bench, as ngspice text."""
     title = f"* {name} stimulus, written by python -m soard.stimulus; do not edit"
-    lines = source_lines(title, codes, RESET_CYCLES * PERIOD - CODE_LEAD, held=False)
-    if name == "step":
+    lines = source_lines(title, codes, RESET_CYCLES * PERIOD - CODE_LEAD, held=False, sequence=sequence)
+    if name in GRID_BENCHES:
         grid = " ".join(f"{time:.6g} 0" for time in time_grid(codes))
         lines += [
             "",
@@ -160,16 +166,59 @@ def segment_text(codes, title):
     return "\n".join(source_lines(title, codes, SEGMENT_RELEASE, held=True)) + "\n"
 
 
-BENCHES = {"ramp": RAMP_CODES, "step": STEP_CODES, "power": POWER_CODES}
+def sequence_checks_text(codes, order):
+    """Checks of a step bench with SEQ high: the OUTP gate of the cell that the order turns
+    on into 512, and of the cell that the row-column order would turn on, at 512's read point."""
+    index = codes.index(512)
+    step = (512 >> 5) - 1
+    cell, row_cell = order[step], step
+    if cell == row_cell:
+        raise ValueError(f"the order turns on cell {cell} into 512, as the row-column order does")
+    read = update_edge(code_cycles(codes)[index]) + READ_DELAY
+    return f"""* {SEQUENCE_CHECKS} checks, written by python -m soard.stimulus from rtl/soard_sequence.txt; do not edit
+.control
+* find the read point of the first 512
+let read_time = {read:.6g}
+let point = 0
+while time[point] < read_time
+  let point = point + 1
+end
+
+* check that step {step} turned on cell {cell} and left cell {row_cell} off
+let new_cell_gate_v = v(xdut.sw{cell})[point]
+let row_cell_gate_v = v(xdut.sw{row_cell})[point]
+echo "new_cell_gate_v = $&new_cell_gate_v"
+echo "row_cell_gate_v = $&row_cell_gate_v"
+.endc
+"""
+
+
+# Benches by name, with their codes and the level of SEQ
+BENCHES = {
+    "ramp": (RAMP_CODES, False),
+    "step": (STEP_CODES, False),
+    "power": (POWER_CODES, False),
+    "ramp_sequence": (RAMP_CODES, True),
+    "step_sequence": (STEP_CODES, True),
+}
+GRID_BENCHES = ("step", "step_sequence")
+SEQUENCE_CHECKS = "step_sequence"
 
 
 def main(argv):
     folder = pathlib.Path(argv[1] if len(argv) > 1 else "benches/stimulus")
     folder.mkdir(parents=True, exist_ok=True)
-    for name, codes in BENCHES.items():
+    for name, (codes, high) in BENCHES.items():
         path = folder / f"{name}.inc"
-        path.write_text(include_text(name, codes))
-        print(f"wrote {path}: {len(codes)} codes, stop at {stop_time(codes) * 1e9:.1f} ns")
+        path.write_text(include_text(name, codes, high))
+        print(f"wrote {path}: {len(codes)} codes, SEQ {'high' if high else 'low'}, "
+              f"stop at {stop_time(codes) * 1e9:.1f} ns")
+
+    # write the sequence bench's gate checks from the committed order
+    codes, _ = BENCHES[SEQUENCE_CHECKS]
+    path = folder / f"{SEQUENCE_CHECKS}_checks.inc"
+    path.write_text(sequence_checks_text(codes, sequence.read_order()))
+    print(f"wrote {path}")
     return 0
 
 

@@ -591,7 +591,8 @@ def agreement_section(runs, source):
         "and compares the two INL curves over the 64 codes. cs_array is the first instance in soard and in the "
         "block deck, so both draw the same mismatch for the array. The limits are the project rows "
         "model_conductance (0.05 LSB, the run without mismatch) and model_agreement_seeded (0.2 LSB, "
-        f"every seed). {source}\n\n"
+        "every seed), which CI holds on the same ramp with SEQ high (the ramp_sequence bench). "
+        f"{source}\n\n"
     )
     text += list_table("Model against the DAC by seed, tt, DAC on the extracted array", header, body)
     problems = [run for run in runs if run.problems]

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from soard import dacramp, model, stimulus
+from soard import dacramp, model, sequence, stimulus
 
 GOOD_STATE = {"gate_high_min_v": 1.8, "gate_low_max_v": 0.0, "vbp_v": 0.52, "vbp_drift_mv": 0.1}
 
@@ -17,6 +17,8 @@ def root(tmp_path):
     (tmp_path / "benches/ramp.sp").write_text(
         "ramp\n.model x d_cosim simulation=\"$ROOT/build/rtl/soard_cosim.so\"\n"
         ".include benches/fixture.inc\n.include /opt/kit/models.spice\n.end\n")
+    (tmp_path / "benches/ramp_sequence.sp").write_text(
+        "ramp_sequence\n* SEQ high\n.include benches/fixture.inc\n.end\n")
     return tmp_path
 
 
@@ -40,7 +42,7 @@ def test_wrong_start_state_fails():
 
 def test_bench_needs_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert dacramp.main() == 1
+    assert dacramp.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
@@ -62,13 +64,13 @@ def fake_bench(root, monkeypatch, state=None, blocks_fail=False):
             raise model.ModelError("ngspice failed on blocks.sp (exit 1)")
         return "blocks"
 
-    def simulate(folder, header, netlist, project):
-        calls.append("ramp")
+    def simulate(folder, header, netlist, project, source=dacramp.RAMP_DECK):
+        calls.append(("ramp", str(source)))
         figures = {"inl64_lsb": 0.0, "fs_v": 0.5, "tran_points": 12000.0}
         return RAMP_POINTS.copy(), {**figures, **(state or GOOD_STATE)}
 
-    def agreement(cells, blocks, dac, path):
-        calls.append("agreement")
+    def agreement(cells, blocks, dac, path, order=None):
+        calls.append(("agreement", order))
         assert np.array_equal(dac, RAMP_POINTS)
         return {"model_diff_lsb": 0.021, "static_diff_lsb": 0.063, "model_inl64_lsb": 0.125}
 
@@ -81,27 +83,53 @@ def fake_bench(root, monkeypatch, state=None, blocks_fail=False):
 
 def test_bench_prints_the_agreement_beside_the_ramp(root, monkeypatch, capsys):
     calls = fake_bench(root, monkeypatch)
-    assert dacramp.main() == 0
+    assert dacramp.main([]) == 0
     printed = capsys.readouterr().out
     assert "inl64_lsb = 0\n" in printed and "model_diff_lsb = 0.021\n" in printed
     assert "static_diff_lsb = 0.063\n" in printed and "tran_points = 12000\n" in printed
-    assert calls == [("blocks", False), "ramp", "agreement"]
+    assert calls == [("blocks", False), ("ramp", "benches/ramp.sp"), ("agreement", None)]
     assert (root / "signoff_dir/ramp_points.csv").read_text().splitlines()[1] == "0,0,0.00000"
+
+
+def test_sequence_bench_plays_its_own_deck_in_the_committed_order(root, monkeypatch, capsys):
+    calls = fake_bench(root, monkeypatch)
+    order = list(range(30, -1, -1))
+    monkeypatch.setattr(sequence, "read_order", lambda: order)
+    assert dacramp.main(["--sequence", "high"]) == 0
+    assert "model_diff_lsb = 0.021\n" in capsys.readouterr().out
+    assert calls == [("blocks", False), ("ramp", "benches/ramp_sequence.sp"), ("agreement", order)]
+
+
+def test_sequence_bench_without_an_order_fails(root, monkeypatch, capsys):
+    calls = fake_bench(root, monkeypatch)
+
+    def broken():
+        raise sequence.SequenceError("rtl/soard_sequence.txt does not use each of the 31 unary cells once")
+
+    monkeypatch.setattr(sequence, "read_order", broken)
+    assert dacramp.main(["--sequence", "high"]) == 1
+    assert "31 unary cells once" in capsys.readouterr().err
+    assert calls == []
+
+
+def test_sequence_deck_body_is_its_own(root):
+    body = dacramp.deck_body(root, dacramp.DECKS["high"])
+    assert body.startswith("* SEQ high\n") and "R1 a 0 1k" in body
 
 
 def test_bench_refuses_a_ramp_in_the_wrong_state(root, monkeypatch, capsys):
     calls = fake_bench(root, monkeypatch, state={**GOOD_STATE, "gate_high_min_v": 0.2})
-    assert dacramp.main() == 1
+    assert dacramp.main([]) == 1
     output = capsys.readouterr()
     assert "gate_high_min_v = 0.2\n" in output.out
     assert "model_diff_lsb" not in output.out
     assert "wrong state" in output.err
-    assert "agreement" not in calls
+    assert not any(call[0] == "agreement" for call in calls)
 
 
 def test_failed_block_deck_stops_the_bench(root, monkeypatch, capsys):
     calls = fake_bench(root, monkeypatch, blocks_fail=True)
-    assert dacramp.main() == 1
+    assert dacramp.main([]) == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert "ngspice failed on blocks.sp" in output.err

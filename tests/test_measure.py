@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -331,9 +332,47 @@ def test_time_grid_covers_every_hold_edge():
             assert window.size == round(stimulus.FEEDTHROUGH_SPAN / stimulus.GRID_PITCH) + 1
 
 
-def test_only_the_step_stimulus_has_a_time_grid():
+def test_only_the_step_stimuli_have_a_time_grid():
     assert "VGRID" in stimulus.include_text("step", stimulus.STEP_CODES)
+    assert "VGRID" in stimulus.include_text("step_sequence", stimulus.STEP_CODES, sequence=True)
     assert "VGRID" not in stimulus.include_text("ramp", stimulus.RAMP_CODES)
+    assert "VGRID" not in stimulus.include_text("ramp_sequence", stimulus.RAMP_CODES, sequence=True)
+
+
+# SEQ in the stimulus
+@pytest.mark.parametrize("name", sorted(stimulus.BENCHES))
+def test_seq_is_driven_like_the_code_bits(name):
+    codes, high = stimulus.BENCHES[name]
+    lines = stimulus.include_text(name, codes, high).splitlines()
+    assert f"VSEQSRC seq_source 0 {{{1 if high else 0}*vddd}}" in lines
+    assert "RSEQ seq_source SEQ 50" in lines and "RCODE0 code_source0 CODE0 50" in lines
+    assert high == name.endswith("_sequence")
+
+
+def test_segment_holds_seq_low():
+    assert "VSEQSRC seq_source 0 {0*vddd}" in stimulus.segment_text(list(range(64)), "* segment")
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.BENCHES) + [f"{stimulus.SEQUENCE_CHECKS}_checks"])
+def test_committed_stimulus_is_the_generators(tmp_path, name):
+    stimulus.main(["stimulus", str(tmp_path)])
+    committed = pathlib.Path("benches/stimulus") / f"{name}.inc"
+    assert committed.read_text() == (tmp_path / f"{name}.inc").read_text(), "run make stimulus"
+
+
+def test_sequence_checks_read_the_order_at_512():
+    order = list(range(31))
+    order[15], order[3] = 3, 15
+    text = stimulus.sequence_checks_text(stimulus.STEP_CODES, order)
+    assert "let new_cell_gate_v = v(xdut.sw3)[point]" in text
+    assert "let row_cell_gate_v = v(xdut.sw15)[point]" in text
+    read = stimulus.update_edge(stimulus.code_cycles(stimulus.STEP_CODES)[6]) + stimulus.READ_DELAY
+    assert f"let read_time = {read:.6g}" in text
+
+
+def test_sequence_checks_need_a_new_cell_at_512():
+    with pytest.raises(ValueError, match="row-column"):
+        stimulus.sequence_checks_text(stimulus.STEP_CODES, list(range(31)))
 
 
 # the cell decoder's outputs in the power bench

@@ -7,6 +7,10 @@ RCLK clk_source CLK 50
 VRSTSRC rst_source 0 PWL(0 0 3.5e-08 0 3.51e-08 {vddd})
 RRST rst_source RST_N 50
 
+* sequence mode low for the whole run, through 50 ohm
+VSEQSRC seq_source 0 {0*vddd}
+RSEQ seq_source SEQ 50
+
 * code bits through 50 ohm
 VCODE9 code_source9 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 8e-08 {1*vddd} 8.01e-08 {0*vddd} 1e-07 {0*vddd} 1.001e-07 {1*vddd} 1.2e-07 {1*vddd} 1.201e-07 {0*vddd} 1.4e-07 {0*vddd} 1.401e-07 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 1.8e-07 {0*vddd} 1.801e-07 {1*vddd} 2e-07 {1*vddd} 2.001e-07 {0*vddd} 2.2e-07 {0*vddd} 2.201e-07 {1*vddd})
 RCODE9 code_source9 CODE9 50
