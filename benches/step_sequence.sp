@@ -1,5 +1,5 @@
 step_sequence
-* whole DAC with its decoder and SEQ high steps 0, 1023, then 511 to 512 and back
+* whole DAC with its decoder and SEQ high steps 0, 1023, then 511 to 512
 
 .model soard_decoder_cosim d_cosim simulation="$ROOT/build/rtl/soard_cosim.so" delay=1n
 .include benches/dac_fixture.inc
@@ -7,11 +7,8 @@ step_sequence
 .include benches/stimulus/latches_code0_dut.inc
 
 .options reltol=1e-4
-* An 800 ps maximum step, with the 100 ps time grid of the stimulus over the
-* two measured changes, gives settling and glitch within 0.04 ns and 0.03 pV*s
-* of a 25 ps run at the three corners. The same grid over the clock edges of the
-* held codes gives the feedthrough within 0.002 LSB of a 200 ps step with a 25 ps
-* grid at tt.
+* The maximum step and the 100 ps time grid are those of benches/step.sp, whose
+* settling, glitch and feedthrough they hold close to a 25 ps run.
 .tran 10p {tstop} 0 800p
 
 .control
@@ -25,7 +22,7 @@ run
 rusage traniter tranpoints rejected totiter trantime > counts.txt
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(outp) v(outn)
+wrdata step_sequence.txt v(outp) v(outn)
 .endc
 
 .include benches/dac_checks.inc

@@ -1,8 +1,8 @@
 """Figures of the whole-DAC ramp, step and power benches, from the waveforms they write.
 
-Run as ``python -m soard.benchpost ramp``, ``... step`` or ``... power`` after the deck,
-with SIGNOFF_DIR set to the run folder (the deck writes ramp.txt, step.txt or power.txt
-there).
+Run as ``python -m soard.benchpost ramp``, ``... step``, ``... step_sequence`` or
+``... power`` after the deck, with SIGNOFF_DIR set to the run folder (the deck writes
+ramp.txt, step.txt, step_sequence.txt or power.txt there).
 """
 
 import os
@@ -76,26 +76,25 @@ def feedthrough(time, volts, codes, index, lsb):
 FEEDTHROUGH_LEAD = 1e-9
 
 
-def step_figures(path):
+def step_figures(path, codes=stimulus.STEP_CODES, feedthrough_codes=stimulus.FEEDTHROUGH_CODES):
     columns = measure.read_wrdata(path)
     time, volts = columns["time"], output(columns, path)
-    codes = stimulus.STEP_CODES
     points = read_points(codes, time, volts)
     zero = points[codes.index(0)]
     full = points[stimulus.held_index(codes, stimulus.FULL_SCALE) + 1]
     lsb = (full - zero) / stimulus.FULL_SCALE
     if not lsb > 0:
         raise measure.MeasureError(f"LSB from codes 0 and {stimulus.FULL_SCALE} is {lsb:.4g} V")
-    up, down = stimulus.measured_changes(codes)
+    up, *down = stimulus.measured_changes(codes)
     settle_up, glitch_up = transition(time, volts, codes, up, lsb)
-    settle_down, glitch_down = transition(time, volts, codes, down, lsb)
+    figures = {"settle_ns": settle_up * 1e9, "glitch_pvs": glitch_up * 1e12}
+    if down:
+        settle_down, glitch_down = transition(time, volts, codes, down[0], lsb)
+        figures.update({"settle_down_ns": settle_down * 1e9, "glitch_down_pvs": glitch_down * 1e12})
     through = {code: feedthrough(time, volts, codes, stimulus.held_index(codes, code), lsb)
-               for code in stimulus.FEEDTHROUGH_CODES}
+               for code in feedthrough_codes}
     return {
-        "settle_ns": settle_up * 1e9,
-        "glitch_pvs": glitch_up * 1e12,
-        "settle_down_ns": settle_down * 1e9,
-        "glitch_down_pvs": glitch_down * 1e12,
+        **figures,
         "step_lsb": float((points[up] - points[up - 1]) / lsb),
         "lsb_mv": lsb * 1e3,
         "feedthrough_lsb": max(abs(value) for value in through.values()),
@@ -139,8 +138,8 @@ def power_figures(path):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("ramp", "step", "power", "wake"):
-        print("usage: python -m soard.benchpost ramp|step|power|wake", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("ramp", "step", "step_sequence", "power", "wake"):
+        print("usage: python -m soard.benchpost ramp|step|step_sequence|power|wake", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -154,6 +153,8 @@ def main(argv):
                     handle.write(f"{code},{volts:.9g},{error:.5f}\n")
         elif bench == "step":
             figures = step_figures(path)
+        elif bench == "step_sequence":
+            figures = step_figures(path, stimulus.STEP_SEQUENCE_CODES, stimulus.STEP_SEQUENCE_FEEDTHROUGH)
         elif bench == "power":
             figures = power_figures(path)
         else:

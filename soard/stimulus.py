@@ -31,6 +31,14 @@ SEGMENT_RELEASE = RISE_DELAY / 2
 # Codes held for two cycles in the step bench, at which the clock feedthrough is read
 FEEDTHROUGH_CODES = (512, FULL_SCALE)
 
+# The step with SEQ high ends on the second cycle of 512 and reads the feedthrough at 512
+# alone, because SEQ leaves the switch state of 1023 as it is. Up to there it plays the
+# step's codes, so the measured change has the same history of VBP in both benches, and
+# the 511 that follows is still registered inside the feedthrough window, as in the step.
+STEP_SEQUENCE_CODES = STEP_CODES[:STEP_CODES.index(512) + 2]
+STEP_SEQUENCE_FEEDTHROUGH = (512,)
+STEP_SEQUENCE_NEXT = 511
+
 # Time points forced after each measured change of the step bench. Without
 # them, an 800 ps maximum step leaves the settling tail so sparse at
 # ss_1v62_m40 that interpolating the band exit adds about 0.12 ns.
@@ -77,10 +85,11 @@ def bit_waveform(codes, bit, held=False):
 
 
 def measured_changes(codes):
-    """Indices of the step codes whose changes the step bench measures: into 512, and back into 511."""
+    """Indices of the step codes whose changes the step bench measures: into 512, and back
+    into 511 where the codes return there."""
     up = codes.index(512)
-    down = len(codes) - 1 - codes[::-1].index(511) - 1
-    return up, down
+    back = [index for index in range(up + 1, len(codes)) if codes[index] == 511 and codes[index - 1] == 512]
+    return (up, back[0]) if back else (up,)
 
 
 def held_index(codes, code):
@@ -100,7 +109,7 @@ def hold_edges(codes, index):
     return [rising_edge(second), update_edge(second), rising_edge(second + 1)]
 
 
-def time_grid(codes):
+def time_grid(codes, feedthrough=FEEDTHROUGH_CODES):
     """Breakpoints every GRID_PITCH over GRID_SPAN from each measured update edge, and over
     FEEDTHROUGH_SPAN from each clock edge of a held feedthrough code."""
     cycles = code_cycles(codes)
@@ -108,7 +117,7 @@ def time_grid(codes):
     for index in measured_changes(codes):
         edge = update_edge(cycles[index])
         times.extend(edge + k * GRID_PITCH for k in range(round(GRID_SPAN / GRID_PITCH) + 1))
-    for code in FEEDTHROUGH_CODES:
+    for code in feedthrough:
         for edge in hold_edges(codes, held_index(codes, code)):
             times.extend(edge + k * GRID_PITCH for k in range(round(FEEDTHROUGH_SPAN / GRID_PITCH) + 1))
     return sorted(times)
@@ -118,8 +127,13 @@ def pwl(points):
     return " ".join(f"{time:.6g} {{{level}*vddd}}" for time, level in points)
 
 
-def source_lines(title, codes, release, held, sequence=False):
-    """Clock, reset, SEQ and code sources, with the reset released at the given time."""
+def source_lines(title, codes, release, held, sequence=False, following=None):
+    """Clock, reset, SEQ and code sources, with the reset released at the given time.
+
+    A following code is applied and registered after the last one, but the run stops
+    at its update edge, so it is never read.
+    """
+    played = codes if following is None else codes + [following]
     lines = [
         title,
         f".param tstop={stop_time(codes):.6g}",
@@ -138,7 +152,7 @@ def source_lines(title, codes, release, held, sequence=False):
         "* code bits through 50 ohm",
     ]
     for bit in range(BITS - 1, -1, -1):
-        lines.append(f"VCODE{bit} code_source{bit} 0 PWL({pwl(bit_waveform(codes, bit, held))})")
+        lines.append(f"VCODE{bit} code_source{bit} 0 PWL({pwl(bit_waveform(played, bit, held))})")
         lines.append(f"RCODE{bit} code_source{bit} CODE{bit} 50")
     return lines
 
@@ -146,9 +160,10 @@ def source_lines(title, codes, release, held, sequence=False):
 def include_text(name, codes, sequence=False):
     """The source lines of one bench, as ngspice text."""
     title = f"* {name} stimulus, written by python -m soard.stimulus; do not edit"
-    lines = source_lines(title, codes, RESET_CYCLES * PERIOD - CODE_LEAD, held=False, sequence=sequence)
-    if name in GRID_BENCHES:
-        grid = " ".join(f"{time:.6g} 0" for time in time_grid(codes))
+    lines = source_lines(title, codes, RESET_CYCLES * PERIOD - CODE_LEAD, held=False, sequence=sequence,
+                         following=FOLLOWING.get(name))
+    if name in GRIDS:
+        grid = " ".join(f"{time:.6g} 0" for time in time_grid(codes, GRIDS[name]))
         lines += [
             "",
             "* time points over the measured changes, on a node of its own",
@@ -199,9 +214,11 @@ BENCHES = {
     "step": (STEP_CODES, False),
     "power": (POWER_CODES, False),
     "ramp_sequence": (RAMP_CODES, True),
-    "step_sequence": (STEP_CODES, True),
+    "step_sequence": (STEP_SEQUENCE_CODES, True),
 }
-GRID_BENCHES = ("step", "step_sequence")
+# feedthrough codes of the benches with a time grid, and codes registered after the last read one
+GRIDS = {"step": FEEDTHROUGH_CODES, "step_sequence": STEP_SEQUENCE_FEEDTHROUGH}
+FOLLOWING = {"step_sequence": STEP_SEQUENCE_NEXT}
 SEQUENCE_CHECKS = "step_sequence"
 
 

@@ -300,6 +300,48 @@ def test_feedthrough_needs_a_held_code():
         stimulus.held_index([0, 512, 511, 512], 512)
 
 
+# the step with SEQ high
+def test_sequence_step_plays_the_steps_codes_up_to_512():
+    codes = stimulus.STEP_SEQUENCE_CODES
+    assert codes == stimulus.STEP_CODES[:len(codes)] and codes[-2:] == [512, 512]
+    assert stimulus.measured_changes(codes) == (stimulus.measured_changes(stimulus.STEP_CODES)[0],)
+
+
+def test_sequence_step_registers_511_after_its_last_code():
+    codes = stimulus.STEP_SEQUENCE_CODES
+    text = stimulus.include_text("step_sequence", codes, sequence=True)
+    change = stimulus.rising_edge(stimulus.code_cycles(codes)[-1] + 1) - stimulus.CODE_LEAD
+    # 512 to 511 moves every bit, so each bit's source changes there
+    for bit in range(stimulus.BITS):
+        assert f" {change:.6g} {{{(512 >> bit) & 1}*vddd}} {change + stimulus.EDGE:.6g} " in text
+    assert f".param tstop={stimulus.stop_time(codes):.6g}\n" in text
+    assert stimulus.stop_time(codes) <= stimulus.update_edge(stimulus.code_cycles(codes)[-1] + 1)
+
+
+def test_sequence_step_figures_of_a_clean_step(tmp_path):
+    tau = 1e-9
+    codes = stimulus.STEP_SEQUENCE_CODES
+    time, volts = dac_wave(codes, 0.5e-3, tau=tau)
+    path = tmp_path / "step_sequence.txt"
+    write_wave(path, time, {"v(outp)": volts})
+    figures = benchpost.step_figures(path, codes, stimulus.STEP_SEQUENCE_FEEDTHROUGH)
+    assert figures["settle_ns"] == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
+    assert figures["step_lsb"] == pytest.approx(1.0, rel=1e-3)
+    assert abs(figures["feedthrough_lsb"]) < 1e-3
+    assert "settle_down_ns" not in figures and "feedthrough_1023_lsb" not in figures
+
+
+def test_sequence_step_reads_a_bump_at_the_registering_edge(tmp_path):
+    lsb = 0.5e-3
+    codes = stimulus.STEP_SEQUENCE_CODES
+    edge = stimulus.hold_edges(codes, stimulus.held_index(codes, 512))[2]
+    time, volts = dac_wave(codes, lsb, glitch=(edge + 0.2e-9, 0.6 * lsb, 1e-9))
+    path = tmp_path / "step_sequence.txt"
+    write_wave(path, time, {"v(outp)": volts})
+    figures = benchpost.step_figures(path, codes, stimulus.STEP_SEQUENCE_FEEDTHROUGH)
+    assert figures["feedthrough_512_lsb"] == pytest.approx(0.6, rel=0.01)
+
+
 def test_step_figures_without_output_column(tmp_path):
     path = tmp_path / "step.txt"
     write_wave(path, [0.0, 1e-9, 2e-9], {"v(outn)": [0.0, 0.1, 0.2]})
@@ -334,7 +376,7 @@ def test_time_grid_covers_every_hold_edge():
 
 def test_only_the_step_stimuli_have_a_time_grid():
     assert "VGRID" in stimulus.include_text("step", stimulus.STEP_CODES)
-    assert "VGRID" in stimulus.include_text("step_sequence", stimulus.STEP_CODES, sequence=True)
+    assert "VGRID" in stimulus.include_text("step_sequence", stimulus.STEP_SEQUENCE_CODES, sequence=True)
     assert "VGRID" not in stimulus.include_text("ramp", stimulus.RAMP_CODES)
     assert "VGRID" not in stimulus.include_text("ramp_sequence", stimulus.RAMP_CODES, sequence=True)
 
@@ -363,7 +405,7 @@ def test_committed_stimulus_is_the_generators(tmp_path, name):
 def test_sequence_checks_read_the_order_at_512():
     order = list(range(31))
     order[15], order[3] = 3, 15
-    text = stimulus.sequence_checks_text(stimulus.STEP_CODES, order)
+    text = stimulus.sequence_checks_text(stimulus.STEP_SEQUENCE_CODES, order)
     assert "let new_cell_gate_v = v(xdut.sw3)[point]" in text
     assert "let row_cell_gate_v = v(xdut.sw15)[point]" in text
     read = stimulus.update_edge(stimulus.code_cycles(stimulus.STEP_CODES)[6]) + stimulus.READ_DELAY
