@@ -814,11 +814,6 @@ def write_datasheet(inputs, missing):
         "wake-up time given below before the first conversion.\n"
     )
     text.append(
-        "SEQ is registered with CODE. With SEQ low, the thermometer turns the unary cells on in the order "
-        "0 to 30. With SEQ high, it turns them on in the order of rtl/soard_sequence.txt, which was chosen from "
-        "the array's placement to lower the INL that a gradient across the array gives.\n"
-    )
-    text.append(
         "The full scale is untrimmed. The res_high_po load sets the output swing, so you set the ADC's gain "
         "from the full-scale output in the table below rather than from the nominal 0.5 V.\n"
     )

@@ -8,7 +8,7 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
             VDDA                                   VDDD
   IREF --> bias_gen --VBP,VBC--> cs_array --CS[35:0]--> steer_pair x36 --> OUTP --> load (500 Ω) + 2 pF column
                                                             ^          --> OUTN --> load (500 Ω dump)
-  CODE[9:0] --> decoder (register, 5-to-31 thermometer) --D[35:0]--> latch_driver x36 (SW, SWB)
+  CODE[9:0], SEQ --> decoder (register, 5-to-31 thermometer) --D[35:0]--> latch_driver x36 (SW, SWB)
   CLK -------------------+----------------------------------------------^
 ```
 
@@ -24,6 +24,7 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | IREF | in | 10 µA sourced into the pin |
 | CLK | in | 50 MHz clock. CODE is registered on the rising edge and the output updates on the falling edge |
 | RST_N | in | Active low, clears the register to code 0 |
+| SEQ | in | Sequence mode, registered with CODE. Low turns the unary cells on in the order 0 to 30, high in the order of rtl/soard_sequence.txt. Tie it to VSSD when you do not use it |
 | CODE[9:0] | in | Binary input code |
 | OUTP | out | Ramp output, 0 to 0.5 V, into the on-chip load and the column load |
 | OUTN | out | Complementary output into an equal 500 Ω dump load |
@@ -37,7 +38,7 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | steer_pair | spice/steer_pair.spice | Two pfet_01v8_lvt switches (8/0.35) |
 | latch_driver | spice/latch_driver.spice | Master-slave latch that takes D on the falling clock edge (on VDDD and VSSD), then cross-coupled NOR gates with delayed sensing that make the low crossing (on VDDDRV and VSSDRV) |
 | load | spice/load.spice | Two 500 Ω res_high_po resistors (5.73/7.53) to VSSA |
-| decoder | rtl/soard_decoder.sv, spice/decoder.spice, rtl/synth_spice.tcl | Register and 5-to-31 thermometer decoder, run in ngspice through d_cosim and Verilator; the power bench also runs it as sky130_fd_sc_hd cells mapped by Yosys (build/rtl/decoder_cells.spice) |
+| decoder | rtl/soard_decoder.sv, rtl/soard_sequence.svh, spice/decoder.spice, rtl/synth_spice.tcl | Register, 5-to-31 thermometer decoder and the sequence table, run in ngspice through d_cosim and Verilator; the power bench also runs it as sky130_fd_sc_hd cells mapped by Yosys (build/rtl/decoder_cells.spice) |
 | soard | spice/soard.spice | Top level: blocks, the kit clock-buffer tree (one clkbuf_4, four clkbuf_8), a kit buf_2 between each decoder output and its latch, and estimated wire loads |
 
 The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_array, 112 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL, except in the power bench, which adds it beside the DAC as 54 kit cells with 511 transistors (280 in the 10 dfrtp_1 registers, 231 in 44 gates and inverters), so that deck holds 2,601.
@@ -70,16 +71,30 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 
 The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, as 54 kit cells on a supply of its own, driven by the same clock, reset and code, and adds its 0.073 mW. That netlist is Yosys's mapping at tt, without the routed block's port, clock and hold buffers or its wiring. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
-The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct in each direction (75 to 204 ps from OUTN to OUTP and 60 to 184 ps back, against 50 to 300 ps) and the CS node's movement (23.3 mV at worst against 30 mV). The feedthrough row holds the largest excursion of OUTP at the clock edges while 512 and while 1023 are held (Clock feedthrough and the drivers' supply pair, doc/clock_feedthrough.rst). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. The ramp bench runs the DAC's coarse ramp and the model's block deck at the same corner and seed and prints the model's agreement, model_diff_lsb, beside the ramp's INL. The specification's model_agreement row holds it to 0.2 LSB at tt, and three project rows hold it tighter or elsewhere:
+The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct in each direction (75 to 204 ps from OUTN to OUTP and 60 to 184 ps back, against 50 to 300 ps) and the CS node's movement (23.3 mV at worst against 30 mV). The feedthrough row holds the largest excursion of OUTP at the clock edges while 512 and while 1023 are held (Clock feedthrough and the drivers' supply pair, doc/clock_feedthrough.rst). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. With SEQ high they also check that the sequence's cell is on at 512 and cell 15 is off. The ramp bench runs the DAC's coarse ramp and the model's block deck at the same corner and seed and prints the model's agreement, model_diff_lsb, beside the ramp's INL. The specification's model_agreement row holds it to 0.2 LSB at tt, and three project rows hold it tighter or elsewhere:
 
 | Project row | Limit | Corners and samples | Figures | Source, bench |
 |---|---|---|---|---|
 | model_conductance: the model against the DAC's coarse ramp, nominal | ≤ 0.05 LSB | tt | 0.0231 | model and extracted, ramp |
-| model_agreement_seeded: the same with the model's block runs drawing the DAC's own mismatch | ≤ 0.2 LSB | tt, seeds 1 and 2 | 0.0232, 0.0222 | model and extracted, ramp |
+| model_agreement_seeded: the same with SEQ high, the model in the sequence's order and its block runs drawing the DAC's own mismatch | ≤ 0.2 LSB | tt, seeds 1 and 2 | 0.0247, 0.0230 (Sequence mode, below) | model and extracted, ramp_sequence |
 | model_agreement_corners: the same at the extreme corners | ≤ 0.1 LSB | ss_1v62_m40, ff_1v98_105 | 0.0549, 0.0303 | model and extracted, ramp |
 | dnl_nominal: the model's DNL without mismatch, which carries the DNL fault | ≤ 0.8 LSB | every corner | 0.067, 0.066, 0.073 | model, model |
 
-The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.05 LSB. With g dropped, doubled or of the wrong sign the model misses the ramp at tt by 0.061, 0.075 and 0.126 LSB (doc/model_agreement.rst). model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds, and `make mismatch` gives every seed of its ramp runs. model_agreement_corners holds the VBP and CS recovery terms where they are largest (design review S7, doc/model_agreement.rst).
+The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.05 LSB. With g dropped, doubled or of the wrong sign the model misses the ramp at tt by 0.061, 0.075 and 0.126 LSB (doc/model_agreement.rst). model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds, on the ramp with SEQ high, and `make mismatch` gives every seed of the ramp with SEQ low. model_agreement_corners holds the VBP and CS recovery terms where they are largest (design review S7, doc/model_agreement.rst).
+
+### Sequence mode
+
+With SEQ high the decoder turns the unary cells on in the order of rtl/soard_sequence.txt, which `python -m soard.sequence` chooses from the array's placement against linear and symmetric gradients. The change from 511 to 512 then turns on cell 7 in place of cell 15. Two benches run the whole DAC in this mode on the extracted array. ramp_sequence is the ramp bench with SEQ high (`python3 -m soard.dacramp --sequence high`), and the model is run in the same cell order. Every one of its rows is sampled, so signoff runs only seeds 1 and 2 at tt and no run without mismatch. step_sequence plays the step's codes up to the second cycle of 512 and registers the 511 that follows, at every corner. Code 1023 is the same switch state in both modes, so the bench reads the feedthrough at 512 alone and stops there. This saves 657, 637 and 675 of the step's time points at tt, ss_1v62_m40 and ff_1v98_105 (25 %), and it gave the settling, glitch and feedthrough of the whole step codes with SEQ high to within 0.0001 ns, 0.0011 pV·s and 0.0001 LSB.
+
+| Figure | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Bench |
+|---|---|---|---|---|---|
+| Settling of 511 to 512, ±0.5 LSB | ≤ 15 ns | 0.81 | 1.60 | 0.86 | step_sequence |
+| Midscale glitch area | ≤ 10 pV·s | 0.69 | 1.20 | 0.87 | step_sequence |
+| Clock feedthrough with 512 held | ≤ 0.5 LSB | 0.050 | 0.048 | 0.071 | step_sequence |
+| Coarse ramp \|INL\| over 64 codes, seeds 1 and 2 | ≤ 1.5 LSB | 0.509, 0.304 | | | ramp_sequence |
+| Model against the DAC's coarse ramp, seeds 1 and 2 | ≤ 0.2 LSB | 0.0247, 0.0230 | | | ramp_sequence |
+
+These figures come from `signoff sim signoff/soard.toml step_sequence --corner C` at each corner on commit afcd6c7 and from `signoff sim signoff/soard.toml ramp_sequence --corner tt --samples 2` on commit 4894539, whose ramp_sequence bench is the same. On the same two seeds the model with the cells in the order 0 to 30 misses the DAC's ramp by 0.60 and 0.47 LSB, so the DAC did run in the sequence's order. With SEQ low the step and the ramp at tt, run on commit 4894539, gave the figures of the CI run above: settling 0.81 ns, glitch 0.69 pV·s, feedthrough 0.050 LSB, INL 0.136 LSB and model agreement 0.0231 LSB.
 
 ### Model
 
@@ -159,12 +174,14 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 ## Benches and run times
 
-The counts below come from the `.ci/run` on a clean clone of commit 44ef2c5 with six workers on 8 cores. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` on commit 40daa4a for the ramp deck (1.58 GB) and from the earlier runs in doc/run_cost.rst for the others. The drivers' supply pair added no transistor.
+The counts below come from the `.ci/run` on a clean clone of commit 44ef2c5 with six workers on 8 cores, except those of ramp_sequence and step_sequence, which come from the `signoff sim` runs named under Sequence mode, made while other jobs shared the machine. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` on commit 40daa4a for the ramp deck (1.58 GB) and from the earlier runs in doc/run_cost.rst for the others. The drivers' supply pair added no transistor.
 
 | Bench | Circuit | Points, iterations, CPU at tt | Wall time of the slowest run | Memory |
 |---|---|---|---|---|
 | ramp | command (soard/dacramp.py): the model's block deck, then the whole DAC playing 64 codes, 1.34 µs at a 1 ns maximum step | 12,097 points, 47,417 iterations, 750 CPU-s (ss_1v62_m40 13,105 points, 812 CPU-s) | 14.0 min | 1.6 GB |
 | step | whole DAC, 10 codes, 255 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change and the 2 ns after each clock edge of a held code | 2,596 points, 8,643 iterations, 140 CPU-s | 2.7 min | 1.6 GB |
+| ramp_sequence | command (soard/dacramp.py --sequence high): the ramp with SEQ high, on seeds 1 and 2 only | 12,277 and 12,133 points, 48,463 and 48,294 iterations, 533 and 496 CPU-s | 9.3 min | not measured |
+| step_sequence | whole DAC with SEQ high, the step's first 8 codes and the 511 that follows, 215 ns, with the step's time grid over its change and the clock edges of 512 | 1,928 points, 6,715 iterations, 76 CPU-s (ss_1v62_m40 2,027 points, 81 CPU-s) | 1.7 min | not measured |
 | power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step, and the decoder as 54 kit cells (2,601 transistors) | 1,284 points, 5,761 iterations, 117 CPU-s | 2.4 min | 2.0 GB |
 | model | command (soard/model.py bench): the block deck of bias_gen, the extracted array, 36 steering pairs and the load with DC, AC and `.noise`, and at nominal the timing run of one clock branch | timing run 1,850 points, 6,108 iterations, 34 CPU-s; a seeded sample has no transient | 0.8 min nominal, 0.2 min a seeded sample | 0.6 GB |
 | fullscale | analog path at code 1023, operating point | 12 runs | 0.25 min | 1.4 GB |
@@ -175,9 +192,9 @@ The counts below come from the `.ci/run` on a clean clone of commit 44ef2c5 with
 | logic | Icarus benches of the decoder | | a few seconds | |
 | flow | ORFS flow of the decoder, then OpenSTA at two corners | | 1.1 min | 0.6 GB |
 
-CI's CPU is counted in tt coarse ramps of the same run, so that the count does not move with the machine. `.ci/run` divides the user and system time of everything it ran by the transient analysis time of the tt ramp and fails above 10 (soard/cpuratio.py). In the run above the total was 6,876 CPU-s and the tt ramp 750 CPU-s, a ratio of 9.17. The ratio holds six coarse ramps (three corners, two seeds at tt and the model fault's own tt ramp), so a new whole-DAC bench at three corners must be paid for elsewhere. `make check` took 2,017 s of wall time and the whole run 2,027 s.
+CI's CPU is counted in tt coarse ramps of the same run, so that the count does not move with the machine. `.ci/run` divides the user and system time of everything it ran by the transient analysis time of the tt ramp and fails above 10 (soard/cpuratio.py). In the run above the total was 6,876 CPU-s and the tt ramp 750 CPU-s, a ratio of 9.17. The ratio holds six coarse ramps (three corners, two seeds at tt and the model fault's own tt ramp), so a new whole-DAC bench at three corners must be paid for elsewhere. The two seeds now run on ramp_sequence in place of the ramp, so step_sequence is the only addition since that run. Its three runs took 285 CPU-s in all under `/usr/bin/time`, against 534 CPU-s of analysis in the tt ramp run named under Sequence mode, or about 0.53 ramps, which puts the next CI run near 9.7. That is an estimate from another run, not a CI figure. With the whole step codes the timed run at tt took 130 CPU-s, so the three runs would have taken about 0.73 ramps and left CI near 9.9. `make check` took 2,017 s of wall time and the whole run 2,027 s.
 
-Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run and never under 30 minutes, and every other bench has 30. The slowest ramp took 14.0 min in the CI run above, so the ramp bench has 90, as have the full-ramp segments.
+Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run and never under 30 minutes, and every other bench has 30. The slowest ramp took 14.0 min in the CI run above, so the ramp bench has 90, as have ramp_sequence and the full-ramp segments. step_sequence has 30.
 
 The ramp bench is a command so that the model's agreement comes from the same run as the ramp. No bench reads a result that another bench or an earlier run wrote, and a planted fault's copy simulates its own ramp. The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
