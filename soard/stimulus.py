@@ -1,4 +1,4 @@
-"""Clock, reset and code sources of the whole-DAC benches.
+"""Clock, reset, SEQ and code sources of the whole-DAC benches.
 
 Run ``python -m soard.stimulus`` to write benches/stimulus/*.inc. The post
 scripts import the same sequences, so the deck and its measurement agree
