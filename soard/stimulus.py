@@ -1,4 +1,4 @@
-"""Clock, reset and code sources of the whole-DAC benches.
+"""Clock, reset, SEQ and code sources of the whole-DAC benches.
 
 Run ``python -m soard.stimulus`` to write benches/stimulus/*.inc. The post
 scripts import the same sequences, so the deck and its measurement agree
@@ -7,6 +7,8 @@ on every edge.
 
 import pathlib
 import sys
+
+from soard import sequence
 
 PERIOD = 20e-9
 RISE_DELAY = 5e-9
@@ -28,6 +30,14 @@ SEGMENT_RELEASE = RISE_DELAY / 2
 
 # Codes held for two cycles in the step bench, at which the clock feedthrough is read
 FEEDTHROUGH_CODES = (512, FULL_SCALE)
+
+# The step with SEQ high ends on the second cycle of 512 and reads the feedthrough at 512
+# alone, because SEQ leaves the switch state of 1023 as it is. Up to there it plays the
+# step's codes, so the measured change has the same history of VBP in both benches, and
+# the 511 that follows is still registered inside the feedthrough window, as in the step.
+STEP_SEQUENCE_CODES = STEP_CODES[:STEP_CODES.index(512) + 2]
+STEP_SEQUENCE_FEEDTHROUGH = (512,)
+STEP_SEQUENCE_NEXT = 511
 
 # Time points forced after each measured change of the step bench. Without
 # them, an 800 ps maximum step leaves the settling tail so sparse at
@@ -75,10 +85,11 @@ def bit_waveform(codes, bit, held=False):
 
 
 def measured_changes(codes):
-    """Indices of the step codes whose changes the step bench measures: into 512, and back into 511."""
+    """Indices of the step codes whose changes the step bench measures: into 512, and back
+    into 511 where the codes return there."""
     up = codes.index(512)
-    down = len(codes) - 1 - codes[::-1].index(511) - 1
-    return up, down
+    back = [index for index in range(up + 1, len(codes)) if codes[index] == 511 and codes[index - 1] == 512]
+    return (up, back[0]) if back else (up,)
 
 
 def held_index(codes, code):
@@ -98,7 +109,7 @@ def hold_edges(codes, index):
     return [rising_edge(second), update_edge(second), rising_edge(second + 1)]
 
 
-def time_grid(codes):
+def time_grid(codes, feedthrough=FEEDTHROUGH_CODES):
     """Breakpoints every GRID_PITCH over GRID_SPAN from each measured update edge, and over
     FEEDTHROUGH_SPAN from each clock edge of a held feedthrough code."""
     cycles = code_cycles(codes)
@@ -106,7 +117,7 @@ def time_grid(codes):
     for index in measured_changes(codes):
         edge = update_edge(cycles[index])
         times.extend(edge + k * GRID_PITCH for k in range(round(GRID_SPAN / GRID_PITCH) + 1))
-    for code in FEEDTHROUGH_CODES:
+    for code in feedthrough:
         for edge in hold_edges(codes, held_index(codes, code)):
             times.extend(edge + k * GRID_PITCH for k in range(round(FEEDTHROUGH_SPAN / GRID_PITCH) + 1))
     return sorted(times)
@@ -116,8 +127,13 @@ def pwl(points):
     return " ".join(f"{time:.6g} {{{level}*vddd}}" for time, level in points)
 
 
-def source_lines(title, codes, release, held):
-    """Clock, reset and code sources, with the reset released at the given time."""
+def source_lines(title, codes, release, held, sequence=False, following=None):
+    """Clock, reset, SEQ and code sources, with the reset released at the given time.
+
+    A following code is applied and registered after the last one, but the run stops
+    at its update edge, so it is never read.
+    """
+    played = codes if following is None else codes + [following]
     lines = [
         title,
         f".param tstop={stop_time(codes):.6g}",
@@ -129,20 +145,25 @@ def source_lines(title, codes, release, held):
         f"VRSTSRC rst_source 0 PWL(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vddd}})",
         "RRST rst_source RST_N 50",
         "",
+        f"* sequence mode {'high' if sequence else 'low'} for the whole run, through 50 ohm",
+        f"VSEQSRC seq_source 0 {{{int(sequence)}*vddd}}",
+        "RSEQ seq_source SEQ 50",
+        "",
         "* code bits through 50 ohm",
     ]
     for bit in range(BITS - 1, -1, -1):
-        lines.append(f"VCODE{bit} code_source{bit} 0 PWL({pwl(bit_waveform(codes, bit, held))})")
+        lines.append(f"VCODE{bit} code_source{bit} 0 PWL({pwl(bit_waveform(played, bit, held))})")
         lines.append(f"RCODE{bit} code_source{bit} CODE{bit} 50")
     return lines
 
 
-def include_text(name, codes):
+def include_text(name, codes, sequence=False):
     """The source lines of one bench, as ngspice text."""
     title = f"* {name} stimulus, written by python -m soard.stimulus; do not edit"
-    lines = source_lines(title, codes, RESET_CYCLES * PERIOD - CODE_LEAD, held=False)
-    if name == "step":
-        grid = " ".join(f"{time:.6g} 0" for time in time_grid(codes))
+    lines = source_lines(title, codes, RESET_CYCLES * PERIOD - CODE_LEAD, held=False, sequence=sequence,
+                         following=FOLLOWING.get(name))
+    if name in GRIDS:
+        grid = " ".join(f"{time:.6g} 0" for time in time_grid(codes, GRIDS[name]))
         lines += [
             "",
             "* time points over the measured changes, on a node of its own",
@@ -160,16 +181,61 @@ def segment_text(codes, title):
     return "\n".join(source_lines(title, codes, SEGMENT_RELEASE, held=True)) + "\n"
 
 
-BENCHES = {"ramp": RAMP_CODES, "step": STEP_CODES, "power": POWER_CODES}
+def sequence_checks_text(codes, order):
+    """Checks of a step bench with SEQ high: the OUTP gate of the cell that the order turns
+    on into 512, and of the cell that the row-column order would turn on, at 512's read point."""
+    index = codes.index(512)
+    step = (512 >> 5) - 1
+    cell, row_cell = order[step], step
+    if cell == row_cell:
+        raise ValueError(f"the order turns on cell {cell} into 512, as the row-column order does")
+    read = update_edge(code_cycles(codes)[index]) + READ_DELAY
+    return f"""* {SEQUENCE_CHECKS} checks, written by python -m soard.stimulus from rtl/soard_sequence.txt; do not edit
+.control
+* find the read point of the first 512
+let read_time = {read:.6g}
+let point = 0
+while time[point] < read_time
+  let point = point + 1
+end
+
+* check that step {step} turned on cell {cell} and left cell {row_cell} off
+let new_cell_gate_v = v(xdut.sw{cell})[point]
+let row_cell_gate_v = v(xdut.sw{row_cell})[point]
+echo "new_cell_gate_v = $&new_cell_gate_v"
+echo "row_cell_gate_v = $&row_cell_gate_v"
+.endc
+"""
+
+
+# Benches by name, with their codes and the level of SEQ
+BENCHES = {
+    "ramp": (RAMP_CODES, False),
+    "step": (STEP_CODES, False),
+    "power": (POWER_CODES, False),
+    "ramp_sequence": (RAMP_CODES, True),
+    "step_sequence": (STEP_SEQUENCE_CODES, True),
+}
+# feedthrough codes of the benches with a time grid, and codes registered after the last read one
+GRIDS = {"step": FEEDTHROUGH_CODES, "step_sequence": STEP_SEQUENCE_FEEDTHROUGH}
+FOLLOWING = {"step_sequence": STEP_SEQUENCE_NEXT}
+SEQUENCE_CHECKS = "step_sequence"
 
 
 def main(argv):
     folder = pathlib.Path(argv[1] if len(argv) > 1 else "benches/stimulus")
     folder.mkdir(parents=True, exist_ok=True)
-    for name, codes in BENCHES.items():
+    for name, (codes, high) in BENCHES.items():
         path = folder / f"{name}.inc"
-        path.write_text(include_text(name, codes))
-        print(f"wrote {path}: {len(codes)} codes, stop at {stop_time(codes) * 1e9:.1f} ns")
+        path.write_text(include_text(name, codes, high))
+        print(f"wrote {path}: {len(codes)} codes, SEQ {'high' if high else 'low'}, "
+              f"stop at {stop_time(codes) * 1e9:.1f} ns")
+
+    # write the sequence bench's gate checks from the committed order
+    codes, _ = BENCHES[SEQUENCE_CHECKS]
+    path = folder / f"{SEQUENCE_CHECKS}_checks.inc"
+    path.write_text(sequence_checks_text(codes, sequence.read_order()))
+    print(f"wrote {path}")
     return 0
 
 
