@@ -22,7 +22,7 @@ rtl: $(COSIM) $(CELLS)
 $(COSIM): $(wildcard rtl/*.sv rtl/*.v) rtl/Makefile
 	$(MAKE) -C rtl cosim
 
-$(CELLS): rtl/soard_decoder.sv rtl/synth_spice.tcl rtl/Makefile
+$(CELLS): rtl/soard_decoder.sv rtl/soard_sequence.svh rtl/synth_spice.tcl rtl/kit_spice.tcl rtl/Makefile
 	$(MAKE) -C rtl cells
 
 # draw the current-source array and its snapshot

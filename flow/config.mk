@@ -5,9 +5,10 @@ export DESIGN_NICKNAME = soard_decoder
 export PLATFORM        = sky130hd
 
 # Sources
-export VERILOG_FILES      = $(SOARD_ROOT)/rtl/soard_decoder.sv
-export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(SOARD_ROOT)/flow/constraint.sdc
+export VERILOG_FILES        = $(SOARD_ROOT)/rtl/soard_decoder.sv
+export VERILOG_INCLUDE_DIRS = $(SOARD_ROOT)/rtl
+export SYNTH_HDL_FRONTEND   = slang
+export SDC_FILE             = $(SOARD_ROOT)/flow/constraint.sdc
 
 # Give ABC the period in picoseconds. The stock rule scrapes it from the SDC's text, where it is a variable in nanoseconds.
 export ABC_CLOCK_PERIOD_IN_PS = 20000

@@ -10,7 +10,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks CLK]
 set_clock_uncertainty -hold 0.05 [get_clocks CLK]
 
 # Drive and load
-set inputs [get_ports {code[*] rst_n}]
+set inputs [get_ports {code[*] seq rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports clk]
 set_load 0.01 [all_outputs]

@@ -35,7 +35,7 @@ $(BUILD)/soard_cosim.so: $(SOURCES) Makefile
 # Map the decoder onto sky130_fd_sc_hd cells for the power bench
 # synth_spice.tcl proves the mapped netlist equal to the RTL and checks every cell's ports
 # against the kit's SPICE subcircuits.
-$(BUILD)/decoder_cells.spice: soard_decoder.sv synth_spice.tcl Makefile
+$(BUILD)/decoder_cells.spice: soard_decoder.sv soard_sequence.svh synth_spice.tcl kit_spice.tcl Makefile
 	@echo "yosys: building $@"
 	@mkdir -p $(BUILD)
 	@rm -f $@
