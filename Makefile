@@ -8,6 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/rtl/soard_cosim.so
 CELLS := build/rtl/decoder_cells.spice
+ROUTED := build/rtl/decoder_routed.spice
 SEEDS ?= 20
 TABLES ?= build/signoff
 TABLES_RUN ?=
@@ -16,14 +17,18 @@ TABLES_RUN ?=
 
 all: rtl
 
-# build the decoder for ngspice's d_cosim, and as kit cells for the power bench
-rtl: $(COSIM) $(CELLS)
+# build the decoder for ngspice's d_cosim, and as kit cells mapped and routed for the power bench
+rtl: $(COSIM) $(CELLS) $(ROUTED)
 
 $(COSIM): $(wildcard rtl/*.sv rtl/*.v) rtl/Makefile
 	$(MAKE) -C rtl cosim
 
 $(CELLS): rtl/soard_decoder.sv rtl/soard_sequence.svh rtl/synth_spice.tcl rtl/kit_spice.tcl rtl/Makefile
 	$(MAKE) -C rtl cells
+
+$(ROUTED): rtl/soard_decoder.sv rtl/soard_sequence.svh rtl/routed_spice.tcl rtl/kit_spice.tcl rtl/Makefile \
+		$(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+	$(MAKE) -C rtl routed
 
 # draw the current-source array and its snapshot
 layout:

@@ -6,17 +6,17 @@ power
 .include benches/stimulus/power.inc
 .include benches/stimulus/latches_code0_dut.inc
 
-* the register and decoder as kit cells, beside the DAC
-* build/rtl/decoder_cells.spice is written by make rtl (rtl/synth_spice.tcl, Yosys on
-* rtl/soard_decoder.sv, tt liberty). It takes the same CLK, RST_N and CODE nodes as the
-* DAC, whose own decoder stays in d_cosim, and runs on a supply of its own so that its
-* current is measured apart. It has no routing parasitics and none of the flow's port,
-* clock or hold buffers.
-.include build/rtl/decoder_cells.spice
+* the routed register and decoder as kit cells, beside the DAC
+* build/rtl/decoder_routed.spice is written by make rtl (rtl/routed_spice.tcl) from the
+* routed block of the flow, 6_final.v with every buffer that the flow added, and each net's
+* wire capacitance from 6_final.spef. The flow leaves out the tap and fill cells, which hold no
+* transistors. It takes the same CLK, RST_N, SEQ and CODE nodes as the DAC, whose own decoder
+* stays in d_cosim, and runs on a supply of its own so that its current is measured apart.
+.include build/rtl/decoder_routed.spice
 VDEC_SOURCE vdec_source 0 {vddd}
 RVDEC vdec_source VDEC 1
 RVSSDEC VSSDEC 0 1
-XDECCELLS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 DEC_D0 DEC_D1 DEC_D2 DEC_D3 DEC_D4 DEC_D5 DEC_D6 DEC_D7 DEC_D8 DEC_D9 DEC_D10 DEC_D11 DEC_D12 DEC_D13 DEC_D14 DEC_D15 DEC_D16 DEC_D17 DEC_D18 DEC_D19 DEC_D20 DEC_D21 DEC_D22 DEC_D23 DEC_D24 DEC_D25 DEC_D26 DEC_D27 DEC_D28 DEC_D29 DEC_D30 DEC_D31 DEC_D32 DEC_D33 DEC_D34 DEC_D35 VDEC VSSDEC VDEC VSSDEC decoder_cells
+XDECCELLS CLK RST_N SEQ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9 DEC_D0 DEC_D1 DEC_D2 DEC_D3 DEC_D4 DEC_D5 DEC_D6 DEC_D7 DEC_D8 DEC_D9 DEC_D10 DEC_D11 DEC_D12 DEC_D13 DEC_D14 DEC_D15 DEC_D16 DEC_D17 DEC_D18 DEC_D19 DEC_D20 DEC_D21 DEC_D22 DEC_D23 DEC_D24 DEC_D25 DEC_D26 DEC_D27 DEC_D28 DEC_D29 DEC_D30 DEC_D31 DEC_D32 DEC_D33 DEC_D34 DEC_D35 VDEC VSSDEC VDEC VSSDEC decoder_routed
 
 * load on each decoder output, as in soard: a buf_2 input and the wire to it
 * A capacitor stands for the buf_2 input. The supply pays only the charge of a rising

@@ -5,7 +5,8 @@ set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 flow_home="${FLOW_HOME:-/opt/orfs/flow}"
-work="$root/build/flow"
+work="${FLOW_WORK:-$root/build/flow}"
+mkdir -p "$work" && work=$(cd "$work" && pwd)
 lib_dir="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 design=sky130hd/soard_decoder/base
 results="$work/results/$design"
