@@ -21,12 +21,13 @@ XDECCELLS CLK RST_N SEQ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CO
 * load on each decoder output, as in soard: a buf_2 input and the wire to it
 * A capacitor stands for the buf_2 input. The supply pays only the charge of a rising
 * output, so it takes the rise capacitance of pin A in the tt liberty, 1.807 fF. Kit
-* buf_2 cells in its place would take the deck from 2,601 to 2,817 transistors, over the
-* 2,800 that the plan allows it, and their own switching would need a supply apart, since
-* XDUT's buffers already draw theirs from VDDD.
+* buf_2 cells in its place would add 216 transistors to a deck already over the 3,200 that
+* the plan allows it, and their own switching would need a supply apart, since XDUT's
+* buffers already draw theirs from VDDD.
 * spice/soard.spice holds no wire estimate on D0 to D35 (its 10 fF sit on DB0 to DB35,
 * from each buffer to its latch), so each output takes that 10 fF as its wire too. This
-* errs high: with the pin alone the decoder drew 0.043 mW in place of 0.073 mW.
+* errs high: with Yosys's mapping in place of the routed block, the pin alone gave
+* 0.043 mW in place of 0.073 mW.
 .param cdec_load=11.807f
 CDEC0 DEC_D0 0 {cdec_load}
 CDEC1 DEC_D1 0 {cdec_load}
