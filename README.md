@@ -37,10 +37,10 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | steer_pair | spice/steer_pair.spice | Two pfet_01v8_lvt switches (8/0.35) |
 | latch_driver | spice/latch_driver.spice | Master-slave latch that takes D on the falling clock edge (on VDDD and VSSD), then cross-coupled NOR gates with delayed sensing that make the low crossing (on VDDDRV and VSSDRV) |
 | load | spice/load.spice | Two 500 Ω res_high_po resistors (5.73/7.53) to VSSA |
-| decoder | rtl/soard_decoder.sv, spice/decoder.spice, rtl/synth_spice.tcl | Register and 5-to-31 thermometer decoder, run in ngspice through d_cosim and Verilator; the power bench also runs it as sky130_fd_sc_hd cells mapped by Yosys (build/rtl/decoder_cells.spice) |
+| decoder | rtl/soard_decoder.sv, spice/decoder.spice, rtl/routed_spice.tcl | Register and 5-to-31 thermometer decoder, run in ngspice through d_cosim and Verilator; the power bench also runs the flow's routed block as sky130_fd_sc_hd cells (build/rtl/decoder_routed.spice) |
 | soard | spice/soard.spice | Top level: blocks, the kit clock-buffer tree (one clkbuf_4, four clkbuf_8), a kit buf_2 between each decoder output and its latch, and estimated wire loads |
 
-The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_array, 112 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL, except in the power bench, which adds it beside the DAC as 54 kit cells with 511 transistors (280 in the 10 dfrtp_1 registers, 231 in 44 gates and inverters), so that deck holds 2,601.
+The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_array, 112 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL, except in the power bench, which adds the flow's routed block beside the DAC as 148 kit cells with 1,303 transistors (308 in the 11 dfrtp_1 registers, 384 in the 48 port buffers, 65 in the clock tree and its load cell, 546 in 84 gates and inverters and one placement buffer). That deck holds 3,393 transistors, 193 over the 3,200 that the plan allows it.
 
 ## Results
 
@@ -68,7 +68,7 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 | Routed decoder, worst setup or hold slack at the slow and the fast library corner | ≥ 0 ns | 0.295, 0.289 | | | flow |
 | Routed decoder, routing DRC violations, unrouted nets and antenna violations | 0 | 0 | | | flow |
 
-The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, as 54 kit cells on a supply of its own, driven by the same clock, reset and code, and adds its 0.073 mW. That netlist is Yosys's mapping at tt, without the routed block's port, clock and hold buffers or its wiring. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
+The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, on a supply of its own, driven by the same clock, reset, SEQ and code, and adds its power. In the CI run above that second decoder was Yosys's mapping, 54 kit cells that drew 0.073 mW. It is now the routed block with its buffers and wiring (Decoder flow, below), which draws 0.168 mW and brings the power at tt to 2.511 mW. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
 The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct in each direction (75 to 204 ps from OUTN to OUTP and 60 to 184 ps back, against 50 to 300 ps) and the CS node's movement (23.3 mV at worst against 30 mV). The feedthrough row holds the largest excursion of OUTP at the clock edges while 512 and while 1023 are held (Clock feedthrough and the drivers' supply pair, doc/clock_feedthrough.rst). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. The ramp bench runs the DAC's coarse ramp and the model's block deck at the same corner and seed and prints the model's agreement, model_diff_lsb, beside the ramp's INL. The specification's model_agreement row holds it to 0.2 LSB at tt, and three project rows hold it tighter or elsewhere:
 
@@ -85,19 +85,48 @@ The 0.2 LSB agreement of the specification cannot tell a wrong output-conductanc
 
 soard/model.py reads like its equations. From the block run it takes each cell's current I_j, its output conductance g_j and the conductance's rise h_j with the output, and the load R_L, and gives the output of code c as V(c) = R_L ΣI_j / (1 + R_L Σ(g_j + h_j V)) over the cells that c turns on, with DNL and INL over all 1024 codes by endpoint fit and monotonicity. For the coarse ramp at 50 MS/s it adds VBP's answer to the moving CS nodes, each on its own swept level for the output that its switch conducts to, and the recovery of the CS node of each cell that turns on. VBP's answer is a first-order high-pass fitted to the 1 MHz point of an AC run, and the bench fails when the fit misses the 4 MHz point by more than 15 %. At nominal the model bench also runs a short transient of the clock tree from the CLK pin, one branch of nine latch_drivers and a unary change on its steer_pair into the load, with every supply and ground through 1 Ω. It takes from it the delay from the update edge to the switch crossing and the charge that a change puts into OUTP beyond its step, at two cell currents, so that every cell that changes at 511 to 512 gets its own. Settling and glitch come from these and the output time constant, and noise from `.noise` of a held full-scale state (soard/timing.py). `python3 -m soard.model --corner ss_1v62_m40 --codes 64` runs the block deck through `signoff sim` and prints INL and DNL at the 64 coarse codes and over all codes, and `make model` runs it at the three corners, nominal and on 20 seeds. A seeded sample is one ngspice load, about 3 to 5 CPU-s on this machine kind, and a nominal sample with its transient about 50 to 60 s. The equations, the block deck and the agreement are in doc/model_agreement.rst, with a failure note in doc/failures.
 
+### Decoder benches
+
+tb/run_logic.sh builds the RTL with Icarus Verilog and runs two testbenches. soard_decoder_tb compares d with a model of the register on every falling clock edge, where the cell latches take it. It walks all 1024 codes up and down and plays 20,000 random codes with resets at random points of the cycle, first with SEQ low and then with SEQ high. It then toggles SEQ twice on each of the 1024 codes with the code held. d must keep its mapping until the next rising edge and take the other one right after it, with the binary cells unchanged.
+
+With SEQ low every output must equal the thermometer code exactly. With SEQ high the testbench does not use the RTL's table. The number of unary cells that are on must equal code[9:5], each thermometer step must turn exactly one more cell on and none off, the walk upwards must turn each of the 31 cells on at one step only, and the outputs must match rtl/soard_sequence.txt, the order file that soard/sequence.py writes beside the table. A missing or malformed order file counts as a failure. reset_tb holds SEQ low on one decoder and high on a second, starts both from unknown inputs, asserts reset with the clock and code still unknown, and then gives one clock. Every output must be known and at code 0 after each.
+
+The script prints `failures`, the mismatches of soard_decoder_tb plus the output bits that reset_tb finds set, and `reset_unknowns`, the figures of the logic_bench and logic_reset rows. It exits non-zero when a testbench does not build or does not run to its end, and when it checked too little: under 2,048 checks in either mode, under 62 thermometer steps or under 2,048 SEQ toggles. To test a patched copy, point `RTL` at the copy's soard_decoder.sv. The table include is then read from that folder, and the order file from rtl/ of the tree that holds the script (`SEQUENCE` names another).
+
+| Figure | Clean tree | sequence_cell_twice | decoder_thermometer_early |
+|---|---|---|---|
+| Checks (with SEQ low, with SEQ high) | 53,533 (26,297, 25,125) | 53,533 | 53,533 |
+| Thermometer steps, SEQ toggles, resets | 1,286, 2,048, 73 | 1,286, 2,048, 73 | 1,286, 2,048, 73 |
+| failures | 0 | 11,775 | 49,827 |
+| reset_unknowns | 0 | 0 | 0 |
+
+These come from tb/run_logic.sh on commit 06c98db, with `RTL` on a patched copy for each fault. The clean run took 3.8 s.
+
 ### Decoder flow
 
-`make flow` runs flow/run_flow.sh, which places and routes the register and thermometer decoder with the stock OpenROAD-flow-scripts flow for sky130hd (`$FLOW_HOME`, default /opt/orfs/flow) and writes everything into build/flow. Yosys reads rtl/soard_decoder.sv through its slang front end. The flow repairs timing at two library corners at once, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a hold margin of 0.1 ns. The script then opens the routed block in OpenSTA once for each corner, with the 5 % early and late derates, and prints the worst setup or hold slack of each and the sum of routing DRC violations, unrouted nets and antenna violations. It exits non-zero when the flow or a timing session fails, or when a count cannot be read. `make logic` runs the decoder's Icarus benches and then the flow. The signoff bench flow runs the same script.
+`make flow` runs flow/run_flow.sh, which places and routes the register and thermometer decoder with the stock OpenROAD-flow-scripts flow for sky130hd (`$FLOW_HOME`, default /opt/orfs/flow) and writes everything into build/flow. Yosys reads rtl/soard_decoder.sv through its slang front end, with rtl/ on the include path (VERILOG_INCLUDE_DIRS) for the SEQ table. The flow repairs timing at two library corners at once, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a hold margin of 0.1 ns. The script then opens the routed block in OpenSTA once for each corner, with the 5 % early and late derates, and prints the worst setup or hold slack of each and the sum of routing DRC violations, unrouted nets and antenna violations. It exits non-zero when the flow or a timing session fails, or when a count cannot be read. `make logic` runs the decoder's Icarus benches and then the flow. The signoff bench flow runs the same script.
 
-flow/constraint.sdc clocks CLK at 50 MHz. CODE and RST_N arrive 0.5 to 4.0 ns after the clock, and D[35:0] must settle within half a period, 10 ns, because the cell latches take it on the falling edge. The port delays count from the registers' mean clock arrival through /opt/signoff/sdc.tcl. The flow therefore skips its own repair after the clock tree and runs flow/post_cts.tcl, which reads the constraints again on the built tree before it repairs. Both timing sessions use the flow's single parasitic extraction, which the platform makes with its nominal rules, so the RC corners are not varied.
+flow/constraint.sdc clocks CLK at 50 MHz. CODE, SEQ and RST_N arrive 0.5 to 4.0 ns after the clock, and D[35:0] must settle within half a period, 10 ns, because the cell latches take it on the falling edge. The port delays count from the registers' mean clock arrival through /opt/signoff/sdc.tcl. The flow therefore skips its own repair after the clock tree and runs flow/post_cts.tcl, which reads the constraints again on the built tree before it repairs. Both timing sessions use the flow's single parasitic extraction, which the platform makes with its nominal rules, so the RC corners are not varied.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Worst setup slack | 7.101 ns (output D[4]) | 8.905 ns |
-| Worst hold slack | 0.295 ns (RST_N removal) | 0.289 ns |
+| Worst setup slack | 6.050 ns (SEQ register to output D[5]) | 8.516 ns |
+| Worst hold slack | 0.283 ns (RST_N removal) | 0.286 ns |
 | Routing DRC violations, unrouted nets, antenna violations | 0, 0, 0 | |
 
-The routed block holds 141 cells with 1,051 µm² of cell area in a 70 × 70 µm die, about 43 % of its 50 × 50 µm core. Of those cells, 30 are tap cells, 47 are the flow's port buffers, 10 are the registers, 51 are gates and inverters and 3 are clock buffers. The run of `make logic` that made these figures took 66 s of wall time and 77 CPU-s (65 user, 12 system), of which the flow and its two timing sessions took 65 s, and `signoff sim` of the flow bench took 58 s.
+The routed block holds 178 cells with 1,330 µm² of cell area in a 70 × 70 µm die, about 53 % of its 50 × 50 µm core. Of those cells, 30 are tap cells, 48 are the flow's port buffers (clkdlybuf4s15_1), 11 are the registers, 84 are gates and inverters, one is a buffer that the placer added, and 4 belong to the clock tree (three clkbuf_8 and a clkinv_2 load). The repair after the tree found no hold violation, so the block has no hold buffers. flow/run_flow.sh on commit 813d8e6 made these figures in 72 s of wall time and 86 CPU-s (75 user, 11 system).
+
+The power bench takes this block as transistors. `make rtl` runs flow/run_flow.sh a second time with its work folder in build/rtl/flow (`FLOW_WORK`), because the flow bench empties build/flow when it starts. rtl/routed_spice.tcl then proves the routed netlist, 6_final.v, equal to the RTL with Yosys's equivalence passes and writes it as the subcircuit decoder_routed in build/rtl/decoder_routed.spice, with the RTL's port order (clk, rst_n, seq, code, d, then VPWR, VGND, VPB and VNB). It checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits, and gives each of the 160 routed nets its total capacitance from 6_final.spef as a capacitor to VGND, 374 fF in all. 6_final.v leaves out the tap and fill cells, which hold no transistors in the kit. The clock tree's load inverter, whose output is open, is kept.
+
+`signoff sim signoff/soard.toml power --corner tt` on a copy of commit 813d8e6 gave the figures below. That commit does not drive SEQ yet, so the copy tied SEQ and the seq input of the d_cosim wrapper low.
+
+| Power bench at tt | Yosys's mapping (CI run of commit 44ef2c5) | Routed block | Routed block without wire capacitance |
+|---|---|---|---|
+| Decoder (mW) | 0.073 | 0.168 | 0.144 |
+| Total (mW) | 2.416 | 2.511 | 2.487 |
+| Time points, iterations | 1,284, 5,761 | 1,383, 6,641 | 1,285, 6,273 |
+| CPU (s) | 117 | 145 and 158 in two runs | 123 |
+| Peak memory | 2.0 GB | 2.48 GB | 2.48 GB |
 
 ### Records outside CI
 
@@ -120,7 +149,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. All five were caught in the faults checks of the CI run named under Results.
+Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. The first five were caught in the faults checks of the CI run named under Results. sequence_cell_twice is newer than that run, and tb/run_logic.sh on its patched copy reports 11,775 failures (Decoder benches).
 
 | Fault | Slip | Check that catches it |
 |---|---|---|
@@ -128,6 +157,7 @@ Each planted fault is a patch in tests/faults that `signoff run` applies to a co
 | binary_cell_element_short | the 16 LSB cell drawn with three elements in place of four, its last slot left a dummy in the layout and the schematic alike, so LVS still matches | dnl_nominal (4.01 to 4.06 LSB at the three corners, three model runs without mismatch in place of the 60 seeded ones of dnl) |
 | model_drops_conductance | the model takes V = R_L ΣI_j, without the cells' output conductance | model_conductance (0.061 LSB at tt, from the fault copy's own tt ramp) |
 | decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
+| sequence_cell_twice | the SEQ-high table gives thermometer step 16 to cell 4, which step 17 also drives, so cell 21 never turns on | logic_bench |
 | strap_track_slip | the 4 LSB cell drawn on the 2 LSB cell's strap track, which joins their source nodes | LVS of cs_array |
 
 The array faults patch layout/cs_array.py and spice/cs_array.spice together and rebuild the array with `make layout`, because every DAC bench and the model's block runs simulate the extracted array. A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3 and 20.8 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in `signoff sim` runs of the zout bench with the 16 µm cascodes, because VBP and VBC lie within 20 mV of each other. The zout row cannot catch it, so the width slip stands in its place.
@@ -147,7 +177,7 @@ You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verila
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
-Other targets are `make rtl` (the d_cosim library and the decoder's kit-cell netlist in build/rtl), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS, and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma, and the model's agreement with each seed's ramp. `python3 -m soard.sweeps agreement --seeds 3` runs the ramp bench alone on seeds 1 to 3 and rewrites only that agreement section. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. For the power bench, `make rtl` runs rtl/synth_spice.tcl in Yosys, which maps the decoder onto sky130_fd_sc_hd cells with the tt 1.80 V liberty, proves the mapped netlist equal to the RTL with Yosys's equivalence passes, writes it with write_spice as build/rtl/decoder_cells.spice, and checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits. `make model` runs the model bench through `signoff sim` at the three corners, without mismatch and on seeds 1 to SEEDS, and writes doc/model.rst and the per-code curves in build/model. `make datasheet` writes the datasheet, doc/datasheet.md, from the tables of the last `signoff run` (build/signoff, or `TABLES=folder`) and runs the bias wake-up bench at the three corners. It exits non-zero after writing the datasheet when a figure or plot is missing, and the datasheet's Missing section names each one with its reason. `make fullramp` plays all 1024 codes through the whole DAC at tt on the extracted array, in 16 segments of 64 codes. soard/fullramp.py writes each segment's deck from benches/ramp.sp into build/fullramp, starts it settled at its first code and runs it through `signoff sim` on its own copy of signoff/soard.toml, at most `JOBS` at once and fewer where 80 % of the free memory does not hold a segment's measured peak of 1.58 GB. It joins the read points into build/fullramp/fullramp.csv, takes the LSB from the joined record, and writes doc/fullramp.rst with the DNL and INL by endpoint fit next to the model's at tt. It exits non-zero after writing its record when a segment fails, starts unsettled or lacks a figure, or when the model fails.
+Other targets are `make rtl` (the d_cosim library and the decoder's kit-cell netlists in build/rtl, one of them from a flow run of its own), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS, and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma, and the model's agreement with each seed's ramp. `python3 -m soard.sweeps agreement --seeds 3` runs the ramp bench alone on seeds 1 to 3 and rewrites only that agreement section. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. `make rtl` also runs rtl/synth_spice.tcl in Yosys, which maps the decoder onto sky130_fd_sc_hd cells with the tt 1.80 V liberty, proves the mapped netlist equal to the RTL with Yosys's equivalence passes, writes it with write_spice as build/rtl/decoder_cells.spice, and checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits. No bench includes that netlist since the power bench takes the routed block (Decoder flow), but it checks the RTL against the kit in a second, without the flow. `make model` runs the model bench through `signoff sim` at the three corners, without mismatch and on seeds 1 to SEEDS, and writes doc/model.rst and the per-code curves in build/model. `make datasheet` writes the datasheet, doc/datasheet.md, from the tables of the last `signoff run` (build/signoff, or `TABLES=folder`) and runs the bias wake-up bench at the three corners. It exits non-zero after writing the datasheet when a figure or plot is missing, and the datasheet's Missing section names each one with its reason. `make fullramp` plays all 1024 codes through the whole DAC at tt on the extracted array, in 16 segments of 64 codes. soard/fullramp.py writes each segment's deck from benches/ramp.sp into build/fullramp, starts it settled at its first code and runs it through `signoff sim` on its own copy of signoff/soard.toml, at most `JOBS` at once and fewer where 80 % of the free memory does not hold a segment's measured peak of 1.58 GB. It joins the read points into build/fullramp/fullramp.csv, takes the LSB from the joined record, and writes doc/fullramp.rst with the DNL and INL by endpoint fit next to the model's at tt. It exits non-zero after writing its record when a segment fails, starts unsettled or lacks a figure, or when the model fails.
 
 ## Sign-off
 
