@@ -25,6 +25,10 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SOARD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SOARD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Port buffers
+# Buffer the inputs only. Every decoder output already drives a buf_2 of its own in soard's top level.
+export BUFFER_PORTS_ARGS = -inputs
+
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
