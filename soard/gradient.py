@@ -173,6 +173,14 @@ def read_run(folder):
     return values, None
 
 
+def git_commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    if done.returncode != 0:
+        return "an unknown commit (git failed)"
+    return f"commit {done.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
 def record(results, failures, volts, angle, command, wall):
     rows = []
     for mode in DECKS:
@@ -184,6 +192,8 @@ def record(results, failures, volts, angle, command, wall):
                     f"     - {cell('model_diff_lsb')}\n     - {cell('model_plain_inl64_lsb')}\n"
                     f"     - {values.get('tran_points', 0):.0f} / {values.get('tran_iterations', 0):.0f} / "
                     f"{values.get('tran_cpu_s', 0):.0f}")
+    kit = ", ".join(f"{results[mode]['kit_delvto_max_mv']:.3g}" for mode in DECKS
+                    if mode in results and "kit_delvto_max_mv" in results[mode]) or "none"
     reduction = ""
     if all(mode in results and {"dac_inl64_lsb", "model_inl64_lsb"} <= set(results[mode]) for mode in DECKS):
         dac = results["low"]["dac_inl64_lsb"] / results["high"]["dac_inl64_lsb"]
@@ -207,7 +217,8 @@ from block runs without the gradient in the same command and turns the gradient 
 cell currents through each cell's transconductance, with the reference stack's mean
 shift moving VBP.
 
-Written by ``make gradient`` (``{command}``), {wall / 60:.0f} minutes of wall time.
+Written by ``make gradient`` (``{command}``) on {git_commit()}, {wall / 60:.0f} minutes of wall time.
+The kit's own delvto of the moved devices read {kit} mV at most before the shift.
 
 .. list-table:: INL over the 64 coarse codes at tt, schematic array (LSB)
    :header-rows: 1
