@@ -217,12 +217,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A timing transient in every model sample would add about 2.8 tt ramps of CPU to CI, beyond what a slow 2-core machine finishes in 120 minutes.
      - Serious
      - The timing transient runs once per corner at nominal, the DNL fault aims at a nominal row, and the budget is 10 tt ramps.
-     - Seeded model samples print no settling or glitch and run no transient. The ratio printed by ``.ci/run``.
+     - Seeded model samples print no settling or glitch and run no transient, and the DNL fault reruns dnl_nominal (three runs). The seeded agreement row model_agreement_seeded sits on ramp_sequence, whose rows are all sampled, so signoff runs its seeds 1 and 2 and no nominal ramp, and the ramp bench runs no seeds. The ratio printed by ``.ci/run`` (README, Results).
    * - P3
      - An ``alter`` of delvto replaces the kit's own threshold shift, which carries the process corner and each device's mismatch draw.
      - Serious
      - Read each device's delvto and set it to that value plus the gradient.
-     - Later work: the gradient run of the whole DAC in both switching orders.
+     - ``make gradient`` (Threshold gradient on the whole DAC): the deck prints every element's delvto before and after the alter, and the bench fails unless each of the 260 devices moved by exactly its shift from the kit's value. tests/test_gradient.py feeds that check a kit value of -10 mV and a replaced value. The run is at tt without mismatch, where the kit's value read 0 mV.
    * - P4
      - A load drawn as series res_high_po segments passes LVS against a one-device schematic and simulates high, because each segment carries its own head resistance.
      - Serious
@@ -232,4 +232,4 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A self-checking bench that takes the switching order from the RTL's table cannot catch a table that names one cell twice.
      - Serious
      - With SEQ high the bench checks the order without the table.
-     - Later work: the switching sequence and its logic fault.
+     - tb/soard_decoder_tb.sv judges SEQ high from the count of cells on, the one new cell of each step, the walk over all 31 cells and the generator's order file, and toggles SEQ on every code with the code held. The planted fault sequence_cell_twice (step 16 names cell 4 twice, so cell 21 never turns on) fails logic_bench with 11,775 failures.
