@@ -15,7 +15,8 @@ from block runs without the gradient in the same command and turns the gradient 
 cell currents through each cell's transconductance, with the reference stack's mean
 shift moving VBP.
 
-Written by ``make gradient`` (``signoff sim build/gradient/gradient.toml gradient_low gradient_high --corner tt --schematic --samples 0 -j 2 --out build/gradient/runs``), 11 minutes of wall time.
+Written by ``make gradient`` (``signoff sim build/gradient/gradient.toml gradient_low gradient_high --corner tt --schematic --samples 0 -j 2 --out build/gradient/runs``) on commit 8e42b28, 10 minutes of wall time.
+The kit's own delvto of the moved devices read 0, 0 mV at most before the shift.
 
 .. list-table:: INL over the 64 coarse codes at tt, schematic array (LSB)
    :header-rows: 1
@@ -31,13 +32,13 @@ Written by ``make gradient`` (``signoff sim build/gradient/gradient.toml gradien
      - 1.010
      - 0.085
      - 0.127
-     - 12100 / 47427 / 587
+     - 12100 / 47427 / 548
    * - high
      - 0.226
      - 0.216
      - 0.029
      - 0.127
-     - 12068 / 47315 / 602
+     - 12068 / 47315 / 532
 
 The switching sequence cuts the DAC's INL over the 64 codes by 4.82 times, where the model predicts 4.67 times.
 

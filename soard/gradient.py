@@ -181,7 +181,7 @@ def git_commit():
     return f"commit {done.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def record(results, failures, volts, angle, command, wall):
+def record(results, failures, volts, angle, command, wall, commit):
     rows = []
     for mode in DECKS:
         values = results.get(mode) or {}
@@ -217,7 +217,7 @@ from block runs without the gradient in the same command and turns the gradient 
 cell currents through each cell's transconductance, with the reference stack's mean
 shift moving VBP.
 
-Written by ``make gradient`` (``{command}``) on {git_commit()}, {wall / 60:.0f} minutes of wall time.
+Written by ``make gradient`` (``{command}``) on {commit}, {wall / 60:.0f} minutes of wall time.
 The kit's own delvto of the moved devices read {kit} mV at most before the shift.
 
 .. list-table:: INL over the 64 coarse codes at tt, schematic array (LSB)
@@ -244,6 +244,7 @@ The kit's own delvto of the moved devices read {kit} mV at most before the shift
 
 def run(jobs, volts, angle):
     write_config(volts, angle)
+    commit = git_commit()
     out = OUT / "runs"
     shutil.rmtree(out, ignore_errors=True)
     command = ["signoff", "sim", str(CONFIG), *(f"gradient_{mode}" for mode in DECKS), "--corner", "tt",
@@ -266,7 +267,7 @@ def run(jobs, volts, angle):
         if problem:
             failures.append(f"SEQ {mode}: {problem}")
     shown = " ".join(command).replace(str(out), "build/gradient/runs")
-    return 0 if record(results, failures, volts, angle, shown, wall) else 1
+    return 0 if record(results, failures, volts, angle, shown, wall, commit) else 1
 
 
 def main(argv):
