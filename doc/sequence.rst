@@ -79,21 +79,46 @@ the output-conductance bow takes its share of the 0.5 LSB. The project rows
 gradient_ratio_linear (at least 4) and gradient_ratio_symmetric (at least 1) hold the
 ratio of SEQ high to SEQ low at every corner.
 
-.. list-table:: Model bench at tt, extracted array (``signoff sim signoff/soard.toml model --corner tt``)
+.. list-table:: Model bench without mismatch, extracted array (CI run of commit 2df18ad)
    :header-rows: 1
 
-   * - Figure
-     - SEQ low
-     - SEQ high
+   * - Corner
+     - Linear, SEQ low (% per 100 µm)
+     - Linear, SEQ high
      - Ratio
-   * - Linear tolerance (% per 100 µm)
+     - Symmetric, SEQ low (% per (100 µm)²)
+     - Symmetric, SEQ high
+     - Ratio
+   * - tt
      - 0.143
      - 0.808
      - 5.67
-   * - Symmetric tolerance (% per (100 µm)²)
      - 0.316
      - 1.679
      - 5.30
+   * - ss_1v62_m40
+     - 0.146
+     - 0.823
+     - 5.64
+     - 0.308
+     - 1.669
+     - 5.42
+   * - ff_1v98_105
+     - 0.127
+     - 0.705
+     - 5.57
+     - 0.304
+     - 1.451
+     - 4.78
+
+The same CI run judged the model with SEQ high on seeds 1 to 20 at each corner. The
+worst DNL and INL over all codes were 0.300 and 0.644 LSB at tt, 0.396 and 0.726 LSB
+at ss_1v62_m40 and 0.283 and 0.616 LSB at ff_1v98_105, against 0.301 and 0.660, 0.397
+and 0.738, and 0.283 and 0.630 LSB with SEQ low.
+
+The whole DAC was run under a threshold gradient in both modes (Threshold gradient on
+the whole DAC). At 0.5 mV per 100 µm along 60 degrees its INL over the 64 coarse codes
+fell from 1.088 to 0.226 LSB, where the model gave 1.010 and 0.216 LSB.
 
 You can print the model's INL and DNL under any gradient, for example
 ``python -m soard.model --corner tt --codes 64 --sequence high --gradient 0.5 --angle 30``

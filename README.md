@@ -8,7 +8,7 @@ The five MSBs drive 31 unary cells of 32 LSB through a thermometer decoder, and 
             VDDA                                   VDDD
   IREF --> bias_gen --VBP,VBC--> cs_array --CS[35:0]--> steer_pair x36 --> OUTP --> load (500 Ω) + 2 pF column
                                                             ^          --> OUTN --> load (500 Ω dump)
-  CODE[9:0], SEQ --> decoder (register, 5-to-31 thermometer) --D[35:0]--> latch_driver x36 (SW, SWB)
+  CODE[9:0], SEQ --> decoder (register, thermometer, SEQ order) --D[35:0]--> latch_driver x36 (SW, SWB)
   CLK -------------------+----------------------------------------------^
 ```
 
@@ -41,11 +41,11 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | decoder | rtl/soard_decoder.sv, rtl/soard_sequence.svh, spice/decoder.spice, rtl/routed_spice.tcl | Register, 5-to-31 thermometer decoder and the sequence table, run in ngspice through d_cosim and Verilator; the power bench also runs the flow's routed block as sky130_fd_sc_hd cells (build/rtl/decoder_routed.spice) |
 | soard | spice/soard.spice | Top level: blocks, the kit clock-buffer tree (one clkbuf_4, four clkbuf_8), a kit buf_2 between each decoder output and its latch, and estimated wire loads |
 
-The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_array, 112 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL, except in the power bench, which adds the flow's routed block beside the DAC as 148 kit cells with 1,303 transistors (308 in the 11 dfrtp_1 registers, 384 in the 48 port buffers, 65 in the clock tree and its load cell, 546 in 84 gates and inverters and one placement buffer). That deck holds 3,393 transistors, 193 over the 3,200 that the plan allows it.
+The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_array, 112 in bias_gen, 72 in the steering pairs, 1,224 in the latch_drivers, 216 in the decoder buffers and 90 in the clock tree. The decoder itself runs as RTL, except in the power bench, which adds the flow's routed block beside the DAC as 112 kit cells with 1,014 transistors (308 in the 11 dfrtp_1 registers, 96 in the 12 input port buffers, 64 in the clock tree, 546 in the gates, inverters and one placement buffer). That deck holds 3,104 transistors, inside the 3,200 that the plan allows it. The flow buffers the decoder's inputs only, because every decoder output drives a buf_2 of its own in soard's top level (doc/failures/routed-decoder-size.rst).
 
 ## Results
 
-The headline figures below come from the `.ci/run` on a clean clone of commit 44ef2c5 on 2026-12-23 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml, with every supply and ground of every bench through 1 Ω. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
+The headline figures below come from the `.ci/run` on a clean clone of commit 2df18ad on 2026-12-23 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml, with every supply and ground of every bench through 1 Ω. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
 
 Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD and VDDDRV follow VDDA at each corner. Every bench feeds each supply and ground pin through its own 1 Ω. The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
 
@@ -53,23 +53,28 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 |---|---|---|---|---|---|
 | \|DNL\| over all 1024 codes, worst of 20 seeds, monotonic on all | ≤ 0.8 LSB | 0.301 | 0.397 | 0.283 | model, model |
 | \|INL\| over all 1024 codes, endpoint fit, worst of 20 seeds | ≤ 1.5 LSB | 0.660 | 0.738 | 0.630 | model, model |
+| The same two with SEQ high, worst of the same 20 seeds (project rows) | ≤ 0.8, ≤ 1.5 LSB | 0.300, 0.644 | 0.396, 0.726 | 0.283, 0.616 | model, model |
+| Gradient tolerated with SEQ high over that with SEQ low, linear at the worst angle and symmetric (project rows) | ≥ 4, ≥ 1 | 5.67, 5.30 | 5.64, 5.42 | 5.57, 4.78 | model, model |
 | Model against the DAC's coarse ramp, largest INL difference over 64 codes | ≤ 0.2 LSB | 0.023 | 0.055 | 0.030 | model and extracted, ramp |
 | Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.136 | 0.147 | 0.222 | extracted, ramp |
+| Coarse ramp \|INL\| with SEQ high, seeds 1 and 2 (project row) | ≤ 1.5 LSB | 0.509, 0.304 | | | extracted, ramp_sequence |
 | Full ramp over 1024 codes: worst DNL, worst INL | | -0.098, +0.128 LSB, monotonic | | | extracted, `make fullramp` |
 | Full-scale output, V(1023) | | 0.498 V | 0.546 V | 0.447 V | extracted, ramp |
 | Settling of 511 to 512, ±0.5 LSB | ≤ 15 ns | 0.81 | 1.62 | 0.86 | extracted, step |
 | Midscale glitch area | ≤ 10 pV·s | 0.69 | 1.22 | 0.87 | extracted, step |
+| Settling and glitch of 511 to 512 with SEQ high (project rows) | ≤ 15 ns, ≤ 10 pV·s | 0.81, 0.69 | 1.60, 1.20 | 0.86, 0.87 | extracted, step_sequence |
 | Clock feedthrough with 512 or 1023 held (project row) | ≤ 0.5 LSB | 0.050 | 0.048 | 0.071 | extracted, step |
+| Clock feedthrough with 512 held and SEQ high (project row) | ≤ 0.5 LSB | 0.050 | 0.048 | 0.071 | extracted, step_sequence |
 | Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 50.0 | 73.9 | 20.5 | extracted, zout |
 | Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.70 | 99.44 to 100.62 | 99.64 to 100.79 | extracted, fullscale |
-| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.42 (VDDA 2.09, VDDD 0.17, VDDDRV 0.07, decoder 0.07) | | | extracted, power |
+| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.48 (VDDA 2.09, VDDD 0.17, VDDDRV 0.07, routed decoder 0.14) | | | extracted, power |
 | Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (93.6 µV) | | | extracted, noise |
 | Bias wake-up, IREF on until full scale within 0.5 LSB | | 8.86 µs | 8.38 µs | 9.55 µs | extracted, `make datasheet` |
 | Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | RTL, logic |
-| Routed decoder, worst setup or hold slack at the slow and the fast library corner | ≥ 0 ns | 0.295, 0.289 | | | flow |
+| Routed decoder, worst setup or hold slack at the slow and the fast library corner | ≥ 0 ns | 0.305, 0.180 | | | flow |
 | Routed decoder, routing DRC violations, unrouted nets and antenna violations | 0 | 0 | | | flow |
 
-The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, on a supply of its own, driven by the same clock, reset, SEQ and code, and adds its power. In the CI run above that second decoder was Yosys's mapping, 54 kit cells that drew 0.073 mW. It is now the routed block with its buffers and wiring (Decoder flow, below), which draws 0.168 mW and brings the power at tt to 2.511 mW. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
+The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, on a supply of its own, driven by the same clock, reset, SEQ and code, and adds its power. That second decoder is the routed block with its input buffers, clock tree and wiring (Decoder flow, below), which draws 0.141 mW in the CI run above. Yosys's mapping, which the power bench used before, drew 0.073 mW. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
 The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct in each direction (75 to 204 ps from OUTN to OUTP and 60 to 184 ps back, against 50 to 300 ps) and the CS node's movement (23.3 mV at worst against 30 mV). The feedthrough row holds the largest excursion of OUTP at the clock edges while 512 and while 1023 are held (Clock feedthrough and the drivers' supply pair, doc/clock_feedthrough.rst). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. With SEQ high they also check that the sequence's cell is on at 512 and cell 15 is off. The ramp bench runs the DAC's coarse ramp and the model's block deck at the same corner and seed and prints the model's agreement, model_diff_lsb, beside the ramp's INL. The specification's model_agreement row holds it to 0.2 LSB at tt, and three project rows hold it tighter or elsewhere:
 
@@ -93,8 +98,12 @@ With SEQ high the decoder turns the unary cells on in the order of rtl/soard_seq
 | Clock feedthrough with 512 held | ≤ 0.5 LSB | 0.050 | 0.048 | 0.071 | step_sequence |
 | Coarse ramp \|INL\| over 64 codes, seeds 1 and 2 | ≤ 1.5 LSB | 0.509, 0.304 | | | ramp_sequence |
 | Model against the DAC's coarse ramp, seeds 1 and 2 | ≤ 0.2 LSB | 0.0247, 0.0230 | | | ramp_sequence |
+| Linear gradient tolerated, SEQ low and high (% per 100 µm) | | 0.143, 0.808 | 0.146, 0.823 | 0.127, 0.705 | model |
+| Symmetric gradient tolerated, SEQ low and high (% per (100 µm)²) | | 0.316, 1.679 | 0.308, 1.669 | 0.304, 1.451 | model |
 
-These figures come from `signoff sim signoff/soard.toml step_sequence --corner C` at each corner on commit afcd6c7 and from `signoff sim signoff/soard.toml ramp_sequence --corner tt --samples 2` on commit 4894539, whose ramp_sequence bench is the same. On the same two seeds the model with the cells in the order 0 to 30 misses the DAC's ramp by 0.60 and 0.47 LSB, so the DAC did run in the sequence's order. With SEQ low the step and the ramp at tt, run on commit 4894539, gave the figures of the CI run above: settling 0.81 ns, glitch 0.69 pV·s, feedthrough 0.050 LSB, INL 0.136 LSB and model agreement 0.0231 LSB.
+These figures come from the CI run named under Results. On the same two seeds the model with the cells in the order 0 to 30 misses the DAC's ramp by 0.60 and 0.47 LSB (`signoff sim signoff/soard.toml ramp_sequence --corner tt --samples 2` on commit 4894539), so the DAC did run in the sequence's order. On seeds alone SEQ high is not better than SEQ low, because the order was chosen against gradients and only reshuffles random errors.
+
+The tolerance of a mode is the largest gradient for which the model's worst INL over all 1024 codes stays within 0.5 LSB, at every angle for a linear gradient and at either sign for a symmetric one. The model bench prints both in both modes at every corner without mismatch, and the project rows gradient_ratio_linear and gradient_ratio_symmetric hold SEQ high at four times SEQ low for the linear gradient and at least once for the symmetric one. doc/sequence.rst records the choice of the order against the row-column order, an alternation of diagonally symmetric cells and the best of 20,000 seeded random orders. `make gradient` applies a threshold gradient of 0.5 mV per 100 µm at 60 degrees to every element of the whole DAC on the schematic array at tt and compares the coarse ramp with the model under the same gradient (doc/gradient.rst, run on commit 8e42b28). The DAC's INL over the 64 codes fell from 1.088 LSB with SEQ low to 0.226 LSB with SEQ high, 4.82 times, where the model gave 1.010 and 0.216 LSB, 4.67 times, and the model agreed with the DAC within 0.085 and 0.029 LSB.
 
 ### Model
 
@@ -125,23 +134,21 @@ flow/constraint.sdc clocks CLK at 50 MHz. CODE, SEQ and RST_N arrive 0.5 to 4.0 
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| Worst setup slack | 6.050 ns (SEQ register to output D[5]) | 8.516 ns |
-| Worst hold slack | 0.283 ns (RST_N removal) | 0.286 ns |
+| Worst setup slack | 6.365 ns (SEQ register to output D[5]) | 8.633 ns |
+| Worst hold slack | 0.305 ns (RST_N removal) | 0.180 ns |
 | Routing DRC violations, unrouted nets, antenna violations | 0, 0, 0 | |
 
-The routed block holds 178 cells with 1,330 µm² of cell area in a 70 × 70 µm die, about 53 % of its 50 × 50 µm core. Of those cells, 30 are tap cells, 48 are the flow's port buffers (clkdlybuf4s15_1), 11 are the registers, 84 are gates and inverters, one is a buffer that the placer added, and 4 belong to the clock tree (three clkbuf_8 and a clkinv_2 load). The repair after the tree found no hold violation, so the block has no hold buffers. flow/run_flow.sh on commit 813d8e6 made these figures in 72 s of wall time and 86 CPU-s (75 user, 11 system).
+The routed block holds 142 cells with 968 µm² of cell area in a 70 × 70 µm die, about 39 % of its 50 × 50 µm core. Of those cells, 30 are tap cells, 12 are the flow's input buffers (clkdlybuf4s15_1), 11 are the registers, 84 are gates and inverters, one is a buffer that the placer added, and 4 belong to the clock tree. The flow buffers the inputs only (BUFFER_PORTS_ARGS in flow/config.mk), because every decoder output already drives a buf_2 in soard's top level, and a second buffer per output took the power deck over its transistor budget (doc/failures/routed-decoder-size.rst). The repair after the tree found no hold violation, so the block has no hold buffers. These figures come from the flow bench of the CI run named under Results.
 
-The power bench takes this block as transistors. `make rtl` runs flow/run_flow.sh a second time with its work folder in build/rtl/flow (`FLOW_WORK`), because the flow bench empties build/flow when it starts. rtl/routed_spice.tcl then proves the routed netlist, 6_final.v, equal to the RTL with Yosys's equivalence passes and writes it as the subcircuit decoder_routed in build/rtl/decoder_routed.spice, with the RTL's port order (clk, rst_n, seq, code, d, then VPWR, VGND, VPB and VNB). It checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits, and gives each of the 160 routed nets its total capacitance from 6_final.spef as a capacitor to VGND, 374 fF in all. 6_final.v leaves out the tap and fill cells, which hold no transistors in the kit. The clock tree's load inverter, whose output is open, is kept.
+The power bench takes this block as transistors. `make rtl` runs flow/run_flow.sh a second time with its work folder in build/rtl/flow (`FLOW_WORK`), because the flow bench empties build/flow when it starts. rtl/routed_spice.tcl then proves the routed netlist, 6_final.v, equal to the RTL with Yosys's equivalence passes and writes it as the subcircuit decoder_routed in build/rtl/decoder_routed.spice, with the RTL's port order (clk, rst_n, seq, code, d, then VPWR, VGND, VPB and VNB). It checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits, and gives each of the 124 routed nets its total capacitance from 6_final.spef as a capacitor to VGND, 382 fF in all. 6_final.v leaves out the tap and fill cells, which hold no transistors in the kit.
 
-`signoff sim signoff/soard.toml power --corner tt` on a copy of commit 813d8e6 gave the figures below. That commit does not drive SEQ yet, so the copy tied SEQ and the seq input of the d_cosim wrapper low.
-
-| Power bench at tt | Yosys's mapping (CI run of commit 44ef2c5) | Routed block | Routed block without wire capacitance |
-|---|---|---|---|
-| Decoder (mW) | 0.073 | 0.168 | 0.144 |
-| Total (mW) | 2.416 | 2.511 | 2.487 |
-| Time points, iterations | 1,284, 5,761 | 1,383, 6,641 | 1,285, 6,273 |
-| CPU (s) | 117 | 145 and 158 in two runs | 123 |
-| Peak memory | 2.0 GB | 2.48 GB | 2.48 GB |
+| Power bench at tt | Yosys's mapping (CI run of commit 44ef2c5) | Routed block (CI run of commit 2df18ad) |
+|---|---|---|
+| Decoder (mW) | 0.073 | 0.141 |
+| Total (mW) | 2.416 | 2.484 |
+| Transistors in the deck | 2,601 | 3,104 |
+| Time points, iterations | 1,284, 5,761 | 1,415, 6,741 |
+| CPU (s) | 117 | 208 |
 
 ### Records outside CI
 
@@ -149,6 +156,8 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 
 | Record | Target or run | Headline |
 |---|---|---|
+| Switching sequence (doc/sequence.rst) | `make sequence` and the model bench | The chosen order against row-column, diagonal alternation and 20,000 seeded random orders: first-order INL of 0.530 against 2.874 LSB at 1 % per 100 µm (worst angle) and 0.253 against 1.322 LSB at 1 % per (100 µm)²; the model's tolerances at tt |
+| Threshold gradient on the whole DAC (doc/gradient.rst) | `make gradient` | 0.5 mV per 100 µm at 60 degrees on every element, schematic array at tt: INL 1.088 LSB with SEQ low and 0.226 LSB with SEQ high, the model within 0.085 and 0.029 LSB of the DAC |
 | Model at the corners (doc/model.rst) | `make model` | Nominal and on 20 seeds at the three corners: worst DNL 0.397 LSB and worst INL 0.738 LSB over the 60 seeded runs, at ss_1v62_m40; monotonic on every run. The model's settling and glitch from its timing run beside the DAC's step: 0.82/1.79/0.76 ns against 0.81/1.62/0.86 ns, and 0.45/1.19/0.54 pV·s against 0.69/1.22/0.87 pV·s at tt, ss_1v62_m40 and ff_1v98_105 |
 | Clock feedthrough and the drivers' supply pair (doc/clock_feedthrough.rst) | `signoff sim` of the step bench, and of copies with other driver supplies | With every ground through 1 Ω and one digital ground the step settles in 30.8 ns at tt; the drivers' own pair brings it to 0.81 ns and the feedthrough from 2.34 to 0.05 LSB |
 | Model and agreement (doc/model_agreement.rst) | `signoff sim` of the ramp bench | The equations and the block deck, the agreement with the DAC's coarse ramp at the three corners, and why the VBP term failed at ff_1v98_105 and how it was mended |
@@ -164,15 +173,15 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 
 ## Planted faults
 
-Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. The first five were caught in the faults checks of the CI run named under Results. sequence_cell_twice is newer than that run, and tb/run_logic.sh on its patched copy reports 11,775 failures (Decoder benches).
+Each planted fault is a patch in tests/faults that `signoff run` applies to a copy of the project, and each must turn a passing check into a failing one. Every one was caught in the faults checks of the CI run named under Results.
 
 | Fault | Slip | Check that catches it |
 |---|---|---|
 | cascode_width_slip | the cascode of unary cell 0 drawn 2.8 µm wide in place of 28 µm, in the layout and the schematic alike | zout (5.79 to 8.45 MΩ over tt, ss_1v62_m40 and ff_1v98_105) |
 | binary_cell_element_short | the 16 LSB cell drawn with three elements in place of four, its last slot left a dummy in the layout and the schematic alike, so LVS still matches | dnl_nominal (4.01 to 4.06 LSB at the three corners, three model runs without mismatch in place of the 60 seeded ones of dnl) |
 | model_drops_conductance | the model takes V = R_L ΣI_j, without the cells' output conductance | model_conductance (0.061 LSB at tt, from the fault copy's own tt ramp) |
-| decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench |
-| sequence_cell_twice | the SEQ-high table gives thermometer step 16 to cell 4, which step 17 also drives, so cell 21 never turns on | logic_bench |
+| decoder_thermometer_early | the thermometer compare written `>=` in place of `>` | logic_bench (49,827 failures) |
+| sequence_cell_twice | the SEQ-high table gives thermometer step 16 to cell 4, which step 17 also drives, so cell 21 never turns on | logic_bench (11,775 failures), from the checks that do not read the table |
 | strap_track_slip | the 4 LSB cell drawn on the 2 LSB cell's strap track, which joins their source nodes | LVS of cs_array |
 
 The array faults patch layout/cs_array.py and spice/cs_array.spice together and rebuild the array with `make layout`, because every DAC bench and the model's block runs simulate the extracted array. A cascode gate tied to VBP, the slip the plan suggested, left zout at 47.0, 51.3 and 20.8 MΩ at tt, ss_1v62_m40 and ff_1v98_105 in `signoff sim` runs of the zout bench with the 16 µm cascodes, because VBP and VBC lie within 20 mV of each other. The zout row cannot catch it, so the width slip stands in its place.
@@ -192,7 +201,7 @@ You need the tools of this machine kind on PATH (ngspice 45 with d_cosim, Verila
 | `make typical` | Builds the decoder library and runs the whole DAC at tt, 1.8 V and 27 C: the 64-code coarse ramp and the 511-to-512 step |
 | `make check` | Runs the pytest suite, draws the array and runs `signoff run` on each configuration in signoff/, with one worker a core and at most six |
 
-Other targets are `make rtl` (the d_cosim library and the decoder's kit-cell netlists in build/rtl, one of them from a flow run of its own), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS, and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma, and the model's agreement with each seed's ramp. `python3 -m soard.sweeps agreement --seeds 3` runs the ramp bench alone on seeds 1 to 3 and rewrites only that agreement section. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. `make rtl` also runs rtl/synth_spice.tcl in Yosys, which maps the decoder onto sky130_fd_sc_hd cells with the tt 1.80 V liberty, proves the mapped netlist equal to the RTL with Yosys's equivalence passes, writes it with write_spice as build/rtl/decoder_cells.spice, and checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits. No bench includes that netlist since the power bench takes the routed block (Decoder flow), but it checks the RTL against the kit in a second, without the flow. `make model` runs the model bench through `signoff sim` at the three corners, without mismatch and on seeds 1 to SEEDS, and writes doc/model.rst and the per-code curves in build/model. `make datasheet` writes the datasheet, doc/datasheet.md, from the tables of the last `signoff run` (build/signoff, or `TABLES=folder`) and runs the bias wake-up bench at the three corners. It exits non-zero after writing the datasheet when a figure or plot is missing, and the datasheet's Missing section names each one with its reason. `make fullramp` plays all 1024 codes through the whole DAC at tt on the extracted array, in 16 segments of 64 codes. soard/fullramp.py writes each segment's deck from benches/ramp.sp into build/fullramp, starts it settled at its first code and runs it through `signoff sim` on its own copy of signoff/soard.toml, at most `JOBS` at once and fewer where 80 % of the free memory does not hold a segment's measured peak of 1.58 GB. It joins the read points into build/fullramp/fullramp.csv, takes the LSB from the joined record, and writes doc/fullramp.rst with the DNL and INL by endpoint fit next to the model's at tt. It exits non-zero after writing its record when a segment fails, starts unsettled or lacks a figure, or when the model fails.
+Other targets are `make rtl` (the d_cosim library and the decoder's kit-cell netlists in build/rtl, one of them from a flow run of its own), `make logic` (the decoder benches in Icarus, then the decoder's flow), `make flow` (the flow alone) and `make stimulus` (rewrites the generated bench sources in benches/stimulus from soard/stimulus.py and soard/nodesets.py). `make sequence` rewrites the SEQ order table rtl/soard_sequence.svh and the order file rtl/soard_sequence.txt from the array's placement, and a unit test fails when either differs from the generator's output. `make gradient` runs the coarse ramp of the whole DAC at tt in both modes under a threshold gradient and writes doc/gradient.rst. `make layout` draws the current-source array into build/layout/cs_array.gds and rewrites doc/cs_array_layout.png. Three targets run the whole-DAC benches outside CI through `signoff sim` and write what they measured into doc/, failed runs included. `make corners` runs the coarse ramp and the step at ss_1v62_m40 and ff_1v98_105 on the extracted array and writes doc/corners.rst. `make pex` runs both benches at tt on the extracted array and on the array's schematic and writes doc/pex.rst with their difference. `make mismatch SEEDS=20` writes build/sweeps/soard_mismatch.toml, a copy of signoff/soard.toml with sampled rows on the ramp's INL and the step's settling and glitch, runs it at tt on seeds 1 to SEEDS, and writes doc/mismatch.rst with every seed's figures and their worst, mean and sigma, and the model's agreement with each seed's ramp. `python3 -m soard.sweeps agreement --seeds 3` runs the ramp bench alone on seeds 1 to 3 and rewrites only that agreement section. Each of the three is soard/sweeps.py, which prints its progress once a minute, runs at most `JOBS` ngspice runs at once (fewer where 80 % of the free memory does not hold 2 GB a run), and exits non-zero after writing its record when a run fails or a figure is missing. `make crossings` runs each block's shortest bench at the crossing corners outside sign-off (doc/crossings.rst). `make typical` stays the quick look at tt that records nothing. `make rtl` also runs rtl/synth_spice.tcl in Yosys, which maps the decoder onto sky130_fd_sc_hd cells with the tt 1.80 V liberty, proves the mapped netlist equal to the RTL with Yosys's equivalence passes, writes it with write_spice as build/rtl/decoder_cells.spice, and checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits. No bench includes that netlist since the power bench takes the routed block (Decoder flow), but it checks the RTL against the kit in a second, without the flow. `make model` runs the model bench through `signoff sim` at the three corners, without mismatch and on seeds 1 to SEEDS, and writes doc/model.rst and the per-code curves in build/model. `make datasheet` writes the datasheet, doc/datasheet.md, from the tables of the last `signoff run` (build/signoff, or `TABLES=folder`) and runs the bias wake-up bench at the three corners. It exits non-zero after writing the datasheet when a figure or plot is missing, and the datasheet's Missing section names each one with its reason. `make fullramp` plays all 1024 codes through the whole DAC at tt on the extracted array, in 16 segments of 64 codes. soard/fullramp.py writes each segment's deck from benches/ramp.sp into build/fullramp, starts it settled at its first code and runs it through `signoff sim` on its own copy of signoff/soard.toml, at most `JOBS` at once and fewer where 80 % of the free memory does not hold a segment's measured peak of 1.58 GB. It joins the read points into build/fullramp/fullramp.csv, takes the LSB from the joined record, and writes doc/fullramp.rst with the DNL and INL by endpoint fit next to the model's at tt. It exits non-zero after writing its record when a segment fails, starts unsettled or lacks a figure, or when the model fails.
 
 ## Sign-off
 
@@ -204,27 +213,27 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 ## Benches and run times
 
-The counts below come from the `.ci/run` on a clean clone of commit 44ef2c5 with six workers on 8 cores, except those of ramp_sequence and step_sequence, which come from the `signoff sim` runs named under Sequence mode, made while other jobs shared the machine. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` on commit 40daa4a for the ramp deck (1.58 GB) and from the earlier runs in doc/run_cost.rst for the others. The drivers' supply pair added no transistor.
+The counts below come from the `.ci/run` on a clean clone of commit 2df18ad with six workers on 8 cores. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` on commit 40daa4a for the ramp deck (1.58 GB), from the power runs with the routed decoder for the power deck (2.48 GB with the output buffers that the block has since dropped), and from the earlier runs in doc/run_cost.rst for the others.
 
 | Bench | Circuit | Points, iterations, CPU at tt | Wall time of the slowest run | Memory |
 |---|---|---|---|---|
-| ramp | command (soard/dacramp.py): the model's block deck, then the whole DAC playing 64 codes, 1.34 µs at a 1 ns maximum step | 12,097 points, 47,417 iterations, 750 CPU-s (ss_1v62_m40 13,105 points, 812 CPU-s) | 14.0 min | 1.6 GB |
-| step | whole DAC, 10 codes, 255 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change and the 2 ns after each clock edge of a held code | 2,596 points, 8,643 iterations, 140 CPU-s | 2.7 min | 1.6 GB |
-| ramp_sequence | command (soard/dacramp.py --sequence high): the ramp with SEQ high, on seeds 1 and 2 only | 12,277 and 12,133 points, 48,463 and 48,294 iterations, 533 and 496 CPU-s | 9.3 min | not measured |
-| step_sequence | whole DAC with SEQ high, the step's first 8 codes and the 511 that follows, 215 ns, with the step's time grid over its change and the clock edges of 512 | 1,928 points, 6,715 iterations, 76 CPU-s (ss_1v62_m40 2,027 points, 81 CPU-s) | 1.7 min | not measured |
-| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step, and the decoder as 54 kit cells (2,601 transistors) | 1,284 points, 5,761 iterations, 117 CPU-s | 2.4 min | 2.0 GB |
-| model | command (soard/model.py bench): the block deck of bias_gen, the extracted array, 36 steering pairs and the load with DC, AC and `.noise`, and at nominal the timing run of one clock branch | timing run 1,850 points, 6,108 iterations, 34 CPU-s; a seeded sample has no transient | 0.8 min nominal, 0.2 min a seeded sample | 0.6 GB |
+| ramp | command (soard/dacramp.py): the model's block deck, then the whole DAC playing 64 codes, 1.34 µs at a 1 ns maximum step | 12,097 points, 47,418 iterations, 723 CPU-s (ss_1v62_m40 13,105 points, 721 CPU-s) | 12.5 min | 1.6 GB |
+| ramp_sequence | command (soard/dacramp.py --sequence high): the ramp with SEQ high, on seeds 1 and 2 only | 12,277 and 12,133 points, 48,463 and 48,294 iterations, 743 and 639 CPU-s | 12.8 min | 1.6 GB |
+| step | whole DAC, 10 codes, 255 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change and the 2 ns after each clock edge of a held code | 2,596 points, 8,643 iterations, 144 CPU-s | 3.0 min | 1.6 GB |
+| step_sequence | whole DAC with SEQ high, the step's first 8 codes and the 511 that follows, 215 ns, with the step's time grid over its change and the clock edges of 512 | 1,928 points, 6,715 iterations, 95 CPU-s (ss_1v62_m40 2,027 points, 94 CPU-s) | 1.8 min | 1.6 GB |
+| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step, and the routed decoder as 112 kit cells (3,104 transistors) | 1,415 points, 6,741 iterations, 208 CPU-s | 4.7 min | 2.5 GB |
+| model | command (soard/model.py bench): the block deck of bias_gen, the extracted array, 36 steering pairs and the load with DC, AC and `.noise`, at nominal the timing run of one clock branch and the gradient tolerances | timing run 1,850 points, 6,108 iterations; a seeded sample has no transient | 0.7 min nominal, 0.2 min a seeded sample | 0.6 GB |
 | fullscale | analog path at code 1023, operating point | 12 runs | 0.25 min | 1.4 GB |
 | noise | analog path at code 1023, .noise | | 0.4 min | 1.4 GB |
 | zout | bias, array and one cell, .ac at 1 Hz | | under 0.1 min | 0.4 GB |
 | headroom | bias and array, operating point, 3 corners and 60 seeded runs | | under 0.1 min a run | under 0.4 GB |
 | driver | bias, array and one cell, 40 ns at a 5 ps maximum step | | 1.0 min | 0.4 GB |
-| logic | Icarus benches of the decoder | | a few seconds | |
-| flow | ORFS flow of the decoder, then OpenSTA at two corners | | 1.1 min | 0.6 GB |
+| logic | Icarus benches of the decoder in both modes | | a few seconds | |
+| flow | ORFS flow of the decoder, then OpenSTA at two corners | | 1.3 min | 0.6 GB |
 
-CI's CPU is counted in tt coarse ramps of the same run, so that the count does not move with the machine. `.ci/run` divides the user and system time of everything it ran by the transient analysis time of the tt ramp and fails above 10 (soard/cpuratio.py). In the run above the total was 6,876 CPU-s and the tt ramp 750 CPU-s, a ratio of 9.17. The ratio holds six coarse ramps (three corners, two seeds at tt and the model fault's own tt ramp), so a new whole-DAC bench at three corners must be paid for elsewhere. The two seeds now run on ramp_sequence in place of the ramp, so step_sequence is the only addition since that run. Its three runs took 285 CPU-s in all under `/usr/bin/time`, against 534 CPU-s of analysis in the tt ramp run named under Sequence mode, or about 0.53 ramps, which puts the next CI run near 9.7. That is an estimate from another run, not a CI figure. With the whole step codes the timed run at tt took 130 CPU-s, so the three runs would have taken about 0.73 ramps and left CI near 9.9. `make check` took 2,017 s of wall time and the whole run 2,027 s.
+CI's CPU is counted in tt coarse ramps of the same run, so that the count does not move with the machine. `.ci/run` divides the user and system time of everything it ran by the transient analysis time of the tt ramp and fails above 10 (soard/cpuratio.py). In the run above the total was 7,032 CPU-s and the tt ramp 723 CPU-s, a ratio of 9.72. The ratio holds six coarse ramps (the ramp at three corners, ramp_sequence on two seeds and the model fault's own tt ramp), the step at three corners in each mode, and a second flow run that `make rtl` makes for the power bench's decoder. step_sequence stops after the 512 hold, because code 1023 is the same switch state in both modes, which saves 25 % of its time points. With the whole step codes the ratio would have been near 9.9. `make check` took 1,789 s of wall time and the whole run 1,880 s.
 
-Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run and never under 30 minutes, and every other bench has 30. The slowest ramp took 14.0 min in the CI run above, so the ramp bench has 90, as have ramp_sequence and the full-ramp segments. step_sequence has 30.
+Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run and never under 30 minutes, and every other bench has 30. The slowest ramp took 12.8 min in the CI run above and 14.0 min in an earlier one, so the ramp bench has 90, as have ramp_sequence and the full-ramp segments. step_sequence has 30.
 
 The ramp bench is a command so that the model's agreement comes from the same run as the ramp. No bench reads a result that another bench or an earlier run wrote, and a planted fault's copy simulates its own ramp. The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
