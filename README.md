@@ -24,7 +24,7 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | IREF | in | 10 µA sourced into the pin |
 | CLK | in | 50 MHz clock. CODE is registered on the rising edge and the output updates on the falling edge |
 | RST_N | in | Active low, clears the register to code 0 |
-| SEQ | in | Sequence mode, registered with CODE. Low turns the unary cells on in the order 0 to 30, high in the order of rtl/soard_sequence.txt. Tie it to VSSD when you do not use it |
+| SEQ | in | Sequence mode, registered with CODE and reset low. Low turns the unary cells on in the order 0 to 30, high in the order of rtl/soard_sequence.txt, which tolerates over five times the array gradient. Hold it for a whole ramp |
 | CODE[9:0] | in | Binary input code |
 | OUTP | out | Ramp output, 0 to 0.5 V, into the on-chip load and the column load |
 | OUTN | out | Complementary output into an equal 500 Ω dump load |
