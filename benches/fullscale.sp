@@ -3,6 +3,11 @@ fullscale
 
 .include benches/analog_fixture.inc
 
+* KLU in place of SPARSE: at tt it gave every printed figure the same in 1.7 s of analysis
+* against 6.3 s, which SPARSE spends ordering the whole DAC's matrix. The transient benches
+* keep SPARSE, since KLU ran a 200 ns stretch of the coarse ramp over 2.5 times slower.
+.options klu
+
 .control
 set num_threads=1
 op

@@ -83,16 +83,17 @@ run
 * keep the run's cost in counts that do not depend on the machine
 rusage traniter tranpoints rejected totiter trantime > counts.txt
 
-* average over ten whole cycles, from the first code's rising edge
-meas tran vdda_current avg i(vdda_source) from=45n to=245n
-meas tran vddd_current avg i(vddd_source) from=45n to=245n
-meas tran iref_volts avg v(iref) from=45n to=245n
-meas tran vdda_volts avg v(vdda_source) from=45n to=245n
-meas tran vddd_volts avg v(vddd_source) from=45n to=245n
-meas tran vdddrv_current avg i(vdddrv_source) from=45n to=245n
-meas tran vdddrv_volts avg v(vdddrv_source) from=45n to=245n
-meas tran decoder_current avg i(vdec_source) from=45n to=245n
-meas tran decoder_volts avg v(vdec_source) from=45n to=245n
+* average over the four whole cycles from the rising edge that registers the second change
+* (soard.stimulus.power_window; tests/test_stimulus.py checks the two agree)
+meas tran vdda_current avg i(vdda_source) from=85n to=165n
+meas tran vddd_current avg i(vddd_source) from=85n to=165n
+meas tran iref_volts avg v(iref) from=85n to=165n
+meas tran vdda_volts avg v(vdda_source) from=85n to=165n
+meas tran vddd_volts avg v(vddd_source) from=85n to=165n
+meas tran vdddrv_current avg i(vdddrv_source) from=85n to=165n
+meas tran vdddrv_volts avg v(vdddrv_source) from=85n to=165n
+meas tran decoder_current avg i(vdec_source) from=85n to=165n
+meas tran decoder_volts avg v(vdec_source) from=85n to=165n
 let vdda_mw = -1000 * vdda_current * vdda_volts
 let vddd_mw = -1000 * vddd_current * vddd_volts
 let vdddrv_mw = -1000 * vdddrv_current * vdddrv_volts

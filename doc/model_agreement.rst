@@ -14,19 +14,19 @@ Each corner and seed gets one block deck: bias_gen, the extracted cs_array (inst
    * - Analysis
      - Measurement
      - Used for
-   * - DC sweep of the output at 0, 0.3 and 0.6 V
+   * - Sweep of the output from 0 to 0.6 V in 20 mV steps, read at 0, 0.3 and 0.6 V
      - Each cell's current, the load current and the load's ground
      - I_j, g_j and its rise with the output, R_L
-   * - DC sweep of the output from 0 to 0.6 V in 20 mV steps
+   * - The same sweep, read at every step
      - Each CS node with its switch conducting to the output
      - The CS sum that disturbs VBP, and the CS levels of the recovery term
-   * - AC at 1 MHz, every cell on the moving output
+   * - AC from 1 to 100 MHz in 3 MHz steps, every cell on the moving output, read at 1 MHz
      - VBP and every CS node per volt of output
      - VBP's answer to the CS sum and its time constant
-   * - AC at 4 MHz, the same excitation
+   * - The same AC run, read at 4 MHz
      - The same
      - A check of the first-order fit, which fails the bench when it departs
-   * - AC at 100 MHz
+   * - The same AC run, read at 100 MHz
      - Output admittance of the cells and the load
      - Output capacitance and time constant
    * - AC at 1 Hz on VBP
@@ -38,6 +38,8 @@ Each corner and seed gets one block deck: bias_gen, the extracted cs_array (inst
    * - Noise, 1 kHz to 1 GHz, output held at 0.5 V (model bench only, without mismatch)
      - Short-circuit noise current into the output
      - Output noise estimate
+
+The sweep is a transient that moves the output one 20 mV step a second, with a PWL corner at each step so that a time point falls on it. In the HSPICE-compatible mode that the kit's models need, ngspice solves each point of a DC sweep from the start, and the two DC sweeps that the deck ran before took 5.7 of its 9 s; the transient takes 0.8 s. Nothing in the deck is slower than a microsecond, so the sweep is static: in one seeded deck at tt its CS nodes were within 0.5 mV of the DC sweep's, the spread between two DC sweeps of the same deck with and without node sets, and its currents within 1e-6 of them. The model bench at tt with and without the change printed the same figures to four digits, zout_mohm excepted (50.399 and 50.417 MΩ). The seeded runs, which leave the noise out, solve with KLU, which ngspice has no noise analysis for; it gave the same results to 1 nV in 2.1 s against SPARSE's 3.6 s.
 
 One sample takes one ngspice load and about 3 to 5 CPU-s with the kit's own ngspice settings (``ngbehavior=hsa``), which signoff puts in every run's init file.
 

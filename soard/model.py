@@ -27,6 +27,17 @@ OUT_LEVELS = (0.0, 0.3, 0.6)
 CS_STEP = 0.02
 CS_LEVELS = tuple(round(index * CS_STEP, 6) for index in range(round(OUT_LEVELS[-1] / CS_STEP) + 1))
 
+# The output is swept by a transient that moves it one CS_STEP a second, with a PWL corner
+# at every level so that a time point falls on each. In its HSPICE-compatible mode, which
+# the kit's models need, ngspice solves every point of a DC sweep from the start: the
+# block deck spent 5.7 of its 9 s in the 31-point sweep (489 iterations), against 0.8 s
+# (294 iterations) for this transient. Nothing in the deck is slower than a microsecond,
+# so a volt in 30 s leaves the CS nodes within 0.5 mV of the DC sweep, the spread that two
+# DC sweeps of the same deck give with and without their node sets, and the currents within
+# 1e-6 of it.
+SWEEP_SECONDS_PER_STEP = 1.0
+SWEEP_TOLERANCE_S = 1e-6
+
 # frequencies of the block deck's AC runs
 VBP_FIT_HZ = 1e6
 VBP_CHECK_HZ = 4e6
@@ -36,6 +47,10 @@ VBP_CHECK_HZ = 4e6
 # to 9.5 % at the crossings), and a time constant twice the true one departs by 23 %.
 VBP_CHECK_TOLERANCE = 0.15
 CAP_HZ = 100e6
+# One AC run of the output move gives all three: a linear sweep from VBP_FIT_HZ in steps
+# of VBP_CHECK_HZ - VBP_FIT_HZ lands on each, and saves two operating points of the three
+# (0.4 s each in a 4.6 s block run), where the 34 points add nothing that shows.
+OUTPUT_AC_FILE = "ac_output.txt"
 GM_HZ = 1.0
 CS_HZ = 10e6
 
@@ -55,6 +70,48 @@ class ModelError(ValueError):
 
 def cell_ports():
     return " ".join(f"CS{cell}" for cell in range(CELLS))
+
+
+def sweep_seconds():
+    """Length of the transient that sweeps the output over CS_LEVELS."""
+    return (len(CS_LEVELS) - 1) * SWEEP_SECONDS_PER_STEP
+
+
+def sweep_corners():
+    """Time and voltage pairs of VOUT's PWL: one corner at each CS level."""
+    return " ".join(f"{index * SWEEP_SECONDS_PER_STEP:g} {level:g}" for index, level in enumerate(CS_LEVELS))
+
+
+def output_ac_points():
+    """Points of the linear AC sweep from VBP_FIT_HZ to CAP_HZ that lands on VBP_CHECK_HZ."""
+    points = (CAP_HZ - VBP_FIT_HZ) / (VBP_CHECK_HZ - VBP_FIT_HZ) + 1
+    if abs(points - round(points)) > 1e-9:
+        raise ModelError(f"a linear AC sweep from {VBP_FIT_HZ:g} Hz through {VBP_CHECK_HZ:g} Hz misses {CAP_HZ:g} Hz")
+    return round(points)
+
+
+def at_frequency(columns, hertz, path):
+    """The row of an AC file at one frequency, which must appear once."""
+    rows = np.flatnonzero(np.abs(columns["sweep"] - hertz) <= 1e-9 * hertz)
+    if rows.size != 1:
+        raise ModelError(f"{path} has {rows.size} rows at {hertz:g} Hz, not one")
+    return {name: values[int(rows[0])] for name, values in columns.items()}
+
+
+def at_levels(columns, levels, path):
+    """The rows of a sweep file at the given output levels, from the time scale of the transient.
+
+    Each level must have exactly one time point on its PWL corner.
+    """
+    times = columns["sweep"]
+    picked = []
+    for level in levels:
+        when = level / CS_STEP * SWEEP_SECONDS_PER_STEP
+        rows = np.flatnonzero(np.abs(times - when) <= SWEEP_TOLERANCE_S)
+        if rows.size != 1:
+            raise ModelError(f"{path} has {rows.size} time points at the output level {level:g} V (t = {when:g} s), not one")
+        picked.append(int(rows[0]))
+    return {name: values[picked] for name, values in columns.items()}
 
 
 def block_deck(header, netlist, noise=True):
@@ -90,7 +147,7 @@ def block_deck(header, netlist, noise=True):
         lines.append(f"VSENSE{cell} OUT{cell} OUT 0")
         lines.append(f"ICS{cell} 0 CS{cell} DC 0 AC 0")
     lines += [
-        "VOUT OUT 0 DC 0 AC 0",
+        f"VOUT OUT 0 DC 0 AC 0 PWL({sweep_corners()})",
         "VDUMP DUMP 0 DC 0.25",
         "",
         "* output load and 2 pF column, sensed apart",
@@ -107,31 +164,27 @@ def block_deck(header, netlist, noise=True):
     lines += [f".nodeset v(cs{cell})=0.7" for cell in range(CELLS)]
     sense = " ".join(f"i(vsense{cell})" for cell in range(CELLS))
     cs = " ".join(f"v(cs{cell})" for cell in range(CELLS))
+    # KLU solves the seeded runs' deck in 2.1 s against SPARSE's 3.6 s, with the same
+    # results to 1 nV, but ngspice has no noise analysis with KLU, so a run with the noise
+    # keeps SPARSE.
     lines += [
-        ".options itl1=1000",
+        ".options itl1=1000" + ("" if noise else " klu"),
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "",
-        "* cell currents over the output range",
-        f"dc VOUT {OUT_LEVELS[0]} {OUT_LEVELS[-1]} {OUT_LEVELS[1] - OUT_LEVELS[0]}",
+        "* cell currents and CS nodes over the output range, by a transient slow enough to be static",
+        f"tran {SWEEP_SECONDS_PER_STEP:g} {sweep_seconds():g} 0 {SWEEP_SECONDS_PER_STEP:g}",
         f"wrdata dc.txt {sense} i(vload_sense) v(vssa_load) v(vbp) v(vbc)",
-        "",
-        "* CS nodes over the output range",
-        f"dc VOUT {CS_LEVELS[0]} {CS_LEVELS[-1]} {CS_STEP}",
         f"wrdata cs.txt {cs}",
         "",
         "* VBP's and the CS nodes' answer to a move of the output, and the output capacitance, at mid-range",
         f"alter @vout[dc] = {OUT_LEVELS[1] / 2:g}",
         "alter @vout[acmag] = 1",
-        f"ac lin 1 {VBP_FIT_HZ:g} {VBP_FIT_HZ:g}",
-        f"wrdata ac_fit.txt v(vbp) {cs}",
-        f"ac lin 1 {VBP_CHECK_HZ:g} {VBP_CHECK_HZ:g}",
-        f"wrdata ac_check.txt v(vbp) {cs}",
-        f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}",
-        f"wrdata ac_cap.txt {sense} i(vload_sense)",
+        f"ac lin {output_ac_points()} {VBP_FIT_HZ:g} {CAP_HZ:g}",
+        f"wrdata {OUTPUT_AC_FILE} v(vbp) {cs} {sense} i(vload_sense)",
         "",
         "* cell transconductance to VBP",
         "alter @vout[acmag] = 0",
@@ -224,20 +277,18 @@ class Blocks:
 def read_blocks(folder, noise=True):
     folder = pathlib.Path(folder)
     path = folder / "dc.txt"
-    dc = read_columns(path)
-    levels = dc["sweep"]
-    if levels.size != len(OUT_LEVELS) or not np.allclose(levels, OUT_LEVELS, atol=1e-9):
-        raise ModelError(f"{path} holds output levels {levels}, not {OUT_LEVELS}")
+    dc = at_levels(read_columns(path), OUT_LEVELS, path)
+    levels = np.array(OUT_LEVELS)
     currents = np.column_stack([column(dc, f"i(vsense{cell})", path) for cell in range(CELLS)])
     cs_path = folder / "cs.txt"
-    cs_dc = read_columns(cs_path)
-    cs_levels = cs_dc["sweep"]
-    if cs_levels.size != len(CS_LEVELS) or not np.allclose(cs_levels, CS_LEVELS, atol=1e-9):
-        raise ModelError(f"{cs_path} holds {cs_levels.size} output levels, not {len(CS_LEVELS)} from 0 to {CS_LEVELS[-1]} V")
+    cs_dc = at_levels(read_columns(cs_path), CS_LEVELS, cs_path)
+    cs_levels = np.array(CS_LEVELS)
     cs_volts = np.column_stack([column(cs_dc, f"v(cs{cell})", cs_path) for cell in range(CELLS)])
-    fit = read_columns(folder / "ac_fit.txt")
-    check = read_columns(folder / "ac_check.txt")
-    cap = read_columns(folder / "ac_cap.txt")
+    output_path = folder / OUTPUT_AC_FILE
+    output = read_columns(output_path)
+    fit = at_frequency(output, VBP_FIT_HZ, output_path)
+    check = at_frequency(output, VBP_CHECK_HZ, output_path)
+    cap = at_frequency(output, CAP_HZ, output_path)
     gm = read_columns(folder / "ac_gm.txt")
     cs = read_columns(folder / "ac_cs.txt")
     spectrum = read_columns(folder / "noise.txt") if noise else None
@@ -250,13 +301,12 @@ def read_blocks(folder, noise=True):
         cs_volts=cs_volts,
         vbp=float(column(dc, "v(vbp)", path)[0]),
         vbc=float(column(dc, "v(vbc)", path)[0]),
-        vbp_fit=complex(column(fit, "v(vbp)", folder / "ac_fit.txt")[0]),
-        cs_fit=np.array([complex(column(fit, f"v(cs{cell})", folder / "ac_fit.txt")[0]) for cell in range(CELLS)]),
-        vbp_check=complex(column(check, "v(vbp)", folder / "ac_check.txt")[0]),
-        cs_check=np.array([complex(column(check, f"v(cs{cell})", folder / "ac_check.txt")[0])
-                           for cell in range(CELLS)]),
-        cell_admittance=np.array([complex(column(cap, f"i(vsense{cell})", folder / "ac_cap.txt")[0]) for cell in range(CELLS)]),
-        load_admittance=complex(column(cap, "i(vload_sense)", folder / "ac_cap.txt")[0]),
+        vbp_fit=complex(column(fit, "v(vbp)", output_path)),
+        cs_fit=np.array([complex(column(fit, f"v(cs{cell})", output_path)) for cell in range(CELLS)]),
+        vbp_check=complex(column(check, "v(vbp)", output_path)),
+        cs_check=np.array([complex(column(check, f"v(cs{cell})", output_path)) for cell in range(CELLS)]),
+        cell_admittance=np.array([complex(column(cap, f"i(vsense{cell})", output_path)) for cell in range(CELLS)]),
+        load_admittance=complex(column(cap, "i(vload_sense)", output_path)),
         gm=np.array([float(np.real(column(gm, f"i(vsense{cell})", folder / "ac_gm.txt")[0])) for cell in range(CELLS)]),
         cs_impedance=np.array([complex(column(cs, f"v(cs{cell})", folder / "ac_cs.txt")[0]) for cell in range(CELLS)]),
         noise_hertz=spectrum["sweep"] if noise else None,

@@ -23,7 +23,20 @@ RAMP_CODES = [round(k * FULL_SCALE / 63) for k in range(64)]
 # Full scale is held three cycles so that the step from 0 has settled before the two
 # cycles whose clock edges the feedthrough figure reads.
 STEP_CODES = [0, FULL_SCALE, FULL_SCALE, FULL_SCALE, 511, 511, 512, 512, 511, 511]
-POWER_CODES = [0, FULL_SCALE] * 5
+# The power bench alternates 0 and full scale, and averages over four whole cycles from
+# the rising edge that registers the second change, in each of which the code changes. The
+# first code is reset's own, and the first change starts from the reset state of the
+# decoder's registers: a window from that change read the decoder 2 % low. A window of ten
+# cycles from the first code's edge, which takes one cycle without a change, read the
+# digital supplies 4 to 10 % low.
+POWER_CODES = [0, FULL_SCALE, 0, FULL_SCALE, 0, FULL_SCALE]
+POWER_AVERAGE_CYCLES = 4
+
+
+def power_window():
+    """Start and end of the power bench's average: whole cycles from the second change."""
+    start = rising_edge(code_cycles(POWER_CODES)[2])
+    return start, start + POWER_AVERAGE_CYCLES * PERIOD
 
 # Reset release of a full-ramp segment, half way to the first rising edge
 SEGMENT_RELEASE = RISE_DELAY / 2

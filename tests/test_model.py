@@ -276,14 +276,16 @@ def test_coarse_codes_are_the_ramp_codes():
 def write_results(folder, blocks):
     sense = " ".join(f"i(vsense{cell})" for cell in range(model.CELLS))
     cs_names = [f"v(cs{cell})" for cell in range(model.CELLS)]
-    rows = [f"v-sweep {sense} i(vload_sense) v(vssa_load) v(vbp) v(vbc)"]
+    # the block deck sweeps the output by a transient, one CS step a second
+    seconds = model.SWEEP_SECONDS_PER_STEP / model.CS_STEP
+    rows = [f"time {sense} i(vload_sense) v(vssa_load) v(vbp) v(vbc)"]
     for index, level in enumerate(blocks.levels):
-        values = [level, *blocks.currents[index], -blocks.load_currents[index], blocks.load_ground[index],
+        values = [level * seconds, *blocks.currents[index], -blocks.load_currents[index], blocks.load_ground[index],
                   blocks.vbp, blocks.vbc]
         rows.append(" ".join(f"{value:.12e}" for value in values))
     (folder / "dc.txt").write_text("\n".join(rows) + "\n")
-    rows = [f"v-sweep {' '.join(cs_names)}"]
-    rows += [" ".join(f"{value:.12e}" for value in [level, *blocks.cs_volts[index]])
+    rows = [f"time {' '.join(cs_names)}"]
+    rows += [" ".join(f"{value:.12e}" for value in [level * seconds, *blocks.cs_volts[index]])
              for index, level in enumerate(blocks.cs_levels)]
     (folder / "cs.txt").write_text("\n".join(rows) + "\n")
 
@@ -292,10 +294,21 @@ def write_results(folder, blocks):
         numbers = [1.0] + [part for value in values for part in (value.real, value.imag)]
         (folder / name).write_text(header + "\n" + " ".join(f"{value:.12e}" for value in numbers) + "\n")
 
-    complex_file("ac_fit.txt", ["v(vbp)"] + cs_names, [blocks.vbp_fit, *blocks.cs_fit])
-    complex_file("ac_check.txt", ["v(vbp)"] + cs_names, [blocks.vbp_check, *blocks.cs_check])
     sense_names = [f"i(vsense{cell})" for cell in range(model.CELLS)]
-    complex_file("ac_cap.txt", sense_names + ["i(vload_sense)"], [*blocks.cell_admittance, blocks.load_admittance])
+    # one AC run of the output move, with a row at each of its three frequencies and one between
+    names = ["v(vbp)"] + cs_names + sense_names + ["i(vload_sense)"]
+    header = " ".join(["frequency"] + [item for item in names for _ in (0, 1)])
+    lines = [header]
+    for hertz, vbp, cs_values in ((model.VBP_FIT_HZ, blocks.vbp_fit, blocks.cs_fit),
+                                  (model.VBP_FIT_HZ + 1e6, 0j, np.zeros(model.CELLS)),
+                                  (model.VBP_CHECK_HZ, blocks.vbp_check, blocks.cs_check),
+                                  (model.CAP_HZ, 0j, np.zeros(model.CELLS))):
+        admittances = ([*blocks.cell_admittance, blocks.load_admittance] if hertz == model.CAP_HZ
+                       else [0j] * (model.CELLS + 1))
+        values = [vbp, *cs_values, *admittances]
+        numbers = [hertz] + [part for value in values for part in (complex(value).real, complex(value).imag)]
+        lines.append(" ".join(f"{value:.12e}" for value in numbers))
+    (folder / model.OUTPUT_AC_FILE).write_text("\n".join(lines) + "\n")
     complex_file("ac_gm.txt", sense_names, [complex(value) for value in blocks.gm])
     complex_file("ac_cs.txt", cs_names, list(blocks.cs_impedance))
     rows = ["frequency onoise_spectrum"] + [f"{hertz:.12e} {value:.12e}"
@@ -314,6 +327,41 @@ def test_block_results_round_trip(tmp_path):
     assert np.allclose(read.cs_impedance, blocks.cs_impedance, rtol=1e-11)
 
 
+def test_time_points_between_the_levels_are_passed_over(tmp_path):
+    blocks = make_blocks(conductance=1e-10)
+    write_results(tmp_path, blocks)
+    lines = (tmp_path / "cs.txt").read_text().splitlines()
+    between = ["5.0e-01"] + lines[1].split()[1:]
+    (tmp_path / "cs.txt").write_text("\n".join([lines[0], lines[1], " ".join(between), *lines[2:]]) + "\n")
+    read = model.read_blocks(tmp_path)
+    assert np.allclose(read.cs_volts, blocks.cs_volts, rtol=1e-11)
+
+
+def test_output_ac_lands_on_its_three_frequencies():
+    points = model.output_ac_points()
+    step = (model.CAP_HZ - model.VBP_FIT_HZ) / (points - 1)
+    frequencies = [model.VBP_FIT_HZ + index * step for index in range(points)]
+    for hertz in (model.VBP_FIT_HZ, model.VBP_CHECK_HZ, model.CAP_HZ):
+        assert min(abs(value - hertz) for value in frequencies) < 1e-6
+
+
+def test_output_ac_without_a_frequency_fails(tmp_path):
+    write_results(tmp_path, make_blocks())
+    path = tmp_path / model.OUTPUT_AC_FILE
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:3] + lines[4:]) + "\n")
+    with pytest.raises(model.ModelError, match="0 rows at 4e\\+06 Hz"):
+        model.read_blocks(tmp_path)
+
+
+def test_the_sweep_lands_on_every_level():
+    deck = model.block_deck("header.spice", "cells.spice", noise=False)
+    source = next(line for line in deck.splitlines() if line.startswith("VOUT "))
+    corners = source.split("PWL(")[1].rstrip(")").split()
+    assert [float(value) for value in corners[1::2]] == pytest.approx(model.CS_LEVELS)
+    assert f"tran 1 {model.sweep_seconds():g} 0 1" in deck.splitlines()
+
+
 def test_load_is_taken_from_its_own_ground():
     blocks = make_blocks()
     blocks.load_currents = blocks.levels / (LOAD + 1.0)
@@ -326,7 +374,7 @@ def test_cs_sweep_at_other_levels_fails(tmp_path):
     blocks.cs_levels = blocks.cs_levels[:-1]
     blocks.cs_volts = blocks.cs_volts[:-1]
     write_results(tmp_path, blocks)
-    with pytest.raises(model.ModelError, match="cs.txt holds 30 output levels"):
+    with pytest.raises(model.ModelError, match="cs.txt has 0 time points at the output level 0.6 V"):
         model.read_blocks(tmp_path)
 
 
@@ -367,7 +415,7 @@ def test_block_results_at_other_levels_fail(tmp_path):
     blocks = make_blocks()
     blocks.levels = np.array([0.0, 0.25, 0.5])
     write_results(tmp_path, blocks)
-    with pytest.raises(model.ModelError, match="output levels"):
+    with pytest.raises(model.ModelError, match="0 time points at the output level 0.3 V"):
         model.read_blocks(tmp_path)
 
 
