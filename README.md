@@ -45,7 +45,7 @@ The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_arra
 
 ## Results
 
-The headline figures below come from the `.ci/run` on a clean clone of commit 2df18ad on 2026-12-23 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml, with every supply and ground of every bench through 1 Ω. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
+The headline figures below come from the `.ci/run` on a clean clone of commit 823746c on 2026-12-23 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml, with every supply and ground of every bench through 1 Ω. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
 
 Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD and VDDDRV follow VDDA at each corner. Every bench feeds each supply and ground pin through its own 1 Ω. The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
 
@@ -55,7 +55,7 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 | \|INL\| over all 1024 codes, endpoint fit, worst of 20 seeds | ≤ 1.5 LSB | 0.660 | 0.738 | 0.630 | model, model |
 | The same two with SEQ high, worst of the same 20 seeds (project rows) | ≤ 0.8, ≤ 1.5 LSB | 0.300, 0.644 | 0.396, 0.726 | 0.283, 0.616 | model, model |
 | Gradient tolerated with SEQ high over that with SEQ low, linear at the worst angle and symmetric (project rows) | ≥ 4, ≥ 1 | 5.67, 5.30 | 5.64, 5.42 | 5.57, 4.78 | model, model |
-| Model against the DAC's coarse ramp, largest INL difference over 64 codes | ≤ 0.2 LSB | 0.023 | 0.055 | 0.030 | model and extracted, ramp |
+| Model against the DAC's coarse ramp, largest INL difference over 64 codes | ≤ 0.2 LSB | 0.024 | 0.055 | 0.030 | model and extracted, ramp |
 | Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.136 | 0.147 | 0.222 | extracted, ramp |
 | Coarse ramp \|INL\| with SEQ high, seeds 1 and 2 (project row) | ≤ 1.5 LSB | 0.509, 0.304 | | | extracted, ramp_sequence |
 | Full ramp over 1024 codes: worst DNL, worst INL | | -0.098, +0.128 LSB, monotonic | | | extracted, `make fullramp` |
@@ -67,7 +67,7 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 | Clock feedthrough with 512 held and SEQ high (project row) | ≤ 0.5 LSB | 0.050 | 0.048 | 0.071 | extracted, step_sequence |
 | Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 50.0 | 73.9 | 20.5 | extracted, zout |
 | Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.70 | 99.44 to 100.62 | 99.64 to 100.79 | extracted, fullscale |
-| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.48 (VDDA 2.09, VDDD 0.17, VDDDRV 0.07, routed decoder 0.14) | | | extracted, power |
+| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.50 (VDDA 2.09, VDDD 0.18, VDDDRV 0.08, routed decoder 0.14) | | | extracted, power |
 | Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (93.6 µV) | | | extracted, noise |
 | Bias wake-up, IREF on until full scale within 0.5 LSB | | 8.86 µs | 8.38 µs | 9.55 µs | extracted, `make datasheet` |
 | Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | RTL, logic |
@@ -142,13 +142,15 @@ The routed block holds 142 cells with 968 µm² of cell area in a 70 × 70 µm d
 
 The power bench takes this block as transistors. `make rtl` runs flow/run_flow.sh a second time with its work folder in build/rtl/flow (`FLOW_WORK`), because the flow bench empties build/flow when it starts. rtl/routed_spice.tcl then proves the routed netlist, 6_final.v, equal to the RTL with Yosys's equivalence passes and writes it as the subcircuit decoder_routed in build/rtl/decoder_routed.spice, with the RTL's port order (clk, rst_n, seq, code, d, then VPWR, VGND, VPB and VNB). It checks the port list and every cell's ports and power pins against the kit's SPICE subcircuits, and gives each of the 124 routed nets its total capacitance from 6_final.spef as a capacitor to VGND, 382 fF in all. 6_final.v leaves out the tap and fill cells, which hold no transistors in the kit.
 
-| Power bench at tt | Yosys's mapping (CI run of commit 44ef2c5) | Routed block (CI run of commit 2df18ad) |
-|---|---|---|
-| Decoder (mW) | 0.073 | 0.141 |
-| Total (mW) | 2.416 | 2.484 |
-| Transistors in the deck | 2,601 | 3,104 |
-| Time points, iterations | 1,284, 5,761 | 1,415, 6,741 |
-| CPU (s) | 117 | 208 |
+| Power bench at tt | Yosys's mapping (CI run of commit 44ef2c5) | Routed block (CI run of commit 2df18ad) | Routed block, four changing cycles (CI run of commit 823746c) |
+|---|---|---|---|
+| Decoder (mW) | 0.073 | 0.141 | 0.145 |
+| Total (mW) | 2.416 | 2.484 | 2.503 |
+| Transistors in the deck | 2,601 | 3,104 | 3,104 |
+| Time points, iterations | 1,284, 5,761 | 1,415, 6,741 | 907, 4,244 |
+| CPU (s) | 117 | 208 | 82 |
+
+The first two columns averaged ten cycles from the first code's edge, which take in one cycle without a change of code, and read the digital supplies low. The power bench now plays 0 and 1023 in turn for six cycles and averages the four whole cycles from the edge that registers the second change, in each of which the code changes (soard/stimulus.py, power_window). In a 245 ns run at tt the decoder's average over four such cycles moved by up to 2.4 % between windows that start 40 ns apart, from where the simulator put its time points on the decoder's current spikes; VDDA's moved by 0.001 %.
 
 ### Records outside CI
 
@@ -213,25 +215,27 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 ## Benches and run times
 
-The counts below come from the `.ci/run` on a clean clone of commit 2df18ad with six workers on 8 cores. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` on commit 40daa4a for the ramp deck (1.58 GB), from the power runs with the routed decoder for the power deck (2.48 GB with the output buffers that the block has since dropped), and from the earlier runs in doc/run_cost.rst for the others.
+The counts below come from the `.ci/run` on a clean clone of commit 823746c with six workers on 8 cores. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` on commit 40daa4a for the ramp deck (1.58 GB), from the power runs with the routed decoder for the power deck (2.48 GB with the output buffers that the block has since dropped), and from the earlier runs in doc/run_cost.rst for the others.
 
 | Bench | Circuit | Points, iterations, CPU at tt | Wall time of the slowest run | Memory |
 |---|---|---|---|---|
-| ramp | command (soard/dacramp.py): the model's block deck, then the whole DAC playing 64 codes, 1.34 µs at a 1 ns maximum step | 12,097 points, 47,418 iterations, 723 CPU-s (ss_1v62_m40 13,105 points, 721 CPU-s) | 12.5 min | 1.6 GB |
-| ramp_sequence | command (soard/dacramp.py --sequence high): the ramp with SEQ high, on seeds 1 and 2 only | 12,277 and 12,133 points, 48,463 and 48,294 iterations, 743 and 639 CPU-s | 12.8 min | 1.6 GB |
-| step | whole DAC, 10 codes, 255 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change and the 2 ns after each clock edge of a held code | 2,596 points, 8,643 iterations, 144 CPU-s | 3.0 min | 1.6 GB |
-| step_sequence | whole DAC with SEQ high, the step's first 8 codes and the 511 that follows, 215 ns, with the step's time grid over its change and the clock edges of 512 | 1,928 points, 6,715 iterations, 95 CPU-s (ss_1v62_m40 2,027 points, 94 CPU-s) | 1.8 min | 1.6 GB |
-| power | whole DAC, 10 codes, 255 ns at a 1 ns maximum step, and the routed decoder as 112 kit cells (3,104 transistors) | 1,415 points, 6,741 iterations, 208 CPU-s | 4.7 min | 2.5 GB |
-| model | command (soard/model.py bench): the block deck of bias_gen, the extracted array, 36 steering pairs and the load with DC, AC and `.noise`, at nominal the timing run of one clock branch and the gradient tolerances | timing run 1,850 points, 6,108 iterations; a seeded sample has no transient | 0.7 min nominal, 0.2 min a seeded sample | 0.6 GB |
-| fullscale | analog path at code 1023, operating point | 12 runs | 0.25 min | 1.4 GB |
-| noise | analog path at code 1023, .noise | | 0.4 min | 1.4 GB |
+| ramp | command (soard/dacramp.py): the model's block deck, then the whole DAC playing 64 codes, 1.34 µs at a 1 ns maximum step | 12,097 points, 47,418 iterations, 542 CPU-s (ss_1v62_m40 13,105 points, 603 CPU-s) | 10.3 min | 1.6 GB |
+| ramp_sequence | command (soard/dacramp.py --sequence high): the ramp with SEQ high, on seeds 1 and 2 only | 12,277 and 12,133 points, 48,463 and 48,294 iterations, 631 and 612 CPU-s | 10.8 min | 1.6 GB |
+| step | whole DAC, 10 codes, 255 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change and the 2 ns after each clock edge of a held code | 2,596 points, 8,643 iterations, 98 CPU-s | 2.0 min | 1.6 GB |
+| step_sequence | whole DAC with SEQ high, the step's first 8 codes and the 511 that follows, 215 ns, with the step's time grid over its change and the clock edges of 512 | 1,928 points, 6,715 iterations, 82 CPU-s (ss_1v62_m40 2,027 points, 89 CPU-s) | 1.7 min | 1.6 GB |
+| power | whole DAC, 6 codes, 175 ns at a 1 ns maximum step, and the routed decoder as 112 kit cells (3,104 transistors) | 907 points, 4,244 iterations, 82 CPU-s | 2.0 min | 2.5 GB |
+| model | command (soard/model.py bench): the block deck of bias_gen, the extracted array, 36 steering pairs and the load, with a static transient sweep of the output, two AC runs and `.noise`, at nominal the timing run of one clock branch and the gradient tolerances | timing run 1,850 points, 6,108 iterations, 29 CPU-s; a seeded sample runs only the block deck, in about 3 s | 0.7 min nominal, under 0.1 min a seeded sample | 0.6 GB |
+| fullscale | analog path at code 1023, operating point, with KLU | 15 runs | 0.1 min | 1.4 GB |
+| noise | analog path at code 1023, .noise | | 0.3 min | 1.4 GB |
 | zout | bias, array and one cell, .ac at 1 Hz | | under 0.1 min | 0.4 GB |
 | headroom | bias and array, operating point, 3 corners and 60 seeded runs | | under 0.1 min a run | under 0.4 GB |
-| driver | bias, array and one cell, 40 ns at a 5 ps maximum step | | 1.0 min | 0.4 GB |
+| driver | bias, array and one cell, 40 ns at a 5 ps maximum step | | 0.9 min | 0.4 GB |
 | logic | Icarus benches of the decoder in both modes | | a few seconds | |
-| flow | ORFS flow of the decoder, then OpenSTA at two corners | | 1.3 min | 0.6 GB |
+| flow | ORFS flow of the decoder, then OpenSTA at two corners | | 1.2 min | 0.6 GB |
 
-CI's CPU is counted in tt coarse ramps of the same run, so that the count does not move with the machine. `.ci/run` divides the user and system time of everything it ran by the transient analysis time of the tt ramp and fails above 10 (soard/cpuratio.py). In the run above the total was 7,032 CPU-s and the tt ramp 723 CPU-s, a ratio of 9.72. The ratio holds six coarse ramps (the ramp at three corners, ramp_sequence on two seeds and the model fault's own tt ramp), the step at three corners in each mode, and a second flow run that `make rtl` makes for the power bench's decoder. step_sequence stops after the 512 hold, because code 1023 is the same switch state in both modes, which saves 25 % of its time points. With the whole step codes the ratio would have been near 9.9. `make check` took 1,789 s of wall time and the whole run 1,880 s.
+CI's CPU is counted in tt coarse ramps of the same run, so that the count does not move with the machine. `.ci/run` divides the user and system time of everything it ran by the transient analysis time of the tt ramp and fails above 10 (soard/cpuratio.py). In the run above the total was 5,306 CPU-s and the tt ramp 542 CPU-s, a ratio of 9.79. The ratio holds six coarse ramps (the ramp at three corners, ramp_sequence on two seeds and the model fault's own tt ramp), which in this run came to 6.42 tt ramps of analysis time, since the tt ramp was the cheapest but one; in the run of commit 2df18ad the same six came to 5.64, because its tt ramp was among the dearest. It also holds the step at three corners in each mode, 63 model runs, 63 headroom runs, 15 full-scale runs and a second flow run that `make rtl` makes for the power bench's decoder. step_sequence stops after the 512 hold, because code 1023 is the same switch state in both modes. `make check` took 1,372 s of wall time and the whole run 1,450 s.
+
+The CI runs of commit 2df18ad printed 9.72 and 10.04 on this machine and 10.64 on another, so commit 823746c cut CPU that no row needs, keeping every printed figure to the digits its row shows, except the model agreement at tt (0.0231 to 0.0237 LSB) and the power bench's, whose average now leaves out the cycle without a change: the model's block deck sweeps the output by a static transient in place of two DC sweeps, which ngspice solves point by point from the start in the kit's HSPICE-compatible mode, and takes three AC readings from one run (a seeded block run fell from about 9 s to under 3 s; doc/model_agreement.rst); the seeded block decks and the full-scale operating points solve with KLU (the same figures, 4.6 s less a full-scale run); and the power bench averages four changing cycles of a 175 ns run in place of ten cycles of a 255 ns run. Measured at tt before and after, and counted over the run's corners and seeds, these take about 520 CPU-s from it. 9.79 still leaves only 2 % below the limit, and the ratio moved by 3 % between the two runs of commit 2df18ad on this machine, mostly with the share of the machine that the tt ramp had while it ran. The step and ramp decks, the driver at its 5 ps step and the timing run are as before: a 200 ps time grid over the step's changes moved the settling back into 511 by 0.08 ns at tt, and a 10 or 20 ps driver step moved the overlap by up to 7.5 ps, so neither went in.
 
 Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run and never under 30 minutes, and every other bench has 30. The slowest ramp took 12.8 min in the CI run above and 14.0 min in an earlier one, so the ramp bench has 90, as have ramp_sequence and the full-ramp segments. step_sequence has 30.
 
