@@ -217,7 +217,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A timing transient in every model sample would add about 2.8 tt ramps of CPU to CI, beyond what a slow 2-core machine finishes in 120 minutes.
      - Serious
      - The timing transient runs once per corner at nominal, the DNL fault aims at a nominal row, and the budget is 10 tt ramps.
-     - Seeded model samples print no settling or glitch and run no timing transient (their block deck's one transient is the static sweep of the output), and the DNL fault reruns dnl_nominal (three runs). The seeded agreement row model_agreement_seeded sits on ramp_sequence, whose rows are all sampled, so signoff runs its seeds 1 and 2 and no nominal ramp, and the ramp bench runs no seeds. ``.ci/run`` printed 9.72 tt ramps in its run on a clean clone of commit 2df18ad (7,032 CPU-s against a 723 CPU-s tt ramp), 10.04 in a second run here and 10.64 on another machine; after the block deck's sweep, KLU and the shorter power run it printed 9.79 on a clean clone of commit 823746c (5,306 CPU-s against a 542 CPU-s tt ramp), 2 % inside the budget (README, Benches and run times).
+     - Seeded model samples print no settling or glitch and run no timing transient (their block deck's one transient is the static sweep of the output), and the DNL fault reruns dnl_nominal (three runs). The seeded agreement row model_agreement_seeded sits on ramp_sequence, whose rows are all sampled, so signoff runs its seeds 1 and 2 and no nominal ramp, and the ramp bench runs no seeds. ``.ci/run`` printed 9.72 tt ramps in its run on a clean clone of commit 2df18ad (7,032 CPU-s against a 723 CPU-s tt ramp), 10.04 in a second run here and 10.64 on another machine; after the block deck's sweep, KLU and the shorter power run it printed 9.79 on a clean clone of commit 823746c (5,306 CPU-s against a 542 CPU-s tt ramp) and 9.18 on a clean clone of commit c333a54, documents only since then (6,724 against 733 CPU-s) (README, Benches and run times).
    * - P3
      - An ``alter`` of delvto replaces the kit's own threshold shift, which carries the process corner and each device's mismatch draw.
      - Serious

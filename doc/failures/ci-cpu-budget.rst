@@ -28,7 +28,8 @@ cycles from the second change. The figures of the model bench at tt moved in the
 digit (zout_mohm 50.399 to 50.417 MΩ), the full-scale figures not at all, and the power
 rose from 2.484 to 2.503 mW, because the old window held one cycle without a change.
 `.ci/run` on a clean clone of 823746c printed 9.79 (5,306 CPU-s over a 542 CPU-s tt
-ramp), which is still only 2 % inside the budget.
+ramp), and on a clean clone of c333a54, which changes only documents, 9.18 (6,724 CPU-s
+over 733 CPU-s). Both ended SIGNOFF PASS. The margin is 2 to 8 %.
 
 Tried and left out: KLU in the transient decks ran a 200 ns stretch of the coarse ramp
 over 2.5 times slower; a 200 ps time grid in the step bench saved 15 % of its points but
