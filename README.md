@@ -235,7 +235,7 @@ The counts below come from the `.ci/run` on a clean clone of commit 823746c with
 
 CI's CPU is counted in tt coarse ramps of the same run, so that the count does not move with the machine. `.ci/run` divides the user and system time of everything it ran by the transient analysis time of the tt ramp and fails above 10 (soard/cpuratio.py). In the run above the total was 5,306 CPU-s and the tt ramp 542 CPU-s, a ratio of 9.79. The ratio holds six coarse ramps (the ramp at three corners, ramp_sequence on two seeds and the model fault's own tt ramp), which in this run came to 6.42 tt ramps of analysis time, since the tt ramp was the cheapest but one; in the run of commit 2df18ad the same six came to 5.64, because its tt ramp was among the dearest. It also holds the step at three corners in each mode, 63 model runs, 63 headroom runs, 15 full-scale runs and a second flow run that `make rtl` makes for the power bench's decoder. step_sequence stops after the 512 hold, because code 1023 is the same switch state in both modes. `make check` took 1,372 s of wall time and the whole run 1,450 s.
 
-The CI runs of commit 2df18ad printed 9.72 and 10.04 on this machine and 10.64 on another, so commit 823746c cut CPU that no row needs (doc/failures/ci-cpu-budget.rst), keeping every printed figure to the digits its row shows, except the model agreement at tt (0.0231 to 0.0237 LSB) and the power bench's, whose average now leaves out the cycle without a change: the model's block deck sweeps the output by a static transient in place of two DC sweeps, which ngspice solves point by point from the start in the kit's HSPICE-compatible mode, and takes three AC readings from one run (a seeded block run fell from about 9 s to under 3 s; doc/model_agreement.rst); the seeded block decks and the full-scale operating points solve with KLU (the same figures, 4.6 s less a full-scale run); and the power bench averages four changing cycles of a 175 ns run in place of ten cycles of a 255 ns run. Measured at tt before and after, and counted over the run's corners and seeds, these take about 520 CPU-s from it. A second `.ci/run`, on a clean clone of commit c333a54 (documents only since 823746c), printed 9.18 (6,724 CPU-s over a 733 CPU-s tt ramp, with the six ramps at 5.78 tt ramps) and ended SIGNOFF PASS too. The ratio thus moves by about 6 % from run to run, mostly with the share of the machine that the tt ramp had while it ran, and 9.79 was 2 % inside the limit. The step and ramp decks, the driver at its 5 ps step and the timing run are as before: a 200 ps time grid over the step's changes moved the settling back into 511 by 0.08 ns at tt, and a 10 or 20 ps driver step moved the overlap by up to 7.5 ps, so neither went in.
+The CI runs of commit 2df18ad printed 9.72 and 10.04 on this machine and 10.64 on another, so commit 823746c cut CPU that no row needs (doc/failures/ci-cpu-budget.rst), keeping every printed figure to the digits its row shows, except the model agreement at tt (0.0231 to 0.0237 LSB) and the power bench's, whose average now leaves out the cycle without a change: the model's block deck sweeps the output by a static transient in place of two DC sweeps, which ngspice solves point by point from the start in the kit's HSPICE-compatible mode, and takes three AC readings from one run (a seeded block run fell from about 9 s to under 3 s; doc/model_agreement.rst); the seeded block decks and the full-scale operating points solve with KLU (the same figures, 4.6 s less a full-scale run); and the power bench averages four changing cycles of a 175 ns run in place of ten cycles of a 255 ns run. Measured at tt before and after, and counted over the run's corners and seeds, these take about 520 CPU-s from it. A second `.ci/run`, on a clean clone of commit c333a54 (documents only since 823746c), printed 9.18 (6,724 CPU-s over a 733 CPU-s tt ramp, with the six ramps at 5.74 tt ramps) and ended SIGNOFF PASS too. The ratio thus moves by about 6 % from run to run, mostly with the share of the machine that the tt ramp had while it ran, and 9.79 was 2 % inside the limit. The step and ramp decks, the driver at its 5 ps step and the timing run are as before: a 200 ps time grid over the step's changes moved the settling back into 511 by 0.08 ns at tt, and a 10 or 20 ps driver step moved the overlap by up to 7.5 ps, so neither went in.
 
 Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run and never under 30 minutes, and every other bench has 30. The slowest ramp took 12.8 min in the CI run above and 14.0 min in an earlier one, so the ramp bench has 90, as have ramp_sequence and the full-ramp segments. step_sequence has 30.
 
