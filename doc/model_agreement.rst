@@ -39,7 +39,7 @@ Each corner and seed gets one block deck: bias_gen, the extracted cs_array (inst
      - Short-circuit noise current into the output
      - Output noise estimate
 
-The sweep is a transient that moves the output one 20 mV step a second, with a PWL corner at each step so that a time point falls on it. In the HSPICE-compatible mode that the kit's models need, ngspice solves each point of a DC sweep from the start, and the two DC sweeps that the deck ran before took 5.7 of its 9 s; the transient takes 0.8 s. Nothing in the deck is slower than a microsecond, so the sweep is static: in one seeded deck at tt its CS nodes were within 0.53 mV of the DC sweep's, about the 0.52 mV spread between two DC sweeps of the same deck with and without node sets, and its currents within 1e-6 of them. The model bench at tt with and without the change (`signoff sim signoff/soard.toml model --corner tt`, nominal and 20 seeds) printed the same figures to three significant digits; zout_mohm moved from 50.399 to 50.417 MΩ and inl64_lsb from 0.099898 to 0.099879 LSB. The seeded runs, which leave the noise out, solve with KLU, which ngspice has no noise analysis for; it gave the same results to 1 nV in 2.1 s against SPARSE's 3.6 s.
+The sweep is a transient that moves the output one 20 mV step a second, with a PWL corner at each step so that a time point falls on it. In the HSPICE-compatible mode that the kit's models need, ngspice solves each point of a DC sweep from the start, and the two DC sweeps that the deck ran before took 5.7 of its 9 s; the transient takes 0.8 s. The slowest node, IREF behind its 10 MΩ and 1 pF, has a 10 µs time constant, which lags 20 mV a second by 0.2 µV, so the sweep is static: in one seeded deck at tt its CS nodes were within 0.53 mV of the DC sweep's, about the 0.52 mV spread between two DC sweeps of the same deck with and without node sets, and its currents within 1e-6 of them. The model bench at tt with and without the change (`signoff sim signoff/soard.toml model --corner tt`, nominal and 20 seeds) printed the same figures to three significant digits; zout_mohm moved from 50.399 to 50.417 MΩ and inl64_lsb from 0.099898 to 0.099879 LSB. The seeded runs, which leave the noise out, solve with KLU, which ngspice has no noise analysis for; it gave the same results to 1 nV in 2.1 s against SPARSE's 3.6 s.
 
 One sample takes one ngspice load and about 3 to 5 CPU-s with the kit's own ngspice settings (``ngbehavior=hsa``), which signoff puts in every run's init file.
 

@@ -31,8 +31,9 @@ CS_LEVELS = tuple(round(index * CS_STEP, 6) for index in range(round(OUT_LEVELS[
 # at every level so that a time point falls on each. In its HSPICE-compatible mode, which
 # the kit's models need, ngspice solves every point of a DC sweep from the start: the
 # block deck spent 5.7 of its 9 s in the 31-point sweep (489 iterations), against 0.8 s
-# (294 iterations) for this transient. Nothing in the deck is slower than a microsecond,
-# so a volt in 30 s leaves the CS nodes within 0.53 mV of the DC sweep, about the 0.52 mV
+# (294 iterations) for this transient. The slowest node, IREF behind its 10 Mohm and
+# 1 pF, has a 10 us time constant, which lags 20 mV a second by 0.2 uV, and in one
+# seeded deck at tt the CS nodes came within 0.53 mV of the DC sweep, about the 0.52 mV
 # spread that two DC sweeps of the same deck give with and without their node sets, and the
 # currents within 1e-6 of it.
 SWEEP_SECONDS_PER_STEP = 1.0

@@ -26,9 +26,11 @@ STEP_CODES = [0, FULL_SCALE, FULL_SCALE, FULL_SCALE, 511, 511, 512, 512, 511, 51
 # The power bench alternates 0 and full scale, and averages over four whole cycles from
 # the rising edge that registers the second change, in each of which the code changes. The
 # first code is reset's own, and the first change starts from the reset state of the
-# decoder's registers: a window from that change read the decoder 2 % low. A window of ten
-# cycles from the first code's edge, which takes one cycle without a change, read the
-# digital supplies 4 to 10 % low.
+# decoder's registers, so the window keeps clear of it. A window from that change read the
+# decoder 2 % low, but four-cycle windows of one 245 ns run at tt differed by up to 2.4 %
+# among themselves, from where the time points fell on the decoder's current spikes, so
+# that 2 % is not shown to be the reset state. A window of ten cycles from the first
+# code's edge, which takes one cycle without a change, read VDDD 4 % and VDDDRV 10 % low.
 POWER_CODES = [0, FULL_SCALE, 0, FULL_SCALE, 0, FULL_SCALE]
 POWER_AVERAGE_CYCLES = 4
 
