@@ -101,9 +101,9 @@ XSP35 CS35 SW35 SWB35 OUTP_CELLS OUTN_CELLS VDDA steer_pair
 VOUTP_SENSE OUTP_CELLS OUTP 0
 VOUTN_SENSE OUTN_CELLS OUTN 0
 
-* load and 2 pF column load
+* load and 2 pF column load, on chip to die-side VSSA
 XLOAD OUTP OUTN VSSA load
-XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCOLUMN OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .include benches/stimulus/latches_code1023.inc
 

@@ -1,17 +1,7 @@
 * whole-DAC fixture shared by the transient benches
+* A deck includes its supplies first, benches/supplies.inc or benches/package.inc.
 .include spice/soard.spice
 .include spice/decoder.spice
-
-* every supply and ground through 1 ohm
-VDDA_SOURCE vdda_source 0 {vdd}
-RVDDA vdda_source VDDA 1
-RVSSA VSSA 0 1
-VDDD_SOURCE vddd_source 0 {vddd}
-RVDDD vddd_source VDDD 1
-RVSSD VSSD 0 1
-VDDDRV_SOURCE vdddrv_source 0 {vddd}
-RVDDDRV vdddrv_source VDDDRV 1
-RVSSDRV VSSDRV 0 1
 
 * reference current with its source impedance
 IREF_SOURCE 0 IREF 10u
@@ -20,8 +10,8 @@ CIREF IREF 0 1p
 
 XDUT VDDA VSSA VDDD VSSD VDDDRV VSSDRV IREF CLK RST_N SEQ CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 OUTP OUTN soard
 
-* 2 pF column load, kit MIM capacitor
-XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* 2 pF column load on chip, kit MIM capacitor to die-side VSSA
+XCOLUMN OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * saved vectors: output, bias, switch gates, supplies and grounds
 .save v(outp) v(outn) v(xdut.vbp) i(vdda_source) i(vddd_source) i(vdddrv_source) v(iref)

@@ -41,7 +41,8 @@ let outn_ua = 1e6 * i(voutn_sense)
 let ratio = i(voutp_sense) / i(viref_sense)
 echo "outp_ma = $&outp_ma"
 echo "outn_ua = $&outn_ua"
-echo "fs_v = $&v(outp)"
+let fs_v = v(outp) - v(vssa)
+echo "fs_v = $&fs_v"
 echo "ratio = $&ratio"
 .endc
 .end

@@ -15,7 +15,7 @@ let lsb_mv = 1000 * lsb
 echo "lsb_mv = $&lsb_mv"
 echo "vbp_v = $&v(vbp)"
 
-noise v(outp) IREF_SOURCE dec 20 1k 250meg 
+noise v(outp,vssa) IREF_SOURCE dec 20 1k 250meg 
 setplot noise2
 let noise_uv = 1e6 * onoise_total
 let noise_lsb = onoise_total / op1.lsb

@@ -2,6 +2,7 @@ power
 * whole DAC alternating codes 0 and 1023 every cycle at 50 MS/s, and the decoder as kit cells
 
 .model soard_decoder_cosim d_cosim simulation="$ROOT/build/rtl/soard_cosim.so" delay=1n
+.include benches/supplies.inc
 .include benches/dac_fixture.inc
 .include benches/stimulus/power.inc
 .include benches/stimulus/latches_code0_dut.inc

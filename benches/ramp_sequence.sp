@@ -2,6 +2,7 @@ ramp_sequence
 * whole DAC with its decoder and SEQ high plays the 64-code coarse ramp at 50 MS/s
 
 .model soard_decoder_cosim d_cosim simulation="$ROOT/build/rtl/soard_cosim.so" delay=1n
+.include benches/supplies.inc
 .include benches/dac_fixture.inc
 .include benches/stimulus/ramp_sequence.inc
 .include benches/stimulus/latches_code0_dut.inc
@@ -22,7 +23,9 @@ run
 rusage traniter tranpoints rejected totiter trantime > counts.txt
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(outp) v(outn) v(xdut.vbp)
+* read OUTP against die-side VSSA, where the column load returns
+let outp_die = v(outp) - v(vssa)
+wrdata ramp.txt outp_die v(xdut.vbp)
 .endc
 
 .include benches/dac_checks.inc

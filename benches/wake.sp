@@ -63,9 +63,9 @@ XSP35 CS35 VSSDRV VDDDRV OUTP_CELLS OUTN_CELLS VDDA steer_pair
 VOUTP_SENSE OUTP_CELLS OUTP 0
 VOUTN_SENSE OUTN_CELLS OUTN 0
 
-* load and 2 pF column load
+* load and 2 pF column load, on chip to die-side VSSA
 XLOAD OUTP OUTN VSSA load
-XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCOLUMN OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .save v(vbp) v(vbc) v(iref) v(outp) i(voutp_sense) i(voutn_sense) i(viref_sense)
 

@@ -1,8 +1,8 @@
 """Figures of the whole-DAC ramp, step and power benches, from the waveforms they write.
 
-Run as ``python -m soard.benchpost ramp``, ``... step``, ``... step_sequence`` or
-``... power`` after the deck, with SIGNOFF_DIR set to the run folder (the deck writes
-ramp.txt, step.txt, step_sequence.txt or power.txt there).
+Run as ``python -m soard.benchpost ramp``, ``... step`` or ``... power`` after the deck,
+with SIGNOFF_DIR set to the run folder (the deck writes ramp.txt, step.txt or power.txt
+there).
 """
 
 import os
@@ -14,11 +14,12 @@ import numpy as np
 from soard import measure, stimulus
 
 
-def output(columns, path):
-    for name in ("v(outp)", "outp"):
+def output(columns, path, names=("outp_die", "v(outp)", "outp")):
+    """OUTP as the deck wrote it: against die-side VSSA (outp_die) where the deck gives it."""
+    for name in names:
         if name in columns:
             return columns[name]
-    raise measure.MeasureError(f"{path} has no v(outp) column")
+    raise measure.MeasureError(f"{path} has no {names[0]} column")
 
 
 def read_points(codes, time, volts):
@@ -76,29 +77,83 @@ def feedthrough(time, volts, codes, index, lsb):
 FEEDTHROUGH_LEAD = 1e-9
 
 
-def step_figures(path, codes=stimulus.STEP_CODES, feedthrough_codes=stimulus.FEEDTHROUGH_CODES):
+def step_figures(path, codes=stimulus.STEP_CODES):
+    """Figures of OUTP against die-side VSSA, and with the package also against the bench's
+    ground; the rows then take the worse of the two."""
     columns = measure.read_wrdata(path)
-    time, volts = columns["time"], output(columns, path)
+    die = step_output(columns["time"], output(columns, path), codes)
+    if "outp_board" not in columns:
+        return die
+    board = step_output(columns["time"], columns["outp_board"], codes)
+    figures = {name: (worse(die[name], board[name]) if name in WORSE else die[name]) for name in die}
+    for name in WORSE:
+        figures[f"die_{name}"], figures[f"board_{name}"] = die[name], board[name]
+    figures["ring_late_mv"] = ringing(columns, path, codes) * 1e3
+    return figures
+
+
+# figures that the package step also reads against the bench's ground
+WORSE = ("settle_ns", "glitch_pvs", "settle_down_ns", "glitch_down_pvs", "feedthrough_lsb",
+         "feedthrough_512_lsb", "feedthrough_1023_lsb", "settle_sequence_ns", "glitch_sequence_pvs",
+         "feedthrough_sequence_lsb")
+
+
+def worse(die, board):
+    """The larger magnitude of two readings, with its sign."""
+    return die if abs(die) >= abs(board) else board
+
+
+# die-side supply and ground pins, behind their bond wires
+RAILS = ("v(vdda)", "v(vssa)", "v(vddd)", "v(vssd)", "v(vdddrv)", "v(vssdrv)")
+RING_AFTER = 5e-9
+
+
+def ringing(columns, path, codes):
+    """Largest peak-to-peak swing of any die-side rail from RING_AFTER to 10 ns after each
+    clock edge of the held codes: what the bond wires still ring when the next edge comes."""
+    missing = [name for name in RAILS if name not in columns]
+    if missing:
+        raise measure.MeasureError(f"{path} has no {', '.join(missing)} column")
+    time = columns["time"]
+    swing = 0.0
+    for index in stimulus.step_holds(codes):
+        for edge in stimulus.hold_edges(codes, index):
+            inside = (time >= edge + RING_AFTER) & (time <= edge + stimulus.PERIOD / 2)
+            if np.count_nonzero(inside) < 2:
+                raise measure.MeasureError(f"the waveform holds no samples {RING_AFTER * 1e9:g} ns after the edge at {edge * 1e9:.1f} ns")
+            for name in RAILS:
+                values = columns[name][inside]
+                swing = max(swing, float(values.max() - values.min()))
+    return swing
+
+
+def step_output(time, volts, codes):
+    """Settling, glitch and feedthrough of one reading of OUTP, with SEQ low and then high."""
     points = read_points(codes, time, volts)
     zero = points[codes.index(0)]
     full = points[stimulus.held_index(codes, stimulus.FULL_SCALE) + 1]
     lsb = (full - zero) / stimulus.FULL_SCALE
     if not lsb > 0:
         raise measure.MeasureError(f"LSB from codes 0 and {stimulus.FULL_SCALE} is {lsb:.4g} V")
-    up, *down = stimulus.measured_changes(codes)
+    up, down, sequence_up = stimulus.step_changes(codes)
     settle_up, glitch_up = transition(time, volts, codes, up, lsb)
-    figures = {"settle_ns": settle_up * 1e9, "glitch_pvs": glitch_up * 1e12}
-    if down:
-        settle_down, glitch_down = transition(time, volts, codes, down[0], lsb)
-        figures.update({"settle_down_ns": settle_down * 1e9, "glitch_down_pvs": glitch_down * 1e12})
+    settle_down, glitch_down = transition(time, volts, codes, down, lsb)
+    settle_sequence, glitch_sequence = transition(time, volts, codes, sequence_up, lsb)
     through = {code: feedthrough(time, volts, codes, stimulus.held_index(codes, code), lsb)
-               for code in feedthrough_codes}
+               for code in stimulus.FEEDTHROUGH_CODES}
     return {
-        **figures,
+        "settle_ns": settle_up * 1e9,
+        "glitch_pvs": glitch_up * 1e12,
+        "settle_down_ns": settle_down * 1e9,
+        "glitch_down_pvs": glitch_down * 1e12,
         "step_lsb": float((points[up] - points[up - 1]) / lsb),
         "lsb_mv": lsb * 1e3,
         "feedthrough_lsb": max(abs(value) for value in through.values()),
         **{f"feedthrough_{code}_lsb": value for code, value in through.items()},
+        "settle_sequence_ns": settle_sequence * 1e9,
+        "glitch_sequence_pvs": glitch_sequence * 1e12,
+        "step_sequence_lsb": float((points[sequence_up] - points[sequence_up - 1]) / lsb),
+        "feedthrough_sequence_lsb": abs(feedthrough(time, volts, codes, sequence_up, lsb)),
     }
 
 
@@ -138,8 +193,8 @@ def power_figures(path):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("ramp", "step", "step_sequence", "power", "wake"):
-        print("usage: python -m soard.benchpost ramp|step|step_sequence|power|wake", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("ramp", "step", "power", "wake"):
+        print("usage: python -m soard.benchpost ramp|step|power|wake", file=sys.stderr)
         return 2
     bench = argv[1]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -153,8 +208,6 @@ def main(argv):
                     handle.write(f"{code},{volts:.9g},{error:.5f}\n")
         elif bench == "step":
             figures = step_figures(path)
-        elif bench == "step_sequence":
-            figures = step_figures(path, stimulus.STEP_SEQUENCE_CODES, stimulus.STEP_SEQUENCE_FEEDTHROUGH)
         elif bench == "power":
             figures = power_figures(path)
         else:

@@ -14,7 +14,7 @@ import time
 
 import numpy as np
 
-from soard import measure, nodesets, stimulus, sweeps
+from soard import benchpost, measure, nodesets, stimulus, sweeps
 
 CONFIG = pathlib.Path("signoff/soard.toml")
 RAMP_DECK = pathlib.Path("benches/ramp.sp")
@@ -197,9 +197,7 @@ def segment_points(path, codes):
     """
     columns = measure.read_wrdata(path)
     time_s = columns["time"]
-    volts = next((columns[name] for name in ("v(outp)", "outp") if name in columns), None)
-    if volts is None:
-        raise measure.MeasureError(f"{path} has no v(outp) column")
+    volts = benchpost.output(columns, path)
     times = [stimulus.update_edge(cycle) + stimulus.READ_DELAY for cycle in stimulus.code_cycles(codes)]
     points = measure.sample(time_s, volts, times)
     lsb = (points[-1] - points[0]) / (codes[-1] - codes[0])

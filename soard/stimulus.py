@@ -21,16 +21,15 @@ FULL_SCALE = 2**BITS - 1
 
 RAMP_CODES = [round(k * FULL_SCALE / 63) for k in range(64)]
 # Full scale is held three cycles so that the step from 0 has settled before the two
-# cycles whose clock edges the feedthrough figure reads.
-STEP_CODES = [0, FULL_SCALE, FULL_SCALE, FULL_SCALE, 511, 511, 512, 512, 511, 511]
-# The power bench alternates 0 and full scale, and averages over four whole cycles from
-# the rising edge that registers the second change, in each of which the code changes. The
-# first code is reset's own, and the first change starts from the reset state of the
-# decoder's registers, so the window keeps clear of it. A window from that change read the
-# decoder 2 % low, but four-cycle windows of one 245 ns run at tt differed by up to 2.4 %
-# among themselves, from where the time points fell on the decoder's current spikes, so
-# that 2 % is not shown to be the reset state. A window of ten cycles from the first
-# code's edge, which takes one cycle without a change, read VDDD 4 % and VDDDRV 10 % low.
+# cycles whose clock edges the feedthrough figure reads. After the step and its return
+# to 511, SEQ goes high with the third 511 and the 511-to-512 step repeats, now turning
+# on the sequence's own unary cell, in the same run and package.
+STEP_CODES = [0, FULL_SCALE, FULL_SCALE, FULL_SCALE, 511, 511, 512, 512, 511, 511, 511, 512, 512]
+SEQUENCE_FROM = 10
+SEQUENCE_STEP = 11
+# The code registered after the last one, inside the last hold's feedthrough window, as
+# 511 follows the first 512 hold
+STEP_FOLLOWING = 511
 POWER_CODES = [0, FULL_SCALE, 0, FULL_SCALE, 0, FULL_SCALE]
 POWER_AVERAGE_CYCLES = 4
 
@@ -43,16 +42,8 @@ def power_window():
 # Reset release of a full-ramp segment, half way to the first rising edge
 SEGMENT_RELEASE = RISE_DELAY / 2
 
-# Codes held for two cycles in the step bench, at which the clock feedthrough is read
+# Codes held for two cycles in the step bench with SEQ low, at which the clock feedthrough is read
 FEEDTHROUGH_CODES = (512, FULL_SCALE)
-
-# The step with SEQ high ends on the second cycle of 512 and reads the feedthrough at 512
-# alone, because SEQ leaves the switch state of 1023 as it is. Up to there it plays the
-# step's codes, so the measured change has the same history of VBP in both benches, and
-# the 511 that follows is still registered inside the feedthrough window, as in the step.
-STEP_SEQUENCE_CODES = STEP_CODES[:STEP_CODES.index(512) + 2]
-STEP_SEQUENCE_FEEDTHROUGH = (512,)
-STEP_SEQUENCE_NEXT = 511
 
 # Time points forced after each measured change of the step bench. Without
 # them, an 800 ps maximum step leaves the settling tail so sparse at
@@ -124,16 +115,27 @@ def hold_edges(codes, index):
     return [rising_edge(second), update_edge(second), rising_edge(second + 1)]
 
 
-def time_grid(codes, feedthrough=FEEDTHROUGH_CODES):
+def step_changes(codes=STEP_CODES):
+    """Indices of the step bench's measured changes: into 512 and back into 511 with SEQ
+    low, then into 512 with SEQ high."""
+    return (*measured_changes(codes), SEQUENCE_STEP)
+
+
+def step_holds(codes=STEP_CODES):
+    """Indices of the step bench's held codes whose clock edges the feedthrough reads."""
+    return (*(held_index(codes, code) for code in FEEDTHROUGH_CODES), SEQUENCE_STEP)
+
+
+def time_grid(codes, changes, holds):
     """Breakpoints every GRID_PITCH over GRID_SPAN from each measured update edge, and over
-    FEEDTHROUGH_SPAN from each clock edge of a held feedthrough code."""
+    FEEDTHROUGH_SPAN from each clock edge of a held code."""
     cycles = code_cycles(codes)
     times = []
-    for index in measured_changes(codes):
+    for index in changes:
         edge = update_edge(cycles[index])
         times.extend(edge + k * GRID_PITCH for k in range(round(GRID_SPAN / GRID_PITCH) + 1))
-    for code in feedthrough:
-        for edge in hold_edges(codes, held_index(codes, code)):
+    for index in holds:
+        for edge in hold_edges(codes, index):
             times.extend(edge + k * GRID_PITCH for k in range(round(FEEDTHROUGH_SPAN / GRID_PITCH) + 1))
     return sorted(times)
 
@@ -142,13 +144,21 @@ def pwl(points):
     return " ".join(f"{time:.6g} {{{level}*vddd}}" for time, level in points)
 
 
-def source_lines(title, codes, release, held, sequence=False, following=None):
+def source_lines(title, codes, release, held, sequence=False, following=None, sequence_from=None):
     """Clock, reset, SEQ and code sources, with the reset released at the given time.
 
     A following code is applied and registered after the last one, but the run stops
-    at its update edge, so it is never read.
+    at its update edge, so it is never read. SEQ is high for the whole run, or from the
+    code at sequence_from on.
     """
     played = codes if following is None else codes + [following]
+    if sequence_from is None:
+        seq_lines = [f"* sequence mode {'high' if sequence else 'low'} for the whole run, through 50 ohm",
+                     f"VSEQSRC seq_source 0 {{{int(sequence)}*vddd}}"]
+    else:
+        change = rising_edge(code_cycles(codes)[sequence_from]) - CODE_LEAD
+        seq_lines = [f"* sequence mode high from code {sequence_from} on, through 50 ohm",
+                     f"VSEQSRC seq_source 0 PWL({pwl([(0.0, 0), (change, 0), (change + EDGE, 1)])})"]
     lines = [
         title,
         f".param tstop={stop_time(codes):.6g}",
@@ -160,8 +170,7 @@ def source_lines(title, codes, release, held, sequence=False, following=None):
         f"VRSTSRC rst_source 0 PWL(0 0 {release:.6g} 0 {release + EDGE:.6g} {{vddd}})",
         "RRST rst_source RST_N 50",
         "",
-        f"* sequence mode {'high' if sequence else 'low'} for the whole run, through 50 ohm",
-        f"VSEQSRC seq_source 0 {{{int(sequence)}*vddd}}",
+        *seq_lines,
         "RSEQ seq_source SEQ 50",
         "",
         "* code bits through 50 ohm",
@@ -175,10 +184,12 @@ def source_lines(title, codes, release, held, sequence=False, following=None):
 def include_text(name, codes, sequence=False):
     """The source lines of one bench, as ngspice text."""
     title = f"* {name} stimulus, written by python -m soard.stimulus; do not edit"
+    step = name == "step"
     lines = source_lines(title, codes, RESET_CYCLES * PERIOD - CODE_LEAD, held=False, sequence=sequence,
-                         following=FOLLOWING.get(name))
-    if name in GRIDS:
-        grid = " ".join(f"{time:.6g} 0" for time in time_grid(codes, GRIDS[name]))
+                         following=STEP_FOLLOWING if step else None,
+                         sequence_from=SEQUENCE_FROM if step else None)
+    if step:
+        grid = " ".join(f"{time:.6g} 0" for time in time_grid(codes, step_changes(codes), step_holds(codes)))
         lines += [
             "",
             "* time points over the measured changes, on a node of its own",
@@ -196,10 +207,11 @@ def segment_text(codes, title):
     return "\n".join(source_lines(title, codes, SEGMENT_RELEASE, held=True)) + "\n"
 
 
-def sequence_checks_text(codes, order):
-    """Checks of a step bench with SEQ high: the OUTP gate of the cell that the order turns
-    on into 512, and of the cell that the row-column order would turn on, at 512's read point."""
-    index = codes.index(512)
+def sequence_checks_text(codes, order, index=SEQUENCE_STEP):
+    """Checks of the step with SEQ high: the OUTP gate of the cell that the order turns on
+    into 512, and of the cell that the row-column order would turn on, at 512's read point."""
+    if codes[index] != 512:
+        raise ValueError(f"code {index} of the step is {codes[index]}, not 512")
     step = (512 >> 5) - 1
     cell, row_cell = order[step], step
     if cell == row_cell:
@@ -207,7 +219,7 @@ def sequence_checks_text(codes, order):
     read = update_edge(code_cycles(codes)[index]) + READ_DELAY
     return f"""* {SEQUENCE_CHECKS} checks, written by python -m soard.stimulus from rtl/soard_sequence.txt; do not edit
 .control
-* find the read point of the first 512
+* find the read point of the first 512 with SEQ high
 let read_time = {read:.6g}
 let point = 0
 while time[point] < read_time
@@ -229,11 +241,7 @@ BENCHES = {
     "step": (STEP_CODES, False),
     "power": (POWER_CODES, False),
     "ramp_sequence": (RAMP_CODES, True),
-    "step_sequence": (STEP_SEQUENCE_CODES, True),
 }
-# feedthrough codes of the benches with a time grid, and codes registered after the last read one
-GRIDS = {"step": FEEDTHROUGH_CODES, "step_sequence": STEP_SEQUENCE_FEEDTHROUGH}
-FOLLOWING = {"step_sequence": STEP_SEQUENCE_NEXT}
 SEQUENCE_CHECKS = "step_sequence"
 
 
@@ -243,11 +251,12 @@ def main(argv):
     for name, (codes, high) in BENCHES.items():
         path = folder / f"{name}.inc"
         path.write_text(include_text(name, codes, high))
-        print(f"wrote {path}: {len(codes)} codes, SEQ {'high' if high else 'low'}, "
+        mode = f"SEQ high from code {SEQUENCE_FROM}" if name == "step" else f"SEQ {'high' if high else 'low'}"
+        print(f"wrote {path}: {len(codes)} codes, {mode}, "
               f"stop at {stop_time(codes) * 1e9:.1f} ns")
 
-    # write the sequence bench's gate checks from the committed order
-    codes, _ = BENCHES[SEQUENCE_CHECKS]
+    # write the step's gate checks with SEQ high from the committed order
+    codes, _ = BENCHES["step"]
     path = folder / f"{SEQUENCE_CHECKS}_checks.inc"
     path.write_text(sequence_checks_text(codes, sequence.read_order()))
     print(f"wrote {path}")

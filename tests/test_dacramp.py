@@ -182,7 +182,7 @@ def test_ramp_without_a_state_figure_fails(root, monkeypatch):
 
 def test_garbled_ramp_fails(root, monkeypatch):
     monkeypatch.setattr(subprocess, "run", fake_ngspice(LOG, ramp_text().replace("v(outp)", "v(out)")))
-    with pytest.raises(dacramp.RampError, match="no v\\(outp\\)"):
+    with pytest.raises(dacramp.RampError, match="no outp_die"):
         dacramp.simulate(root / "run", root / "header.spice", root / "cells.spice", root)
 
 

@@ -300,16 +300,19 @@ def test_feedthrough_needs_a_held_code():
         stimulus.held_index([0, 512, 511, 512], 512)
 
 
-# the step with SEQ high
-def test_sequence_step_plays_the_steps_codes_up_to_512():
-    codes = stimulus.STEP_SEQUENCE_CODES
-    assert codes == stimulus.STEP_CODES[:len(codes)] and codes[-2:] == [512, 512]
-    assert stimulus.measured_changes(codes) == (stimulus.measured_changes(stimulus.STEP_CODES)[0],)
+# the step with SEQ high, in the same run
+def test_step_repeats_511_to_512_with_seq_high():
+    codes = stimulus.STEP_CODES
+    up, down, sequence_up = stimulus.step_changes(codes)
+    assert (codes[up - 1], codes[up], codes[up + 1]) == (511, 512, 512)
+    assert (codes[sequence_up - 1], codes[sequence_up], codes[sequence_up + 1]) == (511, 512, 512)
+    assert stimulus.SEQUENCE_FROM < sequence_up and codes[stimulus.SEQUENCE_FROM] == 511
+    assert codes[stimulus.SEQUENCE_FROM - 1] == 511
 
 
-def test_sequence_step_registers_511_after_its_last_code():
-    codes = stimulus.STEP_SEQUENCE_CODES
-    text = stimulus.include_text("step_sequence", codes, sequence=True)
+def test_step_registers_511_after_its_last_code():
+    codes = stimulus.STEP_CODES
+    text = stimulus.include_text("step", codes)
     change = stimulus.rising_edge(stimulus.code_cycles(codes)[-1] + 1) - stimulus.CODE_LEAD
     # 512 to 511 moves every bit, so each bit's source changes there
     for bit in range(stimulus.BITS):
@@ -318,34 +321,122 @@ def test_sequence_step_registers_511_after_its_last_code():
     assert stimulus.stop_time(codes) <= stimulus.update_edge(stimulus.code_cycles(codes)[-1] + 1)
 
 
+def test_step_raises_seq_before_its_third_511():
+    codes = stimulus.STEP_CODES
+    lines = stimulus.include_text("step", codes).splitlines()
+    change = stimulus.rising_edge(stimulus.code_cycles(codes)[stimulus.SEQUENCE_FROM]) - stimulus.CODE_LEAD
+    source = next(line for line in lines if line.startswith("VSEQSRC"))
+    assert source == (f"VSEQSRC seq_source 0 PWL(0 {{0*vddd}} {change:.6g} {{0*vddd}} "
+                      f"{change + stimulus.EDGE:.6g} {{1*vddd}})")
+
+
 def test_sequence_step_figures_of_a_clean_step(tmp_path):
     tau = 1e-9
-    codes = stimulus.STEP_SEQUENCE_CODES
+    codes = stimulus.STEP_CODES
     time, volts = dac_wave(codes, 0.5e-3, tau=tau)
-    path = tmp_path / "step_sequence.txt"
-    write_wave(path, time, {"v(outp)": volts})
-    figures = benchpost.step_figures(path, codes, stimulus.STEP_SEQUENCE_FEEDTHROUGH)
-    assert figures["settle_ns"] == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
-    assert figures["step_lsb"] == pytest.approx(1.0, rel=1e-3)
-    assert abs(figures["feedthrough_lsb"]) < 1e-3
-    assert "settle_down_ns" not in figures and "feedthrough_1023_lsb" not in figures
+    path = tmp_path / "step.txt"
+    write_wave(path, time, {"outp_die": volts})
+    figures = benchpost.step_figures(path)
+    assert figures["settle_sequence_ns"] == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
+    assert figures["glitch_sequence_pvs"] == pytest.approx(0.5e-3 * tau * 1e12, rel=0.02)
+    assert figures["step_sequence_lsb"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["feedthrough_sequence_lsb"] < 1e-3
+
+
+def test_sequence_step_glitch_is_its_own(tmp_path):
+    codes = stimulus.STEP_CODES
+    _, _, sequence_up = stimulus.step_changes(codes)
+    edge = stimulus.update_edge(stimulus.code_cycles(codes)[sequence_up])
+    time, volts = dac_wave(codes, 0.5e-3, glitch=(edge + 0.5e-9, 5e-3, 1e-9))
+    path = tmp_path / "step.txt"
+    write_wave(path, time, {"outp_die": volts})
+    figures = benchpost.step_figures(path)
+    assert figures["glitch_sequence_pvs"] > 5.0
+    assert figures["glitch_pvs"] < 1.0
 
 
 def test_sequence_step_reads_a_bump_at_the_registering_edge(tmp_path):
     lsb = 0.5e-3
-    codes = stimulus.STEP_SEQUENCE_CODES
-    edge = stimulus.hold_edges(codes, stimulus.held_index(codes, 512))[2]
-    time, volts = dac_wave(codes, lsb, glitch=(edge + 0.2e-9, 0.6 * lsb, 1e-9))
-    path = tmp_path / "step_sequence.txt"
-    write_wave(path, time, {"v(outp)": volts})
-    figures = benchpost.step_figures(path, codes, stimulus.STEP_SEQUENCE_FEEDTHROUGH)
-    assert figures["feedthrough_512_lsb"] == pytest.approx(0.6, rel=0.01)
+    codes = stimulus.STEP_CODES
+    edge = stimulus.hold_edges(codes, stimulus.SEQUENCE_STEP)[2]
+    time, volts = dac_wave(codes, lsb, glitch=(edge + 0.2e-9, -0.6 * lsb, 1e-9))
+    path = tmp_path / "step.txt"
+    write_wave(path, time, {"outp_die": volts})
+    figures = benchpost.step_figures(path)
+    assert figures["feedthrough_sequence_lsb"] == pytest.approx(0.6, rel=0.01)
+    assert figures["feedthrough_lsb"] < 1e-3
 
 
 def test_step_figures_without_output_column(tmp_path):
     path = tmp_path / "step.txt"
     write_wave(path, [0.0, 1e-9, 2e-9], {"v(outn)": [0.0, 0.1, 0.2]})
-    with pytest.raises(measure.MeasureError, match="no v\\(outp\\)"):
+    with pytest.raises(measure.MeasureError, match="no outp_die"):
+        benchpost.step_figures(path)
+
+
+# the step in the package
+RAIL_LEVELS = {"v(vdda)": 1.8, "v(vssa)": 0.0, "v(vddd)": 1.8, "v(vssd)": 0.0, "v(vdddrv)": 1.8, "v(vssdrv)": 0.0}
+
+
+def package_columns(time, die, board, ring=None):
+    """Columns of a package step: OUTP against die-side VSSA and the bench, and quiet rails
+    unless a ring (rail, edge, start after it, peak to peak) is given."""
+    columns = {"outp_die": die, "outp_board": board}
+    for name, level in RAIL_LEVELS.items():
+        columns[name] = np.full_like(time, level)
+    if ring is not None:
+        name, edge, after, swing = ring
+        inside = time >= edge + after
+        columns[name] = columns[name] + np.where(inside, 0.5 * swing * np.sin(2 * np.pi * 1e9 * (time - edge)), 0.0)
+    return columns
+
+
+@pytest.mark.parametrize("die_lsb, board_lsb", [(0.3, -0.45), (-0.45, 0.3)])
+def test_package_step_takes_the_worse_reading(tmp_path, die_lsb, board_lsb):
+    lsb = 0.5e-3
+    codes = stimulus.STEP_CODES
+    time, die = dac_wave(codes, lsb, glitch=hold_bump(1023, 1, die_lsb * lsb))
+    _, board = dac_wave(codes, lsb, glitch=hold_bump(512, 0, board_lsb * lsb))
+    path = tmp_path / "step.txt"
+    write_wave(path, time, package_columns(time, die, board))
+    figures = benchpost.step_figures(path)
+    assert figures["die_feedthrough_lsb"] == pytest.approx(abs(die_lsb), rel=0.01)
+    assert figures["board_feedthrough_lsb"] == pytest.approx(abs(board_lsb), rel=0.01)
+    assert figures["feedthrough_lsb"] == pytest.approx(0.45, rel=0.01)
+    assert figures["ring_late_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_package_step_reads_late_ringing(tmp_path):
+    lsb = 0.5e-3
+    codes = stimulus.STEP_CODES
+    time, volts = dac_wave(codes, lsb)
+    edge = stimulus.hold_edges(codes, stimulus.held_index(codes, 512))[1]
+    path = tmp_path / "step.txt"
+    write_wave(path, time, package_columns(time, volts, volts, ring=("v(vssdrv)", edge, 6e-9, 0.4e-3)))
+    assert benchpost.step_figures(path)["ring_late_mv"] == pytest.approx(0.4, rel=0.02)
+
+
+def test_package_step_ringing_before_5_ns_is_not_late(tmp_path):
+    lsb = 0.5e-3
+    codes = stimulus.STEP_CODES
+    time, volts = dac_wave(codes, lsb)
+    edge = stimulus.hold_edges(codes, stimulus.held_index(codes, 1023))[0]
+    columns = package_columns(time, volts, volts)
+    early = (time >= edge) & (time < edge + 4e-9)
+    columns["v(vddd)"] = columns["v(vddd)"] + np.where(early, 5e-3, 0.0)
+    path = tmp_path / "step.txt"
+    write_wave(path, time, columns)
+    assert benchpost.step_figures(path)["ring_late_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_package_step_without_a_rail_fails(tmp_path):
+    lsb = 0.5e-3
+    time, volts = dac_wave(stimulus.STEP_CODES, lsb)
+    columns = package_columns(time, volts, volts)
+    del columns["v(vdddrv)"]
+    path = tmp_path / "step.txt"
+    write_wave(path, time, columns)
+    with pytest.raises(measure.MeasureError, match="no v\\(vdddrv\\)"):
         benchpost.step_figures(path)
 
 
@@ -355,8 +446,8 @@ def test_time_grid_covers_both_measured_changes():
     up, down = stimulus.measured_changes(codes)
     assert (codes[up - 1], codes[up]) == (511, 512)
     assert (codes[down - 1], codes[down]) == (512, 511)
-    grid = np.array(stimulus.time_grid(codes))
-    for index in (up, down):
+    grid = np.array(stimulus.time_grid(codes, stimulus.step_changes(codes), stimulus.step_holds(codes)))
+    for index in stimulus.step_changes(codes):
         edge = stimulus.update_edge(cycles[index])
         window = grid[(grid >= edge) & (grid <= edge + stimulus.GRID_SPAN + 1e-15)]
         assert window[0] == pytest.approx(edge)
@@ -367,22 +458,21 @@ def test_time_grid_covers_both_measured_changes():
 
 def test_time_grid_covers_every_hold_edge():
     codes = stimulus.STEP_CODES
-    grid = np.array(stimulus.time_grid(codes))
-    for code in stimulus.FEEDTHROUGH_CODES:
-        for edge in stimulus.hold_edges(codes, stimulus.held_index(codes, code)):
+    grid = np.array(stimulus.time_grid(codes, stimulus.step_changes(codes), stimulus.step_holds(codes)))
+    for index in stimulus.step_holds(codes):
+        for edge in stimulus.hold_edges(codes, index):
             window = grid[(grid >= edge - 1e-15) & (grid <= edge + stimulus.FEEDTHROUGH_SPAN + 1e-15)]
             assert window.size == round(stimulus.FEEDTHROUGH_SPAN / stimulus.GRID_PITCH) + 1
 
 
 def test_only_the_step_stimuli_have_a_time_grid():
     assert "VGRID" in stimulus.include_text("step", stimulus.STEP_CODES)
-    assert "VGRID" in stimulus.include_text("step_sequence", stimulus.STEP_SEQUENCE_CODES, sequence=True)
     assert "VGRID" not in stimulus.include_text("ramp", stimulus.RAMP_CODES)
     assert "VGRID" not in stimulus.include_text("ramp_sequence", stimulus.RAMP_CODES, sequence=True)
 
 
 # SEQ in the stimulus
-@pytest.mark.parametrize("name", sorted(stimulus.BENCHES))
+@pytest.mark.parametrize("name", sorted(set(stimulus.BENCHES) - {"step"}))
 def test_seq_is_driven_like_the_code_bits(name):
     codes, high = stimulus.BENCHES[name]
     lines = stimulus.include_text(name, codes, high).splitlines()
@@ -405,16 +495,23 @@ def test_committed_stimulus_is_the_generators(tmp_path, name):
 def test_sequence_checks_read_the_order_at_512():
     order = list(range(31))
     order[15], order[3] = 3, 15
-    text = stimulus.sequence_checks_text(stimulus.STEP_SEQUENCE_CODES, order)
+    text = stimulus.sequence_checks_text(stimulus.STEP_CODES, order)
     assert "let new_cell_gate_v = v(xdut.sw3)[point]" in text
     assert "let row_cell_gate_v = v(xdut.sw15)[point]" in text
-    read = stimulus.update_edge(stimulus.code_cycles(stimulus.STEP_CODES)[6]) + stimulus.READ_DELAY
+    read = stimulus.update_edge(stimulus.code_cycles(stimulus.STEP_CODES)[11]) + stimulus.READ_DELAY
     assert f"let read_time = {read:.6g}" in text
 
 
 def test_sequence_checks_need_a_new_cell_at_512():
     with pytest.raises(ValueError, match="row-column"):
         stimulus.sequence_checks_text(stimulus.STEP_CODES, list(range(31)))
+
+
+def test_sequence_checks_need_512_at_their_index():
+    order = list(range(31))
+    order[15], order[3] = 3, 15
+    with pytest.raises(ValueError, match="not 512"):
+        stimulus.sequence_checks_text(stimulus.STEP_CODES, order, index=stimulus.SEQUENCE_FROM)
 
 
 # the cell decoder's outputs in the power bench

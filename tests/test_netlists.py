@@ -88,8 +88,7 @@ WHOLE_DAC = sorted(str(path) for path in pathlib.Path("benches").glob("*.sp")
 
 
 def test_every_whole_dac_bench_is_found():
-    assert {"benches/ramp.sp", "benches/step.sp", "benches/power.sp", "benches/ramp_sequence.sp",
-            "benches/step_sequence.sp"} <= set(WHOLE_DAC)
+    assert {"benches/ramp.sp", "benches/step.sp", "benches/power.sp", "benches/ramp_sequence.sp"} <= set(WHOLE_DAC)
 
 
 @pytest.mark.parametrize("deck", WHOLE_DAC)
@@ -98,5 +97,8 @@ def test_every_whole_dac_bench_drives_seq_through_50_ohm(deck):
     sources = [line.split() for path in stimuli for line in statements(path)]
     resistors = [words for words in sources if words[:3] == ["RSEQ", "seq_source", "SEQ"]]
     assert len(resistors) == 1 and resistors[0][3] == "50"
-    level = next(words[3] for words in sources if words[0] == "VSEQSRC")
-    assert level == ("{1*vddd}" if "_sequence" in deck else "{0*vddd}")
+    level = " ".join(next(words[3:] for words in sources if words[0] == "VSEQSRC"))
+    if deck == "benches/step.sp":
+        assert level.startswith("PWL(0 {0*vddd}") and level.endswith("{1*vddd})")
+    else:
+        assert level == ("{1*vddd}" if "_sequence" in deck else "{0*vddd}")

@@ -1,7 +1,7 @@
 * step_sequence checks, written by python -m soard.stimulus from rtl/soard_sequence.txt; do not edit
 .control
-* find the read point of the first 512
-let read_time = 1.93e-07
+* find the read point of the first 512 with SEQ high
+let read_time = 2.93e-07
 let point = 0
 while time[point] < read_time
   let point = point + 1

@@ -1,38 +1,0 @@
-* step_sequence stimulus, written by python -m soard.stimulus; do not edit
-.param tstop=2.15e-07
-
-* clock and reset through 50 ohm
-VCLKSRC clk_source 0 PULSE(0 {vddd} 5e-09 1e-10 1e-10 9.9e-09 2e-08)
-RCLK clk_source CLK 50
-VRSTSRC rst_source 0 PWL(0 0 3.5e-08 0 3.51e-08 {vddd})
-RRST rst_source RST_N 50
-
-* sequence mode high for the whole run, through 50 ohm
-VSEQSRC seq_source 0 {1*vddd}
-RSEQ seq_source SEQ 50
-
-* code bits through 50 ohm
-VCODE9 code_source9 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.2e-07 {1*vddd} 1.201e-07 {0*vddd} 1.6e-07 {0*vddd} 1.601e-07 {1*vddd} 2e-07 {1*vddd} 2.001e-07 {0*vddd})
-RCODE9 code_source9 CODE9 50
-VCODE8 code_source8 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 2e-07 {0*vddd} 2.001e-07 {1*vddd})
-RCODE8 code_source8 CODE8 50
-VCODE7 code_source7 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 2e-07 {0*vddd} 2.001e-07 {1*vddd})
-RCODE7 code_source7 CODE7 50
-VCODE6 code_source6 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 2e-07 {0*vddd} 2.001e-07 {1*vddd})
-RCODE6 code_source6 CODE6 50
-VCODE5 code_source5 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 2e-07 {0*vddd} 2.001e-07 {1*vddd})
-RCODE5 code_source5 CODE5 50
-VCODE4 code_source4 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 2e-07 {0*vddd} 2.001e-07 {1*vddd})
-RCODE4 code_source4 CODE4 50
-VCODE3 code_source3 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 2e-07 {0*vddd} 2.001e-07 {1*vddd})
-RCODE3 code_source3 CODE3 50
-VCODE2 code_source2 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 2e-07 {0*vddd} 2.001e-07 {1*vddd})
-RCODE2 code_source2 CODE2 50
-VCODE1 code_source1 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 2e-07 {0*vddd} 2.001e-07 {1*vddd})
-RCODE1 code_source1 CODE1 50
-VCODE0 code_source0 0 PWL(0 {0*vddd} 6e-08 {0*vddd} 6.01e-08 {1*vddd} 1.6e-07 {1*vddd} 1.601e-07 {0*vddd} 2e-07 {0*vddd} 2.001e-07 {1*vddd})
-RCODE0 code_source0 CODE0 50
-
-* time points over the measured changes, on a node of its own
-VGRID grid 0 PWL(0 0 1.75e-07 0 1.751e-07 0 1.752e-07 0 1.753e-07 0 1.754e-07 0 1.755e-07 0 1.756e-07 0 1.757e-07 0 1.758e-07 0 1.759e-07 0 1.76e-07 0 1.761e-07 0 1.762e-07 0 1.763e-07 0 1.764e-07 0 1.765e-07 0 1.766e-07 0 1.767e-07 0 1.768e-07 0 1.769e-07 0 1.77e-07 0 1.771e-07 0 1.772e-07 0 1.773e-07 0 1.774e-07 0 1.775e-07 0 1.776e-07 0 1.777e-07 0 1.778e-07 0 1.779e-07 0 1.78e-07 0 1.781e-07 0 1.782e-07 0 1.783e-07 0 1.784e-07 0 1.785e-07 0 1.786e-07 0 1.787e-07 0 1.788e-07 0 1.789e-07 0 1.79e-07 0 1.791e-07 0 1.792e-07 0 1.793e-07 0 1.794e-07 0 1.795e-07 0 1.796e-07 0 1.797e-07 0 1.798e-07 0 1.799e-07 0 1.8e-07 0 1.85e-07 0 1.851e-07 0 1.852e-07 0 1.853e-07 0 1.854e-07 0 1.855e-07 0 1.856e-07 0 1.857e-07 0 1.858e-07 0 1.859e-07 0 1.86e-07 0 1.861e-07 0 1.862e-07 0 1.863e-07 0 1.864e-07 0 1.865e-07 0 1.866e-07 0 1.867e-07 0 1.868e-07 0 1.869e-07 0 1.87e-07 0 1.95e-07 0 1.951e-07 0 1.952e-07 0 1.953e-07 0 1.954e-07 0 1.955e-07 0 1.956e-07 0 1.957e-07 0 1.958e-07 0 1.959e-07 0 1.96e-07 0 1.961e-07 0 1.962e-07 0 1.963e-07 0 1.964e-07 0 1.965e-07 0 1.966e-07 0 1.967e-07 0 1.968e-07 0 1.969e-07 0 1.97e-07 0 2.05e-07 0 2.051e-07 0 2.052e-07 0 2.053e-07 0 2.054e-07 0 2.055e-07 0 2.056e-07 0 2.057e-07 0 2.058e-07 0 2.059e-07 0 2.06e-07 0 2.061e-07 0 2.062e-07 0 2.063e-07 0 2.064e-07 0 2.065e-07 0 2.066e-07 0 2.067e-07 0 2.068e-07 0 2.069e-07 0 2.07e-07 0)
-RGRID grid 0 1k
