@@ -233,3 +233,28 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Serious
      - With SEQ high the bench checks the order without the table.
      - tb/soard_decoder_tb.sv judges SEQ high from the count of cells on, the one new cell of each step, the walk over all 31 cells and the generator's order file, and toggles SEQ on every code with the code held. The planted fault sequence_cell_twice (step 16 names cell 4 twice, so cell 21 never turns on) fails logic_bench with 11,775 failures.
+   * - S8
+     - In a package, with 1 nH in series with each supply and ground pin's 1 Ω, the clock feedthrough is 0.63 LSB at tt and 0.79 LSB at ff_1v98_105 with 1023 held, against the 0.5 LSB row and the 0.25 LSB target. The drivers' pair, ringing on its own wires, moves the on gates against the output's ground.
+     - Serious
+     - The step bench takes the package at every corner. spice/decap.spice holds five critically damped MIM banks (39,700 µm²): VSSDRV to VDDA, VDDD and VSSD each to VDDA, and one across each of the digital and drivers' pairs. VSSA gets none.
+     - The step bench with the package, rows settling, glitch, feedthrough, package_ringing and the SEQ-high rows at the three corners. The failure note Clock feedthrough through the bond wires holds the reproduced case (0.625 LSB at tt) and every arrangement tried. The 0.25 LSB target is missed at tt and ff_1v98_105 and stands in ``signoff/pending``.
+   * - P6
+     - With the package step at 537 CPU-s, CI's CPU would reach about 10.6 to 10.75 tt ramps.
+     - Serious
+     - The banks damp the wires critically, and the SEQ-high step runs in the package step's deck after the SEQ-low step, with one load and one 0 and 1023 segment, in place of a deck of its own.
+     - ``.ci/run`` prints the ratio (README, Benches and run times). The package step at tt took 6,744 time points for both modes, against 2,596 and 1,928 in the two decks on 1 Ω; the 3,500-point target for the step alone stands in ``signoff/pending``.
+   * - P7
+     - The kit's MIM and MOS capacitors have no loss in ngspice, so damping that silicon would give is missing from the bench.
+     - Serious
+     - Each bank is a MIM capacitor in series with a res_generic_po resistor of 2√(L/C) of its two-wire loop. No MOS capacitors.
+     - spice/decap.spice, simulated in every whole-DAC bench. The block's own row on its resistance belongs to its layout, which is not drawn yet.
+   * - P8
+     - A MOS decoupling of 40,000 µm² would add 200 to 1,000 transistors to a DAC that holds 2,090 of its 2,200.
+     - Serious
+     - MIM capacitors only, which add no transistors.
+     - tests/test_netlists.py counts the transistors of the whole DAC and of the power deck.
+   * - P9
+     - A column load on the bench's ground and an output read against it see VSSA's ringing 2.5 to 3.5 times weaker than an on-chip comparator does.
+     - Serious
+     - Every bench returns the column load to die-side VSSA and reads OUTP − VSSA. The package step also reads OUTP against the bench's ground and its rows hold the worse.
+     - benches/dac_fixture.inc, benches/analog_fixture.inc, benches/wake.sp, benches/driver.sp, the model's block deck and timing run; the step bench prints both readings (die_* and board_* figures). In the package the bench-ground reading was the worse at every corner.

@@ -1,5 +1,6 @@
 """Pins of soard and its decoder in the netlists, fixtures and benches."""
 
+import os
 import pathlib
 import re
 
@@ -102,3 +103,50 @@ def test_every_whole_dac_bench_drives_seq_through_50_ohm(deck):
         assert level.startswith("PWL(0 {0*vddd}") and level.endswith("{1*vddd})")
     else:
         assert level == ("{1*vddd}" if "_sequence" in deck else "{0*vddd}")
+
+
+# transistor count of the whole DAC
+KIT_CELLS = pathlib.Path("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+TRANSISTOR = re.compile(r"sky130_fd_pr__(n|p)fet_\w+")
+DAC_TRANSISTORS = 2200
+
+
+def subcircuits(paths):
+    """Each subcircuit's instance lines, by name, from SPICE files."""
+    bodies, current = {}, None
+    for path in paths:
+        for line in statements(path):
+            words = line.split(" $")[0].split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = bodies.setdefault(words[1].lower(), [])
+            elif keyword == ".ends":
+                current = None
+            elif current is not None:
+                current.append(words)
+    return bodies
+
+
+def transistors(bodies, name):
+    """Transistors under a subcircuit, with every instance expanded."""
+    total = 0
+    for words in bodies[name]:
+        if not words[0].upper().startswith("X"):
+            continue
+        model = next((word for word in reversed(words) if "=" not in word), "").lower()
+        if TRANSISTOR.fullmatch(model):
+            total += 1
+        elif model in bodies:
+            total += transistors(bodies, model)
+        elif not model.startswith("sky130_fd_pr__"):
+            raise AssertionError(f"subcircuit {model} of {name} is in no netlist read here")
+    return total
+
+
+def test_whole_dac_holds_at_most_2200_transistors():
+    kit = pathlib.Path(str(KIT_CELLS).replace("$PDK_ROOT", os.environ["PDK_ROOT"]))
+    bodies = subcircuits(sorted(pathlib.Path("spice").glob("*.spice")) + [kit])
+    assert transistors(bodies, "latch_driver") > 0 and transistors(bodies, "decap") == 0
+    count = transistors(bodies, "soard")
+    print(f"soard holds {count} transistors")
+    assert 1500 < count <= DAC_TRANSISTORS
