@@ -13,10 +13,9 @@ step
 
 .options reltol=1e-4
 * An 800 ps maximum step, with the 100 ps time grid of the stimulus over the
-* two measured changes, gives settling and glitch within 0.04 ns and 0.03 pV*s
-* of a 25 ps run at the three corners. The same grid over the clock edges of the
-* held codes gives the feedthrough within 0.002 LSB of a 200 ps step with a 25 ps
-* grid at tt.
+* measured changes and the clock edges of the held codes, gives every settling,
+* glitch and feedthrough figure in the package within 0.0002 ns, 0.001 pV*s and
+* 0.003 LSB of a 200 ps step at tt.
 .tran 10p {tstop} 0 800p
 
 .control
