@@ -89,3 +89,8 @@ The hold run at tt tried these arrangements in turn (1023 held, die-side and ben
      - 0.249
 
 Damping trades the two readings against each other. A low resistance on the drivers' ground bank holds the on gates closest to VDDA, but it lets the die's common mode ring against the bench through the six wires, which the bench-ground reading sees. With 3 Ω there, the bench-ground reading peaked about 0.19 mV within 150 ps of each rising clock edge. Critical damping on every bank gives the lowest worse-of-two reading of the arrangements tried.
+
+Run cost
+--------
+
+The undecoupled package step took 14,197 time points at tt against 2,596 on 1 Ω. With the banks damped near √(L/C) it took 5,281. Three further changes were run on the SEQ-low step at ff_1v98_105, which took 5,531 points there: clock-tree branches of clkbuf_4 in place of clkbuf_8 (5,386), of clkbuf_2 (5,437), and critical damping on every bank (4,942, the design). Most of the points sit within 2 ns of each clock edge, where the latches' and drivers' edges take 40 ps. The plan's 3,500 points for the step is not reached. The SEQ-high step now runs in the same deck after the SEQ-low step, sharing its load and its 0 and 1023 segment, and that deck took 6,744 points at tt, about what the two decks on 1 Ω took together with one more load.
