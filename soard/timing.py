@@ -172,8 +172,8 @@ def deck(header, netlist, cell=CELL, top=TOP, max_step=MAX_STEP):
         "VSENSEN OUTN_CELL OUTN 0",
         sink_source(cell),
         "",
-        "* 2 pF column load, kit MIM capacitor",
-        "XCOLUMN OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47",
+        "* 2 pF column load on chip, kit MIM capacitor to die-side VSSA",
+        "XCOLUMN OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47",
         "",
         "* clock and data through 50 ohm",
         f"VCLKSRC clk_source 0 PULSE(0 {{vddd}} {stimulus.RISE_DELAY:.6g} {stimulus.EDGE:.6g} "
@@ -191,7 +191,7 @@ def deck(header, netlist, cell=CELL, top=TOP, max_step=MAX_STEP):
     text += [".nodeset v(outp)=0.25 v(outn)=0.25", ""]
     text += [
         f".options reltol={RELTOL:g} chgtol={CHGTOL:g} itl1=1000",
-        f".save v(clk) v(outp) i(vsensep) v(sw{cell}) v(swb{cell})",
+        f".save v(clk) v(outp) v(vssa) i(vsensep) v(sw{cell}) v(swb{cell})",
         f".tran 10p {stop_time():.6g} 0 {max_step:.6g}",
         "",
         ".control",
@@ -200,7 +200,8 @@ def deck(header, netlist, cell=CELL, top=TOP, max_step=MAX_STEP):
         "rusage traniter tranpoints rejected totiter trantime > counts.txt",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata timing.txt v(clk) v(sw{cell}) v(swb{cell}) i(vsensep) v(outp)",
+        "let outp_die = v(outp) - v(vssa)",
+        f"wrdata timing.txt v(clk) v(sw{cell}) v(swb{cell}) i(vsensep) outp_die",
         ".endc",
         ".end",
     ]
@@ -297,13 +298,13 @@ def change(columns, cell, edge, to_outp):
                                    f"the wrong way for a change {'to' if to_outp else 'away from'} OUTP")
     total = mean_over(time, current, edge, stop) * WINDOW
     charge = total - before * (cross - edge) - after * (stop - cross)
-    output = float(np.interp(stop, time, columns["v(outp)"]) - np.interp(edge, time, columns["v(outp)"]))
+    output = float(np.interp(stop, time, columns["outp_die"]) - np.interp(edge, time, columns["outp_die"]))
     return Change(delay=cross - edge, charge=charge, step=step, output=output)
 
 
 def columns_of(path, cell):
     columns = measure.read_wrdata(path)
-    for name in ("v(clk)", f"v(sw{cell})", f"v(swb{cell})", "i(vsensep)", "v(outp)"):
+    for name in ("v(clk)", f"v(sw{cell})", f"v(swb{cell})", "i(vsensep)", "outp_die"):
         if name not in columns:
             raise measure.MeasureError(f"{path} has no {name} column")
     return columns

@@ -66,7 +66,7 @@ def waveform(delays, charges, clock_inverted=False, gates_swapped=False, current
         f"v(sw{timing.CELL})": sw,
         f"v(swb{timing.CELL})": swb,
         "i(vsensep)": current_sign * current,
-        "v(outp)": np.full_like(time, 0.25),
+        "outp_die": np.full_like(time, 0.25),
     }
 
 
@@ -144,9 +144,9 @@ def test_garbled_run_fails(tmp_path):
 
 def test_run_without_a_column_fails(tmp_path):
     columns = waveform(DELAYS, CHARGES)
-    del columns["v(outp)"]
+    del columns["outp_die"]
     write_run(tmp_path, columns)
-    with pytest.raises(measure.MeasureError, match="no v\\(outp\\)"):
+    with pytest.raises(measure.MeasureError, match="no outp_die"):
         timing.read_timing(tmp_path)
 
 
