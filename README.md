@@ -29,6 +29,8 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | OUTP | out | Ramp output, 0 to 0.5 V, into the on-chip load and the column load |
 | OUTN | out | Complementary output into an equal 500 Ω dump load |
 
+Each supply and ground pin has a pad and a bond wire of its own. The decap block ties the pairs together on the die, so the clock's edges return there rather than through the wires, and VSSA, against which the column circuits read OUTP, carries no decoupling. Give each pin its own bond wire and keep VSSA apart from the other grounds up to the package.
+
 ## Blocks
 
 | Block | File | Contents |
@@ -38,6 +40,7 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | steer_pair | spice/steer_pair.spice | Two pfet_01v8_lvt switches (8/0.35) |
 | latch_driver | spice/latch_driver.spice | Master-slave latch that takes D on the falling clock edge (on VDDD and VSSD), then cross-coupled NOR gates with delayed sensing that make the low crossing (on VDDDRV and VSSDRV) |
 | load | spice/load.spice | Two 500 Ω res_high_po resistors (5.73/7.53) to VSSA |
+| decap | spice/decap.spice | On-chip decoupling: five MIM banks, 79.6 pF in 39,700 µm² of capacitor area, each in series with a res_generic_po resistor of 2√(L/C) of its two bond wires (16 to 29 Ω): VDDD to VSSD 30 pF, VDDD and VSSD each to VDDA 10 pF, VSSDRV to VDDA 20 pF, VDDDRV to VSSDRV 10 pF |
 | decoder | rtl/soard_decoder.sv, rtl/soard_sequence.svh, spice/decoder.spice, rtl/routed_spice.tcl | Register, 5-to-31 thermometer decoder and the sequence table, run in ngspice through d_cosim and Verilator; the power bench also runs the flow's routed block as sky130_fd_sc_hd cells (build/rtl/decoder_routed.spice) |
 | soard | spice/soard.spice | Top level: blocks, the kit clock-buffer tree (one clkbuf_4, four clkbuf_8), a kit buf_2 between each decoder output and its latch, and estimated wire loads |
 
