@@ -20,14 +20,18 @@ BITS = 10
 FULL_SCALE = 2**BITS - 1
 CELL_WEIGHTS = [32] * UNARY + [1, 2, 4, 8, 16]
 
-# output levels of the cell sweep, past the largest full scale of any corner
-OUT_LEVELS = (0.0, 0.3, 0.6)
+# output levels of the sweep, past the largest full scale of any corner (0.591 V)
+SWEEP_STEP = 0.02
+SWEEP_TOP = 0.6
+LEVELS = tuple(round(index * SWEEP_STEP, 6) for index in range(round(SWEEP_TOP / SWEEP_STEP) + 1))
 
-# output levels of the CS node sweep; the on switch nears its linear region at the top
-CS_STEP = 0.02
-CS_LEVELS = tuple(round(index * CS_STEP, 6) for index in range(round(OUT_LEVELS[-1] / CS_STEP) + 1))
+# output levels of the CS node quadratic in the recovery term
+RECOVERY_LEVELS = (0.0, 0.3, 0.6)
 
-# The output is swept by a transient that moves it one CS_STEP a second, with a PWL corner
+# output level of the AC runs
+AC_LEVEL = 0.15
+
+# The output is swept by a transient that moves it one SWEEP_STEP a second, with a PWL corner
 # at every level so that a time point falls on each. In its HSPICE-compatible mode, which
 # the kit's models need, ngspice solves every point of a DC sweep from the start: the
 # block deck spent 5.7 of its 9 s in the 31-point sweep (489 iterations), against 0.8 s
@@ -74,13 +78,13 @@ def cell_ports():
 
 
 def sweep_seconds():
-    """Length of the transient that sweeps the output over CS_LEVELS."""
-    return (len(CS_LEVELS) - 1) * SWEEP_SECONDS_PER_STEP
+    """Length of the transient that sweeps the output over LEVELS."""
+    return (len(LEVELS) - 1) * SWEEP_SECONDS_PER_STEP
 
 
 def sweep_corners():
-    """Time and voltage pairs of VOUT's PWL: one corner at each CS level."""
-    return " ".join(f"{index * SWEEP_SECONDS_PER_STEP:g} {level:g}" for index, level in enumerate(CS_LEVELS))
+    """Time and voltage pairs of VOUT's PWL: one corner at each level."""
+    return " ".join(f"{index * SWEEP_SECONDS_PER_STEP:g} {level:g}" for index, level in enumerate(LEVELS))
 
 
 def output_ac_points():
@@ -107,7 +111,7 @@ def at_levels(columns, levels, path):
     times = columns["sweep"]
     picked = []
     for level in levels:
-        when = level / CS_STEP * SWEEP_SECONDS_PER_STEP
+        when = level / SWEEP_STEP * SWEEP_SECONDS_PER_STEP
         rows = np.flatnonzero(np.abs(times - when) <= SWEEP_TOLERANCE_S)
         if rows.size != 1:
             raise ModelError(f"{path} has {rows.size} time points at the output level {level:g} V (t = {when:g} s), not one")
@@ -182,7 +186,7 @@ def block_deck(header, netlist, noise=True):
         f"wrdata cs.txt {cs}",
         "",
         "* VBP's and the CS nodes' answer to a move of the output, and the output capacitance, at mid-range",
-        f"alter @vout[dc] = {OUT_LEVELS[1] / 2:g}",
+        f"alter @vout[dc] = {AC_LEVEL:g}",
         "alter @vout[acmag] = 1",
         f"ac lin {output_ac_points()} {VBP_FIT_HZ:g} {CAP_HZ:g}",
         f"wrdata {OUTPUT_AC_FILE} v(vbp) {cs} {sense} i(vload_sense)",
@@ -255,12 +259,11 @@ def column(columns, name, path):
 class Blocks:
     """What the model takes from the block runs at one corner and seed."""
 
-    levels: np.ndarray        # output voltages of the cell sweep
+    levels: np.ndarray        # output voltages of the sweep
     currents: np.ndarray      # cell currents into the output, levels by cells
     load_currents: np.ndarray  # current into the load at each level
     load_ground: np.ndarray   # the load's ground pin at each level, above node 0 by its 1 ohm
-    cs_levels: np.ndarray     # output voltages of the CS node sweep
-    cs_volts: np.ndarray      # CS node voltages, CS levels by cells
+    cs_volts: np.ndarray      # CS node voltages, levels by cells
     vbp: float
     vbc: float
     vbp_fit: complex          # VBP per volt of output with every cell on it, at VBP_FIT_HZ
@@ -278,12 +281,10 @@ class Blocks:
 def read_blocks(folder, noise=True):
     folder = pathlib.Path(folder)
     path = folder / "dc.txt"
-    dc = at_levels(read_columns(path), OUT_LEVELS, path)
-    levels = np.array(OUT_LEVELS)
+    dc = at_levels(read_columns(path), LEVELS, path)
     currents = np.column_stack([column(dc, f"i(vsense{cell})", path) for cell in range(CELLS)])
     cs_path = folder / "cs.txt"
-    cs_dc = at_levels(read_columns(cs_path), CS_LEVELS, cs_path)
-    cs_levels = np.array(CS_LEVELS)
+    cs_dc = at_levels(read_columns(cs_path), LEVELS, cs_path)
     cs_volts = np.column_stack([column(cs_dc, f"v(cs{cell})", cs_path) for cell in range(CELLS)])
     output_path = folder / OUTPUT_AC_FILE
     output = read_columns(output_path)
@@ -294,11 +295,10 @@ def read_blocks(folder, noise=True):
     cs = read_columns(folder / "ac_cs.txt")
     spectrum = read_columns(folder / "noise.txt") if noise else None
     return Blocks(
-        levels=levels,
+        levels=np.array(LEVELS),
         currents=currents,
         load_currents=-column(dc, "i(vload_sense)", path),
         load_ground=column(dc, "v(vssa_load)", path),
-        cs_levels=cs_levels,
         cs_volts=cs_volts,
         vbp=float(column(dc, "v(vbp)", path)[0]),
         vbc=float(column(dc, "v(vbc)", path)[0]),
@@ -342,27 +342,25 @@ def seeded(header):
 
 @dataclasses.dataclass
 class Cells:
-    """Each cell's current into an output at 0 V, its conductance and the load."""
+    """Each cell's current into an output, swept over the output range, and the load."""
 
     current: np.ndarray     # I_j at 0 V
-    conductance: np.ndarray  # g_j at 0 V
-    curvature: np.ndarray   # rise of g_j per volt of output
+    levels: np.ndarray      # output voltages of the sweep
+    drop: np.ndarray        # dI_j, the fall of I_j from 0 V to each level, levels by cells
     gm: np.ndarray          # dI_j / d(-VBP)
     load: float             # R_L
     capacitance: float      # output node to ground: load, column and every switch drain
-    cs_levels: np.ndarray   # output voltages at which the CS nodes were swept
-    cs_sweep: np.ndarray    # CS node voltage with the on switch at each of those outputs, levels by cells
-    cs_curve: np.ndarray    # quadratic through the sweep's points at OUT_LEVELS, coefficients by cell
+    cs_sweep: np.ndarray    # CS node voltage with the on switch at each level, levels by cells
+    cs_curve: np.ndarray    # quadratic through the sweep's points at RECOVERY_LEVELS, coefficients by cell
     cs_capacitance: np.ndarray
     cs_conductance: np.ndarray  # conductance into the CS node through its on switch
 
 
 def fit_cells(blocks):
-    """I_j(V) = I_j - g_j V - h_j V^2 through the three levels of the cell sweep."""
+    """I_j(V) = I_j - dI_j(V), with dI_j tabulated at every level of the sweep from 0 V."""
     levels = blocks.levels
-    drop = blocks.currents[0] - blocks.currents[1:]
-    basis = np.column_stack([levels[1:], levels[1:] ** 2])
-    conductance, curvature = np.linalg.solve(basis, drop)
+    if levels.size < 3 or levels[0] != 0 or not np.all(np.diff(levels) > 0):
+        raise ModelError(f"the cell sweep must rise from 0 V over three levels or more, not {levels}")
     loads = (levels[1:] - blocks.load_ground[1:]) / blocks.load_currents[1:]
     if not np.all(loads > 0):
         raise ModelError(f"the load draws no current from a positive output (R = {loads} ohm)")
@@ -372,24 +370,49 @@ def fit_cells(blocks):
     cs_admittance = 1 / blocks.cs_impedance
     if not np.all(cs_admittance.real > 0) or not np.all(cs_admittance.imag > 0):
         raise ModelError("a CS node impedance is not a conductance in parallel with a capacitance")
+    recovery = [int(np.argmin(np.abs(levels - level))) for level in RECOVERY_LEVELS]
     return Cells(
-        cs_levels=blocks.cs_levels.copy(),
+        levels=levels.copy(),
         cs_sweep=blocks.cs_volts.copy(),
-        cs_curve=np.polyfit(levels, blocks.cs_volts[[int(np.argmin(np.abs(blocks.cs_levels - level))) for level in levels]], 2),
+        cs_curve=np.polyfit(levels[recovery], blocks.cs_volts[recovery], 2),
         cs_capacitance=cs_admittance.imag / (2 * math.pi * CS_HZ),
         cs_conductance=cs_admittance.real,
         current=blocks.currents[0].copy(),
-        conductance=conductance,
-        curvature=curvature,
+        drop=blocks.currents[0] - blocks.currents,
         gm=blocks.gm.copy(),
         load=float(loads[-1]),
         capacitance=float(admittance.imag / omega),
     )
 
 
-def conductance_at(cells, volts):
-    """Secant conductance of each cell from 0 V to an output voltage."""
-    return cells.conductance + cells.curvature * volts
+def swept(cells, volts):
+    """dI_j and the output conductance -dI_j/dV of every cell at each output voltage, voltages by cells.
+
+    Between two levels each drop follows the cubic through both with the table's
+    slopes there, so a quadratic drop comes back exactly. An output past the sweep
+    is refused rather than extrapolated.
+    """
+    levels, table = cells.levels, cells.drop
+    volts = np.atleast_1d(np.asarray(volts, dtype=float))
+    outside = (volts < levels[0] - 1e-9) | (volts > levels[-1] + 1e-9)
+    if np.any(outside):
+        raise ModelError(f"an output of {volts[outside][0]:.4g} V lies outside the sweep, "
+                         f"{levels[0]:g} to {levels[-1]:g} V")
+    slopes = np.gradient(table, levels, axis=0, edge_order=2)
+
+    # interval of each voltage and its position in it
+    index = np.clip(np.searchsorted(levels, volts, side="right") - 1, 0, levels.size - 2)
+    width = (levels[index + 1] - levels[index])[:, None]
+    t = (volts - levels[index])[:, None] / width
+    low, high = table[index], table[index + 1]
+    slope_low, slope_high = slopes[index], slopes[index + 1]
+
+    # cubic Hermite value and slope
+    drop = ((2 * t**3 - 3 * t**2 + 1) * low + (t**3 - 2 * t**2 + t) * width * slope_low
+            + (3 * t**2 - 2 * t**3) * high + (t**3 - t**2) * width * slope_high)
+    conductance = ((6 * t**2 - 6 * t) * (low - high) / width + (3 * t**2 - 4 * t + 1) * slope_low
+                   + (3 * t**2 - 2 * t) * slope_high)
+    return drop, conductance
 
 
 # static output
@@ -401,12 +424,12 @@ def cell_states(codes, order=None):
 
 
 def output_volts(cells, states):
-    """V = R_L sum(I_j) / (1 + R_L sum(g_j)) over the cells that are on, g_j taken at V."""
+    """V = R_L sum(I_j - dI_j(V)) over the cells that are on, by fixed-point steps."""
     total_current = states @ cells.current
-    volts = cells.load * total_current
+    volts = np.minimum(cells.load * total_current, cells.levels[-1])
     for _ in range(50):
-        total_conductance = states @ cells.conductance + (states @ cells.curvature) * volts
-        updated = cells.load * total_current / (1 + cells.load * total_conductance)
+        drop, _ = swept(cells, volts)
+        updated = cells.load * (total_current - np.sum(states * drop, axis=1))
         if np.max(np.abs(updated - volts)) < 1e-12:
             return updated
         volts = updated
@@ -515,7 +538,7 @@ def ramp_waves(cells, blocks, codes, order=None):
     for cell in range(CELLS):
         on = states[state, cell] > 0.5
         level = np.where(on, level_p, level_n)
-        cs_sum += shares[cell] * np.interp(level, cells.cs_levels, cells.cs_sweep[:, cell])
+        cs_sum += shares[cell] * np.interp(level, cells.levels, cells.cs_sweep[:, cell])
 
     # VBP = gain (X - X low-passed by tau), from a settled start
     gain, tau = vbp_response(blocks)
@@ -544,8 +567,8 @@ def ramp_points(cells, blocks, codes, with_vbp=True, order=None):
 
     # each on cell's current moves by -gm dVBP
     vbp_at_reads = np.interp(reads, time, vbp)
-    total_conductance = states @ cells.conductance + (states @ cells.curvature) * outp
-    resistance = cells.load / (1 + cells.load * total_conductance)
+    _, conductance = swept(cells, outp)
+    resistance = cells.load / (1 + cells.load * np.sum(states * conductance, axis=1))
     current = -(states @ cells.gm) * vbp_at_reads
 
     # a cell that moves to OUTP brings its CS node to the OUTP level through its switch
@@ -767,7 +790,7 @@ def figures(cells, blocks, switching=None):
     coarse_inl, _, _ = linearity(coarse, volts[coarse])
     gain, tau = vbp_response(blocks)
     noise = output_noise(cells, blocks) if blocks.noise_hertz is not None else None
-    conductance = cells.conductance[0] + 2 * cells.curvature[0] * 0.5
+    conductance = float(swept(cells, 0.5)[1][0, 0])
     zout = 1 / conductance if conductance > 0 else math.inf
     values = {
         "dnl_lsb": float(np.max(np.abs(dnl))),

@@ -19,19 +19,17 @@ def make_blocks(currents=None, conductance=0.0, curvature=0.0, gain=1e-3, tau=75
     """
     weights = np.array(model.CELL_WEIGHTS, dtype=float)
     currents = UNIT * weights if currents is None else np.asarray(currents, dtype=float)
-    levels = np.array(model.OUT_LEVELS)
+    levels = np.array(model.LEVELS)
     g = conductance * weights
     h = curvature * weights
     table = currents[None, :] - g[None, :] * levels[:, None] - h[None, :] * levels[:, None] ** 2
-    cs_levels = np.array(model.CS_LEVELS)
-    cs_volts = 0.7 + cs_slope * cs_levels[:, None] + np.zeros((cs_levels.size, model.CELLS))
+    cs_volts = 0.7 + cs_slope * levels[:, None] + np.zeros((levels.size, model.CELLS))
     cs_admittance = 30e-6 * weights + 2j * math.pi * model.CS_HZ * 100e-15
     return model.Blocks(
         levels=levels,
         currents=table,
         load_currents=levels / LOAD,
         load_ground=np.zeros(levels.size),
-        cs_levels=cs_levels,
         cs_volts=cs_volts,
         vbp=0.52,
         vbc=0.55,
@@ -67,8 +65,9 @@ def test_linear_dac_has_no_error():
 def test_fit_returns_load_conductance_and_capacitance():
     cells = model.fit_cells(make_blocks(conductance=2e-10, curvature=1e-10))
     assert cells.load == pytest.approx(LOAD, rel=1e-12)
-    assert cells.conductance[0] == pytest.approx(32 * 2e-10, rel=1e-9)
-    assert cells.curvature[35] == pytest.approx(16 * 1e-10, rel=1e-9)
+    drop, conductance = model.swept(cells, [0.3, 0.5])
+    assert drop[0, 0] == pytest.approx(32 * (2e-10 * 0.3 + 1e-10 * 0.09), rel=1e-9)
+    assert conductance[1, 35] == pytest.approx(16 * (2e-10 + 2 * 1e-10 * 0.5), rel=1e-9)
     assert cells.capacitance == pytest.approx(2e-12 + 36 * 10e-15, rel=1e-9)
     assert cells.cs_capacitance[0] == pytest.approx(100e-15, rel=1e-9)
 
@@ -94,6 +93,74 @@ def test_conductance_bow_matches_its_equation():
     doubled = model.fit_cells(make_blocks(conductance=2 * per_lsb))
     inl_doubled, _, _ = model.linearity(codes, model.output_volts(doubled, states))
     assert np.max(inl_doubled) == pytest.approx(2 * np.max(inl), rel=0.03)
+
+
+def knee_blocks(scale=1.0):
+    """An ideal array whose cells lose current steeply near the top, like cascodes nearing triode."""
+    blocks = make_blocks()
+    weights = np.array(model.CELL_WEIGHTS, dtype=float)
+    knee = knee_drop(blocks.levels, scale)
+    blocks.currents = UNIT * weights[None, :] * (1 - knee[:, None])
+    return blocks
+
+
+def knee_drop(volts, scale=1.0):
+    return scale * 5e-4 * (np.exp((np.asarray(volts) - 0.5) / 0.03) - math.exp(-0.5 / 0.03))
+
+
+def test_knee_follows_its_equation():
+    # V = R_L I_on (1 - k(V)), solved by bisection on the knee itself, not on the table
+    cells = model.fit_cells(knee_blocks())
+    codes, states = all_codes()
+    volts = model.output_volts(cells, states)
+    lsb = LOAD * UNIT
+    for code in (256, 768, 1023):
+        low, high = 0.0, LOAD * UNIT * code
+        for _ in range(80):
+            middle = (low + high) / 2
+            if middle < LOAD * UNIT * code * (1 - knee_drop(middle)):
+                low = middle
+            else:
+                high = middle
+        assert volts[code] == pytest.approx(low, abs=1e-3 * lsb)
+
+    # the knee bends the top by 0.4 LSB, so a doubled or flipped drop shows
+    inl, _, _ = model.linearity(codes, volts)
+    assert 0.3 < np.max(inl) < 0.5
+    for scale in (2.0, -1.0):
+        moved = model.fit_cells(knee_blocks(scale))
+        other, _, _ = model.linearity(codes, model.output_volts(moved, states))
+        assert np.max(np.abs(other - inl)) > 0.2
+
+
+def test_swept_conductance_is_the_slope_of_the_drop():
+    cells = model.fit_cells(knee_blocks())
+    volts = np.linspace(0.005, 0.595, 60)
+    drop, conductance = model.swept(cells, volts)
+    expected = UNIT * 32 * knee_drop(volts)
+    assert np.max(np.abs(drop[:, 0] - expected)) < 0.02 * expected[-1]
+    step = 1e-6
+    upper, _ = model.swept(cells, volts + step)
+    assert np.allclose(conductance, (upper - drop) / step, rtol=1e-3, atol=1e-12)
+
+
+def test_output_past_the_sweep_fails():
+    blocks = make_blocks(currents=UNIT * np.array(model.CELL_WEIGHTS, dtype=float) * 0.62 / (LOAD * UNIT * 1023))
+    cells = model.fit_cells(blocks)
+    with pytest.raises(model.ModelError, match="outside the sweep"):
+        model.output_volts(cells, model.cell_states([1023]))
+
+
+@pytest.mark.parametrize("levels", [[0.02, 0.04, 0.06], [0.0, 0.04, 0.02], [0.0, 0.3]])
+def test_garbled_sweep_levels_fail(levels):
+    blocks = make_blocks()
+    blocks.levels = np.array(levels)
+    blocks.currents = blocks.currents[:len(levels)]
+    blocks.cs_volts = blocks.cs_volts[:len(levels)]
+    blocks.load_currents = blocks.load_currents[:len(levels)]
+    blocks.load_ground = blocks.load_ground[:len(levels)]
+    with pytest.raises(model.ModelError, match="cell sweep must rise from 0 V"):
+        model.fit_cells(blocks)
 
 
 def test_missing_code_is_found():
@@ -202,7 +269,7 @@ def test_vbp_term_follows_the_ramp():
 def test_cs_sum_takes_each_switch_at_its_own_output():
     # CS nodes that follow the output at 0.1 V/V up to 0.3 V and at 0.5 V/V above it
     blocks = make_blocks()
-    levels = np.array(model.CS_LEVELS)
+    levels = np.array(model.LEVELS)
     blocks.cs_volts[:] = (0.7 + 0.1 * levels + 0.4 * np.clip(levels - 0.3, 0, None))[:, None]
     cells = model.fit_cells(blocks)
     codes = stimulus.RAMP_CODES
@@ -228,7 +295,7 @@ def test_cs_node_below_outp_starts_at_outp(monkeypatch):
     # CS nodes 0.2 V above a grounded output sit below OUTP near full scale, so the
     # switch that turns on there conducts backwards and lifts its node to OUTP first
     blocks = make_blocks()
-    blocks.cs_volts[:] = (0.2 + 0.1 * np.array(model.CS_LEVELS))[:, None]
+    blocks.cs_volts[:] = (0.2 + 0.1 * np.array(model.LEVELS))[:, None]
     cells = model.fit_cells(blocks)
     offsets = {}
     monkeypatch.setattr(model, "cs_recovery",
@@ -276,8 +343,8 @@ def test_coarse_codes_are_the_ramp_codes():
 def write_results(folder, blocks):
     sense = " ".join(f"i(vsense{cell})" for cell in range(model.CELLS))
     cs_names = [f"v(cs{cell})" for cell in range(model.CELLS)]
-    # the block deck sweeps the output by a transient, one CS step a second
-    seconds = model.SWEEP_SECONDS_PER_STEP / model.CS_STEP
+    # the block deck sweeps the output by a transient, one step a second
+    seconds = model.SWEEP_SECONDS_PER_STEP / model.SWEEP_STEP
     rows = [f"time {sense} i(vload_sense) v(vssa_load) v(vbp) v(vbc)"]
     for index, level in enumerate(blocks.levels):
         values = [level * seconds, *blocks.currents[index], -blocks.load_currents[index], blocks.load_ground[index],
@@ -286,7 +353,7 @@ def write_results(folder, blocks):
     (folder / "dc.txt").write_text("\n".join(rows) + "\n")
     rows = [f"time {' '.join(cs_names)}"]
     rows += [" ".join(f"{value:.12e}" for value in [level * seconds, *blocks.cs_volts[index]])
-             for index, level in enumerate(blocks.cs_levels)]
+             for index, level in enumerate(blocks.levels)]
     (folder / "cs.txt").write_text("\n".join(rows) + "\n")
 
     def complex_file(name, names, values):
@@ -358,7 +425,7 @@ def test_the_sweep_lands_on_every_level():
     deck = model.block_deck("header.spice", "cells.spice", noise=False)
     source = next(line for line in deck.splitlines() if line.startswith("VOUT "))
     corners = source.split("PWL(")[1].rstrip(")").split()
-    assert [float(value) for value in corners[1::2]] == pytest.approx(model.CS_LEVELS)
+    assert [float(value) for value in corners[1::2]] == pytest.approx(model.LEVELS)
     assert f"tran 1 {model.sweep_seconds():g} 0 1" in deck.splitlines()
 
 
@@ -370,10 +437,9 @@ def test_load_is_taken_from_its_own_ground():
 
 
 def test_cs_sweep_at_other_levels_fails(tmp_path):
-    blocks = make_blocks()
-    blocks.cs_levels = blocks.cs_levels[:-1]
-    blocks.cs_volts = blocks.cs_volts[:-1]
-    write_results(tmp_path, blocks)
+    write_results(tmp_path, make_blocks())
+    lines = (tmp_path / "cs.txt").read_text().splitlines()
+    (tmp_path / "cs.txt").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(model.ModelError, match="cs.txt has 0 time points at the output level 0.6 V"):
         model.read_blocks(tmp_path)
 
@@ -413,9 +479,9 @@ def test_block_results_without_a_cell_fail(tmp_path):
 
 def test_block_results_at_other_levels_fail(tmp_path):
     blocks = make_blocks()
-    blocks.levels = np.array([0.0, 0.25, 0.5])
+    blocks.levels = blocks.levels + model.SWEEP_STEP / 2
     write_results(tmp_path, blocks)
-    with pytest.raises(model.ModelError, match="0 time points at the output level 0.3 V"):
+    with pytest.raises(model.ModelError, match="0 time points at the output level 0 V"):
         model.read_blocks(tmp_path)
 
 
