@@ -66,6 +66,11 @@ NOISE_LEVEL = 0.5
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
+# top level with the estimated wire loads of OUTP and the CS nodes
+TOP_LEVEL = pathlib.Path(__file__).resolve().parent.parent / "spice" / "soard.spice"
+WIRE_LINE = re.compile(r"^C\w*\s+(OUTP|CS(\d+))\s+\S+\s+([0-9.]+(?:e[+-]?\d+)?)([fpn]?)\s*$", re.IGNORECASE)
+WIRE_UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
 
 class ModelError(ValueError):
     pass
@@ -354,6 +359,27 @@ class Cells:
     cs_curve: np.ndarray    # quadratic through the sweep's points at RECOVERY_LEVELS, coefficients by cell
     cs_capacitance: np.ndarray
     cs_conductance: np.ndarray  # conductance into the CS node through its on switch
+    wire_output: float = 0.0    # top-level wiring on OUTP, which the block deck lacks
+    wire_cs: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(CELLS))  # and on each CS node
+
+
+def wire_loads(path=TOP_LEVEL):
+    """Estimated wire capacitance on OUTP and on each CS node, from the top level's plain capacitors."""
+    output, cs = 0.0, np.zeros(CELLS)
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read the top level {path}: {error.strerror}") from error
+    for line in lines:
+        match = WIRE_LINE.match(line.strip())
+        if not match:
+            continue
+        farads = float(match.group(3)) * WIRE_UNITS[match.group(4).lower()]
+        if match.group(2) is None:
+            output += farads
+        elif int(match.group(2)) < CELLS:
+            cs[int(match.group(2))] += farads
+    return output, cs
 
 
 def fit_cells(blocks):
@@ -371,7 +397,10 @@ def fit_cells(blocks):
     if not np.all(cs_admittance.real > 0) or not np.all(cs_admittance.imag > 0):
         raise ModelError("a CS node impedance is not a conductance in parallel with a capacitance")
     recovery = [int(np.argmin(np.abs(levels - level))) for level in RECOVERY_LEVELS]
+    wire_output, wire_cs = wire_loads()
     return Cells(
+        wire_output=wire_output,
+        wire_cs=wire_cs,
         levels=levels.copy(),
         cs_sweep=blocks.cs_volts.copy(),
         cs_curve=np.polyfit(levels[recovery], blocks.cs_volts[recovery], 2),
@@ -497,40 +526,62 @@ TIME_STEP = 20e-12
 def ramp_timing(codes):
     """Switch times, read times and the time grid of a ramp played at 50 MS/s."""
     cycles = stimulus.code_cycles(codes)
-    # The switches change at the update edge here. Their delay, under 1.3 ns, moves the
-    # read points 18 ns later by under 0.01 LSB.
+    # The switches change at the update edge here. Their delay, under 1.3 ns at the CI
+    # corners, moves the read points 18 ns later by under 0.01 LSB there. At 1.62 V and
+    # 105 C the output settles at up to 4.7 ns near full scale, so the delay counts there.
     switches = np.array([stimulus.update_edge(cycle) for cycle in cycles])
     reads = np.array([stimulus.update_edge(cycle) + stimulus.READ_DELAY for cycle in cycles])
     time = np.arange(0, reads[-1] + TIME_STEP, TIME_STEP)
     return switches, reads, time
 
 
+def output_time_constants(cells, states, volts):
+    """Time constant of an output held by the cells that are on, one for each state.
+
+    Each on cell's CS node follows the output at the slope s_j of its sweep, so
+    its capacitance adds s_j C_CS,j to the output's: tau = R_L (C_out + sum(s_j C_CS,j)).
+    The switch nears its linear region at the top of the range, where s_j rises
+    from about 0.1 towards 1.
+    """
+    slopes = np.gradient(cells.cs_sweep, cells.levels, axis=0, edge_order=2)
+    following = np.column_stack([np.interp(volts, cells.levels, slopes[:, cell]) for cell in range(CELLS)])
+    cs_capacitance = cells.cs_capacitance + cells.wire_cs
+    return cells.load * (cells.capacitance + cells.wire_output + np.sum(states * following * cs_capacitance, axis=1))
+
+
+def settle(time, switches, target, taus):
+    """A node that follows a target waveform with the time constant of the state in force, from a settled start.
+
+    taus holds one time constant per state, the start state first.
+    """
+    state = np.searchsorted(switches, time, side="right")
+    decay = np.exp(-np.diff(time, prepend=time[0]) / taus[state])
+    wave = np.empty_like(time)
+    value = target[0]
+    for index in range(time.size):
+        value = target[index] + (value - target[index]) * decay[index]
+        wave[index] = value
+    return wave
+
+
 def ramp_waves(cells, blocks, codes, order=None):
     """Output, CS sum and VBP waveforms of a ramp, on the grid of ramp_timing.
 
-    Both outputs move to each code's static level with the output time constant
-    after the switches change, from the reset state, code 0. Every CS node sits
-    at its swept level for the output that its switch conducts to, so the CS sum
-    X = sum(w_j V_CS,j) carries the switch's own curve, which steepens as the
-    output nears full scale. VBP answers X through vbp_response.
+    Both outputs move to each code's static level after the switches change, from
+    the reset state, code 0, each with the time constant of the cells on it. Every
+    CS node sits at its swept level for the output that its switch conducts to, so
+    the CS sum X = sum(w_j V_CS,j) carries the switch's own curve, which steepens
+    as the output nears full scale. VBP answers X through vbp_response.
     """
     states = np.vstack([cell_states([0]), cell_states(codes, order)])
     outp = output_volts(cells, states)
     outn = output_volts(cells, 1 - states)
     switches, reads, time = ramp_timing(codes)
-    tau_out = cells.load * cells.capacitance
 
-    # output waveforms, and the state in force at each time
-    level_p = np.full_like(time, outp[0])
-    level_n = np.full_like(time, outn[0])
-    for index, switch in enumerate(switches, start=1):
-        after = time >= switch
-        settle = np.exp(-(time[after] - switch) / tau_out)
-        at_switch_p = np.interp(switch, time, level_p)
-        at_switch_n = np.interp(switch, time, level_n)
-        level_p[after] = outp[index] + (at_switch_p - outp[index]) * settle
-        level_n[after] = outn[index] + (at_switch_n - outn[index]) * settle
+    # state in force at each time, and the output waveforms
     state = np.searchsorted(switches, time, side="right")
+    level_p = settle(time, switches, outp[state], output_time_constants(cells, states, outp))
+    level_n = settle(time, switches, outn[state], output_time_constants(cells, 1 - states, outn))
 
     # CS sum, each on cell at its OUTP level and each off cell at its OUTN level
     shares = cs_shares(blocks)
@@ -555,35 +606,42 @@ def ramp_points(cells, blocks, codes, with_vbp=True, order=None):
     """Output at the read point of each code of a ramp played at 50 MS/s.
 
     VBP moves every on cell's current by its gm, and a cell that turns on
-    recovers its CS node from its OUTN level to its OUTP level.
+    recovers its CS node from its OUTN level to its OUTP level. The output
+    follows its static level and these currents through its time constant.
     """
-    states = cell_states(codes, order)
+    states = np.vstack([cell_states([0]), cell_states(codes, order)])
     outp = output_volts(cells, states)
     outn = output_volts(cells, 1 - states)
     if not with_vbp:
-        return outp
+        return outp[1:]
     switches, reads, _ = ramp_timing(codes)
     time, _, _, vbp = ramp_waves(cells, blocks, codes, order)
+    state = np.searchsorted(switches, time, side="right")
 
     # each on cell's current moves by -gm dVBP
-    vbp_at_reads = np.interp(reads, time, vbp)
     _, conductance = swept(cells, outp)
     resistance = cells.load / (1 + cells.load * np.sum(states * conductance, axis=1))
-    current = -(states @ cells.gm) * vbp_at_reads
+    current = -(states @ cells.gm)[state] * vbp
 
     # a cell that moves to OUTP brings its CS node to the OUTP level through its switch
-    start = cell_states([0])[0]
-    start_outn = float(output_volts(cells, 1 - start[None, :])[0])
-    before = np.vstack([start, states[:-1]])
-    before_outn = np.concatenate([[start_outn], outn[:-1]])
-    for index, switch in enumerate(switches):
-        turned_on = np.flatnonzero((states[index] > 0.5) & (before[index] < 0.5))
-        # A CS node below OUTP is charged from OUTP through the switch, which then conducts backwards.
-        offset = np.maximum(cs_volts(cells, before_outn[index]), outp[index]) - cs_volts(cells, outp[index])
-        for later in range(index, len(codes)):
-            elapsed = reads[later] - switch
-            current[later] += sum(cs_recovery(cells, cell, offset[cell], elapsed) for cell in turned_on)
-    return outp + resistance * current
+    for index, switch in enumerate(switches, start=1):
+        turned_on = np.flatnonzero((states[index] > 0.5) & (states[index - 1] < 0.5))
+        start = cs_volts(cells, outn[index - 1])
+        offset = np.maximum(start, outp[index]) - cs_volts(cells, outp[index])
+        after = time >= switch
+        for cell in turned_on:
+            current[after] += cs_recovery(cells, cell, offset[cell], time[after] - switch)
+
+        # A CS node below OUTP is charged from OUTP through the switch, which then conducts
+        # backwards with OUTP as its source and lifts the node within a few steps of the grid.
+        # That charge leaves OUTP at the switch, so it goes into the first step.
+        lifted = np.maximum(outp[index] - start, 0) * (cells.cs_capacitance + cells.wire_cs)
+        current[int(np.argmax(after))] -= lifted[turned_on].sum() / TIME_STEP
+
+    # output through its time constant
+    target = outp[state] + resistance[state] * current
+    wave = settle(time, switches, target, output_time_constants(cells, states, outp))
+    return np.interp(reads, time, wave)
 
 
 def cs_volts(cells, output):
@@ -602,13 +660,12 @@ def cs_recovery(cells, cell, offset, elapsed):
     """
     current = cells.current[cell]
     tau = cells.cs_capacitance[cell] / cells.cs_conductance[cell]
+    elapsed = np.asarray(elapsed, dtype=float)
     if offset >= 0:
-        return offset * cells.cs_capacitance[cell] / tau * math.exp(-elapsed / tau)
+        return offset * cells.cs_capacitance[cell] / tau * np.exp(-elapsed / tau)
     start = math.exp(offset * cells.cs_conductance[cell] / current)
     exponent = math.log(start / (1 - start)) + elapsed / tau
-    if exponent > 700:
-        return 0.0
-    return -current / (math.exp(exponent) + 1)
+    return -current / (np.exp(np.minimum(exponent, 700)) + 1)
 
 
 # output noise

@@ -260,10 +260,10 @@ def test_vbp_term_follows_the_ramp():
     expected = -LOAD * cells.gm.sum() * 1e-3 * 75e-9 * slope
     assert expected * 1.05 < moved[-1] - static[-1] < expected * 0.6
 
-    # with VBP held still only the CS recovery is left, which has faded by the last code
+    # with VBP held still only the CS recovery and the output's settling are left, both faded by the last code
     quiet = make_blocks(gain=1e-8, tau=75e-9)
     recovery = model.ramp_points(model.fit_cells(quiet), quiet, codes) - static
-    assert abs(recovery[-1]) < abs(expected) / 1000
+    assert abs(recovery[-1]) < abs(expected) / 100
 
 
 def test_cs_sum_takes_each_switch_at_its_own_output():
@@ -284,8 +284,8 @@ def test_cs_sum_takes_each_switch_at_its_own_output():
         low = float(model.output_volts(cells, 1 - state[None, :])[0])
         curve = lambda volts: 0.7 + 0.1 * volts + 0.4 * max(volts - 0.3, 0)
         expected = shares @ np.where(state > 0.5, curve(high), curve(low))
-        assert np.interp(reads[index], time, cs_sum) == pytest.approx(expected, abs=1e-6)
-        assert np.interp(reads[index], time, outp) == pytest.approx(high, rel=1e-6)
+        assert np.interp(reads[index], time, cs_sum) == pytest.approx(expected, abs=1e-5)
+        assert np.interp(reads[index], time, outp) == pytest.approx(high, rel=1e-5)
 
     # at code 0 every switch conducts to OUTN at full scale, on the steep part of the curve
     assert np.interp(reads[0], time, cs_sum) == pytest.approx(0.7 + 0.1 * 0.5 + 0.4 * 0.2, abs=1e-6)
@@ -312,8 +312,43 @@ def test_cs_node_below_outp_starts_at_outp(monkeypatch):
     # at code 991 the node would start at 0.2 V, below OUTP, so it starts at OUTP
     last = codes.index(991)
     assert 0.2 + 0.1 * outn[last - 1] < outp[last]
-    assert offsets[31][last - len(codes)] == pytest.approx(outp[last] - (0.2 + 0.1 * outp[last]), abs=1e-9)
-    assert offsets[31][last - len(codes)] > 0.2
+    assert offsets[31][-1] == pytest.approx(outp[last] - (0.2 + 0.1 * outp[last]), abs=1e-9)
+    assert offsets[31][-1] > 0.2
+
+
+def test_output_time_constant_counts_the_cs_nodes_that_follow():
+    # every CS node follows the output at 0.1 V/V, so each on cell adds a tenth of its CS capacitance
+    cells = model.fit_cells(make_blocks(cs_slope=0.1))
+    states = model.cell_states([0, 16, 1023])
+    taus = model.output_time_constants(cells, states, np.array([0.0, 0.008, 0.5]))
+    base = LOAD * (cells.capacitance + cells.wire_output)
+    node = cells.cs_capacitance + cells.wire_cs
+    assert taus[0] == pytest.approx(base, rel=1e-9)
+    assert taus[1] == pytest.approx(base + LOAD * 0.1 * node[35], rel=1e-9)
+    assert taus[2] == pytest.approx(base + LOAD * 0.1 * node.sum(), rel=1e-9)
+
+
+def test_settle_follows_each_state_with_its_own_time_constant():
+    time = np.arange(0, 40e-9, 1e-12)
+    switches = np.array([10e-9, 25e-9])
+    target = np.array([0.0, 1.0, 3.0])[np.searchsorted(switches, time, side="right")]
+    wave = model.settle(time, switches, target, np.array([1e-9, 2e-9, 5e-9]))
+    first = 1 - math.exp(-15e-9 / 2e-9)
+    assert np.interp(5e-9, time, wave) == pytest.approx(0.0, abs=1e-12)
+    assert np.interp(25e-9 - 1e-12, time, wave) == pytest.approx(first, rel=1e-5)
+    assert np.interp(35e-9, time, wave) == pytest.approx(3 + (first - 3) * math.exp(-10e-9 / 5e-9), rel=1e-4)
+
+
+def test_wire_loads_are_read_from_the_top_level(tmp_path):
+    path = tmp_path / "soard.spice"
+    path.write_text("* wires\nCWOUTP OUTP VSSA 200f\nCWCS3 CS3 VSSA 25f\nCWCS12 CS12 VSSA 0.03p\n"
+                    "CWD0 DB0 VSSD 10f\nCWOUTN OUTN VSSA 200f\n")
+    output, cs = model.wire_loads(path)
+    assert output == pytest.approx(200e-15)
+    assert cs[3] == pytest.approx(25e-15) and cs[12] == pytest.approx(30e-15)
+    assert np.count_nonzero(cs) == 2
+    with pytest.raises(model.ModelError, match="cannot read the top level"):
+        model.wire_loads(tmp_path / "missing.spice")
 
 
 def test_white_noise_through_the_output_pole():
