@@ -352,7 +352,7 @@ class Cells:
     current: np.ndarray     # I_j at 0 V
     levels: np.ndarray      # output voltages of the sweep
     drop: np.ndarray        # dI_j, the fall of I_j from 0 V to each level, levels by cells
-    gm: np.ndarray          # dI_j / d(-VBP)
+    gm: np.ndarray          # rise of I_j per volt fall of VBP
     load: float             # R_L
     capacitance: float      # output node to ground: load, column and every switch drain
     cs_sweep: np.ndarray    # CS node voltage with the on switch at each level, levels by cells
