@@ -85,7 +85,7 @@ The project adds its own rows for findings of the design review; the datasheet l
 | model_agreement_corners: the same at the extreme corners | ≤ 0.1 LSB | ss_1v62_m40, ff_1v98_105 | 0.0549, 0.0303 | model and extracted, ramp |
 | dnl_nominal: the model's DNL without mismatch, which carries the DNL fault | ≤ 0.8 LSB | every corner | 0.067, 0.066, 0.073 | model, model |
 
-The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.05 LSB. With g dropped, doubled or of the wrong sign the model misses the ramp at tt by 0.061, 0.075 and 0.126 LSB (doc/model_agreement.rst). model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds, on the ramp with SEQ high, and `make mismatch` gives every seed of the ramp with SEQ low. model_agreement_corners holds the VBP and CS recovery terms where they are largest (design review S7, doc/model_agreement.rst).
+The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.05 LSB. With the cells' swept conductance dropped, doubled or of the wrong sign the model misses the ramp at tt by 0.059, 0.047 and 0.110 LSB, so the row catches a dropped or flipped conductance but no longer a doubled one (doc/model_agreement.rst). model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds, on the ramp with SEQ high, and `make mismatch` gives every seed of the ramp with SEQ low. model_agreement_corners holds the VBP and CS recovery terms where they are largest (design review S7, doc/model_agreement.rst).
 
 ### Sequence mode
 
@@ -107,7 +107,7 @@ The tolerance of a mode is the largest gradient for which the model's worst INL 
 
 ### Model
 
-soard/model.py reads like its equations. From the block run it takes each cell's current I_j, its output conductance g_j and the conductance's rise h_j with the output, and the load R_L, and gives the output of code c as V(c) = R_L ΣI_j / (1 + R_L Σ(g_j + h_j V)) over the cells that c turns on, with DNL and INL over all 1024 codes by endpoint fit and monotonicity. For the coarse ramp at 50 MS/s it adds VBP's answer to the moving CS nodes, each on its own swept level for the output that its switch conducts to, and the recovery of the CS node of each cell that turns on. VBP's answer is a first-order high-pass fitted to the 1 MHz point of an AC run, and the bench fails when the fit misses the 4 MHz point by more than 15 %. At nominal the model bench also runs a short transient of the clock tree from the CLK pin, one branch of nine latch_drivers and a unary change on its steer_pair into the load, with every supply and ground through 1 Ω. It takes from it the delay from the update edge to the switch crossing and the charge that a change puts into OUTP beyond its step, at two cell currents, so that every cell that changes at 511 to 512 gets its own. Settling and glitch come from these and the output time constant, and noise from `.noise` of a held full-scale state (soard/timing.py). `python3 -m soard.model --corner ss_1v62_m40 --codes 64` runs the block deck through `signoff sim` and prints INL and DNL at the 64 coarse codes and over all codes, and `make model` runs it at the three corners, nominal and on 20 seeds. A seeded sample is one ngspice load, about 3 to 5 CPU-s on this machine kind, and a nominal sample with its transient about 50 to 60 s. The equations, the block deck and the agreement are in doc/model_agreement.rst, with a failure note in doc/failures.
+soard/model.py reads like its equations. From the block run it takes each cell's current I_j at 0 V and its fall dI_j(V) over the whole output sweep, 0 to 0.6 V on a 20 mV grid, and the load R_L, and gives the output of code c as V(c) = R_L Σ(I_j − dI_j(V)) over the cells that c turns on, with DNL and INL over all 1024 codes by endpoint fit and monotonicity. For the coarse ramp at 50 MS/s it adds VBP's answer to the moving CS nodes, each on its own swept level for the output that its switch conducts to, and the recovery of the CS node of each cell that turns on. The output follows these with a time constant that counts the CS nodes that follow it, which grows from 1.82 ns at code 0 to 4.36 ns at code 1023 at ff, 1.62 V, 105 C (doc/failures/model-hot-low-supply.rst). VBP's answer is a first-order high-pass fitted to the 1 MHz point of an AC run, and the bench fails when the fit misses the 4 MHz point by more than 15 %. At nominal the model bench also runs a short transient of the clock tree from the CLK pin, one branch of nine latch_drivers and a unary change on its steer_pair into the load, with every supply and ground through 1 Ω. It takes from it the delay from the update edge to the switch crossing and the charge that a change puts into OUTP beyond its step, at two cell currents, so that every cell that changes at 511 to 512 gets its own. Settling and glitch come from these and the output time constant, and noise from `.noise` of a held full-scale state (soard/timing.py). `python3 -m soard.model --corner ss_1v62_m40 --codes 64` runs the block deck through `signoff sim` and prints INL and DNL at the 64 coarse codes and over all codes, and `make model` runs it at the three corners, nominal and on 20 seeds. A seeded sample is one ngspice load, about 3 to 5 CPU-s on this machine kind, and a nominal sample with its transient about 50 to 60 s. The equations, the block deck and the agreement are in doc/model_agreement.rst, with a failure note in doc/failures.
 
 ### Decoder benches
 
