@@ -14,12 +14,12 @@ Each corner and seed gets one block deck: bias_gen, the extracted cs_array (inst
    * - Analysis
      - Measurement
      - Used for
-   * - Sweep of the output from 0 to 0.6 V in 20 mV steps, read at 0, 0.3 and 0.6 V
+   * - Sweep of the output from 0 to 0.6 V in 20 mV steps, read at every step
      - Each cell's current, the load current and the load's ground
-     - I_j, g_j and its rise with the output, R_L
-   * - The same sweep, read at every step
+     - I_j and its fall dI_j(V) over the whole range, R_L
+   * - The same sweep
      - Each CS node with its switch conducting to the output
-     - The CS sum that disturbs VBP, and the CS levels of the recovery term
+     - The CS sum that disturbs VBP, the CS levels of the recovery term, and how far each CS node follows the output
    * - AC from 1 to 100 MHz in 3 MHz steps, every cell on the moving output, read at 1 MHz
      - VBP and every CS node per volt of output
      - VBP's answer to the CS sum and its time constant
@@ -46,16 +46,18 @@ One sample takes one ngspice load and about 3 to 5 CPU-s with the kit's own ngsp
 Equations
 ---------
 
-Each cell's current into an output at V is I_j − g_j V − h_j V², fitted through the three DC points, so its conductance from 0 V to V is g_j + h_j V. With the cells that code c turns on, the output is
+Each cell's current into an output at V is I_j − dI_j(V), where I_j is its current at 0 V and dI_j(V) its fall from there, read from the sweep at every 20 mV level. Between two levels dI_j follows the cubic through both with the table's slopes there, so a quadratic fall comes back exactly, and the slope of that cubic is the cell's output conductance. The sweep reaches 0.6 V, past the largest full scale of any corner or crossing (0.591 V at ff, 1.62 V, 105 C), and the model refuses an output outside it. With the cells that code c turns on, the output is
 
-    V(c) = R_L ΣI_j / (1 + R_L Σ(g_j + h_j V(c)))
+    V(c) = R_L Σ(I_j − dI_j(V(c)))
 
-solved by a few fixed-point steps. DNL and INL are taken against the line through codes 0 and 1023, and the DAC is monotonic when every step is positive. A unary cell's conductance rises fourfold from 0 to 0.5 V (295 MΩ at 0 V, 50 MΩ incremental at 0.5 V at tt), so the curvature term is needed.
+solved by a few fixed-point steps. DNL and INL are taken against the line through codes 0 and 1023, and the DAC is monotonic when every step is positive. A unary cell's conductance rises fourfold from 0 to 0.5 V at tt (295 MΩ at 0 V, 50 MΩ incremental at 0.5 V), and more steeply at the top of the range, so a constant or linear conductance is not enough.
 
-The coarse ramp adds two dynamic terms, each taken from the same block deck. The model plays the ramp's code sequence on a 20 ps grid, with both outputs settling at R_L C_out (1.20 ns at tt) after each change.
+The coarse ramp adds three dynamic terms, each taken from the same block deck. The model plays the ramp's code sequence on a 20 ps grid from code 0.
+
+- **Output settling.** Each output follows its code's level, and the currents of the two terms below, with the time constant τ = R_L (C_out + Σ s_j C_CS,j) over the cells that are on it. Every on cell's CS node follows the output at the slope s_j of its swept level, so its capacitance counts into the output's. s_j is about 0.1 over most of the range, and near full scale at 1.62 V and 105 C it rises to 0.73 for a unary cell, because the switch then reaches its linear region. C_out and each C_CS,j add the top level's estimated wire loads from spice/soard.spice (200 fF on OUTP and 25 fF on each CS node), which the block deck does not hold. τ is 1.30 ns at code 0 and 1.82 ns at code 1023 at tt, and 1.82 and 4.36 ns at ff, 1.62 V, 105 C (block runs of the ramp bench on commit 6dee042). The DAC's output settled at about 4.6 ns near code 1023 there.
 
 - **VBP disturbance.** Each source's gate-drain capacitance, behind its cascode, couples the cell's CS node into VBP. Every CS node sits at its swept level for the output that its switch conducts to, on cells on OUTP and off cells on OUTN alike. The CS sum X = Σ w_j V_CS,j weighs each node by its cell's share w_j of the array current. VBP answers X as a high-pass, a X sτ / (1 + sτ), with a and τ fitted from the 1 MHz point of VBP over the same sum of the AC CS nodes (1,649 µV per volt of X and 73.1 ns at tt, 2,310 µV and 60.3 ns at ss_1v62_m40, 1,429 µV and 84.8 ns at ff_1v98_105). VBP then moves every on cell's current by −gm_j ΔVBP.
-- **CS recovery.** A cell that moves to OUTP starts with its CS node at the level it held on OUTN. A node above its new level discharges into OUTP at τ = C_CS / g_s. A node below it rises while the switch current is I exp(x), so it lags for many τ at up to I / C_CS. A node that would start below OUTP itself starts at OUTP instead, because its switch, whose gate sits at 0 V, then conducts backwards from OUTP and charges the node, at ff_1v98_105 with about ten times the 1 LSB cell's current. The recovery takes the CS levels from the quadratic through the swept levels at 0, 0.3 and 0.6 V.
+- **CS recovery.** A cell that moves to OUTP starts with its CS node at the level it held on OUTN. A node above its new level discharges into OUTP at τ = C_CS / g_s. A node below it rises while the switch current is I exp(x), so it lags for many τ at up to I / C_CS. A node that would start below OUTP itself starts at OUTP instead, because its switch, whose gate sits at 0 V, then conducts backwards from OUTP and charges the node, at ff_1v98_105 with about ten times the 1 LSB cell's current. The charge that lifts the node to OUTP, with its wire load, leaves OUTP at the switch. The recovery takes the CS levels from the quadratic through the swept levels at 0, 0.3 and 0.6 V. It keeps the block deck's C_CS without the wire load, because with the wire load the 1 LSB cell's rise lagged too long and the model missed the tt ramp by 0.091 LSB at code 991 (computed on the block results and DAC ramp of the tt run of commit 6dee042 below).
 
 The first-order fit must predict the 4 MHz point of VBP over the CS sum within 15 % of that point, or the bench fails. The fit departs by 8.9, 7.0 and 9.1 % at tt, ss_1v62_m40 and ff_1v98_105, and by 8.9 to 9.0 % on seeds 1 to 3 at tt (block runs of the ramp bench in the Results table), because VBP's network is not exactly first order. At the seven crossing corners of ``make crossings`` the model bench gave 7.5 to 9.5 % (``signoff sim build/crossings.toml model --samples 0 --out build/exp/crossing_model``). A time constant twice the true one departs by 23 %, and a second pole at 40 MHz by 10 %.
 
@@ -82,7 +84,96 @@ The ramp bench (``python3 -m soard.dacramp``) first runs the model's block deck,
 
 The bench refuses a DAC ramp that started in the wrong state. When a switch gate or VBP misses the limits of the state rows, it prints the ramp's figures but no agreement and exits non-zero. Each run folder also holds agree.csv with the DAC's and the model's read points and INL code by code. Nothing is kept between runs, so each run of the bench simulates both decks.
 
-The figures in the tables below come from ``signoff sim`` runs of the ramp bench in which the model still switched its cells 0.35 ns after the update edge, a delay then typed into the model. The model now switches them at the update edge, since the timing run took over the delay. The CI run (.ci/run) on a clean clone of commit 44ef2c5 gave 0.0231 LSB at tt, 0.0232 and 0.0222 LSB on seeds 1 and 2, and 0.0549 and 0.0303 LSB at ss_1v62_m40 and ff_1v98_105.
+Swept model at every corner and crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model now takes each cell's current from the whole output sweep, lets the output settle through the CS nodes that follow it, and takes a lifted CS node's charge from OUTP (Equations, above). Each figure of the first table below was printed by the ramp bench in its own run, which simulated both the model's block deck and the DAC's coarse ramp on the extracted array. The CI corners ran through ``signoff sim signoff/soard.toml ramp --corner NAME --samples 0``, and the crossings through ``signoff sim build/crossings.toml ramp --corner NAME --samples 0 --at vdd=1.62 --at temp=T``, with the configuration written by ``python3 -m soard.crossings --write-only``. The DAC's INL does not depend on the model, so it is the same in both runs of a corner.
+
+.. list-table:: Ramp bench, model against the DAC (LSB), before and after
+   :header-rows: 1
+
+   * - Corner
+     - DAC INL
+     - Before: model, static (commit)
+     - After: model, static (commit)
+     - Row and limit
+   * - tt
+     - 0.1362
+     - 0.0237, 0.0623 (6dee042)
+     - 0.0114, 0.0620 (02c85fa)
+     - model_conductance, 0.05
+   * - ss_1v62_m40
+     - 0.1471
+     - 0.0552, 0.0712 (757bb2b)
+     - 0.0396, 0.0712 (02c85fa)
+     - model_agreement_corners, 0.1
+   * - ff_1v98_105
+     - 0.2225
+     - 0.0320, 0.1035 (757bb2b)
+     - 0.0236, 0.1035 (02c85fa)
+     - model_agreement_corners, 0.1
+   * - ss, 1.62 V, 105 C, res and cap high
+     - 0.3167
+     - 0.1382, 0.2126 (6dee042)
+     - 0.1112, 0.1981 (02c85fa)
+     - crossing target, 0.1
+   * - ff, 1.62 V, 105 C, res and cap high
+     - 0.8761
+     - 0.4009, 0.5835 (6dee042)
+     - 0.1519, 0.5714 (02c85fa)
+     - crossing target, 0.1
+   * - ff, 1.62 V, −40 C, res and cap low
+     - 0.1432
+     - 0.0184, 0.0492 (757bb2b)
+     - 0.0124, 0.0492 (02c85fa)
+     - crossing target, 0.1
+
+Commit 757bb2b holds the swept currents alone, with the output still read at its settled level, and its figures at ss_1v62_m40 and ff_1v98_105 match the CI run of commit 44ef2c5 (0.0549 and 0.0303 LSB) within 0.002 LSB. The design review gives 0.024 LSB at ff, 1.62 V, −40 C before the change. The static figure compares the settled model with a DAC that has not settled, so at the hot crossings it measures the lag at the read points more than the static model.
+
+The block deck is unchanged by the swept model, which reads the levels that the sweep already wrote. The decks of the tt runs on commits 6dee042 and 02c85fa are the same past their two include lines, and run again alone with ``ngspice -b`` on this machine, under load from other runs, they took 6.6 and 6.3 CPU-s (user and system time). The model's own part of the ramp bench, from reading the block results to the agreement, took 0.18 CPU-s before and 0.29 CPU-s after, on the same tt run.
+
+The model misses the 0.1 LSB target at both hot crossings. Three attempts were recorded. Attempt 1 at ss_1v62_m40, ff_1v98_105 and ff, 1.62 V, −40 C and attempt 3 everywhere were printed by the ramp bench in the runs above. Attempt 1 at the other three corners, on the runs of commit 6dee042, and attempt 2, which was not committed, were computed with soard/model.py of that attempt on the block results and DAC read points of those runs, and were not printed by a bench.
+
+.. list-table:: Attempts at the hot crossings, model against the DAC (LSB)
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_1v62_m40
+     - ff_1v98_105
+     - ss, 1.62 V, 105 C
+     - ff, 1.62 V, 105 C
+     - ff, 1.62 V, −40 C
+   * - 1. Currents from the whole sweep (757bb2b)
+     - 0.0234
+     - 0.0552
+     - 0.0320
+     - 0.1237
+     - 0.3872
+     - 0.0184
+   * - 2. Output settling through the following CS nodes, with the wire loads
+     - 0.0114
+     - 0.0396
+     - 0.0236
+     - 0.1112
+     - 0.2256
+     - 0.0124
+   * - 3. A lifted CS node's charge from OUTP (02c85fa)
+     - 0.0114
+     - 0.0396
+     - 0.0236
+     - 0.1112
+     - 0.1519
+     - 0.0124
+
+Attempt 1 changed the static model by at most 0.022 LSB at any corner, because the cells' currents fall by no more than 6.4e-4 of themselves over the sweep and the quadratic had followed them within 0.03 LSB. The miss was in the settling. At ff, 1.62 V, 105 C the DAC's output still rose by 0.09 LSB per ns at the read of code 1023, with a time constant of 4.6 ns, and lagged its settled level by 1.0 LSB there, where the settled model put it at 0.35 LSB, almost all from VBP. Attempt 2 gives the output that time constant, and with it the model follows the DAC's read points within 0.02 LSB up to code 682 at ff, 1.62 V, 105 C. Attempt 3 takes the charge of a CS node that starts below OUTP out of OUTP, which the DAC shows as a further dip of 3 to 9 LSB in the first nanosecond after such a change near full scale.
+
+What is left at the hot crossings is the DAC's switching, which the ramp bench's block runs do not hold. The DAC's output stays at its old level for about 1 ns after the update edge at ss, 1.62 V, 105 C, where the model moves at the edge, and near full scale the DAC lags a further 0.1 to 0.3 LSB at the read. Through the endpoint fit that lag tilts every code's INL by up to 0.14 LSB at ff, 1.62 V, 105 C. At ss, 1.62 V, 105 C the largest difference sits at code 731, where the 1 LSB and 16 LSB cells turn on and the model's output still lags 0.17 LSB at 18 ns against the DAC's 0.13 LSB. A fixed switch delay in the model of attempt 3 does not close either, because it adds lag at the codes where the 1 LSB cell turns on: with 1 ns the figures were 0.1520, 0.1178 and 0.0255 LSB at ff, 1.62 V, 105 C, ss, 1.62 V, 105 C and tt. Two other changes to attempt 2 were tried, computed the same way, and left out. Reading the recovery current at the output without its time constant gave 0.0770 LSB at ss, 1.62 V, 105 C but 0.2249 at ff, 1.62 V, 105 C and 0.0554 at ss_1v62_m40. The wire load in the recovery term as well gave 0.0914 LSB at tt. The delay and switching charge of each change come from the model bench's timing run, which costs about 50 CPU-s and runs at nominal only, so the ramp bench does not take them.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The figures in the tables from here to Conductance row come from earlier ``signoff sim`` runs of the ramp bench, with the model as it was before the swept currents and the output settling, in which the model still switched its cells 0.35 ns after the update edge, a delay then typed into the model. The model now switches them at the update edge, since the timing run took over the delay. The CI run (.ci/run) on a clean clone of commit 44ef2c5 gave 0.0231 LSB at tt, 0.0232 and 0.0222 LSB on seeds 1 and 2, and 0.0549 and 0.0303 LSB at ss_1v62_m40 and ff_1v98_105.
 
 .. list-table:: Ramp bench with the mended model, DAC on the extracted array
    :header-rows: 1
@@ -248,22 +339,29 @@ At tt and ss_1v62_m40 the largest difference sits at code 991 too, where the DAC
 Conductance row
 ---------------
 
-The specification's agreement limit of 0.2 LSB cannot catch a wrong output conductance, so the project row model_conductance holds the same difference to 0.05 LSB at tt. The model with its conductance changed gives these differences. They were computed by soard/model.py with g_j and h_j scaled, on the block results and DAC ramp of the tt run in the Results table, and were not printed by a bench.
+The specification's agreement limit of 0.2 LSB cannot catch a wrong output conductance, so the project row model_conductance holds the same difference to 0.05 LSB at tt. The model with each cell's fall dI_j(V) scaled gives these differences. They were computed by soard/model.py of commit 02c85fa on the block results and DAC ramp of the tt run of commit 6dee042 (build/signoff/base_ramp.tt), and were not printed by a bench. The figures of the model before the swept currents, with g_j and h_j scaled on the tt run of the earlier Results table, are given beside them.
 
 .. list-table:: Model with its conductance changed, tt
    :header-rows: 1
 
    * - Conductance
-     - Difference (LSB)
+     - Swept model (LSB)
+     - Earlier model (LSB)
    * - As measured
+     - 0.0114
      - 0.0191
    * - Dropped
+     - 0.0590
      - 0.0606
    * - Doubled
+     - 0.0469
      - 0.0746
    * - Sign flipped
+     - 0.1101
      - 0.1257
 
-The planted fault model_drops_conductance patches the output equation to V = R_L ΣI_j and must fail model_conductance. The patch applies to this soard/model.py (``patch --dry-run -p1``). On a patched copy of the tree, ``signoff sim signoff/soard.toml ramp --corner tt --samples 0 --out build/exp/fault_tt`` simulated its own tt ramp and block deck and printed model_diff_lsb = 0.0606 LSB, so model_conductance failed. The faults check of ``signoff run`` was not run.
+Note that with the settling term the swept model misses by less where the conductance is doubled, so model_conductance no longer catches a doubled conductance (0.0469 against 0.05 LSB). It still catches a dropped or flipped one. The known-answer tests in tests/test_model.py hold the factor and the sign of dI_j.
+
+The planted fault model_drops_conductance patches the output equation to V = R_L ΣI_j, with every cell at its current at 0 V, and must fail model_conductance. The patch applies to soard/model.py of commit 02c85fa (``patch --dry-run -p1``). On a patched copy of that tree, ``signoff sim signoff/soard.toml ramp --corner tt --samples 0 --out build/signoff/fault_tt`` simulated its own tt ramp and block deck and printed model_diff_lsb = 0.0590 LSB (static_diff_lsb 0.1028), so model_conductance failed, where the same tt run without the patch gave 0.0114 LSB. The faults check of ``signoff run`` was not run.
 
 The planted fault binary_cell_element_short draws the 16 LSB cell with three elements in the layout and the schematic. A model run at tt on a patched copy gave a DNL of 4.01 LSB and a non-monotonic DAC (``signoff sim signoff/soard.toml model --corner tt --samples 0`` in that copy), so the dnl row catches it. That run was made before the mend and was not repeated.
