@@ -132,6 +132,8 @@ Commit 757bb2b holds the swept currents alone, with the output still read at its
 
 The block deck is unchanged by the swept model, which reads the levels that the sweep already wrote. The decks of the tt runs on commits 6dee042 and 02c85fa are the same past their two include lines, and run again alone with ``ngspice -b`` on this machine, under load from other runs, they took 6.6 and 6.3 CPU-s (user and system time). The model's own part of the ramp bench, from reading the block results to the agreement, took 0.18 CPU-s before and 0.29 CPU-s after, on the same tt run.
 
+The other rows on the model were run on the sources of commit 492c71e, which differs from 02c85fa by a comment. ``signoff sim -j 2 signoff/soard.toml ramp_sequence --corner tt --samples 2`` gave model_diff_lsb 0.0302 and 0.0159 LSB on seeds 1 and 2 (static 0.0687 and 0.0663 LSB), against 0.2 LSB for model_agreement_seeded. ``signoff sim -j 2 signoff/soard.toml model --corner tt`` gave a worst DNL of 0.3005 LSB and INL of 0.6486 LSB over seeds 1 to 20, 0.3004 and 0.6307 LSB with SEQ high, a nominal DNL of 0.0666 LSB, and gradient ratios of 5.593 (linear) and 5.353 (symmetric). Every one of these rows was met. The model bench was not run at ss_1v62_m40 or ff_1v98_105.
+
 The model misses the 0.1 LSB target at both hot crossings. Three attempts were recorded. Attempt 1 at ss_1v62_m40, ff_1v98_105 and ff, 1.62 V, −40 C and attempt 3 everywhere were printed by the ramp bench in the runs above. Attempt 1 at the other three corners, on the runs of commit 6dee042, and attempt 2, which was not committed, were computed with soard/model.py of that attempt on the block results and DAC read points of those runs, and were not printed by a bench.
 
 .. list-table:: Attempts at the hot crossings, model against the DAC (LSB)
