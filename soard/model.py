@@ -20,14 +20,18 @@ BITS = 10
 FULL_SCALE = 2**BITS - 1
 CELL_WEIGHTS = [32] * UNARY + [1, 2, 4, 8, 16]
 
-# output levels of the cell sweep, past the largest full scale of any corner
-OUT_LEVELS = (0.0, 0.3, 0.6)
+# output levels of the sweep, past the largest full scale of any corner (0.591 V)
+SWEEP_STEP = 0.02
+SWEEP_TOP = 0.6
+LEVELS = tuple(round(index * SWEEP_STEP, 6) for index in range(round(SWEEP_TOP / SWEEP_STEP) + 1))
 
-# output levels of the CS node sweep; the on switch nears its linear region at the top
-CS_STEP = 0.02
-CS_LEVELS = tuple(round(index * CS_STEP, 6) for index in range(round(OUT_LEVELS[-1] / CS_STEP) + 1))
+# output levels of the CS node quadratic in the recovery term
+RECOVERY_LEVELS = (0.0, 0.3, 0.6)
 
-# The output is swept by a transient that moves it one CS_STEP a second, with a PWL corner
+# output level of the AC runs
+AC_LEVEL = 0.15
+
+# The output is swept by a transient that moves it one SWEEP_STEP a second, with a PWL corner
 # at every level so that a time point falls on each. In its HSPICE-compatible mode, which
 # the kit's models need, ngspice solves every point of a DC sweep from the start: the
 # block deck spent 5.7 of its 9 s in the 31-point sweep (489 iterations), against 0.8 s
@@ -62,6 +66,11 @@ NOISE_LEVEL = 0.5
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
+# top level with the estimated wire loads of OUTP and the CS nodes
+TOP_LEVEL = pathlib.Path(__file__).resolve().parent.parent / "spice" / "soard.spice"
+WIRE_LINE = re.compile(r"^C\w*\s+(OUTP|CS(\d+))\s+\S+\s+([0-9.]+(?:e[+-]?\d+)?)([fpn]?)\s*$", re.IGNORECASE)
+WIRE_UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
 
 class ModelError(ValueError):
     pass
@@ -74,13 +83,13 @@ def cell_ports():
 
 
 def sweep_seconds():
-    """Length of the transient that sweeps the output over CS_LEVELS."""
-    return (len(CS_LEVELS) - 1) * SWEEP_SECONDS_PER_STEP
+    """Length of the transient that sweeps the output over LEVELS."""
+    return (len(LEVELS) - 1) * SWEEP_SECONDS_PER_STEP
 
 
 def sweep_corners():
-    """Time and voltage pairs of VOUT's PWL: one corner at each CS level."""
-    return " ".join(f"{index * SWEEP_SECONDS_PER_STEP:g} {level:g}" for index, level in enumerate(CS_LEVELS))
+    """Time and voltage pairs of VOUT's PWL: one corner at each level."""
+    return " ".join(f"{index * SWEEP_SECONDS_PER_STEP:g} {level:g}" for index, level in enumerate(LEVELS))
 
 
 def output_ac_points():
@@ -107,7 +116,7 @@ def at_levels(columns, levels, path):
     times = columns["sweep"]
     picked = []
     for level in levels:
-        when = level / CS_STEP * SWEEP_SECONDS_PER_STEP
+        when = level / SWEEP_STEP * SWEEP_SECONDS_PER_STEP
         rows = np.flatnonzero(np.abs(times - when) <= SWEEP_TOLERANCE_S)
         if rows.size != 1:
             raise ModelError(f"{path} has {rows.size} time points at the output level {level:g} V (t = {when:g} s), not one")
@@ -182,7 +191,7 @@ def block_deck(header, netlist, noise=True):
         f"wrdata cs.txt {cs}",
         "",
         "* VBP's and the CS nodes' answer to a move of the output, and the output capacitance, at mid-range",
-        f"alter @vout[dc] = {OUT_LEVELS[1] / 2:g}",
+        f"alter @vout[dc] = {AC_LEVEL:g}",
         "alter @vout[acmag] = 1",
         f"ac lin {output_ac_points()} {VBP_FIT_HZ:g} {CAP_HZ:g}",
         f"wrdata {OUTPUT_AC_FILE} v(vbp) {cs} {sense} i(vload_sense)",
@@ -255,12 +264,11 @@ def column(columns, name, path):
 class Blocks:
     """What the model takes from the block runs at one corner and seed."""
 
-    levels: np.ndarray        # output voltages of the cell sweep
+    levels: np.ndarray        # output voltages of the sweep
     currents: np.ndarray      # cell currents into the output, levels by cells
     load_currents: np.ndarray  # current into the load at each level
     load_ground: np.ndarray   # the load's ground pin at each level, above node 0 by its 1 ohm
-    cs_levels: np.ndarray     # output voltages of the CS node sweep
-    cs_volts: np.ndarray      # CS node voltages, CS levels by cells
+    cs_volts: np.ndarray      # CS node voltages, levels by cells
     vbp: float
     vbc: float
     vbp_fit: complex          # VBP per volt of output with every cell on it, at VBP_FIT_HZ
@@ -278,12 +286,10 @@ class Blocks:
 def read_blocks(folder, noise=True):
     folder = pathlib.Path(folder)
     path = folder / "dc.txt"
-    dc = at_levels(read_columns(path), OUT_LEVELS, path)
-    levels = np.array(OUT_LEVELS)
+    dc = at_levels(read_columns(path), LEVELS, path)
     currents = np.column_stack([column(dc, f"i(vsense{cell})", path) for cell in range(CELLS)])
     cs_path = folder / "cs.txt"
-    cs_dc = at_levels(read_columns(cs_path), CS_LEVELS, cs_path)
-    cs_levels = np.array(CS_LEVELS)
+    cs_dc = at_levels(read_columns(cs_path), LEVELS, cs_path)
     cs_volts = np.column_stack([column(cs_dc, f"v(cs{cell})", cs_path) for cell in range(CELLS)])
     output_path = folder / OUTPUT_AC_FILE
     output = read_columns(output_path)
@@ -294,11 +300,10 @@ def read_blocks(folder, noise=True):
     cs = read_columns(folder / "ac_cs.txt")
     spectrum = read_columns(folder / "noise.txt") if noise else None
     return Blocks(
-        levels=levels,
+        levels=np.array(LEVELS),
         currents=currents,
         load_currents=-column(dc, "i(vload_sense)", path),
         load_ground=column(dc, "v(vssa_load)", path),
-        cs_levels=cs_levels,
         cs_volts=cs_volts,
         vbp=float(column(dc, "v(vbp)", path)[0]),
         vbc=float(column(dc, "v(vbc)", path)[0]),
@@ -342,27 +347,46 @@ def seeded(header):
 
 @dataclasses.dataclass
 class Cells:
-    """Each cell's current into an output at 0 V, its conductance and the load."""
+    """Each cell's current into an output, swept over the output range, and the load."""
 
     current: np.ndarray     # I_j at 0 V
-    conductance: np.ndarray  # g_j at 0 V
-    curvature: np.ndarray   # rise of g_j per volt of output
-    gm: np.ndarray          # dI_j / d(-VBP)
+    levels: np.ndarray      # output voltages of the sweep
+    drop: np.ndarray        # dI_j, the fall of I_j from 0 V to each level, levels by cells
+    gm: np.ndarray          # rise of I_j per volt fall of VBP
     load: float             # R_L
     capacitance: float      # output node to ground: load, column and every switch drain
-    cs_levels: np.ndarray   # output voltages at which the CS nodes were swept
-    cs_sweep: np.ndarray    # CS node voltage with the on switch at each of those outputs, levels by cells
-    cs_curve: np.ndarray    # quadratic through the sweep's points at OUT_LEVELS, coefficients by cell
+    cs_sweep: np.ndarray    # CS node voltage with the on switch at each level, levels by cells
+    cs_curve: np.ndarray    # quadratic through the sweep's points at RECOVERY_LEVELS, coefficients by cell
     cs_capacitance: np.ndarray
     cs_conductance: np.ndarray  # conductance into the CS node through its on switch
+    wire_output: float = 0.0    # top-level wiring on OUTP, which the block deck lacks
+    wire_cs: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(CELLS))  # and on each CS node
+
+
+def wire_loads(path=TOP_LEVEL):
+    """Estimated wire capacitance on OUTP and on each CS node, from the top level's plain capacitors."""
+    output, cs = 0.0, np.zeros(CELLS)
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read the top level {path}: {error.strerror}") from error
+    for line in lines:
+        match = WIRE_LINE.match(line.strip())
+        if not match:
+            continue
+        farads = float(match.group(3)) * WIRE_UNITS[match.group(4).lower()]
+        if match.group(2) is None:
+            output += farads
+        elif int(match.group(2)) < CELLS:
+            cs[int(match.group(2))] += farads
+    return output, cs
 
 
 def fit_cells(blocks):
-    """I_j(V) = I_j - g_j V - h_j V^2 through the three levels of the cell sweep."""
+    """I_j(V) = I_j - dI_j(V), with dI_j tabulated at every level of the sweep from 0 V."""
     levels = blocks.levels
-    drop = blocks.currents[0] - blocks.currents[1:]
-    basis = np.column_stack([levels[1:], levels[1:] ** 2])
-    conductance, curvature = np.linalg.solve(basis, drop)
+    if levels.size < 3 or levels[0] != 0 or not np.all(np.diff(levels) > 0):
+        raise ModelError(f"the cell sweep must rise from 0 V over three levels or more, not {levels}")
     loads = (levels[1:] - blocks.load_ground[1:]) / blocks.load_currents[1:]
     if not np.all(loads > 0):
         raise ModelError(f"the load draws no current from a positive output (R = {loads} ohm)")
@@ -372,24 +396,52 @@ def fit_cells(blocks):
     cs_admittance = 1 / blocks.cs_impedance
     if not np.all(cs_admittance.real > 0) or not np.all(cs_admittance.imag > 0):
         raise ModelError("a CS node impedance is not a conductance in parallel with a capacitance")
+    recovery = [int(np.argmin(np.abs(levels - level))) for level in RECOVERY_LEVELS]
+    wire_output, wire_cs = wire_loads()
     return Cells(
-        cs_levels=blocks.cs_levels.copy(),
+        wire_output=wire_output,
+        wire_cs=wire_cs,
+        levels=levels.copy(),
         cs_sweep=blocks.cs_volts.copy(),
-        cs_curve=np.polyfit(levels, blocks.cs_volts[[int(np.argmin(np.abs(blocks.cs_levels - level))) for level in levels]], 2),
+        cs_curve=np.polyfit(levels[recovery], blocks.cs_volts[recovery], 2),
         cs_capacitance=cs_admittance.imag / (2 * math.pi * CS_HZ),
         cs_conductance=cs_admittance.real,
         current=blocks.currents[0].copy(),
-        conductance=conductance,
-        curvature=curvature,
+        drop=blocks.currents[0] - blocks.currents,
         gm=blocks.gm.copy(),
         load=float(loads[-1]),
         capacitance=float(admittance.imag / omega),
     )
 
 
-def conductance_at(cells, volts):
-    """Secant conductance of each cell from 0 V to an output voltage."""
-    return cells.conductance + cells.curvature * volts
+def swept(cells, volts):
+    """dI_j and the output conductance -dI_j/dV of every cell at each output voltage, voltages by cells.
+
+    Between two levels each drop follows the cubic through both with the table's
+    slopes there, so a quadratic drop comes back exactly. An output past the sweep
+    is refused rather than extrapolated.
+    """
+    levels, table = cells.levels, cells.drop
+    volts = np.atleast_1d(np.asarray(volts, dtype=float))
+    outside = (volts < levels[0] - 1e-9) | (volts > levels[-1] + 1e-9)
+    if np.any(outside):
+        raise ModelError(f"an output of {volts[outside][0]:.4g} V lies outside the sweep, "
+                         f"{levels[0]:g} to {levels[-1]:g} V")
+    slopes = np.gradient(table, levels, axis=0, edge_order=2)
+
+    # interval of each voltage and its position in it
+    index = np.clip(np.searchsorted(levels, volts, side="right") - 1, 0, levels.size - 2)
+    width = (levels[index + 1] - levels[index])[:, None]
+    t = (volts - levels[index])[:, None] / width
+    low, high = table[index], table[index + 1]
+    slope_low, slope_high = slopes[index], slopes[index + 1]
+
+    # cubic Hermite value and slope
+    drop = ((2 * t**3 - 3 * t**2 + 1) * low + (t**3 - 2 * t**2 + t) * width * slope_low
+            + (3 * t**2 - 2 * t**3) * high + (t**3 - t**2) * width * slope_high)
+    conductance = ((6 * t**2 - 6 * t) * (low - high) / width + (3 * t**2 - 4 * t + 1) * slope_low
+                   + (3 * t**2 - 2 * t) * slope_high)
+    return drop, conductance
 
 
 # static output
@@ -401,12 +453,12 @@ def cell_states(codes, order=None):
 
 
 def output_volts(cells, states):
-    """V = R_L sum(I_j) / (1 + R_L sum(g_j)) over the cells that are on, g_j taken at V."""
+    """V = R_L sum(I_j - dI_j(V)) over the cells that are on, by fixed-point steps."""
     total_current = states @ cells.current
-    volts = cells.load * total_current
+    volts = np.minimum(cells.load * total_current, cells.levels[-1])
     for _ in range(50):
-        total_conductance = states @ cells.conductance + (states @ cells.curvature) * volts
-        updated = cells.load * total_current / (1 + cells.load * total_conductance)
+        drop, _ = swept(cells, volts)
+        updated = cells.load * (total_current - np.sum(states * drop, axis=1))
         if np.max(np.abs(updated - volts)) < 1e-12:
             return updated
         volts = updated
@@ -474,40 +526,62 @@ TIME_STEP = 20e-12
 def ramp_timing(codes):
     """Switch times, read times and the time grid of a ramp played at 50 MS/s."""
     cycles = stimulus.code_cycles(codes)
-    # The switches change at the update edge here. Their delay, under 1.3 ns, moves the
-    # read points 18 ns later by under 0.01 LSB.
+    # The switches change at the update edge here. Their delay, under 1.3 ns at the CI
+    # corners, moves the read points 18 ns later by under 0.01 LSB there. At 1.62 V and
+    # 105 C the output settles at up to 4.7 ns near full scale, so the delay counts there.
     switches = np.array([stimulus.update_edge(cycle) for cycle in cycles])
     reads = np.array([stimulus.update_edge(cycle) + stimulus.READ_DELAY for cycle in cycles])
     time = np.arange(0, reads[-1] + TIME_STEP, TIME_STEP)
     return switches, reads, time
 
 
+def output_time_constants(cells, states, volts):
+    """Time constant of an output held by the cells that are on, one for each state.
+
+    Each on cell's CS node follows the output at the slope s_j of its sweep, so
+    its capacitance adds s_j C_CS,j to the output's: tau = R_L (C_out + sum(s_j C_CS,j)).
+    The switch nears its linear region at the top of the range, where s_j rises
+    from about 0.1 towards 1.
+    """
+    slopes = np.gradient(cells.cs_sweep, cells.levels, axis=0, edge_order=2)
+    following = np.column_stack([np.interp(volts, cells.levels, slopes[:, cell]) for cell in range(CELLS)])
+    cs_capacitance = cells.cs_capacitance + cells.wire_cs
+    return cells.load * (cells.capacitance + cells.wire_output + np.sum(states * following * cs_capacitance, axis=1))
+
+
+def settle(time, switches, target, taus):
+    """A node that follows a target waveform with the time constant of the state in force, from a settled start.
+
+    taus holds one time constant per state, the start state first.
+    """
+    state = np.searchsorted(switches, time, side="right")
+    decay = np.exp(-np.diff(time, prepend=time[0]) / taus[state])
+    wave = np.empty_like(time)
+    value = target[0]
+    for index in range(time.size):
+        value = target[index] + (value - target[index]) * decay[index]
+        wave[index] = value
+    return wave
+
+
 def ramp_waves(cells, blocks, codes, order=None):
     """Output, CS sum and VBP waveforms of a ramp, on the grid of ramp_timing.
 
-    Both outputs move to each code's static level with the output time constant
-    after the switches change, from the reset state, code 0. Every CS node sits
-    at its swept level for the output that its switch conducts to, so the CS sum
-    X = sum(w_j V_CS,j) carries the switch's own curve, which steepens as the
-    output nears full scale. VBP answers X through vbp_response.
+    Both outputs move to each code's static level after the switches change, from
+    the reset state, code 0, each with the time constant of the cells on it. Every
+    CS node sits at its swept level for the output that its switch conducts to, so
+    the CS sum X = sum(w_j V_CS,j) carries the switch's own curve, which steepens
+    as the output nears full scale. VBP answers X through vbp_response.
     """
     states = np.vstack([cell_states([0]), cell_states(codes, order)])
     outp = output_volts(cells, states)
     outn = output_volts(cells, 1 - states)
     switches, reads, time = ramp_timing(codes)
-    tau_out = cells.load * cells.capacitance
 
-    # output waveforms, and the state in force at each time
-    level_p = np.full_like(time, outp[0])
-    level_n = np.full_like(time, outn[0])
-    for index, switch in enumerate(switches, start=1):
-        after = time >= switch
-        settle = np.exp(-(time[after] - switch) / tau_out)
-        at_switch_p = np.interp(switch, time, level_p)
-        at_switch_n = np.interp(switch, time, level_n)
-        level_p[after] = outp[index] + (at_switch_p - outp[index]) * settle
-        level_n[after] = outn[index] + (at_switch_n - outn[index]) * settle
+    # state in force at each time, and the output waveforms
     state = np.searchsorted(switches, time, side="right")
+    level_p = settle(time, switches, outp[state], output_time_constants(cells, states, outp))
+    level_n = settle(time, switches, outn[state], output_time_constants(cells, 1 - states, outn))
 
     # CS sum, each on cell at its OUTP level and each off cell at its OUTN level
     shares = cs_shares(blocks)
@@ -515,7 +589,7 @@ def ramp_waves(cells, blocks, codes, order=None):
     for cell in range(CELLS):
         on = states[state, cell] > 0.5
         level = np.where(on, level_p, level_n)
-        cs_sum += shares[cell] * np.interp(level, cells.cs_levels, cells.cs_sweep[:, cell])
+        cs_sum += shares[cell] * np.interp(level, cells.levels, cells.cs_sweep[:, cell])
 
     # VBP = gain (X - X low-passed by tau), from a settled start
     gain, tau = vbp_response(blocks)
@@ -532,35 +606,42 @@ def ramp_points(cells, blocks, codes, with_vbp=True, order=None):
     """Output at the read point of each code of a ramp played at 50 MS/s.
 
     VBP moves every on cell's current by its gm, and a cell that turns on
-    recovers its CS node from its OUTN level to its OUTP level.
+    recovers its CS node from its OUTN level to its OUTP level. The output
+    follows its static level and these currents through its time constant.
     """
-    states = cell_states(codes, order)
+    states = np.vstack([cell_states([0]), cell_states(codes, order)])
     outp = output_volts(cells, states)
     outn = output_volts(cells, 1 - states)
     if not with_vbp:
-        return outp
+        return outp[1:]
     switches, reads, _ = ramp_timing(codes)
     time, _, _, vbp = ramp_waves(cells, blocks, codes, order)
+    state = np.searchsorted(switches, time, side="right")
 
     # each on cell's current moves by -gm dVBP
-    vbp_at_reads = np.interp(reads, time, vbp)
-    total_conductance = states @ cells.conductance + (states @ cells.curvature) * outp
-    resistance = cells.load / (1 + cells.load * total_conductance)
-    current = -(states @ cells.gm) * vbp_at_reads
+    _, conductance = swept(cells, outp)
+    resistance = cells.load / (1 + cells.load * np.sum(states * conductance, axis=1))
+    current = -(states @ cells.gm)[state] * vbp
 
     # a cell that moves to OUTP brings its CS node to the OUTP level through its switch
-    start = cell_states([0])[0]
-    start_outn = float(output_volts(cells, 1 - start[None, :])[0])
-    before = np.vstack([start, states[:-1]])
-    before_outn = np.concatenate([[start_outn], outn[:-1]])
-    for index, switch in enumerate(switches):
-        turned_on = np.flatnonzero((states[index] > 0.5) & (before[index] < 0.5))
-        # A CS node below OUTP is charged from OUTP through the switch, which then conducts backwards.
-        offset = np.maximum(cs_volts(cells, before_outn[index]), outp[index]) - cs_volts(cells, outp[index])
-        for later in range(index, len(codes)):
-            elapsed = reads[later] - switch
-            current[later] += sum(cs_recovery(cells, cell, offset[cell], elapsed) for cell in turned_on)
-    return outp + resistance * current
+    for index, switch in enumerate(switches, start=1):
+        turned_on = np.flatnonzero((states[index] > 0.5) & (states[index - 1] < 0.5))
+        start = cs_volts(cells, outn[index - 1])
+        offset = np.maximum(start, outp[index]) - cs_volts(cells, outp[index])
+        after = time >= switch
+        for cell in turned_on:
+            current[after] += cs_recovery(cells, cell, offset[cell], time[after] - switch)
+
+        # A CS node below OUTP is charged from OUTP through the switch, which then conducts
+        # backwards with OUTP as its source and lifts the node within a few steps of the grid.
+        # That charge leaves OUTP at the switch, so it goes into the first step.
+        lifted = np.maximum(outp[index] - start, 0) * (cells.cs_capacitance + cells.wire_cs)
+        current[int(np.argmax(after))] -= lifted[turned_on].sum() / TIME_STEP
+
+    # output through its time constant
+    target = outp[state] + resistance[state] * current
+    wave = settle(time, switches, target, output_time_constants(cells, states, outp))
+    return np.interp(reads, time, wave)
 
 
 def cs_volts(cells, output):
@@ -579,13 +660,12 @@ def cs_recovery(cells, cell, offset, elapsed):
     """
     current = cells.current[cell]
     tau = cells.cs_capacitance[cell] / cells.cs_conductance[cell]
+    elapsed = np.asarray(elapsed, dtype=float)
     if offset >= 0:
-        return offset * cells.cs_capacitance[cell] / tau * math.exp(-elapsed / tau)
+        return offset * cells.cs_capacitance[cell] / tau * np.exp(-elapsed / tau)
     start = math.exp(offset * cells.cs_conductance[cell] / current)
     exponent = math.log(start / (1 - start)) + elapsed / tau
-    if exponent > 700:
-        return 0.0
-    return -current / (math.exp(exponent) + 1)
+    return -current / (np.exp(np.minimum(exponent, 700)) + 1)
 
 
 # output noise
@@ -767,7 +847,7 @@ def figures(cells, blocks, switching=None):
     coarse_inl, _, _ = linearity(coarse, volts[coarse])
     gain, tau = vbp_response(blocks)
     noise = output_noise(cells, blocks) if blocks.noise_hertz is not None else None
-    conductance = cells.conductance[0] + 2 * cells.curvature[0] * 0.5
+    conductance = float(swept(cells, 0.5)[1][0, 0])
     zout = 1 / conductance if conductance > 0 else math.inf
     values = {
         "dnl_lsb": float(np.max(np.abs(dnl))),
