@@ -109,7 +109,10 @@ if (sw_v < 0.9*supply) or (swb_v > 0.1*supply)
 end
 
 * Preset every result to 1e30 because a failed measure keeps the old value.
-foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 overlap1 overlap2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
+foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 ton1 toff1 ton2 toff2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
+  let $name = 1e30
+end
+foreach name again_on1 again_off1 again_on2 again_off2
   let $name = 1e30
 end
 
@@ -125,8 +128,9 @@ meas tran vbefore1 find v(cs0) at=11.5n
 meas tran vafter1 find v(cs0) at=19.5n
 meas tran high1 max v(cs0) from=11.5n to=19.5n
 meas tran low1 min v(cs0) from=11.5n to=19.5n
-let both1 = (i(vmp) ge 0.25*icell1) and (i(vmn) ge 0.25*icell1)
-meas tran overlap1 integ both1 from=11.5n to=19.5n
+let quarter1 = 0.25*icell1
+meas tran ton1 when i(vmp)=$&quarter1 rise=1 td=11.5n
+meas tran toff1 when i(vmn)=$&quarter1 fall=1 td=11.5n
 let gates = v(sw) - v(swb)
 meas tran tcross1 when gates=0 td=11.5n
 meas tran cross1 find v(sw) when gates=0 td=11.5n
@@ -139,18 +143,25 @@ meas tran vbefore2 find v(cs0) at=31.5n
 meas tran vafter2 find v(cs0) at=39.5n
 meas tran high2 max v(cs0) from=31.5n to=39.5n
 meas tran low2 min v(cs0) from=31.5n to=39.5n
-let both2 = (i(vmp) ge 0.25*icell2) and (i(vmn) ge 0.25*icell2)
-meas tran overlap2 integ both2 from=31.5n to=39.5n
+let quarter2 = 0.25*icell2
+meas tran ton2 when i(vmn)=$&quarter2 rise=1 td=31.5n
+meas tran toff2 when i(vmp)=$&quarter2 fall=1 td=31.5n
 meas tran tcross2 when gates=0 td=31.5n
 meas tran cross2 find v(sw) when gates=0 td=31.5n
 meas tran tclock2 when v(clkl)=$&half fall=1 td=31.5n
+
+* look for a second crossing of any quarter-current level, which must not exist
+meas tran again_on1 when i(vmp)=$&quarter1 rise=2 td=11.5n
+meas tran again_off1 when i(vmn)=$&quarter1 fall=2 td=11.5n
+meas tran again_on2 when i(vmn)=$&quarter2 rise=2 td=31.5n
+meas tran again_off2 when i(vmp)=$&quarter2 fall=2 td=31.5n
 
 * integrate both driver supplies over one period with one change
 meas tran charge integ i(vd) from=10n to=30n
 meas tran charge_drv integ i(vdr) from=10n to=30n
 
 * stop on any failed measure or a crossing outside its window
-foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 overlap1 overlap2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
+foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 ton1 toff1 ton2 toff2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
   let value = $name
   if value > 1e29
     echo "ERROR: measure $name failed"
@@ -161,16 +172,32 @@ if (tcross1 > 19.5n) or (tcross2 > 39.5n) or (icell1 < 1u) or (icell2 < 1u)
   echo "ERROR: no change seen in its window"
   quit 1
 end
+if (ton1 > 19.5n) or (toff1 > 19.5n) or (ton2 > 39.5n) or (toff2 > 39.5n)
+  echo "ERROR: a switch current crossed its quarter level outside the change's window"
+  quit 1
+end
+foreach name again_on1 again_off1 again_on2 again_off2
+  let value = $name
+  if value < 1e29
+    echo "ERROR: a switch current crossed its quarter level twice ($name)"
+    quit 1
+  end
+end
 if (swhigh0 < 0.8*supply) or (swblow0 > 0.2*supply) or (swlow1 > 0.2*supply) or (swbhigh1 < 0.8*supply)
   echo "ERROR: a switch gate moved between the falling clock edges"
   quit 1
 end
 
 * print the figures
+* Each overlap runs from the turning-on switch's rise through a quarter of the cell
+* current to the turning-off switch's fall through it, both interpolated between time
+* points, and reads 0 if the two never conduct together.
 * overlap_ps is the shorter of the two changes, kept for the mismatch records.
 * cs_step_mv counts from the level before the change, so it includes the small settled
 * shift of VCS between the two outputs (cs_shift_mv). cs_jump_mv is the part of the
 * excursion that lies outside the two settled levels.
+let overlap1 = ((toff1 - ton1) + abs(toff1 - ton1))/2
+let overlap2 = ((toff2 - ton2) + abs(toff2 - ton2))/2
 let overlap_up_ps = 1e12*overlap1
 let overlap_down_ps = 1e12*overlap2
 let overlap_ps = 1e12*(overlap1 + overlap2 - abs(overlap1 - overlap2))/2
