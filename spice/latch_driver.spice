@@ -34,20 +34,21 @@ XS3N sn S VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * drive SW, NOR of S and delayed SWB
 * A gate output may rise only after the other output has fallen and the sense delay has
 * passed, so both switches conduct through the change. The 0.3 um pull-down gives the
-* falling gate a slow tail below 0.3 V and the 0.5 um pull-up a slow start, so the
+* falling gate a slow tail below 0.3 V and the long pull-ups a slow start, so the
 * current is handed over gradually instead of both switches sitting fully on. The
 * delayed input drives the rail-side pull-up so that its falling edge does not couple
-* into the switch gate.
+* into the switch gate. The SW pull-up is longer than the SWB one because with equal
+* lengths the change from OUTP to OUTN overlapped 14 ps less at ff, 1.98 V, -40 C.
 XA1N SW S VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow tail
 XA2N SW SWBD VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds SW low until SWB is down
 XA1P ap SWBD VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fast enable
-XA2P SW S ap VDDDRV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow start
+XA2P SW S ap VDDDRV sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow start, 0.65 um for the OUTP to OUTN overlap under mismatch
 
 * drive SWB, NOR of SB and delayed SW
 XB1N SWB SB VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow tail
 XB2N SWB SWD VSSDRV VSSDRV sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ holds SWB low until SW is down
 XB1P bp SWD VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ fast enable
-XB2P SWB SB bp VDDDRV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow start
+XB2P SWB SB bp VDDDRV sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ slow start, 0.55 um for the OUTN to OUTP overlap under mismatch
 
 * sense SW going low
 * The 1 um pfet raises the first threshold, so the other gate starts rising sooner and
