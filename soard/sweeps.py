@@ -14,6 +14,8 @@ import sys
 import time
 import tomllib
 
+from soard import crossings
+
 CONFIG = pathlib.Path("signoff/soard.toml")
 BUILD = pathlib.Path("build/sweeps")
 DOC = pathlib.Path("doc")
@@ -30,6 +32,7 @@ FIGURES = {
     "step": ("settle_ns", "glitch_pvs", "settle_down_ns", "glitch_down_pvs") + COST + STATE,
     "driver": ("overlap_up_ps", "overlap_down_ps", "cs_step_mv", "cross_v"),
 }
+FIGURES["driver_fine"] = FIGURES["driver"]
 OPTIONAL = {"settle_down_ns", "glitch_down_pvs"}
 SAMPLED = (
     ("ramp", "inl64_lsb", "ramp_corners", "mismatch_ramp_inl"),
@@ -38,8 +41,16 @@ SAMPLED = (
 )
 AGREE_SEEDS = 3
 AGREE_TITLE = "Model against the DAC"
-DRIVER_SEEDS = 5
-DRIVER_CORNERS = ("tt", "ss_1v62_m40", "ff_1v98_105")
+DRIVER_TITLE = "Driver under mismatch"
+DRIVER_CORNERS = ("ff_1v98_105", "ff_1v98_m40", "ss_1v62_m40", "sf_1v62_m40")
+DRIVER_FAST = ("ff_1v98_105", "ff_1v98_m40")
+DRIVER_SLOW = ("ss_1v62_m40", "sf_1v62_m40")
+STEP_CORNERS = ("tt", "ff_1v98_m40", "ff_1v98_105")
+COARSE_TRAN = "tran 1p 40n 0 5p"
+FINE_TRAN = "tran 1p 40n 0 2.5p"
+STEP_TOLERANCE_PS = 1.0
+SIGMAS = 3.7
+OVERLAPS = ("overlap_up_ps", "overlap_down_ps")
 DRIVER_SAMPLED = (
     ("driver", "overlap_up_ps", "driver_overlap", "mismatch_driver_overlap"),
     ("driver", "overlap_down_ps", "driver_overlap_down", "mismatch_driver_overlap_down"),
@@ -61,6 +72,9 @@ LABELS = {
     "gate_high_min_v": "Lowest off-gate level (V)",
     "gate_low_max_v": "Highest on-gate level (V)",
     "vbp_drift_mv": "VBP drift (mV)",
+    "overlap_up_ps": "Overlap, OUTN to OUTP (ps)",
+    "overlap_down_ps": "Overlap, OUTP to OUTN (ps)",
+    "cs_step_mv": "CS movement (mV)",
 }
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SEED_LINE = re.compile(r"^\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
@@ -460,13 +474,6 @@ def mismatch_config(seeds):
             f'about = "{rows[locked]["about"]}, {seeds} seeds"\nsamples = {seeds}\ncorners = ["tt"]\n'
             f'reason = "mismatch is drawn at the typical corner"\n'
         )
-    for bench, figure, locked, name in DRIVER_SAMPLED:
-        bounds = "".join(f"{key} = {rows[locked][key]}\n" for key in ("min", "max") if key in rows[locked])
-        text += (
-            f'\n[[spec]]\nname = "{name}"\nfigure = "{bench}.{figure}"\n{bounds}'
-            f'unit = "{rows[locked]["unit"]}"\n'
-            f'about = "{rows[locked]["about"]}, {DRIVER_SEEDS} seeds"\nsamples = {DRIVER_SEEDS}\n'
-        )
     path = BUILD / "soard_mismatch.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -563,7 +570,7 @@ def mismatch(jobs, seeds):
     text += "\n" + list_table("Figures by seed, tt, extracted array", header, body)
     if len(seeds_seen) != seeds:
         others.append(f"{seeds} samples ran on only {len(seeds_seen)} different seeds")
-    driver_text, driver_ok, driver_runs = driver_seeds(config, jobs)
+    driver_text, driver_ok, driver_runs = driver_seeds(jobs, seeds)
     text += driver_text
     text += agreement_section([run for run in runs if run.bench == "ramp"],
                               "The ramps are those of the table above.")
@@ -639,53 +646,215 @@ def agreement(jobs, seeds):
     return invocation.returncode == 0 and not any(run.problems for run in runs)
 
 
-def driver_seeds(config, jobs):
-    """The driver rows on DRIVER_SEEDS seeds at the three corners: a section of the record and its status."""
-    invocation = Invocation("mismatch_driver", ["driver"], list(DRIVER_CORNERS), jobs, config=config,
-                            samples=DRIVER_SEEDS)
-    run_all([invocation])
-    runs = runs_of(invocation)
+# run the driver under mismatch
+
+def source_commit():
+    """The checked-out commit, noting design sources that differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "benches", "spice", "signoff", "soard", "layout"],
+                             capture_output=True, text=True).stdout.strip()
+    return (head or "unknown") + (" with uncommitted changes" if changed else "")
+
+
+def config_corners(path):
+    data = tomllib.loads(path.read_text())
+    names = [corner["name"] for corner in data.get("corner", [])]
+    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        names += config_corners(pathlib.Path(include))
+    return names
+
+
+def crossing_corner(name):
+    """The [[corner]] table of a crossing corner of soard/crossings.py."""
+    for corner, process, vdd, temp, rc, _ in crossings.CORNERS:
+        if corner != name:
+            continue
+        lines = ["[[corner]]", f'name = "{corner}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+        if rc:
+            lines += [f'res = "{rc}"', f'cap = "{rc}"']
+        return "\n".join(lines + [f"params = {{vddd = {vdd}}}"]) + "\n"
+    raise SweepError(f"corner {name} is in neither {CONFIG} nor soard/crossings.py")
+
+
+def driver_config(seeds):
+    """A configuration that includes soard.toml and adds the crossing corners, the fine-step deck and sampled rows."""
+    deck = pathlib.Path("benches/driver.sp").read_text()
+    if deck.count(COARSE_TRAN) != 1:
+        raise SweepError(f"benches/driver.sp holds '{COARSE_TRAN}' {deck.count(COARSE_TRAN)} times, not once")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    fine = BUILD / "driver_fine.sp"
+    fine.write_text(deck.replace(COARSE_TRAN, FINE_TRAN))
+    rows = {row["name"]: row for row in load_rows(CONFIG)}
+    known = config_corners(CONFIG)
+    text = f'# Driver runs of soard/sweeps.py, outside CI\n\ninclude = "{CONFIG}"\n'
+    for name in dict.fromkeys(DRIVER_CORNERS + STEP_CORNERS):
+        if name not in known:
+            text += "\n" + crossing_corner(name)
+    text += f'\n[[bench]]\nname = "driver_fine"\ndeck = "{fine}"\nminutes = 30\n'
+    for bench, figure, locked, name in DRIVER_SAMPLED:
+        bounds = "".join(f"{key} = {rows[locked][key]}\n" for key in ("min", "max") if key in rows[locked])
+        text += (
+            f'\n[[spec]]\nname = "{name}"\nfigure = "{bench}.{figure}"\n{bounds}'
+            f'unit = "{rows[locked]["unit"]}"\n'
+            f'about = "{rows[locked]["about"]}, {seeds} seeds"\nsamples = {seeds}\n'
+        )
+    path = BUILD / "soard_driver.toml"
+    path.write_text(text)
+    print(f"wrote {path}", flush=True)
+    return path
+
+
+def driver_margins(nominal, sigma, step_error, low, high, sigmas=SIGMAS):
+    """Margins of a nominal overlap to the floor and to the ceiling, less the spread of the seeds."""
+    spread = sigmas * sigma
+    return {"spread": spread, "floor": nominal - spread - step_error - low, "ceiling": high - spread - nominal}
+
+
+def step_errors(runs, corners=STEP_CORNERS):
+    """{(corner, figure): (coarse, fine)} for the overlaps of the driver and driver_fine runs without mismatch."""
+    pairs = {}
+    for corner in corners:
+        coarse = next((run for run in runs if run.bench == "driver" and run.corner == corner and run.seed is None), None)
+        fine = next((run for run in runs if run.bench == "driver_fine" and run.corner == corner and run.seed is None), None)
+        for figure in OVERLAPS:
+            if coarse is None or fine is None or figure not in coarse.values or figure not in fine.values:
+                pairs[(corner, figure)] = None
+            else:
+                pairs[(corner, figure)] = (coarse.values[figure], fine.values[figure])
+    return pairs
+
+
+def driver_seeds(jobs, seeds, command=None):
+    """The driver at two step sizes and on seeds 1 to seeds at the rule's corners: a record section and its status."""
+    config = driver_config(seeds)
+    check = Invocation("driver_step", ["driver", "driver_fine"], list(STEP_CORNERS), jobs, config=config, samples=0)
+    sampled = Invocation("mismatch_driver", ["driver"], list(DRIVER_CORNERS), jobs, config=config, samples=seeds)
+    run_all([check])
+    run_all([sampled])
+    check_runs, seed_runs = runs_of(check), runs_of(sampled)
     rows = {row["name"]: row for row in load_rows(config)}
+    low, high = rows["driver_overlap"].get("min"), rows["driver_overlap"].get("max")
     limits = {figure: [(locked, rows[locked].get("min"), rows[locked].get("max"))]
               for _, figure, locked, _ in DRIVER_SAMPLED}
+    problems = []
 
-    # figures of every corner and seed, and the worst of each corner
-    header = ["Corner", "Seed", "Overlap, OUTN to OUTP (ps)", "Overlap, OUTP to OUTN (ps)", "CS movement (mV)",
+    # compare the two maximum steps
+    pairs = step_errors(check_runs)
+    step_body = []
+    for (corner, figure), pair in pairs.items():
+        if pair is None:
+            step_body.append([corner, LABELS[figure], "failed", "failed", ""])
+            problems.append(f"no step comparison of {figure} at {corner}")
+            continue
+        error = abs(pair[0] - pair[1])
+        over = error > STEP_TOLERANCE_PS
+        if over:
+            problems.append(f"{figure} at {corner} moves {error:.2f} ps between the two steps")
+        step_body.append([corner, LABELS[figure], number(pair[0]), number(pair[1]),
+                          number(pair[0] - pair[1]) + (f" (over {STEP_TOLERANCE_PS:g} ps)" if over else "")])
+    errors = [abs(pair[0] - pair[1]) for pair in pairs.values() if pair is not None]
+    step_error = max(errors) if len(errors) == len(pairs) else None
+
+    # list every corner and seed
+    header = ["Corner", "Seed", LABELS["overlap_up_ps"], LABELS["overlap_down_ps"], LABELS["cs_step_mv"],
               "Gate crossing (V)"]
-    body = []
+    seed_body, stats_body, rule_body = [], [], []
     for corner in DRIVER_CORNERS:
-        chosen = sorted((run for run in runs if run.corner == corner),
+        chosen = sorted((run for run in seed_runs if run.corner == corner),
                         key=lambda run: -1 if run.seed is None else run.seed)
         for run in chosen:
-            seed = "none" if run.seed is None else str(run.seed)
-            body.append([corner, seed] + [cell(run, figure, limits) for figure in FIGURES["driver"]])
-        seeded = [run for run in chosen if run.seed is not None
-                  and all(name in run.values for name in ("overlap_up_ps", "overlap_down_ps", "cs_step_mv"))]
-        if seeded:
-            spans = []
-            for name in ("overlap_up_ps", "overlap_down_ps"):
-                shortest = min(seeded, key=lambda run: run.values[name])
-                longest = max(seeded, key=lambda run: run.values[name])
-                spans.append(f"{number(shortest.values[name])} (seed {shortest.seed}) to "
-                             f"{number(longest.values[name])} (seed {longest.seed})")
-            largest = max(seeded, key=lambda run: run.values["cs_step_mv"])
-            body.append([corner, "worst"] + spans + [f"{number(largest.values['cs_step_mv'])} (seed {largest.seed})", ""])
-    text = (
-        f"\nDriver on {DRIVER_SEEDS} seeds\n" + "-" * len(f"Driver on {DRIVER_SEEDS} seeds") + "\n\n"
-        f"The driver bench switches one unary cell at midscale at the three corners on seeds 1 to {DRIVER_SEEDS}, "
-        "held to the limits of the project rows driver_overlap and driver_overlap_down (50 to 300 ps each) and "
-        "driver_cs_step (30 mV). "
-        "They run here rather than in CI, where 15 more driver runs would add about 740 CPU-s.\n\n"
-    )
-    text += invocation_table([invocation])
-    text += "\n" + list_table("Driver figures by corner and seed, extracted array", header, body)
-    ok = invocation.returncode == 0 and not any(run.problems for run in runs)
-    return text, ok, runs
+            seed_body.append([corner, "none" if run.seed is None else str(run.seed)]
+                             + [cell(run, figure, limits) for figure in FIGURES["driver"]])
+            for figure, bounds in limits.items():
+                if figure in run.values and misses(run.values[figure], bounds):
+                    where = "nominal" if run.seed is None else f"seed {run.seed}"
+                    problems.append(f"{figure} at {corner} {where} is outside its limit")
+        nominal = next((run for run in chosen if run.seed is None), None)
+        seeded = [run for run in chosen if run.seed is not None]
+        if len(seeded) != seeds:
+            problems.append(f"{corner} ran {len(seeded)} of {seeds} seeds")
 
+        # sum up each figure over the seeds
+        for figure in OVERLAPS + ("cs_step_mv",):
+            found = {run.seed: run.values[figure] for run in seeded if figure in run.values}
+            centre = nominal.values.get(figure) if nominal else None
+            if len(found) < 2 or centre is None:
+                stats_body.append([corner, LABELS[figure], number(centre) or "failed", "failed", "", "", ""])
+                problems.append(f"{figure} at {corner} lacks its nominal run or two seeds")
+                continue
+            shortest, longest = min(found, key=found.get), max(found, key=found.get)
+            result = summary(found)
+            stats_body.append([corner, LABELS[figure], number(centre), f"{number(found[shortest])} (seed {shortest})",
+                               f"{number(found[longest])} (seed {longest})", number(result["mean"]),
+                               number(result["sigma"])])
+            if figure not in OVERLAPS or step_error is None:
+                continue
+
+            # apply the rule at the fast and the slow points
+            margins = driver_margins(centre, result["sigma"], step_error, low, high)
+            judged = "floor" if corner in DRIVER_FAST else "ceiling"
+            verdict = "holds" if margins[judged] >= 0 else "misses"
+            if verdict == "misses":
+                problems.append(f"{figure} at {corner} misses the {judged} by {-margins[judged]:.1f} ps")
+            rule_body.append([corner, LABELS[figure], number(centre), number(result["sigma"]),
+                              number(margins["spread"]), number(step_error), number(margins["floor"]),
+                              number(margins["ceiling"]), f"{judged} {verdict}"])
+
+    where = f"``{command}``" if command else "the commands below"
+    title = DRIVER_TITLE
+    text = (
+        f"\n{title}\n" + "-" * len(title) + "\n\n"
+        "Every latch_driver of the DAC draws its own mismatch, and the DAC holds 36 of them, so 20 seeds "
+        "stand for 720 draws. The driver bench switches one unary cell at midscale and measures each change's "
+        "overlap, the time for which both switches carry at least 25 % of the cell current, between the "
+        "interpolated crossings of the two currents. "
+        f"A driver must keep its nominal overlap at least {low:g} ps + {SIGMAS:g} sigma + the step error above the "
+        f"floor at the fast points ({', '.join(DRIVER_FAST)}) and at most {high:g} ps - {SIGMAS:g} sigma at the "
+        f"slow points ({', '.join(DRIVER_SLOW)}), with sigma from the seeds at that point. "
+        f"The step error is the largest change of an overlap between maximum steps of 5 and 2.5 ps at "
+        f"{', '.join(STEP_CORNERS)}, and it must stay within {STEP_TOLERANCE_PS:g} ps. The CS movement is held to "
+        f"the {rows['driver_cs_step'].get('max'):g} mV of driver_cs_step on every seed.\n\n"
+        f"These runs were made by {where} on commit {source_commit()}, through build/sweeps/soard_driver.toml, "
+        "which includes signoff/soard.toml and adds the crossing corners of soard/crossings.py, the deck at the "
+        "finer step (driver_fine) and the sampled rows. The array is extracted (capacitance only) and the "
+        "latch_driver and steer_pair are schematics. "
+        f"You make this section again with ``python3 -m soard.sweeps driver --seeds {seeds}``.\n\n"
+    )
+    text += invocation_table([check, sampled])
+    text += "\n" + list_table("Overlap at two maximum steps, no mismatch",
+                              ["Corner", "Figure", "5 ps step", "2.5 ps step", "Difference"], step_body)
+    text += "\n" + list_table(f"Driver figures over {seeds} seeds",
+                              ["Corner", "Figure", "No mismatch", "Lowest", "Highest", "Mean", "Sigma"], stats_body)
+    text += "\n" + list_table("Overlap rule, ps",
+                              ["Corner", "Figure", "Nominal", "Sigma", f"{SIGMAS:g} sigma", "Step error",
+                               f"Margin to {low:g} ps", f"Margin to {high:g} ps", "Judged"], rule_body)
+    text += "\n" + list_table("Driver figures by corner and seed", header, seed_body)
+    failed = [run for run in check_runs + seed_runs if run.problems]
+    if failed or problems:
+        text += "\nFailed: " + " ".join(f"{run.label} ({'; '.join(run.problems)})." for run in failed)
+        text += " ".join(f"{problem}." for problem in problems) + "\n"
+    ok = check.returncode == 0 and sampled.returncode == 0 and not failed and not problems
+    return text, ok, check_runs + seed_runs
+
+
+def driver(jobs, seeds):
+    """The driver runs alone, written into their section of the mismatch record."""
+    section, ok, _ = driver_seeds(jobs, seeds, f"python3 -m soard.sweeps driver --seeds {seeds}")
+    path = DOC / "mismatch.rst"
+    try:
+        text = replace_section(path.read_text(), DRIVER_TITLE, section)
+    except (OSError, SweepError) as error:
+        # keep the record whole and leave the section beside the runs
+        aside = BUILD / "driver.rst"
+        aside.write_text(section)
+        print(f"driver: cannot place the section in {path} ({error}); it is in {aside}", file=sys.stderr)
+        return False
+    write(path, text)
+    return ok
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m soard.sweeps", description="Whole-DAC sweeps outside sign-off")
-    parser.add_argument("target", choices=("corners", "pex", "mismatch", "agreement"))
+    parser.add_argument("target", choices=("corners", "pex", "mismatch", "agreement", "driver"))
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--jobs", type=int, default=6)
     args = parser.parse_args(argv)
@@ -697,6 +866,8 @@ def main(argv=None):
         ok = pex(jobs)
     elif args.target == "agreement":
         ok = agreement(jobs, args.seeds)
+    elif args.target == "driver":
+        ok = driver(jobs, args.seeds)
     else:
         ok = mismatch(jobs, args.seeds)
     if not ok:

@@ -107,16 +107,67 @@ def test_mismatch_config_samples_the_whole_dac_rows(tmp_path, monkeypatch):
     data = tomllib.loads(sweeps.mismatch_config(7).read_text())
     sampled = {row["name"]: row for row in data["spec"] if row["name"].startswith("mismatch_")}
     whole_dac = {"mismatch_ramp_inl", "mismatch_settling", "mismatch_glitch"}
-    assert set(sampled) == whole_dac | {"mismatch_driver_overlap", "mismatch_driver_overlap_down",
-                                        "mismatch_driver_cs_step"}
+    assert set(sampled) == whole_dac
     assert sampled["mismatch_settling"]["figure"] == "step.settle_ns"
     assert sampled["mismatch_settling"]["max"] == 15
     assert all(sampled[name]["samples"] == 7 and sampled[name]["corners"] == ["tt"] for name in whole_dac)
+
+
+def test_driver_config_adds_crossings_and_the_fine_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path)
+    path = sweeps.driver_config(20)
+    data = tomllib.loads(path.read_text())
+    assert data["include"] == "signoff/soard.toml"
+    corners = {corner["name"]: corner for corner in data["corner"]}
+    assert set(corners) == {"ff_1v98_m40", "sf_1v62_m40"}
+    assert (corners["ff_1v98_m40"]["vdd"], corners["ff_1v98_m40"]["temp"]) == (1.98, -40)
+    assert corners["sf_1v62_m40"]["params"] == {"vddd": 1.62}
+    sampled = {row["name"]: row for row in data["spec"]}
     overlap = sampled["mismatch_driver_overlap"]
-    assert (overlap["min"], overlap["max"], overlap["samples"]) == (50, 300, 5)
-    assert "corners" not in overlap
+    assert (overlap["min"], overlap["max"], overlap["samples"]) == (50, 300, 20)
     assert sampled["mismatch_driver_overlap_down"]["figure"] == "driver.overlap_down_ps"
     assert sampled["mismatch_driver_cs_step"]["max"] == 30
+    fine = (tmp_path / "driver_fine.sp").read_text()
+    assert sweeps.FINE_TRAN in fine and sweeps.COARSE_TRAN not in fine
+
+
+# the driver's overlap rule
+def test_driver_margins_of_known_values():
+    margins = sweeps.driver_margins(70.0, 3.0, 0.5, 50, 300)
+    assert margins["spread"] == pytest.approx(11.1, abs=1e-9)
+    assert margins["floor"] == pytest.approx(8.4, abs=1e-9)
+    assert margins["ceiling"] == pytest.approx(218.9, abs=1e-9)
+    assert sweeps.driver_margins(60.0, 3.0, 0.5, 50, 300)["floor"] < 0
+    assert sweeps.driver_margins(290.0, 3.0, 0.5, 50, 300)["ceiling"] < 0
+
+
+def driver_run(tmp_path, bench, corner, up, down):
+    run = sweeps.Run(bench, corner, "extracted", tmp_path / bench / corner)
+    run.values = {name: value for name, value in (("overlap_up_ps", up), ("overlap_down_ps", down)) if value is not None}
+    return run
+
+
+def test_step_errors_pair_the_two_decks(tmp_path):
+    runs = [driver_run(tmp_path, "driver", "tt", 114.0, 96.2), driver_run(tmp_path, "driver_fine", "tt", 113.9, 96.0)]
+    pairs = sweeps.step_errors(runs, corners=("tt",))
+    assert pairs == {("tt", "overlap_up_ps"): (114.0, 113.9), ("tt", "overlap_down_ps"): (96.2, 96.0)}
+
+
+def test_a_missing_step_figure_gives_no_pair(tmp_path):
+    runs = [driver_run(tmp_path, "driver", "tt", 114.0, None), driver_run(tmp_path, "driver_fine", "tt", 113.9, 96.0)]
+    pairs = sweeps.step_errors(runs, corners=("tt", "ff_1v98_m40"))
+    assert pairs[("tt", "overlap_up_ps")] == (114.0, 113.9)
+    assert pairs[("tt", "overlap_down_ps")] is None
+    assert pairs[("ff_1v98_m40", "overlap_up_ps")] is None
+
+
+def test_a_garbled_driver_run_fails(tmp_path):
+    log = "overlap_up_ps = 68.2\noverlap_down_ps = 7l.1\ncs_step_mv = 13.5\n"
+    folder = tmp_path / "ff_1v98_m40"
+    folder.mkdir()
+    (folder / "run.log").write_text(log)
+    run = sweeps.Run("driver", "ff_1v98_m40", "extracted", folder).read()
+    assert run.problems == ["overlap_down_ps not a number", "cross_v not printed"]
 
 
 # agreement with signoff's values.csv
@@ -178,7 +229,7 @@ def fake_mismatch_runs(cs_step_mv=16.0, model_diff=0.02):
                 post = f"inl64_lsb = {0.3 + index / 10}\nfs_v = 0.5\n" + STEP_POST
                 if folder.parent.name == "ramp":
                     post += f"model_diff_lsb = {model_diff + index / 100}\nstatic_diff_lsb = 0.06\nmodel_inl64_lsb = 0.29\n"
-                if folder.parent.name == "driver":
+                if folder.parent.name in ("driver", "driver_fine"):
                     post = f"overlap_up_ps = {90 + index}\noverlap_down_ps = {80 + index}\ncs_step_mv = {cs_step_mv + index}\ncross_v = 0.03\n"
                 write_run(folder, post=post)
                 (folder / "run.sp").write_text(f"* run\n.option seed={seed}\n")
@@ -206,11 +257,25 @@ def test_mismatch_record_names_the_seeds(tmp_path, monkeypatch):
 def test_mismatch_record_lists_the_driver_seeds(tmp_path, monkeypatch):
     monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
     monkeypatch.setattr(sweeps, "DOC", tmp_path)
-    monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs(cs_step_mv=27.0))
-    assert sweeps.main(["mismatch", "--seeds", "2", "--jobs", "1"]) == 0
+    monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs(cs_step_mv=29.0))
+    assert sweeps.main(["mismatch", "--seeds", "2", "--jobs", "1"]) == 1
     record = (tmp_path / "mismatch.rst").read_text()
-    assert "   * - ss_1v62_m40\n     - 40005\n     - 95\n     - 85\n     - 32 (over the limit of driver_cs_step)" in record
-    assert "     - 91 (seed 40001) to 95 (seed 40005)\n     - 81 (seed 40001) to 85 (seed 40005)\n     - 32 (seed 40005)" in record
+    assert "   * - ss_1v62_m40\n     - 40002\n     - 92\n     - 82\n     - 31 (over the limit of driver_cs_step)" in record
+    assert "   * - sf_1v62_m40\n     - Overlap, OUTN to OUTP (ps)\n     - 90\n     - 91 (seed 40001)\n     - 92 (seed 40002)\n     - 91.5\n     - 0.7071\n" in record
+    assert "cs_step_mv at ss_1v62_m40 seed 40002 is outside its limit" in record
+
+
+def test_driver_rule_in_the_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(sweeps, "DOC", tmp_path)
+    (tmp_path / "mismatch.rst").write_text(RECORD)
+    monkeypatch.setattr(sweeps, "run_all", fake_mismatch_runs())
+    assert sweeps.main(["driver", "--seeds", "2", "--jobs", "1"]) == 0
+    record = (tmp_path / "mismatch.rst").read_text()
+    assert "driver table" not in record and "old agreement" in record
+    # 90 - 3.7 * 0.7071 - 0 - 50 and 300 - 3.7 * 0.7071 - 90
+    assert "   * - ff_1v98_m40\n     - Overlap, OUTN to OUTP (ps)\n     - 90\n     - 0.7071\n     - 2.616\n     - 0\n     - 37.38\n     - 207.4\n     - floor holds\n" in record
+    assert "     - 207.4\n     - ceiling holds\n" in record
 
 
 def test_mismatch_record_takes_the_agreement_from_its_ramps(tmp_path, monkeypatch):
@@ -239,8 +304,8 @@ def test_agreement_over_its_rows_is_marked(tmp_path, monkeypatch):
 RECORD = """Whole-DAC runs with mismatch
 ============================
 
-Driver on 5 seeds
------------------
+Driver under mismatch
+---------------------
 
 driver table
 
