@@ -724,11 +724,11 @@ def step_errors(runs, corners=STEP_CORNERS):
     return pairs
 
 
-def driver_seeds(jobs, seeds, command=None):
+def driver_seeds(jobs, seeds, command=None, corners=DRIVER_CORNERS):
     """The driver at two step sizes and on seeds 1 to seeds at the rule's corners: a record section and its status."""
     config = driver_config(seeds)
     check = Invocation("driver_step", ["driver", "driver_fine"], list(STEP_CORNERS), jobs, config=config, samples=0)
-    sampled = Invocation("mismatch_driver", ["driver"], list(DRIVER_CORNERS), jobs, config=config, samples=seeds)
+    sampled = Invocation("mismatch_driver", ["driver"], list(corners), jobs, config=config, samples=seeds)
     run_all([check])
     run_all([sampled])
     check_runs, seed_runs = runs_of(check), runs_of(sampled)
@@ -759,7 +759,7 @@ def driver_seeds(jobs, seeds, command=None):
     header = ["Corner", "Seed", LABELS["overlap_up_ps"], LABELS["overlap_down_ps"], LABELS["cs_step_mv"],
               "Gate crossing (V)"]
     seed_body, stats_body, rule_body = [], [], []
-    for corner in DRIVER_CORNERS:
+    for corner in corners:
         chosen = sorted((run for run in seed_runs if run.corner == corner),
                         key=lambda run: -1 if run.seed is None else run.seed)
         for run in chosen:
@@ -833,13 +833,19 @@ def driver_seeds(jobs, seeds, command=None):
     if failed or problems:
         text += "\nFailed: " + " ".join(f"{run.label} ({'; '.join(run.problems)})." for run in failed)
         text += " ".join(f"{problem}." for problem in problems) + "\n"
-    ok = check.returncode == 0 and sampled.returncode == 0 and not failed and not problems
+    left_out = [corner for corner in DRIVER_CORNERS if corner not in corners]
+    if left_out:
+        text += f"\nThe seeds were not run at {', '.join(left_out)} (``--corners``), so the record is incomplete.\n"
+    ok = check.returncode == 0 and sampled.returncode == 0 and not failed and not problems and not left_out
     return text, ok, check_runs + seed_runs
 
 
-def driver(jobs, seeds):
+def driver(jobs, seeds, corners=DRIVER_CORNERS):
     """The driver runs alone, written into their section of the mismatch record."""
-    section, ok, _ = driver_seeds(jobs, seeds, f"python3 -m soard.sweeps driver --seeds {seeds}")
+    command = f"python3 -m soard.sweeps driver --seeds {seeds}"
+    if tuple(corners) != DRIVER_CORNERS:
+        command += f" --corners {','.join(corners)}"
+    section, ok, _ = driver_seeds(jobs, seeds, command, corners)
     path = DOC / "mismatch.rst"
     try:
         text = replace_section(path.read_text(), DRIVER_TITLE, section)
@@ -857,6 +863,7 @@ def main(argv=None):
     parser.add_argument("target", choices=("corners", "pex", "mismatch", "agreement", "driver"))
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--corners", help="driver only: the seeded corners, with commas between them")
     args = parser.parse_args(argv)
     jobs = pool_size(args.jobs)
     print(f"{args.target}: at most {jobs} ngspice runs at once", flush=True)
@@ -867,7 +874,11 @@ def main(argv=None):
     elif args.target == "agreement":
         ok = agreement(jobs, args.seeds)
     elif args.target == "driver":
-        ok = driver(jobs, args.seeds)
+        corners = tuple(args.corners.split(",")) if args.corners else DRIVER_CORNERS
+        unknown = [corner for corner in corners if corner not in DRIVER_CORNERS]
+        if unknown:
+            parser.error(f"--corners takes only {', '.join(DRIVER_CORNERS)}")
+        ok = driver(jobs, args.seeds, corners)
     else:
         ok = mismatch(jobs, args.seeds)
     if not ok:
