@@ -874,11 +874,10 @@ def main(argv=None):
     elif args.target == "agreement":
         ok = agreement(jobs, args.seeds)
     elif args.target == "driver":
-        corners = tuple(args.corners.split(",")) if args.corners else DRIVER_CORNERS
-        unknown = [corner for corner in corners if corner not in DRIVER_CORNERS]
-        if unknown:
+        seeded = tuple(args.corners.split(",")) if args.corners else DRIVER_CORNERS
+        if any(corner not in DRIVER_CORNERS for corner in seeded):
             parser.error(f"--corners takes only {', '.join(DRIVER_CORNERS)}")
-        ok = driver(jobs, args.seeds, corners)
+        ok = driver(jobs, args.seeds, seeded)
     else:
         ok = mismatch(jobs, args.seeds)
     if not ok:
