@@ -237,6 +237,77 @@ The state rows of the fullscale, zout and noise benches held at all five corners
 
 Every block works at every crossing. Every row holds except headroom_cascode_vsd at ff_1v62_105.
 
+Driver with the longer pull-ups
+-------------------------------
+
+The driver rows in the table above come from the bench that integrated a sampled boolean and from the latch_driver before its slow-start pull-ups were lengthened (doc/failures/driver-overlap-margin.rst). The driver bench was run again at every corner and crossing on commit a1dccb6, which holds the new driver and the bench that measures the overlap between interpolated crossings, with ``signoff sim build/crossings.toml driver --corner NAME,... --samples 0 -j 3``. The array is extracted (capacitance only), the latch_driver and steer_pair are schematics, and there is no mismatch. Every figure holds its row, and the gate crossing stays between 0 and 0.1 V.
+
+.. list-table:: Driver bench at every corner and crossing, commit a1dccb6, no mismatch
+   :header-rows: 1
+
+   * - Corner
+     - OUTN to OUTP (ps)
+     - OUTP to OUTN (ps)
+     - CS movement (mV)
+     - Gate crossing (V)
+   * - tt
+     - 124.6
+     - 124.9
+     - 16.4
+     - 0.028
+   * - ss_1v62_m40
+     - 217.4
+     - 217.0
+     - 24.7
+     - 0.006
+   * - ff_1v98_105
+     - 84.4
+     - 86.6
+     - 12.5
+     - 0.057
+   * - ss_1v62_105
+     - 210.6
+     - 219.6
+     - 18.9
+     - 0.037
+   * - ff_1v62_m40
+     - 160.8
+     - 166.0
+     - 22.5
+     - 0.008
+   * - ff_1v62_105
+     - 183.1
+     - 194.2
+     - 18.2
+     - 0.040
+   * - ff_1v98_m40
+     - 73.7
+     - 71.8
+     - 14.7
+     - 0.020
+   * - ff_1v80_27_res_high
+     - 116.3
+     - 118.6
+     - 14.8
+     - 0.029
+   * - ss_1v80_27_res_low
+     - 141.4
+     - 138.8
+     - 18.9
+     - 0.026
+   * - sf_1v62_m40
+     - 216.8
+     - 222.1
+     - 26.5
+     - 0.003
+   * - fs_1v62_m40
+     - 167.4
+     - 169.8
+     - 20.9
+     - 0.013
+
+The limits are 50 to 300 ps for each overlap and 30 mV for the CS movement. The driver on 20 seeds at the fast and slow points is recorded in doc/mismatch.rst (Driver under mismatch).
+
 The cascode miss at ff_1v62_105
 -------------------------------
 
@@ -278,7 +349,7 @@ The sf corner at 1.62 V and -40 C missed with the 16 µm cascodes, where VBC was
 
 Apart from the miss at ff_1v62_105, the closest figure is the cascode VSD at ss_1v62_105, 0.213 V, which was 0.232 V with the 16 µm cascodes. It belongs to cell 31, whose 0.875 µm cascode needs about 45 mV less VSG than the unary cascodes at the same density. Before the fifteen VBP stack copies, on 20 seeds, ``signoff sim -j 2 build/crossings.toml headroom --corner ss_1v62_105 --samples 20 --at vdd=1.62 --at temp=105`` put the worst seed at 0.2004 V on the extracted array. The same run with ``--schematic``, whose draws differ, left 3 of the 20 seeds below 0.2 V, the lowest at 0.1919 V, where the same schematic run with the 16 µm cascodes gave 0.2055 V. These seeded runs were not repeated with the copies. The headroom budget is stated at -40 C, so this is a margin to watch rather than a miss. Keeping the 1 and 2 LSB cascodes at their old 0.5 and 1 µm raised that worst seed to 0.227 V on the schematic, but their mismatch then took the source VSD at sf down to 0.275 V, so the cascodes stay at one density.
 
-Two more figures sit closer to their limits than at the sign-off corners. The CS movement at sf_1v62_m40 is 25.1 mV against 30 mV. The output impedance at ff_1v62_105 (15.8 MΩ), ff_1v80_27_res_high (24.0 MΩ) and ff_1v62_m40 (29.4 MΩ) is above the 8.5 MΩ limit but below the plan's 30 MΩ design target, as at ff_1v98_105. The figure at ff_1v62_105 is the lowest in the table above, and below the 20.5 MΩ that the CI run gave at ff_1v98_105.
+Two more figures sit closer to their limits than at the sign-off corners. The CS movement at sf_1v62_m40 is 26.5 mV against 30 mV with the longer pull-ups (25.1 mV before). The output impedance at ff_1v62_105 (15.8 MΩ), ff_1v80_27_res_high (24.0 MΩ) and ff_1v62_m40 (29.4 MΩ) is above the 8.5 MΩ limit but below the plan's 30 MΩ design target, as at ff_1v98_105. The figure at ff_1v62_105 is the lowest in the table above, and below the 20.5 MΩ that the CI run gave at ff_1v98_105.
 
 Not run
 -------
