@@ -109,10 +109,7 @@ if (sw_v < 0.9*supply) or (swb_v > 0.1*supply)
 end
 
 * Preset every result to 1e30 because a failed measure keeps the old value.
-foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 ton1 toff1 ton2 toff2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
-  let $name = 1e30
-end
-foreach name again_on1 again_off1 again_on2 again_off2
+foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 ton1 toff1 ton2 toff2 last_on1 last_off1 last_on2 last_off2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
   let $name = 1e30
 end
 
@@ -150,18 +147,20 @@ meas tran tcross2 when gates=0 td=31.5n
 meas tran cross2 find v(sw) when gates=0 td=31.5n
 meas tran tclock2 when v(clkl)=$&half fall=1 td=31.5n
 
-* look for a second crossing of any quarter-current level, which must not exist
-meas tran again_on1 when i(vmp)=$&quarter1 rise=2 td=11.5n
-meas tran again_off1 when i(vmn)=$&quarter1 fall=2 td=11.5n
-meas tran again_on2 when i(vmn)=$&quarter2 rise=2 td=31.5n
-meas tran again_off2 when i(vmp)=$&quarter2 fall=2 td=31.5n
+* find the last crossing of each quarter-current level, which must be the first
+* Each current crosses its level once in the whole run, so a later crossing means
+* that it crossed again. A measure that finds nothing would void the run.
+meas tran last_on1 when i(vmp)=$&quarter1 rise=last
+meas tran last_off1 when i(vmn)=$&quarter1 fall=last
+meas tran last_on2 when i(vmn)=$&quarter2 rise=last
+meas tran last_off2 when i(vmp)=$&quarter2 fall=last
 
 * integrate both driver supplies over one period with one change
 meas tran charge integ i(vd) from=10n to=30n
 meas tran charge_drv integ i(vdr) from=10n to=30n
 
 * stop on any failed measure or a crossing outside its window
-foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 ton1 toff1 ton2 toff2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
+foreach name icell1 icell2 vbefore1 vbefore2 vafter1 vafter2 high1 high2 low1 low2 ton1 toff1 ton2 toff2 last_on1 last_off1 last_on2 last_off2 tcross1 tcross2 cross1 cross2 tclock1 tclock2 charge charge_drv swhigh0 swblow0 swlow1 swbhigh1
   let value = $name
   if value > 1e29
     echo "ERROR: measure $name failed"
@@ -176,12 +175,9 @@ if (ton1 > 19.5n) or (toff1 > 19.5n) or (ton2 > 39.5n) or (toff2 > 39.5n)
   echo "ERROR: a switch current crossed its quarter level outside the change's window"
   quit 1
 end
-foreach name again_on1 again_off1 again_on2 again_off2
-  let value = $name
-  if value < 1e29
-    echo "ERROR: a switch current crossed its quarter level twice ($name)"
-    quit 1
-  end
+if (abs(last_on1 - ton1) > 1f) or (abs(last_off1 - toff1) > 1f) or (abs(last_on2 - ton2) > 1f) or (abs(last_off2 - toff2) > 1f)
+  echo "ERROR: a switch current crossed its quarter level more than once"
+  quit 1
 end
 if (swhigh0 < 0.8*supply) or (swblow0 > 0.2*supply) or (swlow1 > 0.2*supply) or (swbhigh1 < 0.8*supply)
   echo "ERROR: a switch gate moved between the falling clock edges"
