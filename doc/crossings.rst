@@ -240,7 +240,7 @@ Every block works at every crossing. Every row holds except headroom_cascode_vsd
 Driver with the longer pull-ups
 -------------------------------
 
-The driver rows in the table above come from the bench that integrated a sampled boolean and from the latch_driver before its slow-start pull-ups were lengthened (doc/failures/driver-overlap-margin.rst). The driver bench was run again at every corner and crossing on commit a1dccb6, which holds the new driver and the bench that measures the overlap between interpolated crossings, with ``signoff sim build/crossings.toml driver --corner NAME,... --samples 0 -j 3``. The array is extracted (capacitance only), the latch_driver and steer_pair are schematics, and there is no mismatch. Every figure holds its row, and the gate crossing stays between 0 and 0.1 V.
+The driver rows in the table above come from the bench that integrated a sampled boolean and from the latch_driver before its slow-start pull-ups were lengthened (doc/failures/driver-overlap-margin.rst). The driver bench was run again at every corner and crossing on commit a1dccb6, which holds the new driver and the bench that measures the overlap between interpolated crossings, with ``signoff sim build/crossings.toml driver --corner NAME,... --samples 0 -j 3``. The array is extracted (capacitance only), the latch_driver and steer_pair are schematics, and there is no mismatch. The figures below are read from each run's log. That commit's bench looked for a second crossing with measures that were meant to find nothing, and signoff voids a run whose figures rest on a failed measure, so it judged no row. Commit 60265f6 makes the same check with measures that always succeed, and its run at tt gave the same figures. Every figure lies within its row's limits, and the gate crossing stays between 0 and 0.1 V.
 
 .. list-table:: Driver bench at every corner and crossing, commit a1dccb6, no mismatch
    :header-rows: 1
