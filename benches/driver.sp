@@ -89,7 +89,10 @@ RDAT d_src d_in 50
 XDB d_in VSSB VSSB VDDB VDDB D sky130_fd_sc_hd__buf_2
 
 * start with D = 0 held
-.nodeset v(xdrv.m)=0 v(xdrv.mb)={vddd} v(xdrv.s)=0 v(xdrv.sb)={vddd}
+* Hold the latches with .ic rather than .nodeset, because gmin stepping drops every
+* nodeset and left one seed at sf, 1.62 V, -40 C with both latches the wrong way round.
+* Without uic the operating point keeps these levels and the transient releases them.
+.ic v(xdrv.m)=0 v(xdrv.mb)={vddd} v(xdrv.s)=0 v(xdrv.sb)={vddd} v(sw)={vddd} v(swb)=0
 
 .options reltol=1e-4
 .control
