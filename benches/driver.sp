@@ -75,10 +75,10 @@ XP33 CS33 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
 XP34 CS34 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
 XP35 CS35 VDDDRV VSSDRV OUTP OUTN VDDA steer_pair
 
-* load both outputs with 500 ohm and 2 pF
+* load both outputs with 500 ohm and 2 pF on die-side VSSA
 XLOAD OUTP OUTN VSSA load
-XCP OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCN OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCN OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * drive CLK and D through kit buffers on their own supply, grounded through 1 ohm
 VCLK clk_src 0 PULSE(0 {vddd} 2n 100p 100p 9.9n 20n)

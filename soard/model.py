@@ -162,7 +162,7 @@ def block_deck(header, netlist, noise=True):
         "",
         "* output load and 2 pF column, sensed apart",
         "XLOAD LOADP LOADN VSSA_LOAD load",
-        "XCOLUMN LOADP 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47",
+        "XCOLUMN LOADP VSSA_LOAD sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47",
         "VLOAD_SENSE LOADP OUT 0",
         "VLOADN LOADN 0 0",
         "",
