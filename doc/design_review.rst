@@ -258,3 +258,23 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Serious
      - Every bench returns the column load to die-side VSSA and reads OUTP − VSSA. The package step also reads OUTP against the bench's ground and its rows hold the worse.
      - benches/dac_fixture.inc, benches/analog_fixture.inc, benches/wake.sp, benches/driver.sp, the model's block deck and timing run; the step bench prints both readings (die_* and board_* figures). In the package the bench-ground reading was the worse at every corner.
+   * - S9
+     - The change from OUTP to OUTN overlaps 50.6 to 60 ps on 10 seeds at ff, 1.98 V, -40 C, against the 50 ps floor, while each of the 36 latch_drivers draws its own mismatch.
+     - Serious
+     - The slow-start pull-ups of the NOR drivers are longer (0.65 µm on the SW side, 0.55 µm on the SWB side), with no transistor added.
+     - Project rows driver_overlap_seeded and driver_overlap_down_seeded (50 to 300 ps on seeds 1 and 2 at ff_1v98_105), beside the nominal driver rows at the three corners. ``python3 -m soard.sweeps driver --seeds 20`` (the driver part of ``make mismatch``) holds 20 seeds at ff_1v98_105, ff, 1.98 V, -40 C, ss_1v62_m40 and sf_1v62_m40 (doc/mismatch.rst, failure note The driver's overlap margin under mismatch).
+   * - P10
+     - The overlap came from a boolean integrated over the time points, which moves in steps of about 5 ps, too coarse for the margin, and 20 seeds are 720 driver draws.
+     - Serious
+     - The overlap is the time between interpolated crossings of each switch's 25 % current. The nominal must clear 50 ps + 3.7σ + the 5 ps against 2.5 ps step error at ff, 1.98 V, -40 C, and stay under 300 ps − 3.7σ at ss and sf, 1.62 V, -40 C.
+     - The same sweep prints the 5 against 2.5 ps comparison (0.81 ps at most) and the rule's margins at each point: 9.2 ps to the floor at worst (OUTP to OUTN at ff, 1.98 V, -40 C), 48 ps to the ceiling at worst (sf_1v62_m40).
+   * - S10
+     - The model missed the DAC's coarse ramp by 0.138 LSB at ss, 1.62 V, 105 C and 0.401 LSB at ff, 1.62 V, 105 C.
+     - Serious
+     - Each cell's current is read from the block run's whole output sweep, 0 to 0.6 V, and the output settles through the CS nodes that follow it near full scale, with the top level's wire loads. The block runs showed the cascodes saturated there; the miss was the switches entering their linear region.
+     - ``make crossings`` runs the ramp at the three crossings (doc/model_agreement.rst): 0.1112 and 0.1519 LSB at the two hot crossings after three recorded attempts, over the 0.1 LSB target and listed in ``signoff/pending``, and 0.0124 at ff, 1.62 V, -40 C. The CI rows model_conductance (now 0.04 LSB, which a doubled conductance fails at 0.047) and model_agreement_corners hold the CI corners.
+   * - Minor
+     - The feedthrough_sequence row's text named 1023, which its bench no longer held; several records in doc/ were run before the grounds changed.
+     - Minor
+     - The row's text names 512 alone. Records that are not rerun say so, with their commit.
+     - Project row feedthrough_sequence; README, Records outside CI.
