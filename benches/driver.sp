@@ -94,11 +94,14 @@ XDB d_in VSSB VSSB VDDB VDDB D sky130_fd_sc_hd__buf_2
 * Without uic the operating point keeps these levels and the transient releases them.
 .ic v(xdrv.m)=0 v(xdrv.mb)={vddd} v(xdrv.s)=0 v(xdrv.sb)={vddd} v(sw)={vddd} v(swb)=0
 
+* time points every 5 ps over both changes, 50 ps apart elsewhere
+.include benches/stimulus/driver_grid.inc
+
 .options reltol=1e-4
 .control
 set num_threads=1
 save v(sw) v(swb) v(cs0) v(clkl) v(vdddrv) i(vmp) i(vmn) i(vd) i(vdr)
-tran 1p 40n 0 5p
+tran 1p 40n 0 50p
 
 * check the start state
 let supply = v(vdddrv)[0]

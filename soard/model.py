@@ -21,8 +21,10 @@ FULL_SCALE = 2**BITS - 1
 CELL_WEIGHTS = [32] * UNARY + [1, 2, 4, 8, 16]
 
 # output levels of the sweep, past the largest full scale of any corner (0.591 V)
+# The gradient tolerance search raises full scale by its gradient, to 0.6003 V at
+# ss_1v62_m40 against a 0.6 V top, so the sweep goes on to 0.7 V.
 SWEEP_STEP = 0.02
-SWEEP_TOP = 0.6
+SWEEP_TOP = 0.7
 LEVELS = tuple(round(index * SWEEP_STEP, 6) for index in range(round(SWEEP_TOP / SWEEP_STEP) + 1))
 
 # output levels of the CS node quadratic in the recovery term

@@ -140,6 +140,25 @@ def time_grid(codes, changes, holds):
     return sorted(times)
 
 
+# The driver bench forces a time point every DRIVER_PITCH over each change, from before
+# the falling clock edge to past the slowest switch crossing (about 0.65 ns after it),
+# and takes DRIVER_MAX_STEP between them.
+DRIVER_EDGES = (12e-9, 32e-9)
+DRIVER_WINDOW = (-0.1e-9, 2.4e-9)
+DRIVER_PITCH = 5e-12
+
+
+def driver_grid_text():
+    """Time points of the driver bench over its two changes, as a PWL source of its own."""
+    times = []
+    for edge in DRIVER_EDGES:
+        start, stop = edge + DRIVER_WINDOW[0], edge + DRIVER_WINDOW[1]
+        times.extend(start + k * DRIVER_PITCH for k in range(round((stop - start) / DRIVER_PITCH) + 1))
+    grid = " ".join(f"{time:.6g} 0" for time in times)
+    return ("* driver bench time grid, written by python -m soard.stimulus; do not edit\n"
+            f"VGRID grid 0 PWL(0 0 {grid})\nRGRID grid 0 1k\n")
+
+
 def pwl(points):
     return " ".join(f"{time:.6g} {{{level}*vddd}}" for time, level in points)
 
@@ -254,6 +273,10 @@ def main(argv):
         mode = f"SEQ high from code {SEQUENCE_FROM}" if name == "step" else f"SEQ {'high' if high else 'low'}"
         print(f"wrote {path}: {len(codes)} codes, {mode}, "
               f"stop at {stop_time(codes) * 1e9:.1f} ns")
+
+    path = folder / "driver_grid.inc"
+    path.write_text(driver_grid_text())
+    print(f"wrote {path}")
 
     # write the step's gate checks with SEQ high from the committed order
     codes, _ = BENCHES["step"]

@@ -485,7 +485,7 @@ def test_segment_holds_seq_low():
     assert "VSEQSRC seq_source 0 {0*vddd}" in stimulus.segment_text(list(range(64)), "* segment")
 
 
-@pytest.mark.parametrize("name", sorted(stimulus.BENCHES) + [f"{stimulus.SEQUENCE_CHECKS}_checks"])
+@pytest.mark.parametrize("name", sorted(stimulus.BENCHES) + [f"{stimulus.SEQUENCE_CHECKS}_checks", "driver_grid"])
 def test_committed_stimulus_is_the_generators(tmp_path, name):
     stimulus.main(["stimulus", str(tmp_path)])
     committed = pathlib.Path("benches/stimulus") / f"{name}.inc"
@@ -575,3 +575,14 @@ def test_wake_post_prints_its_counts_only(tmp_path, monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "tran_points = 19104" in printed
     assert "decoder" not in printed
+
+
+def test_driver_grid_covers_both_changes_every_5_ps():
+    text = stimulus.driver_grid_text()
+    values = [float(word) for word in text.split("PWL(")[1].split(")")[0].split()[0::2]]
+    times = np.array(values[1:])
+    for edge in stimulus.DRIVER_EDGES:
+        window = times[(times >= edge - 0.1e-9 - 1e-15) & (times <= edge + 2.4e-9 + 1e-15)]
+        assert window.size == 501
+        assert np.diff(window) == pytest.approx(5e-12)
+    assert np.all(np.diff(times) > 0)

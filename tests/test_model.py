@@ -145,7 +145,7 @@ def test_swept_conductance_is_the_slope_of_the_drop():
 
 
 def test_output_past_the_sweep_fails():
-    blocks = make_blocks(currents=UNIT * np.array(model.CELL_WEIGHTS, dtype=float) * 0.62 / (LOAD * UNIT * 1023))
+    blocks = make_blocks(currents=UNIT * np.array(model.CELL_WEIGHTS, dtype=float) * 0.72 / (LOAD * UNIT * 1023))
     cells = model.fit_cells(blocks)
     with pytest.raises(model.ModelError, match="outside the sweep"):
         model.output_volts(cells, model.cell_states([1023]))
@@ -475,7 +475,7 @@ def test_cs_sweep_at_other_levels_fails(tmp_path):
     write_results(tmp_path, make_blocks())
     lines = (tmp_path / "cs.txt").read_text().splitlines()
     (tmp_path / "cs.txt").write_text("\n".join(lines[:-1]) + "\n")
-    with pytest.raises(model.ModelError, match="cs.txt has 0 time points at the output level 0.6 V"):
+    with pytest.raises(model.ModelError, match="cs.txt has 0 time points at the output level 0.7 V"):
         model.read_blocks(tmp_path)
 
 
