@@ -46,7 +46,7 @@ DRIVER_CORNERS = ("ff_1v98_105", "ff_1v98_m40", "ss_1v62_m40", "sf_1v62_m40")
 DRIVER_FAST = ("ff_1v98_105", "ff_1v98_m40")
 DRIVER_SLOW = ("ss_1v62_m40", "sf_1v62_m40")
 STEP_CORNERS = ("tt", "ff_1v98_m40", "ff_1v98_105")
-COARSE_TRAN = "tran 1p 40n 0 5p"
+COARSE_TRAN = "tran 1p 40n 0 50p"
 FINE_TRAN = "tran 1p 40n 0 2.5p"
 STEP_TOLERANCE_PS = 1.0
 SIGMAS = 3.7
@@ -811,7 +811,8 @@ def driver_seeds(jobs, seeds, command=None, corners=DRIVER_CORNERS):
         f"A driver must keep its nominal overlap at least {low:g} ps + {SIGMAS:g} sigma + the step error "
         f"at the fast points ({', '.join(DRIVER_FAST)}) and at most {high:g} ps - {SIGMAS:g} sigma at the "
         f"slow points ({', '.join(DRIVER_SLOW)}), with sigma from the seeds at that point. "
-        f"The step error is the largest change of an overlap between maximum steps of 5 and 2.5 ps at "
+        f"The step error is the largest change of an overlap between the bench's own steps (5 ps over both "
+        f"changes, 50 ps elsewhere) and a 2.5 ps maximum step throughout at "
         f"{', '.join(STEP_CORNERS)}, and it must stay within {STEP_TOLERANCE_PS:g} ps. The CS movement is held to "
         f"the {rows['driver_cs_step'].get('max'):g} mV of driver_cs_step on every seed.\n\n"
         f"These runs were made by {where} on commit {source_commit()}, through build/sweeps/soard_driver.toml, "
@@ -822,7 +823,7 @@ def driver_seeds(jobs, seeds, command=None, corners=DRIVER_CORNERS):
     )
     text += invocation_table([check, sampled])
     text += "\n" + list_table("Overlap at two maximum steps, no mismatch",
-                              ["Corner", "Figure", "5 ps step", "2.5 ps step", "Difference"], step_body)
+                              ["Corner", "Figure", "5 ps grid", "2.5 ps step", "Difference"], step_body)
     text += "\n" + list_table(f"Driver figures over {seeds} seeds",
                               ["Corner", "Figure", "No mismatch", "Lowest", "Highest", "Mean", "Sigma"], stats_body)
     text += "\n" + list_table("Overlap rule, ps",
