@@ -86,6 +86,52 @@ VDDD and VDDDRV follow VDDA at every crossing. The skew corners run only the hea
      - nominal
      - headroom, driver
 
+The package, the ramp and the driver at the crossings
+-----------------------------------------------------
+
+``python3 -m soard.crossings --parallel 2 --jobs 1`` (what ``make crossings`` runs, two corners at a time) ran every corner of the table above on commit 99892d5, with the on-chip decoupling, the column load on die-side VSSA and the lengthened driver pull-ups. It ran the step bench in the package at ss_1v62_105 and ff_1v62_m40, the coarse ramp with the model's agreement at ss_1v62_105, ff_1v62_m40 and ff_1v62_105, and the driver at ff_1v98_m40 as well. The whole DAC ran on the extracted array, with the other blocks as schematics and without mismatch.
+
+.. list-table:: Step in the package, the worse of OUTP against die-side VSSA and against the bench's ground
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns)
+     - Glitch (pV·s)
+     - Feedthrough (LSB)
+     - SEQ high: settling, glitch, feedthrough
+   * - ss_1v62_105
+     - 2.30
+     - 1.38
+     - 0.243
+     - 2.63 ns, 1.24 pV·s, 0.162 LSB
+   * - ff_1v62_m40
+     - 1.94
+     - 1.38
+     - 0.388
+     - 1.93 ns, 1.20 pV·s, 0.361 LSB
+
+.. list-table:: Coarse ramp and the model's agreement
+   :header-rows: 1
+
+   * - Corner
+     - INL over 64 codes (LSB)
+     - Model against the DAC (LSB)
+     - Static part alone (LSB)
+   * - ss_1v62_105
+     - 0.317
+     - 0.111
+     - 0.198
+   * - ff_1v62_m40
+     - 0.143
+     - 0.013
+     - 0.049
+   * - ff_1v62_105
+     - 0.875
+     - 0.152
+     - 0.571
+
+The agreement misses the plan's 0.1 LSB at the two hot crossings, as recorded in Model and agreement and listed in ``signoff/pending``. Because the crossing configuration includes signoff/soard.toml, its summary also judges model_conductance, a row that CI holds at tt alone, against these crossings, and lists it as missed there. The driver overlaps lay between 71.8 ps (OUTP to OUTN at ff_1v98_m40) and 222.1 ps (OUTP to OUTN at sf_1v62_m40), and the CS movement at 26.5 mV at most (sf_1v62_m40), at every corner of the run. The cascode VSD at ff_1v62_105 is 0.160 V, the miss listed as crossing-ff-hot-cascode.
+
 How to run them
 ---------------
 
