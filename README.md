@@ -48,51 +48,52 @@ The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_arra
 
 ## Results
 
-The headline figures below come from the `.ci/run` on a clean clone of commit 823746c on 2026-12-23 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml, with every supply and ground of every bench through 1 Ω. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
+The headline figures below come from the `.ci/run` on a clean clone of commit db25db5 on 2026-12-24 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml. The step bench puts every supply and ground pin in the package (1 Ω and 1 nH), and every other bench feeds each through 1 Ω. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
 
-Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD and VDDDRV follow VDDA at each corner. Every bench feeds each supply and ground pin through its own 1 Ω. The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
+Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD and VDDDRV follow VDDA at each corner. The column load returns to die-side VSSA in every bench and OUTP is read against it. The step bench also reads OUTP against the bench's ground, and its rows take the worse of the two readings. The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
 
 | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Source, bench |
 |---|---|---|---|---|---|
 | \|DNL\| over all 1024 codes, worst of 20 seeds, monotonic on all | ≤ 0.8 LSB | 0.301 | 0.397 | 0.283 | model, model |
-| \|INL\| over all 1024 codes, endpoint fit, worst of 20 seeds | ≤ 1.5 LSB | 0.660 | 0.738 | 0.630 | model, model |
-| The same two with SEQ high, worst of the same 20 seeds (project rows) | ≤ 0.8, ≤ 1.5 LSB | 0.300, 0.644 | 0.396, 0.726 | 0.283, 0.616 | model, model |
-| Gradient tolerated with SEQ high over that with SEQ low, linear at the worst angle and symmetric (project rows) | ≥ 4, ≥ 1 | 5.67, 5.30 | 5.64, 5.42 | 5.57, 4.78 | model, model |
-| Model against the DAC's coarse ramp, largest INL difference over 64 codes | ≤ 0.2 LSB | 0.024 | 0.055 | 0.030 | model and extracted, ramp |
+| \|INL\| over all 1024 codes, endpoint fit, worst of 20 seeds | ≤ 1.5 LSB | 0.649 | 0.737 | 0.611 | model, model |
+| The same two with SEQ high, worst of the same 20 seeds (project rows) | ≤ 0.8, ≤ 1.5 LSB | 0.300, 0.631 | 0.396, 0.724 | 0.283, 0.595 | model, model |
+| Gradient tolerated with SEQ high over that with SEQ low, linear at the worst angle and symmetric (project rows) | ≥ 4, ≥ 1 | 5.59, 5.35 | 5.64, 5.42 | 5.41, 4.85 | model, model |
+| Model against the DAC's coarse ramp, largest INL difference over 64 codes | ≤ 0.2 LSB | 0.012 | 0.042 | 0.023 | model and extracted, ramp |
 | Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.136 | 0.147 | 0.222 | extracted, ramp |
-| Coarse ramp \|INL\| with SEQ high, seeds 1 and 2 (project row) | ≤ 1.5 LSB | 0.509, 0.304 | | | extracted, ramp_sequence |
+| Coarse ramp \|INL\| with SEQ high, seeds 1 and 2 (project row) | ≤ 1.5 LSB | 0.508, 0.306 | | | extracted, ramp_sequence |
 | Full ramp over 1024 codes: worst DNL, worst INL | | -0.098, +0.128 LSB, monotonic | | | extracted, `make fullramp` |
-| Full-scale output, V(1023) | | 0.498 V | 0.546 V | 0.447 V | extracted, ramp |
-| Settling of 511 to 512, ±0.5 LSB | ≤ 15 ns | 0.81 | 1.62 | 0.86 | extracted, step |
-| Midscale glitch area | ≤ 10 pV·s | 0.69 | 1.22 | 0.87 | extracted, step |
-| Settling and glitch of 511 to 512 with SEQ high (project rows) | ≤ 15 ns, ≤ 10 pV·s | 0.81, 0.69 | 1.60, 1.20 | 0.86, 0.87 | extracted, step_sequence |
-| Clock feedthrough with 512 or 1023 held (project row) | ≤ 0.5 LSB | 0.050 | 0.048 | 0.071 | extracted, step |
-| Clock feedthrough with 512 held and SEQ high (project row) | ≤ 0.5 LSB | 0.050 | 0.048 | 0.071 | extracted, step_sequence |
+| Full-scale output, V(1023) | | 0.497 V | 0.545 V | 0.446 V | extracted, ramp |
+| Settling of 511 to 512, ±0.5 LSB, in the package | ≤ 15 ns | 1.75 | 1.97 | 1.86 | extracted, step |
+| Midscale glitch area, in the package | ≤ 10 pV·s | 1.29 | 1.65 | 1.46 | extracted, step |
+| Settling and glitch of 511 to 512 with SEQ high (project rows) | ≤ 15 ns, ≤ 10 pV·s | 1.75, 1.11 | 1.97, 1.44 | 1.84, 1.24 | extracted, step |
+| Clock feedthrough with 512 or 1023 held, in the package (project row) | ≤ 0.5 LSB | 0.276 | 0.249 | 0.441 | extracted, step |
+| Clock feedthrough with 512 held and SEQ high, in the package (project row) | ≤ 0.5 LSB | 0.253 | 0.202 | 0.345 | extracted, step |
+| Bond wires' ringing 5 to 10 ns after a clock edge, peak to peak on any die-side pin (project row) | ≤ 0.1 mV | 0.03 µV | 0.07 µV | 0.11 µV | extracted, step |
 | Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 50.0 | 73.9 | 20.5 | extracted, zout |
 | Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.70 | 99.44 to 100.62 | 99.64 to 100.79 | extracted, fullscale |
-| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.50 (VDDA 2.09, VDDD 0.18, VDDDRV 0.08, routed decoder 0.14) | | | extracted, power |
-| Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (93.6 µV) | | | extracted, noise |
+| Power at 1.8 V, 50 MS/s | ≤ 6 mW | 2.51 (VDDA 2.09, VDDD 0.18, VDDDRV 0.08, routed decoder 0.14) | | | extracted, power |
+| Output noise, 1 kHz to 250 MHz (stretch) | ≤ 0.3 LSB rms | 0.19 (93.4 µV) | | | extracted, noise |
 | Bias wake-up, IREF on until full scale within 0.5 LSB | | 8.86 µs | 8.38 µs | 9.55 µs | extracted, `make datasheet` |
 | Decoder bench mismatches, unknowns after reset | 0, 0 | 0, 0 | | | RTL, logic |
 | Routed decoder, worst setup or hold slack at the slow and the fast library corner | ≥ 0 ns | 0.305, 0.180 | | | flow |
 | Routed decoder, routing DRC violations, unrouted nets and antenna violations | 0 | 0 | | | flow |
 
-The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, on a supply of its own, driven by the same clock, reset, SEQ and code, and adds its power. That second decoder is the routed block with its input buffers, clock tree and wiring (Decoder flow, below), which draws 0.141 mW in the CI run above. Yosys's mapping, which the power bench used before, drew 0.073 mW. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
+The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, on a supply of its own, driven by the same clock, reset, SEQ and code, and adds its power. That second decoder is the routed block with its input buffers, clock tree and wiring (Decoder flow, below), which draws 0.145 mW in the CI run above. Yosys's mapping, which the power bench used before, drew 0.073 mW. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
 The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct in each direction (75 to 204 ps from OUTN to OUTP and 60 to 184 ps back, against 50 to 300 ps) and the CS node's movement (23.3 mV at worst against 30 mV). The feedthrough row holds the largest excursion of OUTP at the clock edges while 512 and while 1023 are held (Clock feedthrough and the drivers' supply pair, doc/clock_feedthrough.rst). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. With SEQ high they also check that the sequence's cell is on at 512 and cell 15 is off. The ramp bench runs the DAC's coarse ramp and the model's block deck at the same corner and seed and prints the model's agreement, model_diff_lsb, beside the ramp's INL. The specification's model_agreement row holds it to 0.2 LSB at tt, and three project rows hold it tighter or elsewhere:
 
 | Project row | Limit | Corners and samples | Figures | Source, bench |
 |---|---|---|---|---|
-| model_conductance: the model against the DAC's coarse ramp, nominal | ≤ 0.05 LSB | tt | 0.0231 | model and extracted, ramp |
-| model_agreement_seeded: the same with SEQ high, the model in the sequence's order and its block runs drawing the DAC's own mismatch | ≤ 0.2 LSB | tt, seeds 1 and 2 | 0.0247, 0.0230 (Sequence mode, below) | model and extracted, ramp_sequence |
-| model_agreement_corners: the same at the extreme corners | ≤ 0.1 LSB | ss_1v62_m40, ff_1v98_105 | 0.0549, 0.0303 | model and extracted, ramp |
+| model_conductance: the model against the DAC's coarse ramp, nominal | ≤ 0.04 LSB | tt | 0.0116 | model and extracted, ramp |
+| model_agreement_seeded: the same with SEQ high, the model in the sequence's order and its block runs drawing the DAC's own mismatch | ≤ 0.2 LSB | tt, seeds 1 and 2 | 0.0335, 0.0170 (Sequence mode, below) | model and extracted, ramp_sequence |
+| model_agreement_corners: the same at the extreme corners | ≤ 0.1 LSB | ss_1v62_m40, ff_1v98_105 | 0.0417, 0.0232 | model and extracted, ramp |
 | dnl_nominal: the model's DNL without mismatch, which carries the DNL fault | ≤ 0.8 LSB | every corner | 0.067, 0.066, 0.073 | model, model |
 
-The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.05 LSB. With the cells' swept conductance dropped, doubled or of the wrong sign the model misses the ramp at tt by 0.059, 0.047 and 0.110 LSB, so the row catches a dropped or flipped conductance but no longer a doubled one (doc/model_agreement.rst). model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds, on the ramp with SEQ high, and `make mismatch` gives every seed of the ramp with SEQ low. model_agreement_corners holds the VBP and CS recovery terms where they are largest (design review S7, doc/model_agreement.rst).
+The 0.2 LSB agreement of the specification cannot tell a wrong output-conductance term from the right one, because the whole conductance bow over the 64 codes is about 0.09 LSB. model_conductance holds the nominal difference to 0.04 LSB. With the cells' swept conductance dropped, doubled or of the wrong sign the model misses the ramp at tt by 0.059, 0.047 and 0.110 LSB (doc/model_agreement.rst), so the row catches all three. It held 0.05 LSB until the model's output settling went in, which let a doubled conductance pass at 0.047. model_agreement_seeded draws the same mismatch in the model's block run as in the DAC, because cs_array is the first instance in both decks. signoff takes two samples or more, so CI runs two seeds, on the ramp with SEQ high, and `make mismatch` gives every seed of the ramp with SEQ low. model_agreement_corners holds the VBP and CS recovery terms where they are largest (design review S7, doc/model_agreement.rst).
 
 ### Sequence mode
 
-With SEQ high the decoder turns the unary cells on in the order of rtl/soard_sequence.txt, which `python -m soard.sequence` chooses from the array's placement against linear and symmetric gradients. The change from 511 to 512 then turns on cell 7 in place of cell 15. Two benches run the whole DAC in this mode on the extracted array. ramp_sequence is the ramp bench with SEQ high (`python3 -m soard.dacramp --sequence high`), and the model is run in the same cell order. Every one of its rows is sampled, so signoff runs only seeds 1 and 2 at tt and no run without mismatch. step_sequence plays the step's codes up to the second cycle of 512 and registers the 511 that follows, at every corner. Code 1023 is the same switch state in both modes, so the bench reads the feedthrough at 512 alone and stops there. This saves 657, 637 and 675 of the step's time points at tt, ss_1v62_m40 and ff_1v98_105 (25 %), and it gave the settling, glitch and feedthrough of the whole step codes with SEQ high to within 0.0001 ns, 0.0011 pV·s and 0.0001 LSB.
+With SEQ high the decoder turns the unary cells on in the order of rtl/soard_sequence.txt, which `python -m soard.sequence` chooses from the array's placement against linear and symmetric gradients. The change from 511 to 512 then turns on cell 7 in place of cell 15. Two benches run the whole DAC in this mode on the extracted array. ramp_sequence is the ramp bench with SEQ high (`python3 -m soard.dacramp --sequence high`), and the model is run in the same cell order. Every one of its rows is sampled, so signoff runs only seeds 1 and 2 at tt and no run without mismatch. The step bench repeats the midscale step in this mode at every corner, in the same run and package as the step with SEQ low. After the step and its return to 511, SEQ goes high with the third 511, and the change from 511 to 512 follows, with 512 held two cycles and the 511 after it registered inside the feedthrough window. Code 1023 is the same switch state in both modes, so the feedthrough with SEQ high is read at 512 alone. One deck for both modes saves a second load of the whole DAC and a second 0 and 1023 segment at each corner.
 
 | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Bench |
 |---|---|---|---|---|---|
@@ -164,7 +165,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 | Switching sequence (doc/sequence.rst) | `make sequence` and the model bench | The chosen order against row-column, diagonal alternation and 20,000 seeded random orders: first-order INL of 0.530 against 2.874 LSB at 1 % per 100 µm (worst angle) and 0.253 against 1.322 LSB at 1 % per (100 µm)²; the model's tolerances at tt |
 | Threshold gradient on the whole DAC (doc/gradient.rst) | `make gradient` | 0.5 mV per 100 µm at 60 degrees on every element, schematic array at tt: INL 1.088 LSB with SEQ low and 0.226 LSB with SEQ high, the model within 0.085 and 0.029 LSB of the DAC |
 | Model at the corners (doc/model.rst) | `make model` | Nominal and on 20 seeds at the three corners: worst DNL 0.397 LSB and worst INL 0.738 LSB over the 60 seeded runs, at ss_1v62_m40; monotonic on every run. The model's settling and glitch from its timing run beside the DAC's step: 0.82/1.79/0.76 ns against 0.81/1.62/0.86 ns, and 0.45/1.19/0.54 pV·s against 0.69/1.22/0.87 pV·s at tt, ss_1v62_m40 and ff_1v98_105 |
-| Clock feedthrough and the drivers' supply pair (doc/clock_feedthrough.rst) | `signoff sim` of the step bench, and of copies with other driver supplies | With every ground through 1 Ω and one digital ground the step settles in 30.8 ns at tt; the drivers' own pair brings it to 0.81 ns and the feedthrough from 2.34 to 0.05 LSB |
+| Clock feedthrough and the drivers' supply pair (doc/clock_feedthrough.rst) | `signoff sim` of the step bench, and of copies with other driver supplies or decoupling | With every ground through 1 Ω and one digital ground the step settles in 30.8 ns at tt; the drivers' own pair brings it to 0.81 ns and the feedthrough from 2.34 to 0.05 LSB. In the package (1 nH on every pin) the undecoupled DAC gave 0.64 LSB against die-side VSSA and 1.09 LSB against the bench's ground at tt; the decap block brings the worse reading to 0.26 LSB (commit 9879eb7). The arrangements tried are in the failure note Clock feedthrough through the bond wires |
 | Model and agreement (doc/model_agreement.rst) | `signoff sim` of the ramp bench | The equations and the block deck, the agreement with the DAC's coarse ramp at the three corners, and why the VBP term failed at ff_1v98_105 and how it was mended |
 | Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array with every supply and ground through 1 Ω, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4978 V, beside the model's 0.067 and 0.103 LSB |
 | Datasheet (doc/datasheet.md) | `make datasheet` | Every sign-off row at each corner, the full-scale output at the corners and crossings, the bias wake-up time (8.4 to 9.6 µs) and the plots |
@@ -172,7 +173,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 | Extracted array against schematic (doc/pex.rst) | `make pex` | At tt the extracted array adds 0.018 LSB to the ramp's INL (0.135 against 0.118) and 0.05 pV·s to the glitch, from a run before the grounds went through 1 Ω (not rerun since) |
 | Whole-DAC runs with mismatch (doc/mismatch.rst) | `make mismatch SEEDS=20` | On 20 seeds at tt the ramp's INL is 0.315 LSB on average and 0.640 LSB at worst, settling 3.23 ns and glitch 2.01 pV·s at worst. The driver rows hold on 5 seeds at the three corners (overlap 54 to 189 ps, CS movement 25.6 mV at worst). These 20-seed and driver figures come from a run before the grounds went through 1 Ω and are not rerun. The agreement section was rerun on the current design with `python3 -m soard.sweeps agreement --seeds 3`: the model agrees with the DAC within 0.023 LSB without mismatch and 0.022 to 0.024 LSB on seeds 1 to 3 |
 | Block rows under mismatch (doc/mismatch_blocks.rst) | `signoff sim` with `--samples 20` | Every headroom row holds on 20 seeds at tt, ss, ff, sf and fs at 1.62 V and -40 C |
-| Crossing runs (doc/crossings.rst) | `make crossings` | Every block's shortest bench at seven crossings, and the coarse ramp at ff, 1.62 V and 105 C. Two misses there, both listed in signoff/pending: the cascode VSD with the CS nodes forced to 0.95 V (0.160 V), and a ramp INL of 0.871 LSB, inside the limit but over the plan's 0.5 LSB systematic share |
+| Crossing runs (doc/crossings.rst) | `make crossings` | Every block's shortest bench at eight crossings, the package step at ss, 1.62 V, 105 C and ff, 1.62 V, -40 C (feedthrough 0.243 and 0.388 LSB), the coarse ramp and the model's agreement at three crossings, on commit 99892d5. Misses listed in signoff/pending: the cascode VSD with the CS nodes forced to 0.95 V (0.160 V), a ramp INL of 0.875 LSB at ff, 1.62 V, 105 C over the plan's 0.5 LSB systematic share, and the model's agreement at the two hot crossings (0.111 and 0.152 LSB against 0.1) |
 | Coarse-ramp INL (doc/inl_analysis.rst) | `signoff sim` of experiment copies of the ramp | The ramp's INL split into cell, conductance and VBP terms, and the stiffer VBP that took it from 0.356 to 0.149 LSB at tt before the cascodes were widened |
 | Run cost of the whole-DAC benches (doc/run_cost.rst) | `signoff sim` of copies of the decks | The maximum steps, the step bench's time grid, and the power deck's transistors, memory and time with the cell decoder (2,601, 1.96 GB, 2.1 min at most) |
 
@@ -218,29 +219,26 @@ The drawn array has its own configuration, signoff/cs_array.toml, of kind analog
 
 ## Benches and run times
 
-The counts below come from the `.ci/run` on a clean clone of commit 823746c with six workers on 8 cores. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` on commit 40daa4a for the ramp deck (1.58 GB), from the power runs with the routed decoder for the power deck (2.48 GB with the output buffers that the block has since dropped), and from the earlier runs in doc/run_cost.rst for the others.
+The counts below come from the `.ci/run` on a clean clone of commit db25db5 with six workers on 8 cores, except the driver's, which come from `signoff sim` at tt on the same commit. Time points and iterations do not depend on the machine, and CPU seconds are ngspice's own transient analysis time. Wall times are those of the run folders in the same CI run. Memory is the peak resident size of one run, from the full-ramp segments of `make fullramp` on commit 40daa4a for the ramp deck (1.58 GB), from the power runs with the routed decoder for the power deck (2.48 GB with the output buffers that the block has since dropped), and from the earlier runs in doc/run_cost.rst for the others.
 
 | Bench | Circuit | Points, iterations, CPU at tt | Wall time of the slowest run | Memory |
 |---|---|---|---|---|
-| ramp | command (soard/dacramp.py): the model's block deck, then the whole DAC playing 64 codes, 1.34 µs at a 1 ns maximum step | 12,097 points, 47,418 iterations, 542 CPU-s (ss_1v62_m40 13,105 points, 603 CPU-s) | 10.3 min | 1.6 GB |
+| ramp | command (soard/dacramp.py): the model's block deck, then the whole DAC playing 64 codes, 1.34 µs at a 1 ns maximum step | 12,479 points, 48,731 iterations, 662 CPU-s (ss_1v62_m40 13,359 points, 718 CPU-s) | 10.3 min | 1.6 GB |
 | ramp_sequence | command (soard/dacramp.py --sequence high): the ramp with SEQ high, on seeds 1 and 2 only | 12,277 and 12,133 points, 48,463 and 48,294 iterations, 631 and 612 CPU-s | 10.8 min | 1.6 GB |
-| step | whole DAC, 10 codes, 255 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change and the 2 ns after each clock edge of a held code | 2,596 points, 8,643 iterations, 98 CPU-s | 2.0 min | 1.6 GB |
-| step_sequence | whole DAC with SEQ high, the step's first 8 codes and the 511 that follows, 215 ns, with the step's time grid over its change and the clock edges of 512 | 1,928 points, 6,715 iterations, 82 CPU-s (ss_1v62_m40 2,027 points, 89 CPU-s) | 1.7 min | 1.6 GB |
-| power | whole DAC, 6 codes, 175 ns at a 1 ns maximum step, and the routed decoder as 112 kit cells (3,104 transistors) | 907 points, 4,244 iterations, 82 CPU-s | 2.0 min | 2.5 GB |
+| step | whole DAC in the package, 13 codes with SEQ high from the eleventh, 315 ns at an 800 ps maximum step, with time points every 100 ps over the 5 ns after each measured change and the 2 ns after each clock edge of a held code | 6,798 points, 21,240 iterations, 272 CPU-s (ss_1v62_m40 7,090 points, 332 CPU-s) | 5.8 min | 1.6 GB |
+| power | whole DAC, 6 codes, 175 ns at a 1 ns maximum step, and the routed decoder as 112 kit cells (3,104 transistors) | 936 points, 4,324 iterations, 107 CPU-s | 2.5 min | 2.5 GB |
 | model | command (soard/model.py bench): the block deck of bias_gen, the extracted array, 36 steering pairs and the load, with a static transient sweep of the output, two AC runs and `.noise`, at nominal the timing run of one clock branch and the gradient tolerances | timing run 1,850 points, 6,108 iterations, 29 CPU-s; a seeded sample runs only the block deck, in about 3 s | 0.7 min nominal, under 0.1 min a seeded sample | 0.6 GB |
 | fullscale | analog path at code 1023, operating point, with KLU | 15 runs | 0.1 min | 1.4 GB |
 | noise | analog path at code 1023, .noise | | 0.3 min | 1.4 GB |
 | zout | bias, array and one cell, .ac at 1 Hz | | under 0.1 min | 0.4 GB |
 | headroom | bias and array, operating point, 3 corners and 60 seeded runs | | under 0.1 min a run | under 0.4 GB |
-| driver | bias, array and one cell, 40 ns at a 5 ps maximum step | | 0.9 min | 0.4 GB |
+| driver | bias, array and one cell, 40 ns at a 50 ps maximum step with time points every 5 ps over both changes | 25 CPU-s at tt | 0.5 min | 0.4 GB |
 | logic | Icarus benches of the decoder in both modes | | a few seconds | |
 | flow | ORFS flow of the decoder, then OpenSTA at two corners | | 1.2 min | 0.6 GB |
 
-CI's CPU is counted in tt coarse ramps of the same run, so that the count does not move with the machine. `.ci/run` divides the user and system time of everything it ran by the transient analysis time of the tt ramp and fails above 10 (soard/cpuratio.py). In the run above the total was 5,306 CPU-s and the tt ramp 542 CPU-s, a ratio of 9.79. The ratio holds six coarse ramps (the ramp at three corners, ramp_sequence on two seeds and the model fault's own tt ramp), which in this run came to 6.42 tt ramps of analysis time, since the tt ramp was the cheapest but one; in the run of commit 2df18ad the same six came to 5.64, because its tt ramp was among the dearest. It also holds the step at three corners in each mode, 63 model runs, 63 headroom runs, 15 full-scale runs and a second flow run that `make rtl` makes for the power bench's decoder. step_sequence stops after the 512 hold, because code 1023 is the same switch state in both modes. `make check` took 1,372 s of wall time and the whole run 1,450 s.
+CI's CPU is counted in tt coarse ramps of the same run, so that the count does not move with the machine. `.ci/run` divides the user and system time of everything it ran by the transient analysis time of the tt ramp and fails above 10 (soard/cpuratio.py). In the run above the total was 6,412 CPU-s and the tt ramp 662 CPU-s, a ratio of 9.68. The six coarse ramps (the ramp at three corners, ramp_sequence on two seeds and the model fault's own tt ramp) came to 6.09 tt ramps of analysis time, and the rest to 3.59. The ratio moves by up to about 6 % between runs of the same code with the share of the machine that the tt ramp gets (9.79 and 9.18 on commits 823746c and c333a54), so 9.68 leaves about 3 % of margin. The package step holds the step with SEQ high in the same deck, which takes about what the step and step_sequence decks on 1 Ω took together, and the driver bench forces its 5 ps time points over its two changes only, which halved its CPU (40.5 to 25.2 CPU-s at tt). A first `.ci/run` of this work, with the step in the package and a driver at a 5 ps maximum step throughout, printed 10.56 while two crossing runs shared the machine. The history of the earlier cuts is in doc/failures/ci-cpu-budget.rst.
 
-The CI runs of commit 2df18ad printed 9.72 and 10.04 on this machine and 10.64 on another, so commit 823746c cut CPU that no row needs (doc/failures/ci-cpu-budget.rst), keeping every printed figure to the digits its row shows, except the model agreement at tt (0.0231 to 0.0237 LSB) and the power bench's, whose average now leaves out the cycle without a change: the model's block deck sweeps the output by a static transient in place of two DC sweeps, which ngspice solves point by point from the start in the kit's HSPICE-compatible mode, and takes three AC readings from one run (a seeded block run fell from about 9 s to under 3 s; doc/model_agreement.rst); the seeded block decks and the full-scale operating points solve with KLU (the same figures, 4.6 s less a full-scale run); and the power bench averages four changing cycles of a 175 ns run in place of ten cycles of a 255 ns run. Measured at tt before and after, and counted over the run's corners and seeds, these take about 520 CPU-s from it. A second `.ci/run`, on a clean clone of commit c333a54 (documents only since 823746c), printed 9.18 (6,724 CPU-s over a 733 CPU-s tt ramp, with the six ramps at 5.74 tt ramps) and ended SIGNOFF PASS too. The ratio thus moves by about 6 % from run to run, mostly with the share of the machine that the tt ramp had while it ran, and 9.79 was 2 % inside the limit. The step and ramp decks, the driver at its 5 ps step and the timing run are as before: a 200 ps time grid over the step's changes moved the settling back into 511 by 0.08 ns at tt, and a 10 or 20 ps driver step moved the overlap by up to 7.5 ps, so neither went in.
-
-Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run and never under 30 minutes, and every other bench has 30. The slowest ramp took 12.8 min in the CI run above and 14.0 min in an earlier one, so the ramp bench has 90, as have ramp_sequence and the full-ramp segments. step_sequence has 30.
+Every whole-DAC bench has a time limit (`minutes`) of at least six times its slowest run and never under 30 minutes, and every other bench has 30. The slowest ramp took 12.8 min in an earlier CI run and 14.0 min in another, so the ramp bench has 90, as have ramp_sequence and the full-ramp segments. The package step took 5.8 min in the CI run above and 7.4 min in `signoff sim` runs while other runs loaded the machine, so it has 50.
 
 The ramp bench is a command so that the model's agreement comes from the same run as the ramp. No bench reads a result that another bench or an earlier run wrote, and a planted fault's copy simulates its own ramp. The ramp and step decks run at reltol 1e-4. Run once at half that (5e-5) with `signoff sim` at tt, on the design before the VBC stack was widened to 0.85 µm, the ramp's INL moved from 0.26263 to 0.26261 LSB, the settling time from 0.798 to 0.797 ns and the glitch area from 0.54 to 0.51 pV·s.
 
