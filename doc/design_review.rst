@@ -237,12 +237,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - In a package, with 1 nH in series with each supply and ground pin's 1 Ω, the clock feedthrough is 0.63 LSB at tt and 0.79 LSB at ff_1v98_105 with 1023 held, against the 0.5 LSB row and the 0.25 LSB target. The drivers' pair, ringing on its own wires, moves the on gates against the output's ground.
      - Serious
      - The step bench takes the package at every corner. spice/decap.spice holds five critically damped MIM banks (39,700 µm²): VSSDRV to VDDA, VDDD and VSSD each to VDDA, and one across each of the digital and drivers' pairs. VSSA gets none.
-     - The step bench with the package, rows settling, glitch, feedthrough, package_ringing and the SEQ-high rows at the three corners. The failure note Clock feedthrough through the bond wires holds the reproduced case (0.625 LSB at tt) and every arrangement tried. The 0.25 LSB target is missed at tt and ff_1v98_105 and stands in ``signoff/pending``.
+     - The step bench with the package, rows settling, glitch, feedthrough, package_ringing and the SEQ-high rows at the three corners: feedthrough 0.276, 0.249 and 0.441 LSB in the CI run of commit db25db5. The failure note Clock feedthrough through the bond wires holds the reproduced case (0.625 LSB at tt) and every arrangement tried. The 0.25 LSB target is missed at tt and ff_1v98_105 and stands in ``signoff/pending``. ``make crossings`` ran the package step at ss, 1.62 V, 105 C and ff, 1.62 V, -40 C (0.243 and 0.388 LSB, doc/crossings.rst).
    * - P6
      - With the package step at 537 CPU-s, CI's CPU would reach about 10.6 to 10.75 tt ramps.
      - Serious
      - The banks damp the wires critically, and the SEQ-high step runs in the package step's deck after the SEQ-low step, with one load and one 0 and 1023 segment, in place of a deck of its own.
-     - ``.ci/run`` prints the ratio (README, Benches and run times). The package step at tt took 6,744 time points for both modes, against 2,596 and 1,928 in the two decks on 1 Ω; the 3,500-point target for the step alone stands in ``signoff/pending``.
+     - ``.ci/run`` prints the ratio: 9.68 on a clean clone of commit db25db5 (6,412 CPU-s against a 662 CPU-s tt ramp), with the package step and the two driver seeds in it (README, Benches and run times). The package step at tt took 6,798 time points there for both modes, against 2,596 and 1,928 in the two decks on 1 Ω; the 3,500-point target for the step alone stands in ``signoff/pending``.
    * - P7
      - The kit's MIM and MOS capacitors have no loss in ngspice, so damping that silicon would give is missing from the bench.
      - Serious
