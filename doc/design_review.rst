@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the requirements alone. A second review of the plan added two cases (13 and 14). The changes that the first circuits made to the plan (length-scaled LSB sources, the composite reference source, self-cascoded sinks, the CS capacitor, the driver topology and the bench nodesets) were then reviewed again against the requirements and the changed plan alone, which added cases 15 to 17. The first working DAC was then read as a whole (netlists, decks, measurement code, CI and the step waveforms at tt and ss), and a clean clone's CI was run on a second machine of the same kind, which gave cases L1 to L5. A reviewer who had no part in the plan for the remaining work read that plan alone and gave cases R1 to R5. The changes that this work then made (the fifteen VBP stack copies, the 3 by 3 VBC stack, the 28 µm cascodes, the step bench's time grid and the seeded rows) were reviewed again against the specification and the changed plan alone, which gave cases A1 to A5. The signed-off DAC was then read as a whole again, with runs at conditions that CI never uses, which gave cases S1 to S7, and the plan for the second mode and the drawn switching path was read by one reviewer who had no part in it, which gave cases P1 to P5. Each finding below is kept with the test or run that now covers it. Where no run covers it yet, the reason is given and the item stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the requirements alone. A second review of the plan added two cases (13 and 14). The changes that the first circuits made to the plan (length-scaled LSB sources, the composite reference source, self-cascoded sinks, the CS capacitor, the driver topology and the bench nodesets) were then reviewed again against the requirements and the changed plan alone, which added cases 15 to 17. The first working DAC was then read as a whole (netlists, decks, measurement code, CI and the step waveforms at tt and ss), and a clean clone's CI was run on a second machine of the same kind, which gave cases L1 to L5. A reviewer who had no part in the plan for the remaining work read that plan alone and gave cases R1 to R5. The changes that this work then made (the fifteen VBP stack copies, the 3 by 3 VBC stack, the 28 µm cascodes, the step bench's time grid and the seeded rows) were reviewed again against the specification and the changed plan alone, which gave cases A1 to A5. The signed-off DAC was then read as a whole again, with runs at conditions that CI never uses, which gave cases S1 to S7, and the plan for the second mode and the drawn switching path was read by one reviewer who had no part in it, which gave cases P1 to P5. The signed-off DAC was then run in a package, with its driver on more seeds and its model at the hot crossings, which gave cases S8 to S10, and the plan for that work was read by one reviewer who had no part in it, which gave cases P6 to P10. Each finding below is kept with the test or run that now covers it. Where no run covers it yet, the reason is given and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
