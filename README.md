@@ -80,7 +80,7 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 
 The full ramp, the wake-up time and the model's nominal figures are records of make targets (below), not CI rows. The model without mismatch gives a DNL of 0.067, 0.066 and 0.073 LSB and an INL of 0.103, 0.099 and 0.154 LSB at tt, ss_1v62_m40 and ff_1v98_105 (doc/model.rst); at tt the full ramp on transistors gives -0.098 and +0.128 LSB (doc/fullramp.rst). The DNL and INL rows take no nominal run: they judge the model on seeds 1 to 20 at each corner. d_cosim draws no supply current, so the power bench runs the decoder a second time, beside the DAC, on a supply of its own, driven by the same clock, reset, SEQ and code, and adds its power. That second decoder is the routed block with its input buffers, clock tree and wiring (Decoder flow, below), which draws 0.145 mW in the CI run above. Yosys's mapping, which the power bench used before, drew 0.073 mW. Noise is an estimate from `.noise` on the analog path held at code 1023, since ngspice has no periodic noise analysis.
 
-The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct in each direction (75 to 204 ps from OUTN to OUTP and 60 to 184 ps back, against 50 to 300 ps) and the CS node's movement (23.3 mV at worst against 30 mV). The feedthrough row holds the largest excursion of OUTP at the clock edges while 512 and while 1023 are held (Clock feedthrough and the drivers' supply pair, doc/clock_feedthrough.rst). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. With SEQ high they also check that the sequence's cell is on at 512 and cell 15 is off. The ramp bench runs the DAC's coarse ramp and the model's block deck at the same corner and seed and prints the model's agreement, model_diff_lsb, beside the ramp's INL. The specification's model_agreement row holds it to 0.2 LSB at tt, and three project rows hold it tighter or elsewhere:
+The project adds its own rows for findings of the design review; the datasheet lists each with its figure at each corner. The headroom rows hold the bias at 1.62 V and -40 C at every process corner with every CS node at its highest allowed level, without mismatch and on 20 seeds. The driver rows hold the time both switches of a unary cell conduct in each direction (83.6 to 217.2 ps from OUTN to OUTP and 86.5 to 216.9 ps back, against 50 to 300 ps, and 81.6 to 88.8 ps on seeds 1 and 2 at ff_1v98_105) and the CS node's movement (24.7 mV at worst against 30 mV). The feedthrough row holds the largest excursion of OUTP at the clock edges while 512 and while 1023 are held (Clock feedthrough and the drivers' supply pair, doc/clock_feedthrough.rst). The state rows check that every bench starts as it needs, with the switch gates at their rails, a VBP drift under 1 mV, a 511-to-512 step between 0.5 and 1.5 LSB, and the power bench's cell decoder at its rails after every edge that registers a code. With SEQ high they also check that the sequence's cell is on at 512 and cell 15 is off. The ramp bench runs the DAC's coarse ramp and the model's block deck at the same corner and seed and prints the model's agreement, model_diff_lsb, beside the ramp's INL. The specification's model_agreement row holds it to 0.2 LSB at tt, and three project rows hold it tighter or elsewhere:
 
 | Project row | Limit | Corners and samples | Figures | Source, bench |
 |---|---|---|---|---|
@@ -171,7 +171,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 | Datasheet (doc/datasheet.md) | `make datasheet` | Every sign-off row at each corner, the full-scale output at the corners and crossings, the bias wake-up time (8.4 to 9.6 µs) and the plots |
 | Whole-DAC runs at the corners (doc/corners.rst) | `make corners` | The same ramp and step figures at ss_1v62_m40 and ff_1v98_105 as CI, from a run before the grounds went through 1 Ω (not rerun since) |
 | Extracted array against schematic (doc/pex.rst) | `make pex` | At tt the extracted array adds 0.018 LSB to the ramp's INL (0.135 against 0.118) and 0.05 pV·s to the glitch, from a run before the grounds went through 1 Ω (not rerun since) |
-| Whole-DAC runs with mismatch (doc/mismatch.rst) | `make mismatch SEEDS=20` | On 20 seeds at tt the ramp's INL is 0.315 LSB on average and 0.640 LSB at worst, settling 3.23 ns and glitch 2.01 pV·s at worst. The driver rows hold on 5 seeds at the three corners (overlap 54 to 189 ps, CS movement 25.6 mV at worst). These 20-seed and driver figures come from a run before the grounds went through 1 Ω and are not rerun. The agreement section was rerun on the current design with `python3 -m soard.sweeps agreement --seeds 3`: the model agrees with the DAC within 0.023 LSB without mismatch and 0.022 to 0.024 LSB on seeds 1 to 3 |
+| Whole-DAC runs with mismatch (doc/mismatch.rst) | `make mismatch SEEDS=20` | On 20 seeds at tt the ramp's INL is 0.315 LSB on average and 0.640 LSB at worst, settling 3.23 ns and glitch 2.01 pV·s at worst, from a run before the grounds went through 1 Ω and before the package (not rerun). The driver section was rerun on the final design with `python3 -m soard.sweeps driver --seeds 20` (commit 3c7f555): on 20 seeds at ff_1v98_105, ff, 1.98 V, -40 C, ss_1v62_m40 and sf_1v62_m40 the overlaps lie between 65.3 and 234.1 ps and the CS movement is 29.1 mV at worst (sf_1v62_m40), and the nominal overlap clears 50 ps + 3.7σ by 9.1 ps at worst and 300 ps − 3.7σ by 48.2 ps at worst. The agreement section was rerun before this work with `python3 -m soard.sweeps agreement --seeds 3` (0.022 to 0.024 LSB on seeds 1 to 3) and not since |
 | Block rows under mismatch (doc/mismatch_blocks.rst) | `signoff sim` with `--samples 20` | Every headroom row holds on 20 seeds at tt, ss, ff, sf and fs at 1.62 V and -40 C |
 | Crossing runs (doc/crossings.rst) | `make crossings` | Every block's shortest bench at eight crossings, the package step at ss, 1.62 V, 105 C and ff, 1.62 V, -40 C (feedthrough 0.243 and 0.388 LSB), the coarse ramp and the model's agreement at three crossings, on commit 99892d5. Misses listed in signoff/pending: the cascode VSD with the CS nodes forced to 0.95 V (0.160 V), a ramp INL of 0.875 LSB at ff, 1.62 V, 105 C over the plan's 0.5 LSB systematic share, and the model's agreement at the two hot crossings (0.111 and 0.152 LSB against 0.1) |
 | Coarse-ramp INL (doc/inl_analysis.rst) | `signoff sim` of experiment copies of the ramp | The ramp's INL split into cell, conductance and VBP terms, and the stiffer VBP that took it from 0.356 to 0.149 LSB at tt before the cascodes were widened |
