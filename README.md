@@ -164,7 +164,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 |---|---|---|
 | Switching sequence (doc/sequence.rst) | `make sequence` and the model bench | The chosen order against row-column, diagonal alternation and 20,000 seeded random orders: first-order INL of 0.530 against 2.874 LSB at 1 % per 100 µm (worst angle) and 0.253 against 1.322 LSB at 1 % per (100 µm)²; the model's tolerances at tt |
 | Threshold gradient on the whole DAC (doc/gradient.rst) | `make gradient` | 0.5 mV per 100 µm at 60 degrees on every element, schematic array at tt: INL 1.088 LSB with SEQ low and 0.226 LSB with SEQ high, the model within 0.085 and 0.029 LSB of the DAC |
-| Model at the corners (doc/model.rst) | `make model` | Nominal and on 20 seeds at the three corners: worst DNL 0.397 LSB and worst INL 0.738 LSB over the 60 seeded runs, at ss_1v62_m40; monotonic on every run. The model's settling and glitch from its timing run beside the DAC's step: 0.82/1.79/0.76 ns against 0.81/1.62/0.86 ns, and 0.45/1.19/0.54 pV·s against 0.69/1.22/0.87 pV·s at tt, ss_1v62_m40 and ff_1v98_105 |
+| Model at the corners (doc/model.rst) | `make model` | Nominal and on 20 seeds at the three corners, run on commit 5be85ed: worst DNL 0.397 LSB and worst INL 0.737 LSB over the 60 seeded runs, at ss_1v62_m40; monotonic on every run. The model's settling and glitch come from its timing run on 1 Ω supplies, while the DAC's step beside them now runs in the package and reads the worse of two references, so the two no longer compare like for like (0.89 against 1.75 ns and 0.71 against 1.29 pV·s at tt) |
 | Clock feedthrough and the drivers' supply pair (doc/clock_feedthrough.rst) | `signoff sim` of the step bench, and of copies with other driver supplies or decoupling | With every ground through 1 Ω and one digital ground the step settles in 30.8 ns at tt; the drivers' own pair brings it to 0.81 ns and the feedthrough from 2.34 to 0.05 LSB. In the package (1 nH on every pin) the undecoupled DAC gave 0.64 LSB against die-side VSSA and 1.09 LSB against the bench's ground at tt; the decap block brings the worse reading to 0.26 LSB (commit 9879eb7). The arrangements tried are in the failure note Clock feedthrough through the bond wires |
 | Model and agreement (doc/model_agreement.rst) | `signoff sim` of the ramp bench | The equations and the block deck, the agreement with the DAC's coarse ramp at the three corners, and why the VBP term failed at ff_1v98_105 and how it was mended |
 | Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array with every supply and ground through 1 Ω, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4978 V, beside the model's 0.067 and 0.103 LSB |

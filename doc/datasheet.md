@@ -57,13 +57,13 @@ Over these runs the full scale spans 0.412 to 0.591 V, -18 % to +18 % of the nom
 
 The wake-up time runs from IREF switching on until the full-scale current is within 0.5 LSB of its settled value. It is measured in the testbench benches/wake.sp, which holds bias_gen, cs_array and the 36 steering pairs with every cell steered to OUTP as at code 1023, into the load and the 2 pF column. The switch gates sit at the rails where the latches hold them, so the CS nodes rise with the current to their full-scale level and load VBP through the cascodes as in the DAC. IREF steps from 0 to 10 µA with a 10 ns edge through the same 10 MΩ and 1 pF as in the other testbenches. The LSB is the run's own settled full-scale current over 1023. The column for VBP repeats the measurement on VBP itself, with a band of 0.5 LSB over the full-scale transconductance that a DC sweep of IREF by 1 % either side gives in the same run. The last column compares the end of the transient with that DC solution.
 
-The figures come from `signoff sim build/datasheet/wake.toml wake --corner tt,ss_1v62_m40,ff_1v98_105 -j 1 --out build/datasheet/wake` on commit db25db5 with uncommitted changes (64 s wall, 63 CPU-s, 448 MB for the largest process). The run simulates the extracted cs_array (capacitance only) with bias_gen, the steering pairs and the load as schematics. build/datasheet/wake.toml is a copy of signoff/soard.toml that `make datasheet` writes with the wake bench added, so CI never runs it.
+The figures come from `signoff sim build/datasheet/wake.toml wake --corner tt,ss_1v62_m40,ff_1v98_105 -j 1 --out build/datasheet/wake` on commit 4fdd16b with uncommitted changes (58 s wall, 58 CPU-s, 448 MB for the largest process). The run simulates the extracted cs_array (capacitance only) with bias_gen, the steering pairs and the load as schematics. build/datasheet/wake.toml is a copy of signoff/soard.toml that `make datasheet` writes with the wake bench added, so CI never runs it.
 
 | Corner | Wake-up (µs) | VBP in its band (µs) | 10 % of full scale (µs) | Settled full scale (mA) | VBP band (µV) | End against DC (LSB) | Time points, CPU |
 |---|---|---|---|---|---|---|---|
 | tt | 8.86 | 8.85 | 3.41 | 0.9947 | 62.3 | +0.0017 | 4,033, 14 s |
-| ss_1v62_m40 | 8.38 | 8.37 | 3.54 | 0.9868 | 54.3 | +0.0011 | 4,053, 16 s |
-| ff_1v98_105 | 9.55 | 9.54 | 3.15 | 1.0009 | 70.7 | +0.0000 | 4,018, 15 s |
+| ss_1v62_m40 | 8.38 | 8.37 | 3.54 | 0.9868 | 54.3 | +0.0011 | 4,053, 15 s |
+| ff_1v98_105 | 9.55 | 9.54 | 3.15 | 1.0009 | 70.7 | +0.0000 | 4,018, 14 s |
 
 Most of the wake-up is the IREF node. The 10 µA charges the gates of the NMOS mirror and its seventeen sinks, and the array carries little current until IREF nears its final level. The current then settles exponentially as IREF does. The plot stops at 0.01 LSB, near the simulator's accuracy.
 
@@ -162,7 +162,15 @@ signoff's own table calls the rows of the whole DAC "met on the schematic", beca
 
 ### Model, every code
 
-Missing: build/model/tt.csv is not there; build/model/ss_1v62_m40.csv is not there; build/model/ff_1v98_105.csv is not there.
+INL and DNL of the model (make model) at each code, the nominal run in colour and each seed in grey, from build/model/<corner>.csv. The worst is taken over the nominal run and every seed.
+
+| Corner | Codes | Seeds | Worst |INL| (LSB) | Worst |DNL| (LSB) |
+|---|---|---|---|---|
+| tt | 1024 | 20 | 0.649 | 0.301 |
+| ss_1v62_m40 | 1024 | 20 | 0.737 | 0.397 |
+| ff_1v98_105 | 1024 | 20 | 0.611 | 0.283 |
+
+![INL and DNL of the model](datasheet_model_linearity.png)
 
 ### Full ramp on transistors, tt
 
@@ -206,5 +214,4 @@ The plot shows the drawn current-source array from `make layout`: 255 elements o
 
 The following figures and plots are missing from this datasheet:
 
-- INL and DNL of the model: build/model/tt.csv is not there; build/model/ss_1v62_m40.csv is not there; build/model/ff_1v98_105.csv is not there.
 - full 1024-code ramp: build/fullramp/fullramp.csv is not there.
