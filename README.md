@@ -61,7 +61,7 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 | Model against the DAC's coarse ramp, largest INL difference over 64 codes | ≤ 0.2 LSB | 0.012 | 0.042 | 0.023 | model and extracted, ramp |
 | Coarse ramp \|INL\| over 64 codes | ≤ 1.5 LSB | 0.136 | 0.147 | 0.222 | extracted, ramp |
 | Coarse ramp \|INL\| with SEQ high, seeds 1 and 2 (project row) | ≤ 1.5 LSB | 0.508, 0.306 | | | extracted, ramp_sequence |
-| Full ramp over 1024 codes: worst DNL, worst INL | | -0.098, +0.128 LSB, monotonic | | | extracted, `make fullramp` |
+| Full ramp over 1024 codes: worst DNL, worst INL (earlier design, not rerun with the decoupling) | | -0.098, +0.128 LSB, monotonic | | | extracted, `make fullramp` |
 | Full-scale output, V(1023) | | 0.497 V | 0.545 V | 0.446 V | extracted, ramp |
 | Settling of 511 to 512, ±0.5 LSB, in the package | ≤ 15 ns | 1.75 | 1.97 | 1.86 | extracted, step |
 | Midscale glitch area, in the package | ≤ 10 pV·s | 1.29 | 1.65 | 1.46 | extracted, step |
@@ -167,7 +167,7 @@ Longer runs are make targets whose results are kept in doc/, failures included.
 | Model at the corners (doc/model.rst) | `make model` | Nominal and on 20 seeds at the three corners, run on commit 5be85ed: worst DNL 0.397 LSB and worst INL 0.737 LSB over the 60 seeded runs, at ss_1v62_m40; monotonic on every run. The model's settling and glitch come from its timing run on 1 Ω supplies, while the DAC's step beside them now runs in the package and reads the worse of two references, so the two no longer compare like for like (0.89 against 1.75 ns and 0.71 against 1.29 pV·s at tt) |
 | Clock feedthrough and the drivers' supply pair (doc/clock_feedthrough.rst) | `signoff sim` of the step bench, and of copies with other driver supplies or decoupling | With every ground through 1 Ω and one digital ground the step settles in 30.8 ns at tt; the drivers' own pair brings it to 0.81 ns and the feedthrough from 2.34 to 0.05 LSB. In the package (1 nH on every pin) the undecoupled DAC gave 0.64 LSB against die-side VSSA and 1.09 LSB against the bench's ground at tt; the decap block brings the worse reading to 0.26 LSB (commit 9879eb7). The arrangements tried are in the failure note Clock feedthrough through the bond wires |
 | Model and agreement (doc/model_agreement.rst) | `signoff sim` of the ramp bench | The equations and the block deck, the agreement with the DAC's coarse ramp at the three corners, and why the VBP term failed at ff_1v98_105 and how it was mended |
-| Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array with every supply and ground through 1 Ω, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4978 V, beside the model's 0.067 and 0.103 LSB |
+| Full ramp over 1024 codes (doc/fullramp.rst) | `make fullramp` | Every code at tt on the extracted array with every supply and ground through 1 Ω, in 16 settled segments of 64 codes: worst DNL -0.098 LSB (code 6) and worst INL +0.128 LSB (code 477), monotonic, full scale 0.4978 V, beside the model's 0.067 and 0.103 LSB. It ran before the decoupling and the swept model and is not rerun, so the datasheet lists its plot as missing |
 | Datasheet (doc/datasheet.md) | `make datasheet` | Every sign-off row at each corner, the full-scale output at the corners and crossings, the bias wake-up time (8.4 to 9.6 µs) and the plots |
 | Whole-DAC runs at the corners (doc/corners.rst) | `make corners` | The same ramp and step figures at ss_1v62_m40 and ff_1v98_105 as CI, from a run before the grounds went through 1 Ω (not rerun since) |
 | Extracted array against schematic (doc/pex.rst) | `make pex` | At tt the extracted array adds 0.018 LSB to the ramp's INL (0.135 against 0.118) and 0.05 pV·s to the glitch, from a run before the grounds went through 1 Ω (not rerun since) |
