@@ -78,13 +78,11 @@ FEEDTHROUGH_LEAD = 1e-9
 
 
 def step_figures(path, codes=stimulus.STEP_CODES):
-    """Figures of OUTP against die-side VSSA, and with the package also against the bench's
-    ground; the rows then take the worse of the two."""
+    """Figures of OUTP against die-side VSSA and against the bench's ground; the rows take
+    the worse of the two."""
     columns = measure.read_wrdata(path)
-    die = step_output(columns["time"], output(columns, path), codes)
-    if "outp_board" not in columns:
-        return die
-    board = step_output(columns["time"], columns["outp_board"], codes)
+    die = step_output(columns["time"], output(columns, path, ("outp_die",)), codes)
+    board = step_output(columns["time"], output(columns, path, ("outp_board",)), codes)
     figures = {name: (worse(die[name], board[name]) if name in WORSE else die[name]) for name in die}
     for name in WORSE:
         figures[f"die_{name}"], figures[f"board_{name}"] = die[name], board[name]

@@ -30,6 +30,15 @@ SEQUENCE_STEP = 11
 # The code registered after the last one, inside the last hold's feedthrough window, as
 # 511 follows the first 512 hold
 STEP_FOLLOWING = 511
+
+# The power bench alternates 0 and full scale, and averages over four whole cycles from
+# the rising edge that registers the second change, in each of which the code changes. The
+# first code is reset's own, and the first change starts from the reset state of the
+# decoder's registers, so the window keeps clear of it. A window from that change read the
+# decoder 2 % low, but four-cycle windows of one 245 ns run at tt differed by up to 2.4 %
+# among themselves, from where the time points fell on the decoder's current spikes, so
+# that 2 % is not shown to be the reset state. A window of ten cycles from the first
+# code's edge, which takes one cycle without a change, read VDDD 4 % and VDDDRV 10 % low.
 POWER_CODES = [0, FULL_SCALE, 0, FULL_SCALE, 0, FULL_SCALE]
 POWER_AVERAGE_CYCLES = 4
 
@@ -142,7 +151,7 @@ def time_grid(codes, changes, holds):
 
 # The driver bench forces a time point every DRIVER_PITCH over each change, from before
 # the falling clock edge to past the slowest switch crossing (about 0.65 ns after it),
-# and takes DRIVER_MAX_STEP between them.
+# and the deck takes a 50 ps maximum step between them.
 DRIVER_EDGES = (12e-9, 32e-9)
 DRIVER_WINDOW = (-0.1e-9, 2.4e-9)
 DRIVER_PITCH = 5e-12

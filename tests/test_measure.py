@@ -228,7 +228,7 @@ def test_step_figures_of_a_clean_step(tmp_path):
     tau = 1e-9
     time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3, tau=tau)
     path = tmp_path / "step.txt"
-    write_wave(path, time, {"v(outp)": volts})
+    write_wave(path, time, package_columns(time, volts, volts))
     figures = benchpost.step_figures(path)
     assert figures["settle_ns"] == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
     assert figures["glitch_pvs"] == pytest.approx(0.5e-3 * tau * 1e12, rel=0.02)
@@ -240,7 +240,7 @@ def test_step_figures_see_a_glitch(tmp_path):
     edge = stimulus.update_edge(stimulus.code_cycles(stimulus.STEP_CODES)[up])
     time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3, glitch=(edge + 0.5e-9, -5e-3, 1e-9))
     path = tmp_path / "step.txt"
-    write_wave(path, time, {"v(outp)": volts})
+    write_wave(path, time, package_columns(time, volts, volts))
     figures = benchpost.step_figures(path)
     assert figures["glitch_pvs"] > 5.0
     assert figures["glitch_down_pvs"] < 1.0
@@ -256,7 +256,7 @@ def hold_bump(code, edge_number, height):
 def test_feedthrough_of_a_clean_step_is_nil(tmp_path):
     time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3)
     path = tmp_path / "step.txt"
-    write_wave(path, time, {"v(outp)": volts})
+    write_wave(path, time, package_columns(time, volts, volts))
     figures = benchpost.step_figures(path)
     assert abs(figures["feedthrough_lsb"]) < 1e-3
     assert set(figures) >= {"feedthrough_512_lsb", "feedthrough_1023_lsb"}
@@ -268,7 +268,7 @@ def test_feedthrough_reads_a_bump_at_each_hold_edge(tmp_path, code, edge_number,
     lsb = 0.5e-3
     time, volts = dac_wave(stimulus.STEP_CODES, lsb, glitch=hold_bump(code, edge_number, height_lsb * lsb))
     path = tmp_path / "step.txt"
-    write_wave(path, time, {"v(outp)": volts})
+    write_wave(path, time, package_columns(time, volts, volts))
     figures = benchpost.step_figures(path)
     assert figures[f"feedthrough_{code}_lsb"] == pytest.approx(height_lsb, rel=0.01)
     assert figures["feedthrough_lsb"] == pytest.approx(abs(height_lsb), rel=0.01)
@@ -282,7 +282,7 @@ def test_feedthrough_takes_the_larger_of_both_codes(tmp_path, first, second):
     time, volts = dac_wave(stimulus.STEP_CODES, lsb, glitch=hold_bump(512, 1, first * lsb))
     _, bump = dac_wave(stimulus.STEP_CODES, 0.0, glitch=hold_bump(1023, 1, second * lsb))
     path = tmp_path / "step.txt"
-    write_wave(path, time, {"v(outp)": volts + bump})
+    write_wave(path, time, package_columns(time, volts + bump, volts + bump))
     figures = benchpost.step_figures(path)
     assert figures["feedthrough_lsb"] == pytest.approx(0.8, rel=0.01)
 
@@ -291,7 +291,7 @@ def test_feedthrough_leaves_out_the_change_into_the_code(tmp_path):
     # the steps into 512 and 1023 at the plan's slowest output time constant end before the hold window
     time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3, tau=1.65e-9)
     path = tmp_path / "step.txt"
-    write_wave(path, time, {"v(outp)": volts})
+    write_wave(path, time, package_columns(time, volts, volts))
     assert benchpost.step_figures(path)["feedthrough_lsb"] < 0.01
 
 
@@ -335,7 +335,7 @@ def test_sequence_step_figures_of_a_clean_step(tmp_path):
     codes = stimulus.STEP_CODES
     time, volts = dac_wave(codes, 0.5e-3, tau=tau)
     path = tmp_path / "step.txt"
-    write_wave(path, time, {"outp_die": volts})
+    write_wave(path, time, package_columns(time, volts, volts))
     figures = benchpost.step_figures(path)
     assert figures["settle_sequence_ns"] == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
     assert figures["glitch_sequence_pvs"] == pytest.approx(0.5e-3 * tau * 1e12, rel=0.02)
@@ -349,7 +349,7 @@ def test_sequence_step_glitch_is_its_own(tmp_path):
     edge = stimulus.update_edge(stimulus.code_cycles(codes)[sequence_up])
     time, volts = dac_wave(codes, 0.5e-3, glitch=(edge + 0.5e-9, 5e-3, 1e-9))
     path = tmp_path / "step.txt"
-    write_wave(path, time, {"outp_die": volts})
+    write_wave(path, time, package_columns(time, volts, volts))
     figures = benchpost.step_figures(path)
     assert figures["glitch_sequence_pvs"] > 5.0
     assert figures["glitch_pvs"] < 1.0
@@ -361,7 +361,7 @@ def test_sequence_step_reads_a_bump_at_the_registering_edge(tmp_path):
     edge = stimulus.hold_edges(codes, stimulus.SEQUENCE_STEP)[2]
     time, volts = dac_wave(codes, lsb, glitch=(edge + 0.2e-9, -0.6 * lsb, 1e-9))
     path = tmp_path / "step.txt"
-    write_wave(path, time, {"outp_die": volts})
+    write_wave(path, time, package_columns(time, volts, volts))
     figures = benchpost.step_figures(path)
     assert figures["feedthrough_sequence_lsb"] == pytest.approx(0.6, rel=0.01)
     assert figures["feedthrough_lsb"] < 1e-3
@@ -371,6 +371,16 @@ def test_step_figures_without_output_column(tmp_path):
     path = tmp_path / "step.txt"
     write_wave(path, [0.0, 1e-9, 2e-9], {"v(outn)": [0.0, 0.1, 0.2]})
     with pytest.raises(measure.MeasureError, match="no outp_die"):
+        benchpost.step_figures(path)
+
+
+def test_step_figures_need_the_bench_ground_reading(tmp_path):
+    time, volts = dac_wave(stimulus.STEP_CODES, 0.5e-3)
+    columns = package_columns(time, volts, volts)
+    del columns["outp_board"]
+    path = tmp_path / "step.txt"
+    write_wave(path, time, columns)
+    with pytest.raises(measure.MeasureError, match="no outp_board"):
         benchpost.step_figures(path)
 
 
