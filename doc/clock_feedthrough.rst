@@ -69,12 +69,14 @@ The CI run (.ci/run) on a clean clone of commit 44ef2c5 gave the same figures fo
      - 2,674, 9,144
      - 2,629, 8,547
 
-The step bench holds 1023 for three cycles and 512 for two, and reads the feedthrough over the edges of the last two cycles of each hold (the rising and falling edges of the last cycle and the rising edge that registers the next code), from 1 ns before the first of them to the read point of the last cycle, against the level at that read point. The project row feedthrough holds it within 0.5 LSB at every corner. The same grid of time points every 100 ps that the step bench forces after each measured change is forced over the 2 ns after each of these clock edges. A copy of the bench at tt with a 200 ps maximum step and a 25 ps grid (6,020 time points against 2,596) gave 0.048 and 0.032 LSB at 512 and 1023, against 0.050 and 0.034 LSB, and settling and glitch within 0.001 ns and 0.004 pV·s.
+The step bench holds 1023 for three cycles and 512 for two, and reads the feedthrough over the edges of the last two cycles of each hold (the rising and falling edges of the last cycle and the rising edge that registers the next code), from 1 ns before the first of them to the read point of the last cycle, against the level at that read point. The project row feedthrough bounds it at 0.5 LSB. The same grid of time points every 100 ps that the step bench forces after each measured change is forced over the 2 ns after each of these clock edges. A copy of the bench at tt with a 200 ps maximum step and a 25 ps grid (6,020 time points against 2,596) gave 0.048 and 0.032 LSB at 512 and 1023, against 0.050 and 0.034 LSB, and settling and glitch within 0.001 ns and 0.004 pV·s.
 
 In the package
 --------------
 
 A packaged die reaches every supply and ground pad through a bond wire, so the step bench puts 1 nH in series with each pin's 1 Ω and reads OUTP against die-side VSSA and against the bench's ground. There the drivers' pair is no longer quiet. The latch outputs glitch at each update edge, the glitch charge enters VDDDRV and VSSDRV through the drivers' input gates, and a pair with no capacitance on the die jumps on its wires. The on-chip decoupling, spice/decap.spice, ties VSSDRV and the digital pair's midpoint to VDDA through critically damped MIM banks. The failure note Clock feedthrough through the bond wires holds the analysis and every arrangement tried.
+
+The step bench drives CLK with 100 ps edges through 50 Ω, runs nominal devices and takes the array's substrate at the testbench ground, as the extraction ties it, and the figures below hold under those conditions. Against the testbench ground the feedthrough row fails at ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. That reading's settling is then set by the rising clock edges after the step, and with a kit clock buffer on CLK at ff_1v98_105 it misses the specification's 15 ns, while against die-side VSSA the step settles well within it (signoff/pending, settling-clock-buffer).
 
 .. list-table:: Step bench in the package, extracted array, commit 9879eb7 (the worse of the two readings)
    :header-rows: 1

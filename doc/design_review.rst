@@ -278,3 +278,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Minor
      - The row's text names 512 alone. Records that are not rerun say so, with their commit.
      - Project row feedthrough_sequence; README, Records outside CI.
+   * - S11
+     - Step figures stated without conditions; against the bench's ground a kit clock buffer on CLK, mismatch samples or substrate on VSSA fail feedthrough; the buffer fails settling.
+     - Serious
+     - The documents state the conditions.
+     - No CI run; signoff/pending feedthrough-design-target, settling-clock-buffer.

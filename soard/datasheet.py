@@ -55,6 +55,17 @@ SEQUENCE_FIGURES = ("tolerance_linear_low", "tolerance_linear_high", "gradient_r
                     "tolerance_symmetric_low", "tolerance_symmetric_high", "gradient_ratio_symmetric")
 # linear gradient of the plot of worst INL against angle, in % per 100 um
 SEQUENCE_GRADIENT = 0.5
+# rows of the step bench whose figures hold only under its clock, devices and substrate
+STEP_CONDITION_ROWS = ("settling", "glitch", "feedthrough", "settling_sequence", "glitch_sequence",
+                       "feedthrough_sequence")
+STEP_CONDITIONS = (
+    "The step bench drives CLK with 100 ps edges through 50 Ω, runs nominal devices and takes the array's "
+    "substrate at the testbench ground, as the extraction ties it, and its settling, glitch and feedthrough "
+    "figures hold under those conditions only. Against the testbench ground the feedthrough row fails at "
+    "ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. "
+    "That reading's settling is then set by the rising clock edges after the step, and with a kit clock buffer on "
+    "CLK at ff_1v98_105 it misses the specification's 15 ns, while against die-side VSSA the step settles well "
+    "within it (signoff/pending, settling-clock-buffer).")
 
 
 class DatasheetError(Exception):
@@ -749,7 +760,10 @@ def rows_table(entries, corners, bench_of):
                 values.append(f"{number(value)} ({entry['counts'][corner]} values)")
             else:
                 values.append(number(value))
-        body.append([entry["about"], limit_text(entry)] + values + [number(entry["margin"]), status_text(entry),
+        about = entry["about"]
+        if entry["bench"] == "step" and entry["name"] in STEP_CONDITION_ROWS:
+            about += ", under the step bench's conditions (Midscale step, below)"
+        body.append([about, limit_text(entry)] + values + [number(entry["margin"]), status_text(entry),
                                                                      entry["source"], bench_of(entry)])
     return markdown_table(header, body)
 
@@ -843,7 +857,7 @@ def write_datasheet(inputs, missing):
     text.append("## Operating corners\n")
     text.append("Every sign-off row holds at the three corners below unless the row names fewer. "
                 "VDDD and VDDDRV follow VDDA at each corner. Every supply and ground pin meets the "
-                "testbench through its own 1 Ω.\n")
+                "testbench through its own 1 Ω, and in the step bench also through 1 nH of bond wire.\n")
     corner_rows = []
     for corner in main["corners"]:
         corner_rows.append([corner["name"], corner["process"], f"{corner['vdd']} V",
@@ -1154,7 +1168,7 @@ def step_section(inputs, corners, missing):
     text = ("OUTP through the 511-to-512 change, from the step bench's waveforms of "
             f"{inputs.run} (step.txt of each corner), on the extracted cs_array with the other blocks as "
             "schematics. The dashed lines are the ±0.5 LSB settling band, and time counts from the falling CLK "
-            "edge at the pin that updates the output.\n\n")
+            "edge at the pin that updates the output. " + STEP_CONDITIONS + "\n\n")
     return text + image(path, "Output through the 511-to-512 step", inputs.out) + "\n"
 
 

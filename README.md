@@ -29,7 +29,7 @@ The datasheet, doc/datasheet.md, gives the pins, the figures of every sign-off r
 | OUTP | out | Ramp output, 0 to 0.5 V, into the on-chip load and the column load |
 | OUTN | out | Complementary output into an equal 500 Ω dump load |
 
-Each supply and ground pin has a pad and a bond wire of its own. The decap block ties the pairs together on the die, so the clock's edges return there rather than through the wires, and VSSA, against which the column circuits read OUTP, carries no decoupling. Give each pin its own bond wire and keep VSSA apart from the other grounds up to the package.
+Each supply and ground pin has a pad and a bond wire of its own. The decap block ties the pairs together on the die, so the clock's edges return there rather than through the wires. VSSA, against which the column circuits read OUTP, carries no decoupling bank, but the array's n-well capacitance to the substrate returns through the die grounds that tap the substrate; the benches take it at the testbench ground, as the extraction ties it. Give each pin its own bond wire and keep VSSA apart from the other grounds up to the package.
 
 ## Blocks
 
@@ -50,7 +50,7 @@ The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_arra
 
 The headline figures below come from the `.ci/run` on a clean clone of commit db25db5 on 2026-12-24 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml. The step bench puts every supply and ground pin in the package (1 Ω and 1 nH), and every other bench feeds each through 1 Ω. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
 
-Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD and VDDDRV follow VDDA at each corner. The column load returns to die-side VSSA in every bench and OUTP is read against it. The step bench also reads OUTP against the bench's ground, and its rows take the worse of the two readings. The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
+Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD and VDDDRV follow VDDA at each corner. The column load returns to die-side VSSA in every bench and OUTP is read against it. The step bench also reads OUTP against the bench's ground, and its rows take the worse of the two readings. The step bench drives CLK with 100 ps edges through 50 Ω, runs nominal devices and takes the array's substrate at the testbench ground, as the extraction ties it, and its settling, glitch and feedthrough figures in the package hold under those conditions only. Against the testbench ground the feedthrough row fails at ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. That reading's settling is then set by the rising clock edges after the step, and with a kit clock buffer on CLK at ff_1v98_105 it misses the specification's 15 ns, while against die-side VSSA the step settles well within it (signoff/pending, settling-clock-buffer). The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
 
 | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Source, bench |
 |---|---|---|---|---|---|
@@ -63,11 +63,11 @@ Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) an
 | Coarse ramp \|INL\| with SEQ high, seeds 1 and 2 (project row) | ≤ 1.5 LSB | 0.508, 0.306 | | | extracted, ramp_sequence |
 | Full ramp over 1024 codes: worst DNL, worst INL (earlier design, not rerun with the decoupling) | | -0.098, +0.128 LSB, monotonic | | | extracted, `make fullramp` |
 | Full-scale output, V(1023) | | 0.497 V | 0.545 V | 0.446 V | extracted, ramp |
-| Settling of 511 to 512, ±0.5 LSB, in the package | ≤ 15 ns | 1.75 | 1.97 | 1.86 | extracted, step |
-| Midscale glitch area, in the package | ≤ 10 pV·s | 1.29 | 1.65 | 1.46 | extracted, step |
-| Settling and glitch of 511 to 512 with SEQ high (project rows) | ≤ 15 ns, ≤ 10 pV·s | 1.75, 1.11 | 1.97, 1.44 | 1.84, 1.24 | extracted, step |
-| Clock feedthrough with 512 or 1023 held, in the package (project row) | ≤ 0.5 LSB | 0.276 | 0.249 | 0.441 | extracted, step |
-| Clock feedthrough with 512 held and SEQ high, in the package (project row) | ≤ 0.5 LSB | 0.253 | 0.202 | 0.345 | extracted, step |
+| Settling of 511 to 512, ±0.5 LSB, in the package, under the step bench's conditions above | ≤ 15 ns | 1.75 | 1.97 | 1.86 | extracted, step |
+| Midscale glitch area, in the package, under the step bench's conditions above | ≤ 10 pV·s | 1.29 | 1.65 | 1.46 | extracted, step |
+| Settling and glitch of 511 to 512 with SEQ high, under the step bench's conditions above (project rows) | ≤ 15 ns, ≤ 10 pV·s | 1.75, 1.11 | 1.97, 1.44 | 1.84, 1.24 | extracted, step |
+| Clock feedthrough with 512 or 1023 held, in the package, under the step bench's conditions above (project row) | ≤ 0.5 LSB | 0.276 | 0.249 | 0.441 | extracted, step |
+| Clock feedthrough with 512 held and SEQ high, in the package, under the step bench's conditions above (project row) | ≤ 0.5 LSB | 0.253 | 0.202 | 0.345 | extracted, step |
 | Bond wires' ringing 5 to 10 ns after a clock edge, peak to peak on any die-side pin (project row) | ≤ 0.1 mV | 0.03 µV | 0.07 µV | 0.11 µV | extracted, step |
 | Unary cell output impedance at 0.5 V | ≥ 8.5 MΩ | 50.0 | 73.9 | 20.5 | extracted, zout |
 | Full-scale ratio, both ends of VDDA and temperature | 98 to 102 | 99.54 to 100.70 | 99.44 to 100.62 | 99.64 to 100.79 | extracted, fullscale |
