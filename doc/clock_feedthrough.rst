@@ -76,7 +76,7 @@ In the package
 
 A packaged die reaches every supply and ground pad through a bond wire, so the step bench puts 1 nH in series with each pin's 1 Ω and reads OUTP against die-side VSSA and against the bench's ground. There the drivers' pair is no longer quiet. The latch outputs glitch at each update edge, the glitch charge enters VDDDRV and VSSDRV through the drivers' input gates, and a pair with no capacitance on the die jumps on its wires. The on-chip decoupling, spice/decap.spice, ties VSSDRV and the digital pair's midpoint to VDDA through critically damped MIM banks. The failure note Clock feedthrough through the bond wires holds the analysis and every arrangement tried.
 
-The step bench drives CLK with 100 ps edges through 50 Ω, runs nominal devices and takes the array's substrate at the testbench ground, as the extraction ties it, and the figures below hold under those conditions. Against the testbench ground the feedthrough row fails at ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. That reading's settling is then set by the rising clock edges after the step, and with a kit clock buffer on CLK at ff_1v98_105 it misses the specification's 15 ns, while against die-side VSSA the step settles well within it (signoff/pending, settling-clock-buffer).
+The step bench drives CLK with 100 ps edges through 50 Ω, runs nominal devices and takes the array's substrate at the testbench ground, as the extraction ties it, and the figures below hold under those conditions. Against the testbench ground the feedthrough row fails at ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. With a kit clock buffer on CLK at ff_1v98_105 that reading leaves the ±0.5 LSB band again at each later rising clock edge, so the step bench's settling figure, the worse of the two readings, reads 30.1 ns there. The specification's settling is that of the output across its load, OUTP against die-side VSSA, which settles in 1.94 ns in the same run and stays in the band (one run on a copy of commit 1d91300, doc/failures/clock-buffer-feedthrough.rst).
 
 .. list-table:: Step bench in the package, extracted array, commit 9879eb7 (the worse of the two readings)
    :header-rows: 1

@@ -279,7 +279,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - The row's text names 512 alone. Records that are not rerun say so, with their commit.
      - Project row feedthrough_sequence; README, Records outside CI.
    * - S11
-     - Step figures stated without conditions; against the bench's ground a kit clock buffer on CLK, mismatch samples or substrate on VSSA fail feedthrough; the buffer fails settling.
+     - Step figures lacked conditions; against bench ground a kit clock buffer, mismatch or VSSA substrate fail feedthrough; the buffer's edges set that reading's settling; the output settles within 15 ns.
      - Serious
-     - The documents state the conditions.
-     - No CI run; signoff/pending feedthrough-design-target, settling-clock-buffer.
+     - Documents state them.
+     - No CI run; signoff/pending feedthrough-design-target.

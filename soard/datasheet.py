@@ -63,9 +63,11 @@ STEP_CONDITIONS = (
     "substrate at the testbench ground, as the extraction ties it, and its settling, glitch and feedthrough "
     "figures hold under those conditions only. Against the testbench ground the feedthrough row fails at "
     "ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. "
-    "That reading's settling is then set by the rising clock edges after the step, and with a kit clock buffer on "
-    "CLK at ff_1v98_105 it misses the specification's 15 ns, while against die-side VSSA the step settles well "
-    "within it (signoff/pending, settling-clock-buffer).")
+    "With a kit clock buffer on CLK at ff_1v98_105 that reading leaves the ±0.5 LSB band again at each later "
+    "rising clock edge, so the step bench's settling figure, the worse of the two readings, reads 30.1 ns there. "
+    "The specification's settling is that of the output across its load, OUTP against die-side VSSA, which "
+    "settles in 1.94 ns in the same run and stays in the band (one run on a copy of commit 1d91300, "
+    "doc/failures/clock-buffer-feedthrough.rst).")
 
 
 class DatasheetError(Exception):

@@ -1,7 +1,7 @@
-Settling against the testbench ground with a kit clock buffer on CLK
-=====================================================================
+Clock feedthrough against the testbench ground with a kit clock buffer on CLK
+=============================================================================
 
-The step bench drives CLK from an ideal pulse with 100 ps edges through 50 Ω. With a kit sky130_fd_sc_hd__clkbuf_4 on an ideal supply between that source and CLK, the step misses the specification's 15 ns settling when OUTP is read against the testbench ground.
+The step bench drives CLK from an ideal pulse with 100 ps edges through 50 Ω. With a kit sky130_fd_sc_hd__clkbuf_4 on an ideal supply between that source and CLK, OUTP read against the testbench ground moves by 0.558 LSB at the clock edges, over the specification's 0.5 LSB of clock feedthrough, and the step bench's settling reading against that ground, which ends at the last exit from the ±0.5 LSB band, reads 30.1 ns. The output across its load, OUTP against die-side VSSA, meets the specification's settling row in the same run: it settles in 1.94 ns and stays in the band.
 
 Run
 ---
@@ -29,4 +29,4 @@ The bench-ground reading leaves the ±0.5 LSB band again at the rising clock edg
 Fix
 ---
 
-None made. The work that found it changed documents only, so the case stands in signoff/pending as settling-clock-buffer, and the documents state the step bench's clock, devices and substrate beside its figures.
+None made. The case stands in signoff/pending under feedthrough-design-target, and the documents state the step bench's clock, devices and substrate beside its figures.

@@ -50,7 +50,7 @@ The whole DAC holds 2,090 transistors, counted from the netlists: 376 in cs_arra
 
 The headline figures below come from the `.ci/run` on a clean clone of commit db25db5 on 2026-12-24 (`signoff run signoff/soard.toml`), which ended SIGNOFF PASS on signoff/soard.toml and on signoff/cs_array.toml. The step bench puts every supply and ground pin in the package (1 Ω and 1 nH), and every other bench feeds each through 1 Ω. The datasheet, doc/datasheet.md, holds every row of both configurations at each corner with its limit, margin and source, the full-scale output at the corners and crossings, the bias wake-up time and the plots. `make datasheet` builds it from the tables of a `signoff run`.
 
-Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD and VDDDRV follow VDDA at each corner. The column load returns to die-side VSSA in every bench and OUTP is read against it. The step bench also reads OUTP against the bench's ground, and its rows take the worse of the two readings. The step bench drives CLK with 100 ps edges through 50 Ω, runs nominal devices and takes the array's substrate at the testbench ground, as the extraction ties it, and its settling, glitch and feedthrough figures in the package hold under those conditions only. Against the testbench ground the feedthrough row fails at ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. That reading's settling is then set by the rising clock edges after the step, and with a kit clock buffer on CLK at ff_1v98_105 it misses the specification's 15 ns, while against die-side VSSA the step settles well within it (signoff/pending, settling-clock-buffer). The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
+Corners: tt (1.80 V, 27 C), ss_1v62_m40 (ss, 1.62 V, -40 C, res and cap high) and ff_1v98_105 (ff, 1.98 V, 105 C, res and cap low). VDDD and VDDDRV follow VDDA at each corner. The column load returns to die-side VSSA in every bench and OUTP is read against it. The step bench also reads OUTP against the bench's ground, and its rows take the worse of the two readings. The step bench drives CLK with 100 ps edges through 50 Ω, runs nominal devices and takes the array's substrate at the testbench ground, as the extraction ties it, and its settling, glitch and feedthrough figures in the package hold under those conditions only. Against the testbench ground the feedthrough row fails at ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. With a kit clock buffer on CLK at ff_1v98_105 that reading leaves the ±0.5 LSB band again at each later rising clock edge, so the step bench's settling figure, the worse of the two readings, reads 30.1 ns there. The specification's settling is that of the output across its load, OUTP against die-side VSSA, which settles in 1.94 ns in the same run and stays in the band (one run on a copy of commit 1d91300, doc/failures/clock-buffer-feedthrough.rst). The Source column says where a figure comes from. "Extracted" is a transistor-level run of the whole DAC or of the blocks that the bench names, on the extracted current-source array (capacitance only), with the other blocks as hand-written schematics and their estimated wire loads. signoff's own table calls these figures "met on the schematic", because the blocks other than the array have no layout. "Model" is soard/model.py, fed at each corner and seed from one block run of bias_gen, the extracted array, the 36 steering pairs and the load.
 
 | Figure | Limit | tt | ss_1v62_m40 | ff_1v98_105 | Source, bench |
 |---|---|---|---|---|---|

@@ -200,7 +200,7 @@ The plot gives the worst INL in each mode under a linear gradient of 0.5 % per 1
 
 ## Midscale step
 
-OUTP through the 511-to-512 change, from the step bench's waveforms of the .ci/run on a clean clone of commit cb9f2d4 on 2026-12-24 (step.txt of each corner), on the extracted cs_array with the other blocks as schematics. The dashed lines are the ±0.5 LSB settling band, and time counts from the falling CLK edge at the pin that updates the output. The step bench drives CLK with 100 ps edges through 50 Ω, runs nominal devices and takes the array's substrate at the testbench ground, as the extraction ties it, and its settling, glitch and feedthrough figures hold under those conditions only. Against the testbench ground the feedthrough row fails at ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. That reading's settling is then set by the rising clock edges after the step, and with a kit clock buffer on CLK at ff_1v98_105 it misses the specification's 15 ns, while against die-side VSSA the step settles well within it (signoff/pending, settling-clock-buffer).
+OUTP through the 511-to-512 change, from the step bench's waveforms of the .ci/run on a clean clone of commit cb9f2d4 on 2026-12-24 (step.txt of each corner), on the extracted cs_array with the other blocks as schematics. The dashed lines are the ±0.5 LSB settling band, and time counts from the falling CLK edge at the pin that updates the output. The step bench drives CLK with 100 ps edges through 50 Ω, runs nominal devices and takes the array's substrate at the testbench ground, as the extraction ties it, and its settling, glitch and feedthrough figures hold under those conditions only. Against the testbench ground the feedthrough row fails at ff_1v98_105 with CLK from a kit clock buffer, on mismatch samples, or with the substrate on die-side VSSA. With a kit clock buffer on CLK at ff_1v98_105 that reading leaves the ±0.5 LSB band again at each later rising clock edge, so the step bench's settling figure, the worse of the two readings, reads 30.1 ns there. The specification's settling is that of the output across its load, OUTP against die-side VSSA, which settles in 1.94 ns in the same run and stays in the band (one run on a copy of commit 1d91300, doc/failures/clock-buffer-feedthrough.rst).
 
 ![Output through the 511-to-512 step](datasheet_step.png)
 
