@@ -1,7 +1,7 @@
 Clock feedthrough against the testbench ground with a kit clock buffer on CLK
 =============================================================================
 
-The step bench drives CLK from an ideal pulse with 100 ps edges through 50 Ω. With a kit sky130_fd_sc_hd__clkbuf_4 on an ideal supply between that source and CLK, OUTP read against the testbench ground moves by 0.558 LSB at the clock edges, over the specification's 0.5 LSB of clock feedthrough, and the step bench's settling reading against that ground, which ends at the last exit from the ±0.5 LSB band, reads 30.1 ns. The output across its load, OUTP against die-side VSSA, meets the specification's settling row in the same run: it settles in 1.94 ns and stays in the band.
+The step bench drives CLK from an ideal pulse with 100 ps edges through 50 Ω. With a kit sky130_fd_sc_hd__clkbuf_4 on an ideal supply between that source and CLK, OUTP read against the testbench ground moves by 0.558 LSB at the clock edges, over the 0.5 LSB of the project's feedthrough row (the specification has no feedthrough row), and the step bench's settling reading against that ground, which ends at the last exit from the ±0.5 LSB band, reads 30.1 ns. The output across its load, OUTP against die-side VSSA, meets the specification's settling row in the same run: it settles in 1.94 ns and stays in the band.
 
 Run
 ---
